@@ -1,0 +1,42 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+TOOL_BUILD ?= build/tool
+TOOL := $(TOOL_BUILD)/indels
+CELLS := dly_hf1 dly_hf2
+
+.PHONY: all tool cells test ctest pytest signoff pending clean
+
+all: tool cells
+
+# TOOL
+tool:
+	cmake -S . -B $(TOOL_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(TOOL_BUILD) -j $(JOBS)
+
+# CELL VIEWS
+cells: tool
+	@mkdir -p build
+	$(TOOL) site -o build/indels_site.lef
+	@for cell in $(CELLS); do \
+		echo "$(TOOL) cell $$cell -o build/$$cell.gds"; \
+		$(TOOL) cell $$cell -o build/$$cell.gds || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+test: all ctest pytest signoff pending
+
+ctest: tool
+	ctest --test-dir $(TOOL_BUILD) --output-on-failure
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/indels.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+.subckt dly_hf1 A X VDD VDDQ VSS
+
+* STAGE 1
+XMN1 n1 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMP1 n1 A VDDQ VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+
+* STAGE 2
+XMN2 X n1 VSS VSS sg13_lv_nmos w=0.30u l=0.55u ng=1 m=1
+XMP2 X n1 VDDQ VDD sg13_lv_pmos w=0.60u l=0.55u ng=1 m=1
+
+.ends dly_hf1

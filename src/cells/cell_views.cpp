@@ -1,0 +1,29 @@
+#include "cells/cell_views.h"
+
+#include <set>
+
+#include "cells/delay_line.h"
+
+namespace indels::cells {
+
+namespace {
+
+const std::set<std::string>& delay_lines() {
+    static const std::set<std::string> names = {"dly_hf1", "dly_hf2"};
+    return names;
+}
+
+}  // namespace
+
+bool is_leaf_cell(const std::string& name) { return delay_lines().count(name) > 0; }
+
+CellViews build_cell(const std::string& name, const CellSources& sources,
+                     const tech::LayerMap& layer_map) {
+    if (!is_leaf_cell(name)) {
+        throw SchematicError("no generator for a cell named '" + name + "'");
+    }
+    std::string schematic = sources.schematic.empty() ? "cells/" + name + ".spice" : sources.schematic;
+    return build_delay_line(read_subcircuit(schematic, name), layer_map);
+}
+
+}  // namespace indels::cells

@@ -1,0 +1,327 @@
+#include "cells/delay_line.h"
+
+#include <algorithm>
+#include <set>
+
+#include "devices/devices.h"
+#include "tech/rules.h"
+#include "tech/template.h"
+
+namespace indels::cells {
+
+namespace r = tech::rules;
+namespace slice = tech::slice;
+using geom::Coord;
+using geom::Point;
+using geom::Rect;
+
+namespace {
+
+// FLOOR PLAN
+// NMOS hang from the NMOS top edge and PMOS stand on the PMOS bottom edge, so that
+// the band between them around the well line carries the gate contacts and the
+// Metal1 that joins each stage output to the next stage's gate.
+constexpr Coord kNmosTop = slice::kWellLine - r::NW_d;
+constexpr Coord kPmosBottom = slice::kWellLine + r::NW_c;
+constexpr Coord kBandY = slice::kWellLine;
+constexpr Coord kBandHalf = 110;  // Metal1 of the band, 220 nm wide
+constexpr Coord kPolyPadHalf = r::Cnt_a / 2 + r::Cnt_d;
+constexpr Coord kTapHalf = 150;
+constexpr Coord kRailHalf = slice::kRailWidth / 2;
+constexpr Coord kNtapY = slice::kHeight;
+constexpr Coord kPsdTop = kNtapY - kTapHalf - r::pSD_d1;
+
+// Drains keep M1.b from the rails and Activ keeps pSD.c under the PMOS implant.
+constexpr Coord kNmosBottomLimit = kRailHalf + r::M1_b - r::Cnt_c + r::M1_c1;
+constexpr Coord kPmosTopLimit =
+    std::min(slice::kHeight - kRailHalf - r::M1_b + r::Cnt_c - r::M1_c1, kPsdTop - r::pSD_c);
+constexpr Coord kMinWidth = r::Cnt_a + 2 * r::Cnt_c;
+
+constexpr Coord kPinBottom = 1480;
+constexpr Coord kPinTop = kBandY + 160;
+constexpr Coord kPinHalf = r::M2_a / 2;
+constexpr Coord kViaPadHalf = r::V1_a / 2 + r::V1_c1;  // along the band
+constexpr Coord kSourceStripHalf = r::V1_a / 2 + r::V1_c;
+constexpr Coord kDrainStripHalf = r::Cnt_a / 2;
+constexpr Coord kStackPadHalfX = 150;
+constexpr Coord kStackPadHalfY = 250;
+constexpr Coord kEdgeMargin = 110;  // Activ from the cell side, inside the pSD overhang
+constexpr Coord kImplantOverhang = 70;
+
+std::string stage_where(const Subcircuit& schematic, const Device& device) {
+    return schematic.path + ":" + std::to_string(device.line) + ": " + device.name;
+}
+
+std::vector<Device> series_chain(const Subcircuit& schematic, std::vector<Device> devices,
+                                 const std::string& rail, std::string& end) {
+    std::vector<Device> chain;
+    std::string net = rail;
+    while (!devices.empty()) {
+        auto next = std::find_if(devices.begin(), devices.end(), [&](const Device& d) {
+            return d.source == net || d.drain == net;
+        });
+        if (next == devices.end()) {
+            throw SchematicError(stage_where(schematic, devices.front()) +
+                                 " is not in series from " + rail);
+        }
+        int touching = static_cast<int>(std::count_if(
+            devices.begin(), devices.end(),
+            [&](const Device& d) { return d.source == net || d.drain == net; }));
+        if (touching > 1) {
+            throw SchematicError(schematic.path + ": net " + net +
+                                 " joins devices in parallel, which this generator does not draw");
+        }
+        net = next->source == net ? next->drain : next->source;
+        chain.push_back(*next);
+        devices.erase(next);
+    }
+    end = net;
+    return chain;
+}
+
+void check_uniform_width(const Subcircuit& schematic, const std::vector<Device>& devices) {
+    for (const Device& d : devices) {
+        if (d.width != devices.front().width) {
+            throw SchematicError(stage_where(schematic, d) + " differs in width from " +
+                                 devices.front().name + " in the same stack");
+        }
+    }
+}
+
+}  // namespace
+
+std::vector<Stage> trace_stages(const Subcircuit& schematic) {
+    for (const char* port : {"A", "X", "VDD", "VDDQ", "VSS"}) {
+        if (std::find(schematic.ports.begin(), schematic.ports.end(), port) ==
+            schematic.ports.end()) {
+            throw SchematicError(schematic.path + ": .subckt " + schematic.name + " has no port " +
+                                 port);
+        }
+    }
+    for (const Device& d : schematic.devices) {
+        bool nmos = d.model == "sg13_lv_nmos";
+        if (d.bulk != (nmos ? "VSS" : "VDD")) {
+            throw SchematicError(stage_where(schematic, d) + " bulk must be " +
+                                 (nmos ? "VSS" : "VDD"));
+        }
+        if (d.fingers != 1 || d.multiplier != 1) {
+            throw SchematicError(stage_where(schematic, d) +
+                                 " has fingers or a multiplier, which this generator does not draw");
+        }
+    }
+
+    std::vector<Stage> stages;
+    std::set<std::string> used;
+    std::string input = "A";
+    while (input != "X") {
+        if (stages.size() > schematic.devices.size()) {
+            throw SchematicError(schematic.path + ": the stages from A loop without reaching X");
+        }
+        Stage stage;
+        stage.input = input;
+        std::vector<Device> nmos, pmos;
+        for (const Device& d : schematic.devices) {
+            if (d.gate == input) {
+                (d.model == "sg13_lv_nmos" ? nmos : pmos).push_back(d);
+            }
+        }
+        if (nmos.empty() || pmos.empty()) {
+            throw SchematicError(schematic.path + ": net " + input +
+                                 " does not drive both an NMOS and a PMOS, so X is not reached");
+        }
+        std::string nmos_end, pmos_end;
+        stage.nmos = series_chain(schematic, nmos, "VSS", nmos_end);
+        stage.pmos = series_chain(schematic, pmos, "VDDQ", pmos_end);
+        if (nmos_end != pmos_end) {
+            throw SchematicError(schematic.path + ": the stage driven by " + input +
+                                 " ends on " + nmos_end + " and " + pmos_end);
+        }
+        if (stage.nmos.size() != stage.pmos.size()) {
+            throw SchematicError(schematic.path + ": the stage driven by " + input +
+                                 " stacks a different number of NMOS and PMOS");
+        }
+        check_uniform_width(schematic, stage.nmos);
+        check_uniform_width(schematic, stage.pmos);
+        for (const Device& d : stage.nmos) used.insert(d.name);
+        for (const Device& d : stage.pmos) used.insert(d.name);
+        stage.output = nmos_end;
+        input = stage.output;
+        stages.push_back(stage);
+    }
+    for (const Device& d : schematic.devices) {
+        if (!used.count(d.name)) {
+            throw SchematicError(stage_where(schematic, d) + " is not on the chain from A to X");
+        }
+    }
+    return stages;
+}
+
+CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& layer_map) {
+    std::vector<Stage> stages = trace_stages(schematic);
+    tech::Layers layers(layer_map);
+    CellViews views;
+    views.layout = std::make_unique<geom::Cell>(schematic.name);
+    geom::Cell& cell = *views.layout;
+
+    std::vector<geom::LefShape> pins_a, pins_x, pins_vddq;
+
+    // A PIN
+    Coord pin_a_x = slice::metal2_track_x(0);
+    Rect pin_a(pin_a_x - kPinHalf, kPinBottom, pin_a_x + kPinHalf, kPinTop);
+    cell.add(layers.metal2, pin_a);
+    devices::via1(cell, layers, {pin_a_x, kBandY});
+    Coord band_from = pin_a_x - kViaPadHalf;
+
+    // STAGES
+    // The first band piece is short, so the first source column moves right until it has M1.d.
+    Coord band_length = (r::M1_d / (2 * kBandHalf) + geom::kGrid - 1) / geom::kGrid * geom::kGrid;
+    Coord source_x = std::max(kEdgeMargin + r::Cnt_c + r::Cnt_a / 2,
+                              band_from + band_length - r::Cnt_a / 2 - r::M1_c1);
+    Coord drain_x = 0;
+    Coord active_right = 0;
+    for (const Stage& stage : stages) {
+        Coord nmos_width = stage.nmos.front().width;
+        Coord pmos_width = stage.pmos.front().width;
+        Coord nmos_bottom = kNmosTop - nmos_width;
+        Coord pmos_top = kPmosBottom + pmos_width;
+        if (nmos_width < kMinWidth || pmos_width < kMinWidth) {
+            throw SchematicError(schematic.path + ": the stage driven by " + stage.input +
+                                 " is narrower than one contact needs");
+        }
+        if (nmos_bottom < kNmosBottomLimit || pmos_top > kPmosTopLimit) {
+            throw SchematicError(schematic.path + ": the stage driven by " + stage.input +
+                                 " is wider than the slice template holds");
+        }
+
+        std::vector<Coord> nmos_lengths, pmos_lengths, plan_lengths;
+        for (std::size_t j = 0; j < stage.nmos.size(); ++j) {
+            nmos_lengths.push_back(stage.nmos[j].length);
+            pmos_lengths.push_back(stage.pmos[j].length);
+            plan_lengths.push_back(std::max(nmos_lengths.back(), pmos_lengths.back()));
+        }
+        devices::StripPlan plan = devices::plan_strip(
+            source_x, plan_lengths, std::vector<bool>(plan_lengths.size() - 1, false));
+        drain_x = plan.column_x.back();
+        active_right = plan.active_right;
+
+        devices::draw_strip(cell, layers, plan, nmos_lengths, nmos_bottom, kNmosTop, kBandY);
+        devices::draw_strip(cell, layers, plan, pmos_lengths, kPmosBottom, pmos_top, kBandY);
+
+        // Gate bar and contact
+        Coord last_gate_right = plan.gate_left.back() + plan.gate_length.back();
+        cell.add(layers.gatpoly, Rect(source_x - kPolyPadHalf, kBandY - kPolyPadHalf,
+                                      last_gate_right, kBandY + kPolyPadHalf));
+        devices::contact(cell, layers, {source_x, kBandY});
+
+        // Band from the previous output to this gate
+        cell.add(layers.metal1, Rect(band_from, kBandY - kBandHalf,
+                                     source_x + r::Cnt_a / 2 + r::M1_c1, kBandY + kBandHalf));
+
+        // NMOS source to VSS
+        Coord nmos_contact_top = kNmosTop - r::Cnt_c;
+        cell.add(layers.metal1, Rect(source_x - kDrainStripHalf, 0, source_x + kDrainStripHalf,
+                                     nmos_contact_top + r::M1_c1));
+
+        // PMOS source to VDDQ
+        Coord via_low = slice::kVddqY - r::V1_a / 2 - r::V1_c1;
+        Coord via_high = slice::kVddqY + r::V1_a / 2 + r::V1_c1;
+        cell.add(layers.metal1,
+                 Rect(source_x - kSourceStripHalf, std::min(kPmosBottom + r::Cnt_c - r::M1_c1, via_low),
+                      source_x + kSourceStripHalf, std::max(pmos_top - r::Cnt_c + r::M1_c1, via_high)));
+        devices::via1(cell, layers, {source_x, slice::kVddqY});
+        cell.add(layers.metal2, Rect(source_x - kStackPadHalfX, slice::kVddqY - kStackPadHalfY,
+                                     source_x + kStackPadHalfX, slice::kVddqY + kStackPadHalfY));
+        devices::via2(cell, layers, {source_x, slice::kVddqY});
+
+        // Drain strip across the band
+        cell.add(layers.metal1, Rect(drain_x - kDrainStripHalf, nmos_bottom + r::Cnt_c - r::M1_c1,
+                                     drain_x + kDrainStripHalf, pmos_top - r::Cnt_c + r::M1_c1));
+
+        band_from = drain_x - kDrainStripHalf;
+        source_x = drain_x + r::Cnt_a / 2 + r::Cnt_c + r::Act_b + r::Cnt_c + r::Cnt_a / 2;
+    }
+
+    // X PIN
+    int track = 0;
+    while (slice::metal2_track_x(track) < drain_x) {
+        ++track;
+    }
+    Coord pin_x_x = slice::metal2_track_x(track);
+    Rect pin_x(pin_x_x - kPinHalf, kPinBottom, pin_x_x + kPinHalf, kPinTop);
+    cell.add(layers.metal2, pin_x);
+    devices::via1(cell, layers, {pin_x_x, kBandY});
+    cell.add(layers.metal1, Rect(band_from, kBandY - kBandHalf, pin_x_x + kViaPadHalf,
+                                 kBandY + kBandHalf));
+
+    // WIDTH
+    Coord needed = std::max({pin_x_x + slice::kMetal2Offset, active_right + kEdgeMargin,
+                             pin_x_x + kViaPadHalf + r::M1_b / 2});
+    Coord width = (needed + slice::kSiteWidth - 1) / slice::kSiteWidth * slice::kSiteWidth;
+
+    // TAPS, RAILS AND WELLS
+    devices::ptap1(cell, layers, 0, width, 0);
+    devices::ntap1(cell, layers, 0, width, kNtapY);
+    Rect vss(0, -kRailHalf, width, kRailHalf);
+    Rect vdd(0, slice::kHeight - kRailHalf, width, slice::kHeight + kRailHalf);
+    cell.add(layers.metal1, vss);
+    cell.add(layers.metal1, vdd);
+    cell.add(layers.nwell, Rect(-r::NW_e, slice::kWellLine, width + r::NW_e,
+                                kNtapY + kTapHalf + r::NW_e));
+    cell.add(layers.psd, Rect(-kImplantOverhang, slice::kWellLine, width + kImplantOverhang, kPsdTop));
+    Rect vddq(0, slice::kVddqY - slice::kVddqWidth / 2, width, slice::kVddqY + slice::kVddqWidth / 2);
+    cell.add(layers.metal3, vddq);
+    cell.add(layers.boundary, Rect(0, 0, width, slice::kHeight));
+
+    // PINS AND LABELS
+    struct PinView {
+        std::string name, direction, use, layer;
+        Rect rect;
+        geom::Layer drawn, pin, text;
+    };
+    std::vector<PinView> pins = {
+        {"A", "INPUT", "SIGNAL", "Metal2", pin_a, layers.metal2, layers.metal2_pin, layers.metal2_text},
+        {"X", "OUTPUT", "SIGNAL", "Metal2", pin_x, layers.metal2, layers.metal2_pin, layers.metal2_text},
+        {"VDD", "INOUT", "POWER", "Metal1", vdd, layers.metal1, layers.metal1_pin, layers.metal1_text},
+        {"VDDQ", "INOUT", "POWER", "Metal3", vddq, layers.metal3, layers.metal3_pin, layers.metal3_text},
+        {"VSS", "INOUT", "GROUND", "Metal1", vss, layers.metal1, layers.metal1_pin, layers.metal1_text},
+    };
+    geom::LefMacro& lef = views.abstract;
+    lef.name = schematic.name;
+    lef.site = slice::kSiteName;
+    lef.width = width;
+    lef.height = slice::kHeight;
+    for (const std::string& port : schematic.ports) {
+        auto found = std::find_if(pins.begin(), pins.end(),
+                                  [&](const PinView& p) { return p.name == port; });
+        if (found == pins.end()) {
+            throw SchematicError(schematic.path + ": port " + port + " has no pin in the layout");
+        }
+        cell.add(found->pin, found->rect);
+        Point centre = found->rect.centre();
+        centre.x -= centre.x % geom::kGrid;
+        centre.y -= centre.y % geom::kGrid;
+        cell.add_label(found->text, found->name, centre);
+        lef.pins.push_back({found->name, found->direction, found->use, {{found->layer, found->rect}}});
+    }
+
+    // OBSTRUCTIONS
+    const std::vector<std::pair<geom::Layer, std::string>> metals = {
+        {layers.metal1, "Metal1"}, {layers.metal2, "Metal2"}, {layers.metal3, "Metal3"}};
+    for (const auto& [layer, name] : metals) {
+        auto found = cell.shapes().find(layer);
+        if (found == cell.shapes().end()) {
+            continue;
+        }
+        for (const geom::Polygon& polygon : found->second) {
+            Rect bounds = polygon.bounds();
+            bool is_pin = std::any_of(pins.begin(), pins.end(),
+                                      [&](const PinView& p) { return p.drawn == layer && p.rect == bounds; });
+            if (!is_pin) {
+                lef.obstructions.push_back({name, bounds});
+            }
+        }
+    }
+    return views;
+}
+
+}  // namespace indels::cells

@@ -1,0 +1,209 @@
+#include "cells/schematic.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace indels::cells {
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::vector<std::string> split(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (in >> word) {
+        words.push_back(word);
+    }
+    return words;
+}
+
+// Joins '+' continuation lines and drops comments, keeping each statement's first line number.
+std::vector<std::pair<int, std::string>> statements(std::istream& in) {
+    std::vector<std::pair<int, std::string>> result;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::size_t dollar = line.find('$');
+        if (dollar != std::string::npos) {
+            line = line.substr(0, dollar);
+        }
+        std::size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '*') {
+            continue;
+        }
+        line = line.substr(first);
+        if (line[0] == '+') {
+            if (result.empty()) {
+                throw SchematicError("line " + std::to_string(number) +
+                                     ": continuation with nothing to continue");
+            }
+            result.back().second += " " + line.substr(1);
+        } else {
+            result.emplace_back(number, line);
+        }
+    }
+    return result;
+}
+
+}  // namespace
+
+geom::Coord parse_length(const std::string& text) {
+    static const std::map<char, int> scale = {{'u', -6}, {'n', -9}, {'p', -12}, {'m', -3}};
+    std::string body = lower(text);
+    int exponent = 0;
+    std::size_t e = body.find('e');
+    if (e != std::string::npos) {
+        try {
+            std::size_t used = 0;
+            exponent = std::stoi(body.substr(e + 1), &used);
+            if (used != body.size() - e - 1) {
+                throw SchematicError("");
+            }
+        } catch (const std::exception&) {
+            throw SchematicError("cannot read the length '" + text + "'");
+        }
+        body = body.substr(0, e);
+    } else if (!body.empty() && scale.count(body.back())) {
+        exponent = scale.at(body.back());
+        body.pop_back();
+    }
+    std::size_t point = body.find('.');
+    std::string digits = body;
+    if (point != std::string::npos) {
+        digits = body.substr(0, point) + body.substr(point + 1);
+        exponent -= static_cast<int>(body.size() - point - 1);
+    }
+    if (digits.empty() || !std::all_of(digits.begin(), digits.end(), ::isdigit)) {
+        throw SchematicError("cannot read the length '" + text + "'");
+    }
+    // Value is digits x 10^exponent metres; nanometres need exponent + 9.
+    int shift = exponent + 9;
+    while (shift < 0) {
+        if (digits.size() <= 1 || digits.back() != '0') {
+            if (std::all_of(digits.begin(), digits.end(), [](char c) { return c == '0'; })) {
+                return 0;
+            }
+            throw SchematicError("the length '" + text + "' is not a whole number of nanometres");
+        }
+        digits.pop_back();
+        ++shift;
+    }
+    digits.append(static_cast<std::size_t>(shift), '0');
+    if (digits.size() > 15) {
+        throw SchematicError("the length '" + text + "' is too large");
+    }
+    return std::stoll(digits);
+}
+
+Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
+    std::ifstream in(path);
+    if (!in) {
+        throw SchematicError(path + ": cannot read the schematic");
+    }
+    Subcircuit result;
+    result.path = path;
+    bool inside = false;
+    bool found = false;
+    for (const auto& [number, text] : statements(in)) {
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        std::vector<std::string> words = split(text);
+        std::string keyword = lower(words[0]);
+        if (keyword == ".subckt") {
+            if (words.size() < 2) {
+                throw SchematicError(where + ".subckt without a name");
+            }
+            if (inside) {
+                throw SchematicError(where + ".subckt " + name + " has no .ends before this line");
+            }
+            if (words[1] == name) {
+                if (found) {
+                    throw SchematicError(where + "a second .subckt " + name);
+                }
+                inside = found = true;
+                result.name = name;
+                result.ports.assign(words.begin() + 2, words.end());
+            }
+            continue;
+        }
+        if (keyword == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside) {
+            continue;
+        }
+        if (keyword[0] != 'x' && keyword[0] != 'm') {
+            throw SchematicError(where + "only MOS devices are read, not '" + words[0] + "'");
+        }
+        std::vector<std::string> nodes;
+        std::map<std::string, std::string> parameters;
+        for (std::size_t i = 1; i < words.size(); ++i) {
+            std::size_t equals = words[i].find('=');
+            if (equals == std::string::npos) {
+                if (!parameters.empty()) {
+                    throw SchematicError(where + "a node after the parameters");
+                }
+                nodes.push_back(words[i]);
+            } else {
+                parameters[lower(words[i].substr(0, equals))] = words[i].substr(equals + 1);
+            }
+        }
+        if (nodes.size() != 5) {
+            throw SchematicError(where + words[0] + " needs drain, gate, source, bulk and model");
+        }
+        Device device;
+        device.name = words[0];
+        device.drain = nodes[0];
+        device.gate = nodes[1];
+        device.source = nodes[2];
+        device.bulk = nodes[3];
+        device.model = nodes[4];
+        device.line = number;
+        if (device.model != "sg13_lv_nmos" && device.model != "sg13_lv_pmos") {
+            throw SchematicError(where + "unknown device model '" + device.model + "'");
+        }
+        for (const char* key : {"w", "l"}) {
+            if (!parameters.count(key)) {
+                throw SchematicError(where + device.name + " has no " + key);
+            }
+        }
+        try {
+            device.width = parse_length(parameters["w"]);
+            device.length = parse_length(parameters["l"]);
+            geom::on_grid(device.width, device.name + " w");
+            geom::on_grid(device.length, device.name + " l");
+        } catch (const std::exception& error) {
+            throw SchematicError(where + error.what());
+        }
+        for (auto [key, target] : {std::pair<const char*, int*>{"ng", &device.fingers},
+                                   std::pair<const char*, int*>{"m", &device.multiplier}}) {
+            if (parameters.count(key)) {
+                try {
+                    *target = std::stoi(parameters[key]);
+                } catch (const std::exception&) {
+                    throw SchematicError(where + "cannot read " + key + "=" + parameters[key]);
+                }
+            }
+        }
+        result.devices.push_back(device);
+    }
+    if (!found) {
+        throw SchematicError(path + ": no .subckt " + name);
+    }
+    if (inside) {
+        throw SchematicError(path + ": .subckt " + name + " has no .ends");
+    }
+    return result;
+}
+
+}  // namespace indels::cells

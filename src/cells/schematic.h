@@ -1,0 +1,41 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "geom/geometry.h"
+
+namespace indels::cells {
+
+class SchematicError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Device {
+    std::string name;
+    std::string model;
+    std::string drain, gate, source, bulk;
+    geom::Coord width = 0;   // nm
+    geom::Coord length = 0;  // nm
+    int fingers = 1;
+    int multiplier = 1;
+    int line = 0;
+};
+
+struct Subcircuit {
+    std::string path;
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Device> devices;
+};
+
+// Reads one .subckt of MOS devices from a SPICE file. Sizes must be whole
+// nanometres on the manufacturing grid.
+Subcircuit read_subcircuit(const std::string& path, const std::string& name);
+
+// "0.42u" or "420n" or "4.2e-7" in nanometres; throws when not a whole nanometre.
+geom::Coord parse_length(const std::string& text);
+
+}  // namespace indels::cells

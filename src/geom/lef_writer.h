@@ -1,0 +1,39 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "geom/geometry.h"
+
+namespace indels::geom {
+
+struct LefShape {
+    std::string layer;  // routing layer name, as in the kit's technology LEF
+    Rect rect;
+};
+
+struct LefPin {
+    std::string name;
+    std::string direction;  // INPUT, OUTPUT, INOUT
+    std::string use;        // SIGNAL, POWER, GROUND
+    std::vector<LefShape> shapes;
+};
+
+struct LefMacro {
+    std::string name;
+    std::string macro_class = "CORE";
+    std::string site;
+    Coord width = 0;
+    Coord height = 0;
+    std::vector<LefPin> pins;
+    std::vector<LefShape> obstructions;
+};
+
+std::string lef_site(const std::string& name, Coord width, Coord height);
+std::string lef_macro(const LefMacro& macro);
+
+// Writes the text whole or not at all.
+void write_text(const std::string& path, const std::string& text);
+
+}  // namespace indels::geom
