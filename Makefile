@@ -4,7 +4,7 @@ TOOL_BUILD ?= build/tool
 TOOL := $(TOOL_BUILD)/indels
 CELLS := dly_hf1 dly_hf2
 
-.PHONY: all tool cells test ctest pytest signoff pending clean
+.PHONY: all tool cells views test ctest pytest signoff pending clean
 
 all: tool cells
 
@@ -21,6 +21,11 @@ cells: tool
 		echo "$(TOOL) cell $$cell -o build/$$cell.gds"; \
 		$(TOOL) cell $$cell -o build/$$cell.gds || exit 1; \
 	done
+
+# Copies the rebuilt LEF into lef/, where signoff's rebuilt check holds them.
+views: cells
+	@mkdir -p lef
+	cp build/indels_site.lef $(foreach cell,$(CELLS),build/$(cell).lef) lef/
 
 # TESTS AND SIGN-OFF
 test: all ctest pytest signoff pending

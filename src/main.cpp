@@ -75,12 +75,22 @@ int cell_command(Arguments arguments) {
     indels::cells::CellViews views = indels::cells::build_cell(name, sources, layer_map);
 
     // Build every text first so that a failure leaves no output behind.
-    std::string lef = indels::geom::lef_macro(views.abstract);
+    std::string lef = indels::geom::lef_macro(views.abstract, "indels cell " + name + " from its schematic");
     std::string dumped = indels::geom::dump(*views.layout);
-    indels::geom::write_gds(output, name, {views.layout.get()});
-    indels::geom::write_text(sibling(output, ".lef"), lef);
-    if (!dump.empty()) {
-        indels::geom::write_text(dump, dumped);
+    std::vector<std::string> written;
+    try {
+        indels::geom::write_gds(output, name, {views.layout.get()});
+        written.push_back(output);
+        indels::geom::write_text(sibling(output, ".lef"), lef);
+        written.push_back(sibling(output, ".lef"));
+        if (!dump.empty()) {
+            indels::geom::write_text(dump, dumped);
+        }
+    } catch (...) {
+        for (const std::string& path : written) {
+            std::filesystem::remove(path);
+        }
+        throw;
     }
     return 0;
 }
@@ -90,7 +100,8 @@ int site_command(Arguments arguments) {
     no_leftovers(arguments);
     namespace slice = indels::tech::slice;
     indels::geom::write_text(output,
-                             indels::geom::lef_site(slice::kSiteName, slice::kSiteWidth, slice::kHeight));
+                             indels::geom::lef_site(slice::kSiteName, slice::kSiteWidth, slice::kHeight,
+                                                    "indels site"));
     return 0;
 }
 

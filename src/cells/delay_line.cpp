@@ -104,6 +104,10 @@ std::vector<Stage> trace_stages(const Subcircuit& schematic) {
             throw SchematicError(stage_where(schematic, d) + " bulk must be " +
                                  (nmos ? "VSS" : "VDD"));
         }
+        if (d.length < r::Gat_a) {
+            throw SchematicError(stage_where(schematic, d) + " length " + std::to_string(d.length) +
+                                 " nm is below Gat.a, " + std::to_string(r::Gat_a) + " nm");
+        }
         if (d.fingers != 1 || d.multiplier != 1) {
             throw SchematicError(stage_where(schematic, d) +
                                  " has fingers or a multiplier, which this generator does not draw");

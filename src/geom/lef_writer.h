@@ -30,8 +30,10 @@ struct LefMacro {
     std::vector<LefShape> obstructions;
 };
 
-std::string lef_site(const std::string& name, Coord width, Coord height);
-std::string lef_macro(const LefMacro& macro);
+// Each text opens with a comment naming the command that generated it.
+std::string lef_site(const std::string& name, Coord width, Coord height,
+                     const std::string& generator);
+std::string lef_macro(const LefMacro& macro, const std::string& generator);
 
 // Writes the text whole or not at all.
 void write_text(const std::string& path, const std::string& text);

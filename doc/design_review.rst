@@ -1,0 +1,212 @@
+Design review findings
+======================
+
+This table follows the fifteen findings of the plan's design review into
+this repository. For each one it gives the case that failed, its severity,
+the change the plan made, and the test or run that now covers it. A finding
+whose test is not written yet names its row in ``signoff/pending``. We last
+brought the table up to date with the work that built the geometry core, the
+generator, layouts and schematics of dly_hf1 and dly_hf2, the
+``hold_fix_short_l`` fault and the first sign-off of these two cells in CI.
+That run passes drc, abutment, lvs, pex, lef, original and logic for both
+cells. No Liberty, bench, pdly4, tgff6, slice, rxcap8, margin command,
+OpenROAD flow, trim register or rxcap8 configuration exists yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 27 33 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - high
+     - If VDDQ rises before VDD, the PMOS sources of the delay cells
+       forward-bias into their n-well, which can back-power VDD or latch up.
+     - VDDQ may never lead VDD by more than 0.3 V. A power-up bench holds
+       that lead and bounds the current into the well with a locked row.
+       A separate VDDQ well was rejected because its spacing breaks abutment.
+     - No test yet. Pending row ``plan:bench:powerup``.
+   * - 2
+     - high
+     - Setup and hold searches on the whole extracted rxcap8 take far more
+       CPU time than CI can give them.
+     - Searches run on one extracted slice, eight copies to a transient,
+       seeded from the Liberty value. One transient of the block adds each
+       bit's offsets. A direct search on the whole block checks the method
+       once.
+     - No test yet. Pending rows ``plan:command:margin`` and
+       ``plan:bench:margin``.
+   * - 3
+     - high
+     - A budget set for an 8-core machine overruns on a 2-core CI machine.
+     - The budget is counted in CPU-minutes, 100 at most for all of CI.
+       Every stage is measured and the figures are kept current.
+     - Covered. The CI stage table in the README gives each stage's measured
+       CPU and wall time.
+   * - 4
+     - high
+     - With data that never changes before CLK, hold cannot fail, so margin
+       always picks the shortest hold-fix cell and dly_hf4 is never used.
+     - D may now change from 0.20 ns before to 0.60 ns after CLK. The
+       hold-fix targets are set so that dly_hf1 leaves hold open at fast
+       code 00, dly_hf2 closes it, and dly_hf4 breaks setup at slow code 11.
+     - No test yet. Pending rows ``plan:command:margin``,
+       ``plan:bench:margin`` and ``plan:bench:capture``, and the fault row
+       ``plan:fault:worst_hold_max``.
+   * - 5
+     - high
+     - Offsets between the mux inputs of pdly4 push a clean step ratio outside
+       its limits, so the select swap fault cannot turn a pass into a fail.
+     - The mux is symmetric, with a one-hot decode, identical pass stages,
+       one shared output stage and identical wiring. The line input is
+       buffered. The S0 step is at least 20 ps at every corner.
+     - No test yet. Pending rows ``plan:cell:pdly4``, ``plan:bench:trim``
+       and ``plan:fault:pdly4_select_swap``.
+   * - 6
+     - medium
+     - At an FO4 load the output stage sets the peak supply current, so the
+       quiet-supply row judges output width and the bump row cannot fail.
+     - Each delay cell drives the load it sees in the slice and must beat the
+       lower peak of the two kit chains that bracket its delay by 30%. The
+       per-cell bump is reported only. With all bits toggling, no trimmed
+       delay may shift by more than half an S0 step.
+     - No test yet. Pending rows ``plan:bench:noise_dly_hf1``,
+       ``plan:bench:noise_dly_hf2`` and ``plan:bench:block_noise``.
+   * - 7
+     - medium
+     - A cell whose delay has no kit chain close to it fails the quiet-supply
+       row for a reason that has nothing to do with current.
+     - The closeness rule is dropped for the bracketing pair of finding 6.
+       pdly4 is measured at code 11.
+     - No test yet. Pending rows ``plan:bench:noise_dly_hf1`` and
+       ``plan:bench:noise_dly_hf2``.
+   * - 8
+     - medium
+     - An SDC without its maximum input delay leaves OpenSTA with no setup
+       path and a clean exit, so the agreement row compares hold alone and
+       passes.
+     - The margin bench prints the period, uncertainty, input delays,
+       transition and the endpoints each tool judged, and locked rows bind
+       them. A missing or infinite slack fails.
+     - No test yet. Pending rows ``plan:command:margin``,
+       ``plan:bench:margin`` and ``plan:config:rxcap8``.
+   * - 9
+     - medium
+     - A search whose bracket misses the 5% push-out point settles on the
+       bracket end and writes a setup or hold near 0 ps.
+     - Both ends are simulated first and must pass and fail. The bracket
+       widens a bounded number of times, after which the run fails and
+       writes no value.
+     - No test yet. Pending row ``plan:command:char``.
+   * - 10
+     - medium
+     - The ORFS grid joins only VDD and VSS and rxcap8's rails are loose
+       pieces, so rxcap8 floats in rxfront and its routed LVS fails.
+     - ``indels tile`` joins every supply and brings VDD, VSS and VDDQ out as
+       Metal5 straps. rxfront has its own grid script with a macro grid, a
+       VDDQ net and a VDDQ pin.
+     - No test yet. Pending rows ``plan:block:rxcap8`` and
+       ``plan:block:rxfront``.
+   * - 11
+     - medium
+     - A CI order that signs off the soft block before tgff6 exists cannot
+       run, because the routed check needs every row cell of the
+       configuration.
+     - The soft block is generated from the cells that exist. CI signs off
+       the library first and stops on failure, then rxcap8.
+     - Partly covered. The Makefile builds the central cells first and CI
+       signs off the library configuration. The soft block and the rxcap8
+       configuration are not built. Pending rows ``plan:block:soft`` and
+       ``plan:config:rxcap8``.
+   * - 12
+     - low
+     - A fault that shortens a gate by a percentage lands off the 5 nm grid,
+       and a fault patched into the schematic changes both views so LVS stays
+       clean.
+     - Only the generator changes, drawing one gate short by the smallest
+       whole number of 5 nm steps above 1% of its L. That is 10 nm on one
+       stage-2 gate of dly_hf2 (L = 0.50 µm).
+     - Covered. The ``[[fault]]`` entry for
+       ``tests/faults/hold_fix_short_l.patch`` in the library configuration
+       expects ``lvs:dly_hf2`` to fail. The schematic is left untouched.
+   * - 13
+     - low
+     - The thesis prints rounded sizing values that its own equations do not
+       give, so a tight test against the print fails correct code.
+     - The solver is tested tightly against the equations' solution
+       (x = 3.77, f = 2.12, Cin2 = 2.12 Cmin) and within 5% against the
+       printed values.
+     - No test yet. Pending rows ``plan:command:size`` and
+       ``plan:cell:tgff6``.
+   * - 14
+     - low
+     - A fixed race-immunity limit sits below the clock uncertainty and far
+       under what the kit flip-flop achieves.
+     - tgff6's R must be at least half of sg13g2_dfrbp_1's R in the same
+       bench, at every corner.
+     - No test yet. Pending rows ``plan:cell:tgff6``, ``plan:bench:flop``
+       and ``plan:bench:fo4``.
+   * - 15
+     - low
+     - Pending rows for unbuilt parts name signoff items that do not fail,
+       and signoff fails such rows.
+     - Unbuilt parts go under keys starting with ``plan:``, which signoff
+       leaves to us. Rows under a configuration's name stand only for items
+       that fail.
+     - Covered. ``signoff/pending`` lists every unbuilt part under ``plan:``
+       and every failing signoff item under ``indels:``, and ``make test``
+       prints it.
+
+Trim register from the second review
+------------------------------------
+
+Case 1 of the issue "Cases from a second review of the plan" finds that the
+plan, section Placement and routing, calls the trim register only a 16-bit
+shift register with parallel outputs. Its clock, its hold condition and its
+bit order are left open. The case was worked on paper and nothing was
+simulated. It holds for the plan as written.
+
+- If the register shifts on CLK with no enable, the trim codes move on every
+  sample.
+- If the register interleaves the two bits of each slice while the user sends
+  all of S1 and then all of S0, the codes land on the wrong slices. A user who
+  wants slice 7 alone at code 11 sends ones in bits 15 and 7. An interleaved
+  register loads them as S1[7] and S1[3], so slices 7 and 3 both get code 10.
+
+We adopt the rule below. The register is not built yet, and its pending row is
+``plan:register:trim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Rule
+   * - TRIM_DIN
+     - input
+     - Serial trim data.
+   * - TRIM_CLK
+     - input
+     - The register's own shift clock, separate from CLK.
+   * - TRIM_EN
+     - input
+     - Shift enable. It is low, the idle state, whenever CLK samples, so the
+       outputs hold still while the block samples.
+   * - S1[7:0], S0[7:0]
+     - output
+     - Trim code of each slice, driven to rxcap8.
+
+The first bit sent ends in S1[7] and the last in S0[0]. The user sends
+S1[7:0] MSB first, then S0[7:0] MSB first. The two bits of a slice are not
+interleaved.
+
+The test to come loads unequal codes through rxfront, for example slice 7 at
+11, slice 3 at 01 and every other slice at 00, and checks S1 and S0 of every
+slice.

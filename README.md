@@ -1,0 +1,69 @@
+# INDELS
+
+INDELS (IN-slice DELay Slices) is a library of pitch-matched cells for the IHP SG13G2 kit. The cells build the retiming front end of a radar receiver's ADC interface: hold-fix delays, a programmable delay, a capture flop and the slice cells, tiled into the 8-bit block rxcap8. The plan is kept beside this repository as the architecture note, with its design review. `doc/design_review.rst` tracks each review finding here.
+
+## Cells
+
+Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD and VSS rails on Metal1, signal pins on Metal2 tracks and the quiet supply VDDQ on one reserved Metal3 track. The tool `indels` draws each layout from its schematic in `cells/`.
+
+| cell | function | supply | pins | sites | area |
+|---|---|---|---|---|---|
+| dly_hf1 | X = A, hold-fix delay, target 0.18 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 6 | 14.515 µm² |
+| dly_hf2 | X = A, hold-fix delay, target 0.35 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 7 | 16.934 µm² |
+
+Both are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
+
+The other cells of the plan, the slice, rxcap8, the routed blocks, the benches and the studies are not built yet. Each has a `plan:` row in `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| cmake, g++ 12 | the C++17 tool `indels` |
+| Python 3.11 with pytest, klayout and gdstk | tests and the writer check |
+| ngspice 45, Magic, Netgen, KLayout | used by `signoff` |
+| the IHP SG13G2 kit under `PDK_ROOT` | layer names (`sg13g2.lyp`), rules, models and the kit's cells for comparison |
+
+## Use
+
+On a fresh machine, from the repository root:
+
+| command | does |
+|---|---|
+| `make` | builds the tool and every cell's GDS and LEF into `build/` |
+| `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
+
+`make views` copies the rebuilt LEF into `lef/`, which signoff's rebuilt check compares with each new build. `.ci/run` installs what the project uses and calls `make test`.
+
+The tool's commands:
+
+```
+indels cell dly_hf2 -o build/dly_hf2.gds    # GDS and build/dly_hf2.lef
+indels site -o build/indels_site.lef        # the site definition
+```
+
+A coordinate off the 5 nm grid, an unknown layer name or a schematic the generator can't draw is an error that names the file and the fault, and leaves no output behind.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `src/geom` | integer-nanometre geometry, GDSII and LEF writers |
+| `src/tech` | the kit's layers by name, rule values, the slice template |
+| `src/devices` | transistor strips (fingers and series stacks), taps, contacts and vias |
+| `src/cells` | schematic reader and the delay-line generator |
+| `cells` | schematics and Verilog models |
+| `lef` | committed LEF, equal to the rebuilt ones |
+| `python/indels_sim` | the GDS writer check |
+| `signoff` | configuration, locked limits and the pending list |
+| `tests` | pytest and C++ tests, `cases` (written here), `faults` |
+| `doc` | design review table |
+
+## Faults
+
+`tests/faults/hold_fix_short_l.patch` makes the generator draw one 0.50 µm gate of dly_hf2 10 nm short, the smallest whole number of 5 nm steps above 1% of its length, and leaves the schematic alone. Its `[[fault]]` entry expects lvs of dly_hf2 to fail.
+
+## CI budget
+
+The plan allows 100 CPU-minutes for all of CI.
