@@ -74,8 +74,9 @@ StripPlan plan_strip(Coord first_column_x, const std::vector<Coord>& gate_length
         throw GeometryError("a strip needs at least one gate");
     }
     if (contacted_gaps.size() + 1 != gate_lengths.size()) {
-        throw GeometryError("a strip of " + std::to_string(gate_lengths.size()) +
-                            " gates has " + std::to_string(gate_lengths.size() - 1) + " gaps");
+        throw GeometryError("a strip of " + std::to_string(gate_lengths.size()) + " gates has " +
+                            std::to_string(gate_lengths.size() - 1) + " gaps, not " +
+                            std::to_string(contacted_gaps.size()));
     }
     StripPlan plan;
     plan.active_left = first_column_x - r::Cnt_a / 2 - r::Cnt_c;
