@@ -2,6 +2,7 @@ import re
 import struct
 import subprocess
 import time
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -25,7 +26,7 @@ from indels_sim.gds_check import (
 REPOSITORY = Path(__file__).resolve().parents[1]
 TOOL = REPOSITORY / "build" / "tool" / "indels"
 CASES = REPOSITORY / "tests" / "cases" / "gds"
-CELLS = ["dly_hf1", "dly_hf2"]
+CELLS = tomllib.loads((REPOSITORY / "signoff" / "indels.toml").read_text())["library"]["cells"]
 FIXED_STAMP = (2000, 1, 1, 0, 0, 0) * 2
 
 
