@@ -28,7 +28,7 @@ views: cells
 	cp build/indels_site.lef $(foreach cell,$(CELLS),build/$(cell).lef) lef/
 
 # TESTS AND SIGN-OFF
-test: all ctest pytest signoff pending
+test: all ctest pytest signoff
 
 ctest: tool
 	ctest --test-dir $(TOOL_BUILD) --output-on-failure
@@ -36,8 +36,10 @@ ctest: tool
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Prints the pending list whatever the verdict, then passes the verdict on.
 signoff: all
-	signoff run signoff/indels.toml
+	@status=0; signoff run signoff/indels.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

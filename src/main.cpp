@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cells/cell_views.h"
+#include "geom/files.h"
 #include "geom/gds_writer.h"
 #include "geom/lef_writer.h"
 #include "tech/template.h"
@@ -81,10 +82,10 @@ int cell_command(Arguments arguments) {
     try {
         indels::geom::write_gds(output, name, {views.layout.get()});
         written.push_back(output);
-        indels::geom::write_text(sibling(output, ".lef"), lef);
+        indels::geom::write_file(sibling(output, ".lef"), lef);
         written.push_back(sibling(output, ".lef"));
         if (!dump.empty()) {
-            indels::geom::write_text(dump, dumped);
+            indels::geom::write_file(dump, dumped);
         }
     } catch (...) {
         for (const std::string& path : written) {
@@ -99,7 +100,7 @@ int site_command(Arguments arguments) {
     std::string output = take(arguments, "-o", true);
     no_leftovers(arguments);
     namespace slice = indels::tech::slice;
-    indels::geom::write_text(output,
+    indels::geom::write_file(output,
                              indels::geom::lef_site(slice::kSiteName, slice::kSiteWidth, slice::kHeight,
                                                     "indels site"));
     return 0;

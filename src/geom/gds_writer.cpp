@@ -1,9 +1,9 @@
 #include "geom/gds_writer.h"
 
+#include "geom/files.h"
+
 #include <cmath>
 #include <cstdint>
-#include <cstdio>
-#include <fstream>
 #include <set>
 
 namespace indels::geom {
@@ -216,23 +216,7 @@ std::string gds_bytes(const std::string& library, const std::vector<const Cell*>
 
 void write_gds(const std::string& path, const std::string& library,
                const std::vector<const Cell*>& cells) {
-    std::string bytes = gds_bytes(library, cells);
-    std::string partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) {
-            throw std::runtime_error(path + ": cannot open for writing");
-        }
-        out.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
-        if (!out) {
-            std::remove(partial.c_str());
-            throw std::runtime_error(path + ": write failed");
-        }
-    }
-    if (std::rename(partial.c_str(), path.c_str()) != 0) {
-        std::remove(partial.c_str());
-        throw std::runtime_error(path + ": cannot move the finished file into place");
-    }
+    write_file(path, gds_bytes(library, cells));
 }
 
 }  // namespace indels::geom

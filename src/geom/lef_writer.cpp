@@ -1,7 +1,6 @@
 #include "geom/lef_writer.h"
 
 #include <cstdio>
-#include <fstream>
 #include <sstream>
 
 namespace indels::geom {
@@ -101,25 +100,6 @@ std::string lef_macro(const LefMacro& macro, const std::string& generator) {
     out << "END " << macro.name << "\n\n"
         << "END LIBRARY\n";
     return out.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::string partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::trunc);
-        if (!out) {
-            throw std::runtime_error(path + ": cannot open for writing");
-        }
-        out << text;
-        if (!out) {
-            std::remove(partial.c_str());
-            throw std::runtime_error(path + ": write failed");
-        }
-    }
-    if (std::rename(partial.c_str(), path.c_str()) != 0) {
-        std::remove(partial.c_str());
-        throw std::runtime_error(path + ": cannot move the finished file into place");
-    }
 }
 
 }  // namespace indels::geom

@@ -35,7 +35,4 @@ std::string lef_site(const std::string& name, Coord width, Coord height,
                      const std::string& generator);
 std::string lef_macro(const LefMacro& macro, const std::string& generator);
 
-// Writes the text whole or not at all.
-void write_text(const std::string& path, const std::string& text);
-
 }  // namespace indels::geom
