@@ -93,13 +93,18 @@ def schematic_copy(folder: Path, edit) -> tuple[Path, int]:
     return copy, number
 
 
-def nmos_parameter(key: str, value: str):
+def device_parameter(device: str, key: str, value: str):
     def edit(lines, index):
+        index = next(i for i, line in enumerate(lines) if line.startswith(f"{device} "))
         old = re.search(rf" {key}=\S+", lines[index])
-        assert old, f"XMN1 has no {key}"
+        assert old, f"{device} has no {key}"
         edited = lines[index].replace(old[0], f" {key}={value}", 1)
         return lines[:index] + [edited] + lines[index + 1:]
     return edit
+
+
+def nmos_parameter(key: str, value: str):
+    return device_parameter("XMN1", key, value)
 
 
 def nmos_width(width: str):
@@ -131,6 +136,30 @@ def test_gate_below_kit_minimum_fails(tmp_path):
 
     run, output = run_tool(tmp_path, "--schematic", str(copy))
     assert_clean_failure(run, output, f"{copy}:{number}: XMN1")
+
+
+# The template holds 1730 nm of NMOS below the well line and of PMOS above it, and a
+# contact needs 300 nm of diffusion.
+@pytest.mark.parametrize("device", ["XMN1", "XMP1", "XMN2", "XMP2"])
+@pytest.mark.parametrize("width", ["0.30u", "1.73u"])
+def test_width_at_template_limits_builds(tmp_path, device, width):
+    copy, _ = schematic_copy(tmp_path, device_parameter(device, "w", width))
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_success(run, output)
+
+
+@pytest.mark.parametrize("device", ["XMN1", "XMP1", "XMN2", "XMP2"])
+@pytest.mark.parametrize("width, message", [
+    ("0.295u", "narrower than one contact needs"),
+    ("1.735u", "wider than the slice template holds"),
+])
+def test_width_past_template_limits_fails(tmp_path, device, width, message):
+    copy, _ = schematic_copy(tmp_path, device_parameter(device, "w", width))
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_clean_failure(run, output, f"{copy}: the stage driven by")
+    assert message in run.stderr
 
 
 def test_schematic_without_ends_fails(tmp_path):

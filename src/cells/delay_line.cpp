@@ -26,15 +26,18 @@ constexpr Coord kPmosBottom = slice::kWellLine + r::NW_c;
 constexpr Coord kBandY = slice::kWellLine;
 constexpr Coord kBandHalf = 110;  // Metal1 of the band, 220 nm wide
 constexpr Coord kPolyPadHalf = r::Cnt_a / 2 + r::Cnt_d;
-constexpr Coord kTapHalf = 150;
+constexpr Coord kTapHalf = devices::kTapHalfHeight;
 constexpr Coord kRailHalf = slice::kRailWidth / 2;
 constexpr Coord kNtapY = slice::kHeight;
 constexpr Coord kPsdTop = kNtapY - kTapHalf - r::pSD_d1;
 
-// Drains keep M1.b from the rails and Activ keeps pSD.c under the PMOS implant.
-constexpr Coord kNmosBottomLimit = kRailHalf + r::M1_b - r::Cnt_c + r::M1_c1;
+// Drains keep M1.b from the rails. NMOS gates keep pSD.j from the ptap1 implant,
+// and PMOS gates keep pSD.i and their Activ pSD.c inside the PMOS implant.
+constexpr Coord kNmosBottomLimit = std::max(kRailHalf + r::M1_b - r::Cnt_c + r::M1_c1,
+                                            devices::kTapImplantHalfHeight + r::pSD_j);
 constexpr Coord kPmosTopLimit =
-    std::min(slice::kHeight - kRailHalf - r::M1_b + r::Cnt_c - r::M1_c1, kPsdTop - r::pSD_c);
+    std::min({slice::kHeight - kRailHalf - r::M1_b + r::Cnt_c - r::M1_c1, kPsdTop - r::pSD_c,
+              kPsdTop - r::pSD_i});
 constexpr Coord kMinWidth = r::Cnt_a + 2 * r::Cnt_c;
 
 constexpr Coord kPinBottom = 1480;
@@ -46,7 +49,7 @@ constexpr Coord kDrainStripHalf = r::Cnt_a / 2;
 constexpr Coord kStackPadHalfX = 150;
 constexpr Coord kStackPadHalfY = 250;
 constexpr Coord kEdgeMargin = 110;  // Activ from the cell side, inside the pSD overhang
-constexpr Coord kImplantOverhang = 70;
+constexpr Coord kImplantOverhang = devices::kTapImplantOverhang;
 
 std::string stage_where(const Subcircuit& schematic, const Device& device) {
     return schematic.path + ":" + std::to_string(device.line) + ": " + device.name;

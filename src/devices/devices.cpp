@@ -20,8 +20,8 @@ Coord floor_to_grid(Coord value) {
 }
 
 void tap_strip(Cell& cell, const tech::Layers& layers, Coord left, Coord right, Coord centre_y) {
-    constexpr Coord half = 150;  // Activ 300 nm high, centred on the rail
-    cell.add(layers.activ, Rect(left, centre_y - half, right, centre_y + half));
+    cell.add(layers.activ,
+             Rect(left, centre_y - kTapHalfHeight, right, centre_y + kTapHalfHeight));
     for (Coord x = left + tech::slice::kSiteWidth / 2; x < right; x += tech::slice::kSiteWidth) {
         contact(cell, layers, {x, centre_y});
     }
@@ -133,8 +133,8 @@ void draw_strip(Cell& cell, const tech::Layers& layers, const StripPlan& plan,
 
 void ptap1(Cell& cell, const tech::Layers& layers, Coord left, Coord right, Coord centre_y) {
     tap_strip(cell, layers, left, right, centre_y);
-    constexpr Coord half = 180;
-    cell.add(layers.psd, Rect(left - 70, centre_y - half, right + 70, centre_y + half));
+    cell.add(layers.psd, Rect(left - kTapImplantOverhang, centre_y - kTapImplantHalfHeight,
+                              right + kTapImplantOverhang, centre_y + kTapImplantHalfHeight));
 }
 
 void ntap1(Cell& cell, const tech::Layers& layers, Coord left, Coord right, Coord centre_y) {

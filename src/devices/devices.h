@@ -45,6 +45,9 @@ void draw_strip(Cell& cell, const tech::Layers& layers, const StripPlan& plan,
 // TAPS
 // ptap1 under the VSS rail and ntap1 under the VDD rail, from left to right,
 // with a contact at the centre of every site.
+constexpr Coord kTapHalfHeight = 150;     // Activ about the rail's centre line
+constexpr Coord kTapImplantHalfHeight = 180;  // pSD of a ptap1
+constexpr Coord kTapImplantOverhang = 70;     // pSD past the strip's ends
 void ptap1(Cell& cell, const tech::Layers& layers, Coord left, Coord right, Coord centre_y);
 void ntap1(Cell& cell, const tech::Layers& layers, Coord left, Coord right, Coord centre_y);
 
