@@ -58,7 +58,7 @@ A coordinate off the 5 nm grid, an unknown layer name or a schematic the generat
 | `python/indels_sim` | the GDS writer check |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
-| `doc` | design review table |
+| `doc` | design review table, note on the hold-fix delay cells |
 
 ## Faults
 
