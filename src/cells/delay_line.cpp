@@ -40,14 +40,19 @@ constexpr Coord kPmosTopLimit =
               kPsdTop - r::pSD_i});
 constexpr Coord kMinWidth = r::Cnt_a + 2 * r::Cnt_c;
 
-constexpr Coord kPinBottom = 1480;
-constexpr Coord kPinTop = kBandY + 160;
+// VDDQ STACK AND PINS
+// The Metal2 of each VDDQ via stack is 300 by 500 nm for M2.d, and the 1.2 um pins
+// stop M2.b below it.
+constexpr Coord kStackPadHalfX = 150;
+constexpr Coord kStackPadHalfY = 250;
+constexpr Coord kPinTop = slice::kVddqY - kStackPadHalfY - r::M2_b;
+constexpr Coord kPinBottom = kPinTop - 1200;
 constexpr Coord kPinHalf = r::M2_a / 2;
 constexpr Coord kViaPadHalf = r::V1_a / 2 + r::V1_c1;  // along the band
 constexpr Coord kSourceStripHalf = r::V1_a / 2 + r::V1_c;
-constexpr Coord kDrainStripHalf = r::Cnt_a / 2;
-constexpr Coord kStackPadHalfX = 150;
-constexpr Coord kStackPadHalfY = 250;
+constexpr Coord kContactStripHalf = r::Cnt_a / 2;
+static_assert(kPinTop >= kBandY + r::V1_a / 2 + r::M2_c1, "the pin must hold its Via1");
+static_assert((2 * kStackPadHalfX) * (2 * kStackPadHalfY) >= r::M2_d, "stack Metal2 below M2.d");
 constexpr Coord kEdgeMargin = 110;  // Activ from the cell side, inside the pSD overhang
 constexpr Coord kImplantOverhang = devices::kTapImplantOverhang;
 
@@ -226,7 +231,7 @@ CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& la
 
         // NMOS source to VSS
         Coord nmos_contact_top = kNmosTop - r::Cnt_c;
-        cell.add(layers.metal1, Rect(source_x - kDrainStripHalf, 0, source_x + kDrainStripHalf,
+        cell.add(layers.metal1, Rect(source_x - kContactStripHalf, 0, source_x + kContactStripHalf,
                                      nmos_contact_top + r::M1_c1));
 
         // PMOS source to VDDQ
@@ -241,10 +246,10 @@ CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& la
         devices::via2(cell, layers, {source_x, slice::kVddqY});
 
         // Drain strip across the band
-        cell.add(layers.metal1, Rect(drain_x - kDrainStripHalf, nmos_bottom + r::Cnt_c - r::M1_c1,
-                                     drain_x + kDrainStripHalf, pmos_top - r::Cnt_c + r::M1_c1));
+        cell.add(layers.metal1, Rect(drain_x - kContactStripHalf, nmos_bottom + r::Cnt_c - r::M1_c1,
+                                     drain_x + kContactStripHalf, pmos_top - r::Cnt_c + r::M1_c1));
 
-        band_from = drain_x - kDrainStripHalf;
+        band_from = drain_x - kContactStripHalf;
         source_x = drain_x + r::Cnt_a / 2 + r::Cnt_c + r::Act_b + r::Cnt_c + r::Cnt_a / 2;
     }
 
