@@ -66,17 +66,15 @@ A coordinate off the 5 nm grid, an unknown layer name or a schematic the generat
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI.
-We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 0e525eb on this project's 8-core machine, on 2026-12-19. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 4df8950 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
 
-| stage | make target | wall | CPU | plan's budget, CPU-minutes |
-|---|---|---|---|---|
-| packages | the installs of `.ci/run` | 5.6 s | 5.4 s | none given |
-| tool | `tool` | 16.9 s | 41.6 s | 3, with the cells, slice and tile |
-| cells | `cells` | 0.3 s | 0.4 s | in the above |
-| C++ tests | `ctest` | 0.3 s | 0.4 s | 4, with pytest |
-| pytest | `pytest` | 4.7 s | 3.4 s | 4 |
-| sign-off with the fault | `signoff` | 65.2 s | 119.2 s | 38, for both sign-off runs |
-| all | | 93.3 s | 170.4 s (2.8 CPU-minutes) | 100 |
+| stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
+|---|---|---|---|---|---|---|
+| tool | `tool` | 16.6 s | 41.4 s | 18.9 s | 32.7 s | 3, with the cells, slice and tile |
+| cells | `cells` | 0.3 s | 0.4 s | 0.3 s | 0.4 s | in the above |
+| C++ tests | `ctest` | 0.4 s | 0.5 s | 0.3 s | 0.4 s | 4, with pytest |
+| pytest | `pytest` | 5.2 s | 3.9 s | 4.5 s | 2.4 s | 4 |
+| sign-off with the fault | `signoff` | 57.5 s | 111.9 s | 79.0 s | 110.5 s | 38, for both sign-off runs |
+| all | | 80.0 s | 158.1 s | 103.0 s | 146.4 s | 100 |
 
-The whole `.ci/run` of the same commit, with an empty HOME and `apt-get update` included, took 89.6 s of wall time and 162.7 s of CPU time. On 2 cores the sign-off stage has less parallel work to spread, so expect its wall time to approach its CPU time.
+The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 80.2 s of wall time and 153.0 s of CPU time, which is 2.6 CPU-minutes.
