@@ -2,7 +2,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 TOOL_BUILD ?= build/tool
 TOOL := $(TOOL_BUILD)/indels
-CELLS := dly_hf1 dly_hf2
+# The library's cells are the ones that signoff/indels.toml lists.
+CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/indels.toml', 'rb'))['library']['cells']))")
+ifeq ($(strip $(CELLS)),)
+$(error cannot read the cell list from signoff/indels.toml)
+endif
 
 .PHONY: all tool cells views test ctest pytest signoff pending clean
 
@@ -39,7 +43,7 @@ pytest: all
 # Prints the pending list whatever the verdict, then passes the verdict on.
 signoff: all
 	@status=0; signoff run signoff/indels.toml || status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
