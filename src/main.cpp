@@ -1,6 +1,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -14,22 +15,47 @@ namespace {
 
 constexpr const char* kUsage =
     "usage: indels cell NAME -o OUT.gds [--schematic FILE] [--lyp FILE] [--dump FILE]\n"
-    "       indels site -o OUT.lef\n";
+    "       indels site -o OUT.lef\n"
+    "       indels --help\n";
+
+constexpr const char* kHelp =
+    "\n"
+    "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
+    "  site               writes the LEF of the row site IndelsSite\n"
+    "  -o FILE            the output, ending in .gds for cell and in .lef for site\n"
+    "  --schematic FILE   the schematic to draw, cells/NAME.spice by default\n"
+    "  --lyp FILE         the kit's layer properties, by default\n"
+    "                     $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp\n"
+    "  --dump FILE        also writes the geometry core's text dump of the layout\n"
+    "\n"
+    "A run that fails writes nothing and leaves earlier outputs as they were.\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
 
 struct Arguments {
     std::vector<std::string> words;
     std::map<std::string, std::string> options;
+    bool help = false;
 };
+
+bool is_option(const std::string& word) { return word.size() > 1 && word[0] == '-'; }
 
 Arguments parse(int argc, char** argv) {
     Arguments result;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
-        if (word.rfind("-", 0) == 0) {
-            if (i + 1 >= argc) {
-                throw std::runtime_error("option " + word + " needs a value");
+        if (word == "--help" || word == "-h") {
+            result.help = true;
+        } else if (is_option(word)) {
+            if (i + 1 >= argc || is_option(argv[i + 1])) {
+                throw UsageError("option " + word + " needs a value");
             }
-            result.options[word] = argv[++i];
+            if (!result.options.emplace(word, argv[++i]).second) {
+                throw UsageError("option " + word + " is given twice");
+            }
         } else {
             result.words.push_back(word);
         }
@@ -41,7 +67,7 @@ std::string take(Arguments& arguments, const std::string& option, bool required)
     auto found = arguments.options.find(option);
     if (found == arguments.options.end()) {
         if (required) {
-            throw std::runtime_error("missing " + option);
+            throw UsageError("missing " + option);
         }
         return "";
     }
@@ -50,55 +76,53 @@ std::string take(Arguments& arguments, const std::string& option, bool required)
     return value;
 }
 
-void no_leftovers(const Arguments& arguments) {
+void no_leftovers(const Arguments& arguments, std::size_t words) {
+    if (arguments.words.size() > words) {
+        throw UsageError(arguments.words[0] + " does not take '" + arguments.words[words] + "'");
+    }
     if (!arguments.options.empty()) {
-        throw std::runtime_error("unknown option " + arguments.options.begin()->first);
+        throw UsageError("unknown option " + arguments.options.begin()->first);
     }
 }
 
-std::string sibling(const std::string& path, const std::string& extension) {
-    return std::filesystem::path(path).replace_extension(extension).string();
+std::string output_path(Arguments& arguments, const std::string& extension) {
+    std::string output = take(arguments, "-o", true);
+    if (std::filesystem::path(output).extension() != extension) {
+        throw UsageError("the output '" + output + "' does not end in " + extension);
+    }
+    return output;
 }
 
 int cell_command(Arguments arguments) {
-    if (arguments.words.size() != 2) {
-        throw std::runtime_error("cell takes one cell name");
+    if (arguments.words.size() < 2) {
+        throw UsageError("cell needs a cell name");
     }
     std::string name = arguments.words[1];
-    std::string output = take(arguments, "-o", true);
+    std::string output = output_path(arguments, ".gds");
     indels::cells::CellSources sources;
     sources.schematic = take(arguments, "--schematic", false);
     std::string lyp = take(arguments, "--lyp", false);
     std::string dump = take(arguments, "--dump", false);
-    no_leftovers(arguments);
+    no_leftovers(arguments, 2);
 
     auto layer_map = indels::tech::LayerMap::read(lyp.empty() ? indels::tech::LayerMap::kit_path() : lyp);
     indels::cells::CellViews views = indels::cells::build_cell(name, sources, layer_map);
 
-    // Build every text first so that a failure leaves no output behind.
-    std::string lef = indels::geom::lef_macro(views.abstract, "indels cell " + name + " from its schematic");
-    std::string dumped = indels::geom::dump(*views.layout);
-    std::vector<std::string> written;
-    try {
-        indels::geom::write_gds(output, name, {views.layout.get()});
-        written.push_back(output);
-        indels::geom::write_file(sibling(output, ".lef"), lef);
-        written.push_back(sibling(output, ".lef"));
-        if (!dump.empty()) {
-            indels::geom::write_file(dump, dumped);
-        }
-    } catch (...) {
-        for (const std::string& path : written) {
-            std::filesystem::remove(path);
-        }
-        throw;
+    std::vector<indels::geom::OutputFile> files = {
+        {output, indels::geom::gds_bytes(name, {views.layout.get()})},
+        {std::filesystem::path(output).replace_extension(".lef").string(),
+         indels::geom::lef_macro(views.abstract, "indels cell " + name + " from its schematic")},
+    };
+    if (!dump.empty()) {
+        files.push_back({dump, indels::geom::dump(*views.layout)});
     }
+    indels::geom::write_files(files);
     return 0;
 }
 
 int site_command(Arguments arguments) {
-    std::string output = take(arguments, "-o", true);
-    no_leftovers(arguments);
+    std::string output = output_path(arguments, ".lef");
+    no_leftovers(arguments, 1);
     namespace slice = indels::tech::slice;
     indels::geom::write_file(output,
                              indels::geom::lef_site(slice::kSiteName, slice::kSiteWidth, slice::kHeight,
@@ -111,9 +135,12 @@ int site_command(Arguments arguments) {
 int main(int argc, char** argv) {
     try {
         Arguments arguments = parse(argc, argv);
+        if (arguments.help) {
+            std::cout << kUsage << kHelp;
+            return 0;
+        }
         if (arguments.words.empty()) {
-            std::cerr << kUsage;
-            return 2;
+            throw UsageError("no command given");
         }
         const std::string& command = arguments.words[0];
         if (command == "cell") {
@@ -122,7 +149,9 @@ int main(int argc, char** argv) {
         if (command == "site") {
             return site_command(arguments);
         }
-        std::cerr << "indels: unknown command '" << command << "'\n" << kUsage;
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::cerr << "indels: " << error.what() << "\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {
         std::cerr << "indels: " << error.what() << "\n";

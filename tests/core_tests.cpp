@@ -9,6 +9,7 @@
 #include "cells/delay_line.h"
 #include "cells/schematic.h"
 #include "devices/devices.h"
+#include "geom/files.h"
 #include "geom/gds_writer.h"
 #include "geom/geometry.h"
 #include "tech/layers.h"
@@ -355,8 +356,23 @@ void reader_cases() {
     std::string twice = write_file("cut_twice.spice", head + nmos + ".ends cut\n" + head + ".ends cut\n");
     CHECK_THROWS_WITH(SchematicError, "a second .subckt", cells::read_subcircuit(twice, "cut"));
 
+    cells::Subcircuit most = read_text("most", ".subckt most A X VDD VDDQ VSS\n"
+                                               "XMN1 X A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=9999 m=9999\n"
+                                               ".ends most\n");
+    CHECK(most.devices.size() == 1 && most.devices[0].fingers == 9999 &&
+          most.devices[0].multiplier == 9999);
+    std::string too_many = write_file(
+        "cut_too_many.spice", head + "XMN1 X A VSS VSS sg13_lv_nmos w=0.30u l=0.13u m=10000\n.ends\n");
+    CHECK_THROWS_WITH(SchematicError, "cut_too_many.spice:2: XMN1 m=10000 is not a whole number",
+                      cells::read_subcircuit(too_many, "cut"));
+    std::string no_fingers = write_file(
+        "cut_no_fingers.spice", head + "XMN1 X A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=\n.ends\n");
+    CHECK_THROWS_WITH(SchematicError, "cut_no_fingers.spice:2: XMN1 ng= is not a whole number",
+                      cells::read_subcircuit(no_fingers, "cut"));
+
     std::string absent = (scratch / "absent.spice").string();
-    CHECK_THROWS_WITH(SchematicError, absent, cells::read_subcircuit(absent, "cut"));
+    CHECK_THROWS_WITH(SchematicError, absent + ": cannot read the schematic: No such file or directory",
+                      cells::read_subcircuit(absent, "cut"));
     CHECK_THROWS_WITH(SchematicError, "no .subckt", cells::read_subcircuit(good_path, "missing"));
 }
 
@@ -490,7 +506,7 @@ void gds_cases() {
           first.compare(first.size() - endlib.size(), endlib.size(), endlib) == 0);
 
     std::string path = (scratch / "top.gds").string();
-    geom::write_gds(path, "indels", {&top});
+    geom::write_file(path, geom::gds_bytes("indels", {&top}));
     std::ifstream in(path, std::ios::binary);
     std::string written((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
     CHECK(written == first);

@@ -21,16 +21,19 @@ def kit_lyp() -> Path:
     return path
 
 
-def run_tool(folder: Path, *options: str, dump: Path | None = None, environment=None):
+def run_raw(*arguments: str, environment=None):
     if not TOOL.is_file():
         pytest.fail(f"{TOOL} is missing; build it with 'make tool'")
+    return subprocess.run([str(TOOL), *arguments], cwd=REPOSITORY, capture_output=True, text=True,
+                          env=environment)
+
+
+def run_tool(folder: Path, *options: str, dump: Path | None = None, environment=None):
     output = folder / "out"
     output.mkdir(exist_ok=True)
     dump = dump or output / "OUT.dump"
-    command = [str(TOOL), "cell", "dly_hf1", "-o", str(output / "OUT.gds"), "--dump", str(dump),
-               *options]
-    run = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True,
-                         env=environment)
+    run = run_raw("cell", "dly_hf1", "-o", str(output / "OUT.gds"), "--dump", str(dump), *options,
+                  environment=environment)
     return run, output
 
 
@@ -138,6 +141,11 @@ def test_gate_below_kit_minimum_fails(tmp_path):
     assert_clean_failure(run, output, f"{copy}:{number}: XMN1")
 
 
+def device_line(schematic: Path, device: str) -> int:
+    lines = schematic.read_text().splitlines()
+    return next(i for i, line in enumerate(lines, start=1) if line.startswith(f"{device} "))
+
+
 # The template holds 1730 nm of NMOS below the well line and of PMOS above it, and a
 # contact needs 300 nm of diffusion.
 @pytest.mark.parametrize("device", ["XMN1", "XMP1", "XMN2", "XMP2"])
@@ -151,15 +159,16 @@ def test_width_at_template_limits_builds(tmp_path, device, width):
 
 @pytest.mark.parametrize("device", ["XMN1", "XMP1", "XMN2", "XMP2"])
 @pytest.mark.parametrize("width, message", [
-    ("0.295u", "narrower than one contact needs"),
-    ("1.735u", "wider than the slice template holds"),
+    ("0", "w=0 is 0 nm (a length without a unit is in metres), narrower than the 300 nm"),
+    ("0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("1.735u", "w=1.735u is 1735 nm, wider than the 1730 nm that the slice template holds"),
+    ("0.60", "w=0.60 is 600000000 nm (a length without a unit is in metres), wider than"),
 ])
 def test_width_past_template_limits_fails(tmp_path, device, width, message):
     copy, _ = schematic_copy(tmp_path, device_parameter(device, "w", width))
 
     run, output = run_tool(tmp_path, "--schematic", str(copy))
-    assert_clean_failure(run, output, f"{copy}: the stage driven by")
-    assert message in run.stderr
+    assert_clean_failure(run, output, f"{copy}:{device_line(copy, device)}: {device} {message}")
 
 
 def test_schematic_without_ends_fails(tmp_path):
@@ -174,13 +183,95 @@ def test_schematic_without_ends_fails(tmp_path):
     assert_clean_failure(run, output, f"{copy}: .subckt dly_hf1 has no .ends")
 
 
+def replace_line(prefix: str, replacement: str):
+    def edit(lines, index):
+        index = next(i for i, line in enumerate(lines) if line.startswith(prefix))
+        return lines[:index] + [replacement] + lines[index + 1:]
+    return edit
+
+
+def test_port_named_twice_fails(tmp_path):
+    copy, _ = schematic_copy(tmp_path, replace_line(".subckt", ".subckt dly_hf1 A X VDD VDDQ VSS VSS\n"))
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_clean_failure(run, output, f"{copy}:1: port VSS is named twice")
+
+
+@pytest.mark.parametrize("name", ["XMN1", "xmn1"])
+def test_device_named_twice_fails(tmp_path, name):
+    def rename(lines, index):
+        index = next(i for i, line in enumerate(lines) if line.startswith("XMN2 "))
+        return lines[:index] + [lines[index].replace("XMN2", name, 1)] + lines[index + 1:]
+
+    copy, first = schematic_copy(tmp_path, rename)
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    again = device_line(SCHEMATIC, "XMN2")
+    assert_clean_failure(run, output,
+                         f"{copy}:{again}: device {name} is named again, first on line {first}")
+
+
+def appended(text: str):
+    def edit(lines, index):
+        return lines[:index] + [lines[index].rstrip("\n") + f" {text}\n"] + lines[index + 1:]
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (nmos_parameter("m", "1x"), "XMN1 m=1x is not a whole number from 1 to 9999"),
+    (nmos_parameter("m", "0"), "XMN1 m=0 is not a whole number from 1 to 9999"),
+    (nmos_parameter("ng", "-1"), "XMN1 ng=-1 is not a whole number from 1 to 9999"),
+    (appended("foo=bar"), "XMN1 has an unknown parameter 'foo=bar'"),
+    (appended("w=0.60u"), "XMN1 gives w twice"),
+    (appended("W=0.60u"), "XMN1 gives w twice"),
+], ids=["m=1x", "m=0", "ng=-1", "foo=bar", "w twice", "W after w"])
+def test_bad_device_parameter_fails(tmp_path, edit, message):
+    copy, number = schematic_copy(tmp_path, edit)
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_clean_failure(run, output, f"{copy}:{number}: {message}")
+
+
+def test_orphan_continuation_fails(tmp_path):
+    copy = tmp_path / "dly_hf1.spice"
+    copy.write_text("+ w=0.30u\n" + SCHEMATIC.read_text())
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_clean_failure(run, output, f"{copy}:1: continuation with nothing to continue")
+
+
+def test_byte_order_mark_fails(tmp_path):
+    copy = tmp_path / "dly_hf1.spice"
+    copy.write_bytes(b"\xef\xbb\xbf" + SCHEMATIC.read_bytes())
+
+    run, output = run_tool(tmp_path, "--schematic", str(copy))
+    assert_clean_failure(run, output, f"{copy}:1: starts with a UTF-8 byte order mark")
+
+
+def test_schematic_that_is_a_directory_fails(tmp_path):
+    folder = tmp_path / "dly_hf1.spice"
+    folder.mkdir()
+
+    run, output = run_tool(tmp_path, "--schematic", str(folder))
+    assert_clean_failure(run, output,
+                         f"{folder}: cannot read the schematic: it is a directory, not a regular file")
+
+
+def test_layer_file_that_is_a_directory_fails(tmp_path):
+    folder = tmp_path / "sg13g2.lyp"
+    folder.mkdir()
+
+    run, output = run_tool(tmp_path, "--lyp", str(folder))
+    assert_clean_failure(run, output, f"{folder}: cannot read the layer properties: it is a directory")
+
+
 # OUTPUTS THAT CANNOT BE WRITTEN
 
 def test_unwritable_dump_leaves_no_output(tmp_path):
     dump = tmp_path / "absent" / "OUT.dump"
 
     run, output = run_tool(tmp_path, dump=dump)
-    assert_clean_failure(run, output, f"{dump}: cannot open for writing")
+    assert_clean_failure(run, output, f"{dump}: cannot open for writing: No such file or directory")
 
 
 def test_blocked_lef_leaves_no_gds(tmp_path):
@@ -191,3 +282,166 @@ def test_blocked_lef_leaves_no_gds(tmp_path):
     assert "OUT.lef" in run.stderr
     assert sorted(p.name for p in output.iterdir()) == ["OUT.lef"]
     assert sorted(tmp_path.rglob("*.partial")) == []
+
+
+# EARLIER OUTPUTS
+
+EARLIER = ("OUT.gds", "OUT.lef", "OUT.dump")
+
+
+@pytest.fixture
+def earlier(tmp_path) -> dict[str, bytes]:
+    """Good outputs of dly_hf2 under the names that the dly_hf1 runs below write."""
+    output = tmp_path / "out"
+    output.mkdir()
+    run = run_raw("cell", "dly_hf2", "-o", str(output / "OUT.gds"), "--dump", str(output / "OUT.dump"))
+    assert run.returncode == 0, f"indels failed: {run.stderr}"
+    return {name: (output / name).read_bytes() for name in EARLIER}
+
+
+def assert_unchanged(output: Path, before: dict[str, bytes]):
+    for name, data in before.items():
+        assert (output / name).read_bytes() == data, f"{name} changed"
+    partial = sorted(str(p) for p in output.parent.rglob("*.partial"))
+    assert partial == [], f"failed run left {partial}"
+
+
+def test_failed_dump_keeps_earlier_outputs(tmp_path, earlier):
+    dump = tmp_path / "missing" / "dump.txt"
+
+    run, output = run_tool(tmp_path, dump=dump)
+    assert run.returncode == 1, run.stderr
+    assert_unchanged(output, earlier)
+    assert f"{dump}: cannot open for writing: No such file or directory" in run.stderr
+
+
+def test_lef_path_that_is_a_directory_keeps_earlier_gds(tmp_path, earlier):
+    output = tmp_path / "out"
+    (output / "OUT.lef").unlink()
+    (output / "OUT.lef").mkdir()
+
+    run, _ = run_tool(tmp_path)
+    assert run.returncode == 1, run.stderr
+    del earlier["OUT.lef"]
+    assert_unchanged(output, earlier)
+    assert f"{output / 'OUT.lef'}: is a directory, not a regular file" in run.stderr
+
+
+def set_immutable(path: Path, on: bool):
+    flag = "+i" if on else "-i"
+    run = subprocess.run(["chattr", flag, str(path)], capture_output=True, text=True)
+    assert run.returncode == 0, f"chattr {flag} {path}: {run.stderr}"
+
+
+# An immutable LEF passes every check before the moves, so the GDS is moved into place
+# first and must be put back when the LEF's move fails.
+def test_failed_move_restores_the_files_already_moved(tmp_path, earlier):
+    output = tmp_path / "out"
+    set_immutable(output / "OUT.lef", True)
+    try:
+        run, _ = run_tool(tmp_path)
+    finally:
+        set_immutable(output / "OUT.lef", False)
+
+    assert run.returncode == 1, run.stderr
+    assert_unchanged(output, earlier)
+    assert (f"{output / 'OUT.lef'}: cannot move the finished file into place: "
+            "Operation not permitted") in run.stderr
+
+
+def test_output_given_twice_keeps_earlier_outputs(tmp_path, earlier):
+    output = tmp_path / "out"
+
+    run, _ = run_tool(tmp_path, dump=output / "OUT.lef")
+    assert run.returncode == 1, run.stderr
+    assert f"{output / 'OUT.lef'}: the same file as the output {output / 'OUT.lef'}" in run.stderr
+    assert_unchanged(output, earlier)
+
+
+def test_output_not_ending_in_gds_fails(tmp_path, earlier):
+    output = tmp_path / "out"
+
+    run = run_raw("cell", "dly_hf1", "-o", str(output / "OUT.lef"))
+    assert run.returncode == 2, run.stderr
+    assert f"the output '{output / 'OUT.lef'}' does not end in .gds" in run.stderr
+    assert_unchanged(output, earlier)
+
+
+def test_site_output_not_ending_in_lef_fails(tmp_path):
+    run = run_raw("site", "-o", str(tmp_path / "site.gds"))
+    assert run.returncode == 2, run.stderr
+    assert "does not end in .lef" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_output_linked_to_a_device_fails(tmp_path):
+    output = tmp_path / "out"
+    output.mkdir()
+    (output / "OUT.gds").symlink_to("/dev/full")
+
+    run, _ = run_tool(tmp_path)
+    assert run.returncode == 1, run.stderr
+    assert f"{output / 'OUT.gds'}: is a character device, not a regular file" in run.stderr
+    assert os.readlink(output / "OUT.gds") == "/dev/full"
+    assert sorted(p.name for p in output.iterdir()) == ["OUT.gds"]
+
+
+def test_dump_that_is_a_pipe_fails(tmp_path):
+    output = tmp_path / "out"
+    output.mkdir()
+    os.mkfifo(output / "OUT.dump")
+
+    run, _ = run_tool(tmp_path)
+    assert run.returncode == 1, run.stderr
+    assert f"{output / 'OUT.dump'}: is a pipe, not a regular file" in run.stderr
+    assert sorted(p.name for p in output.iterdir()) == ["OUT.dump"]
+
+
+def test_output_link_to_a_file_writes_through(tmp_path, earlier):
+    output = tmp_path / "out"
+    target = tmp_path / "kept.gds"
+    target.write_bytes(earlier["OUT.gds"])
+    (output / "OUT.gds").unlink()
+    (output / "OUT.gds").symlink_to(target)
+
+    run, _ = run_tool(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert (output / "OUT.gds").is_symlink()
+    assert target.read_bytes() != earlier["OUT.gds"]
+    assert target.read_bytes()[:4] == bytes.fromhex("00060002")
+
+
+# ARGUMENTS
+
+def test_help_prints_usage(tmp_path):
+    run = run_raw("--help")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("usage: indels cell NAME -o OUT.gds")
+    assert run.stderr == ""
+
+
+def test_option_given_twice_fails(tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+
+    run = run_raw("cell", "dly_hf1", "-o", str(first), "-o", str(second))
+    assert run.returncode == 2, run.stderr
+    assert "option -o is given twice" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command", [
+    ["site", "bogus", "-o", "{folder}/site.lef"],
+    ["cell", "dly_hf1", "bogus", "-o", "{folder}/OUT.gds"],
+])
+def test_stray_word_fails(tmp_path, command):
+    run = run_raw(*(word.format(folder=tmp_path) for word in command))
+    assert run.returncode == 2, run.stderr
+    assert f"{command[0]} does not take 'bogus'" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_option_without_value_fails(tmp_path):
+    run = run_raw("cell", "dly_hf1", "-o", "--dump", str(tmp_path / "OUT.dump"))
+    assert run.returncode == 2, run.stderr
+    assert "option -o needs a value" in run.stderr
+    assert list(tmp_path.iterdir()) == []

@@ -1,6 +1,7 @@
 #include "cells/delay_line.h"
 
 #include <algorithm>
+#include <cctype>
 #include <set>
 
 #include "devices/devices.h"
@@ -96,6 +97,24 @@ void check_uniform_width(const Subcircuit& schematic, const std::vector<Device>&
     }
 }
 
+void check_template_width(const Subcircuit& schematic, const Device& device) {
+    bool nmos = device.model == "sg13_lv_nmos";
+    Coord widest = nmos ? kNmosTop - kNmosBottomLimit : kPmosTopLimit - kPmosBottom;
+    std::string written = stage_where(schematic, device) + " w=" + device.width_text + " is " +
+                          std::to_string(device.width) + " nm";
+    if (!device.width_text.empty() && std::isdigit(static_cast<unsigned char>(device.width_text.back()))) {
+        written += " (a length without a unit is in metres)";
+    }
+    if (device.width < kMinWidth) {
+        throw SchematicError(written + ", narrower than the " + std::to_string(kMinWidth) +
+                             " nm that one contact needs");
+    }
+    if (device.width > widest) {
+        throw SchematicError(written + ", wider than the " + std::to_string(widest) +
+                             " nm that the slice template holds for " + (nmos ? "an NMOS" : "a PMOS"));
+    }
+}
+
 }  // namespace
 
 std::vector<Stage> trace_stages(const Subcircuit& schematic) {
@@ -170,6 +189,9 @@ std::vector<Stage> trace_stages(const Subcircuit& schematic) {
 
 CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& layer_map) {
     std::vector<Stage> stages = trace_stages(schematic);
+    for (const Device& device : schematic.devices) {
+        check_template_width(schematic, device);
+    }
     tech::Layers layers(layer_map);
     CellViews views;
     views.layout = std::make_unique<geom::Cell>(schematic.name);
@@ -192,18 +214,8 @@ CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& la
     Coord drain_x = 0;
     Coord active_right = 0;
     for (const Stage& stage : stages) {
-        Coord nmos_width = stage.nmos.front().width;
-        Coord pmos_width = stage.pmos.front().width;
-        Coord nmos_bottom = kNmosTop - nmos_width;
-        Coord pmos_top = kPmosBottom + pmos_width;
-        if (nmos_width < kMinWidth || pmos_width < kMinWidth) {
-            throw SchematicError(schematic.path + ": the stage driven by " + stage.input +
-                                 " is narrower than one contact needs");
-        }
-        if (nmos_bottom < kNmosBottomLimit || pmos_top > kPmosTopLimit) {
-            throw SchematicError(schematic.path + ": the stage driven by " + stage.input +
-                                 " is wider than the slice template holds");
-        }
+        Coord nmos_bottom = kNmosTop - stage.nmos.front().width;
+        Coord pmos_top = kPmosBottom + stage.pmos.front().width;
 
         std::vector<Coord> nmos_lengths, pmos_lengths, plan_lengths;
         for (std::size_t j = 0; j < stage.nmos.size(); ++j) {

@@ -2,13 +2,18 @@
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <map>
+#include <optional>
+#include <set>
 #include <sstream>
+
+#include "geom/files.h"
 
 namespace indels::cells {
 
 namespace {
+
+const std::set<std::string> kParameters = {"w", "l", "ng", "m"};
 
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(),
@@ -27,7 +32,7 @@ std::vector<std::string> split(const std::string& line) {
 }
 
 // Joins '+' continuation lines and drops comments, keeping each statement's first line number.
-std::vector<std::pair<int, std::string>> statements(std::istream& in) {
+std::vector<std::pair<int, std::string>> statements(const std::string& path, std::istream& in) {
     std::vector<std::pair<int, std::string>> result;
     std::string line;
     int number = 0;
@@ -44,7 +49,7 @@ std::vector<std::pair<int, std::string>> statements(std::istream& in) {
         line = line.substr(first);
         if (line[0] == '+') {
             if (result.empty()) {
-                throw SchematicError("line " + std::to_string(number) +
+                throw SchematicError(path + ":" + std::to_string(number) +
                                      ": continuation with nothing to continue");
             }
             result.back().second += " " + line.substr(1);
@@ -106,15 +111,21 @@ geom::Coord parse_length(const std::string& text) {
 }
 
 Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
-    std::ifstream in(path);
-    if (!in) {
-        throw SchematicError(path + ": cannot read the schematic");
+    std::string reason;
+    std::optional<std::string> contents = geom::read_file(path, reason);
+    if (!contents) {
+        throw SchematicError(path + ": cannot read the schematic: " + reason);
     }
+    if (contents->rfind("\xEF\xBB\xBF", 0) == 0) {
+        throw SchematicError(path + ":1: starts with a UTF-8 byte order mark; save it as plain text");
+    }
+    std::istringstream in(*contents);
     Subcircuit result;
     result.path = path;
     bool inside = false;
     bool found = false;
-    for (const auto& [number, text] : statements(in)) {
+    std::map<std::string, int> device_lines;  // by lower-case name
+    for (const auto& [number, text] : statements(path, in)) {
         std::string where = path + ":" + std::to_string(number) + ": ";
         std::vector<std::string> words = split(text);
         std::string keyword = lower(words[0]);
@@ -131,7 +142,13 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
                 }
                 inside = found = true;
                 result.name = name;
-                result.ports.assign(words.begin() + 2, words.end());
+                std::set<std::string> seen;
+                for (auto port = words.begin() + 2; port != words.end(); ++port) {
+                    if (!seen.insert(lower(*port)).second) {
+                        throw SchematicError(where + "port " + *port + " is named twice");
+                    }
+                    result.ports.push_back(*port);
+                }
             }
             continue;
         }
@@ -155,11 +172,23 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
                 }
                 nodes.push_back(words[i]);
             } else {
-                parameters[lower(words[i].substr(0, equals))] = words[i].substr(equals + 1);
+                std::string key = lower(words[i].substr(0, equals));
+                if (!kParameters.count(key)) {
+                    throw SchematicError(where + words[0] + " has an unknown parameter '" + words[i] +
+                                         "'; the reader takes w, l, ng and m");
+                }
+                if (!parameters.emplace(key, words[i].substr(equals + 1)).second) {
+                    throw SchematicError(where + words[0] + " gives " + key + " twice");
+                }
             }
         }
         if (nodes.size() != 5) {
             throw SchematicError(where + words[0] + " needs drain, gate, source, bulk and model");
+        }
+        auto [first, unique] = device_lines.emplace(lower(words[0]), number);
+        if (!unique) {
+            throw SchematicError(where + "device " + words[0] + " is named again, first on line " +
+                                 std::to_string(first->second));
         }
         Device device;
         device.name = words[0];
@@ -177,6 +206,7 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
                 throw SchematicError(where + device.name + " has no " + key);
             }
         }
+        device.width_text = parameters["w"];
         try {
             device.width = parse_length(parameters["w"]);
             device.length = parse_length(parameters["l"]);
@@ -188,11 +218,16 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
         for (auto [key, target] : {std::pair<const char*, int*>{"ng", &device.fingers},
                                    std::pair<const char*, int*>{"m", &device.multiplier}}) {
             if (parameters.count(key)) {
-                try {
-                    *target = std::stoi(parameters[key]);
-                } catch (const std::exception&) {
-                    throw SchematicError(where + "cannot read " + key + "=" + parameters[key]);
+                const std::string& value = parameters[key];
+                bool whole = !value.empty() && value.size() <= 4 &&
+                             std::all_of(value.begin(), value.end(),
+                                         [](unsigned char c) { return std::isdigit(c); }) &&
+                             std::stoi(value) > 0;
+                if (!whole) {
+                    throw SchematicError(where + device.name + " " + key + "=" + value +
+                                         " is not a whole number from 1 to 9999");
                 }
+                *target = std::stoi(value);
             }
         }
         result.devices.push_back(device);

@@ -18,6 +18,7 @@ struct Device {
     std::string model;
     std::string drain, gate, source, bulk;
     geom::Coord width = 0;   // nm
+    std::string width_text;  // as written, for messages
     geom::Coord length = 0;  // nm
     int fingers = 1;
     int multiplier = 1;

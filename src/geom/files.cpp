@@ -1,28 +1,208 @@
 #include "geom/files.h"
 
-#include <cstdio>
-#include <fstream>
-#include <stdexcept>
+#include <fcntl.h>
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cerrno>
+#include <cstring>
+#include <filesystem>
 
 namespace indels::geom {
 
-void write_file(const std::string& path, const std::string& bytes) {
-    std::string partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) {
-            throw std::runtime_error(path + ": cannot open for writing");
+namespace {
+
+namespace fs = std::filesystem;
+
+std::string system_reason(int error) { return std::strerror(error); }
+
+std::string not_regular(mode_t mode) {
+    std::string kind = "a special file";
+    if (S_ISDIR(mode)) {
+        kind = "a directory";
+    } else if (S_ISCHR(mode)) {
+        kind = "a character device";
+    } else if (S_ISBLK(mode)) {
+        kind = "a block device";
+    } else if (S_ISFIFO(mode)) {
+        kind = "a pipe";
+    } else if (S_ISSOCK(mode)) {
+        kind = "a socket";
+    }
+    return "is " + kind + ", not a regular file";
+}
+
+fs::path absolute(const std::string& path) {
+    std::error_code error;
+    fs::path result = fs::weakly_canonical(path, error);
+    return error ? fs::path(path).lexically_normal() : result;
+}
+
+struct Target {
+    std::string path;  // as given, for messages
+    std::string real;  // after links
+    std::string partial;
+    std::optional<std::string> previous;  // to restore after a failed move
+};
+
+Target resolve(const std::string& path) {
+    Target target{path, path, "", std::nullopt};
+    struct stat link {};
+    if (::lstat(path.c_str(), &link) != 0) {
+        if (errno != ENOENT) {
+            throw FileError(path + ": " + system_reason(errno));
         }
-        out.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
-        if (!out) {
-            std::remove(partial.c_str());
-            throw std::runtime_error(path + ": write failed");
+    } else {
+        struct stat status {};
+        if (::stat(path.c_str(), &status) != 0) {
+            throw FileError(path + ": is a link that leads nowhere: " + system_reason(errno));
+        }
+        if (!S_ISREG(status.st_mode)) {
+            throw FileError(path + ": " + not_regular(status.st_mode));
+        }
+        target.real = fs::canonical(path).string();
+        std::string reason;
+        target.previous = read_file(target.real, reason);
+        if (!target.previous) {
+            throw FileError(path + ": cannot read the earlier file: " + reason);
         }
     }
-    if (std::rename(partial.c_str(), path.c_str()) != 0) {
-        std::remove(partial.c_str());
-        throw std::runtime_error(path + ": cannot move the finished file into place");
+    target.partial = target.real + ".partial";
+    return target;
+}
+
+void write_partial(const Target& target, const std::string& bytes) {
+    int descriptor = ::open(target.partial.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0666);
+    if (descriptor < 0) {
+        throw FileError(target.path + ": cannot open for writing: " + system_reason(errno));
     }
+    const char* data = bytes.data();
+    std::size_t left = bytes.size();
+    while (left > 0) {
+        ssize_t written = ::write(descriptor, data, left);
+        if (written < 0 && errno == EINTR) {
+            continue;
+        }
+        if (written < 0) {
+            int error = errno;
+            ::close(descriptor);
+            ::unlink(target.partial.c_str());
+            throw FileError(target.path + ": write failed: " + system_reason(error));
+        }
+        data += written;
+        left -= static_cast<std::size_t>(written);
+    }
+    if (::close(descriptor) != 0) {
+        int error = errno;
+        ::unlink(target.partial.c_str());
+        throw FileError(target.path + ": write failed: " + system_reason(error));
+    }
+}
+
+void move_into_place(const Target& target) {
+    if (std::rename(target.partial.c_str(), target.real.c_str()) != 0) {
+        throw FileError(target.path + ": cannot move the finished file into place: " +
+                        system_reason(errno));
+    }
+}
+
+// Puts back what the moves before a failed one replaced, and says what could not be.
+std::string restore(const std::vector<Target>& moved) {
+    std::string failures;
+    for (const Target& target : moved) {
+        try {
+            if (target.previous) {
+                write_partial(target, *target.previous);
+                move_into_place(target);
+            } else if (::unlink(target.real.c_str()) != 0) {
+                throw FileError(target.path + ": " + system_reason(errno));
+            }
+        } catch (const FileError& error) {
+            failures += "; not restored, " + std::string(error.what());
+        }
+    }
+    return failures;
+}
+
+}  // namespace
+
+void write_files(const std::vector<OutputFile>& files) {
+    std::vector<Target> targets;
+    for (const OutputFile& file : files) {
+        targets.push_back(resolve(file.path));
+        for (std::size_t i = 0; i + 1 < targets.size(); ++i) {
+            if (absolute(targets[i].real) == absolute(targets.back().real)) {
+                throw FileError(file.path + ": the same file as the output " + targets[i].path);
+            }
+        }
+    }
+
+    // WRITE
+    std::size_t written = 0;
+    try {
+        for (; written < targets.size(); ++written) {
+            write_partial(targets[written], files[written].bytes);
+        }
+    } catch (const FileError&) {
+        for (std::size_t i = 0; i < written; ++i) {
+            ::unlink(targets[i].partial.c_str());
+        }
+        throw;
+    }
+
+    // MOVE
+    for (std::size_t i = 0; i < targets.size(); ++i) {
+        try {
+            move_into_place(targets[i]);
+        } catch (const FileError& error) {
+            for (std::size_t j = i; j < targets.size(); ++j) {
+                ::unlink(targets[j].partial.c_str());
+            }
+            std::vector<Target> moved(targets.begin(), targets.begin() + static_cast<long>(i));
+            throw FileError(error.what() + restore(moved));
+        }
+    }
+}
+
+void write_file(const std::string& path, const std::string& bytes) { write_files({{path, bytes}}); }
+
+std::optional<std::string> read_file(const std::string& path, std::string& reason) {
+    // Opens without blocking, so that a pipe is refused rather than waited on.
+    int descriptor = ::open(path.c_str(), O_RDONLY | O_NONBLOCK | O_CLOEXEC);
+    if (descriptor < 0) {
+        reason = system_reason(errno);
+        return std::nullopt;
+    }
+    struct stat status {};
+    if (::fstat(descriptor, &status) != 0) {
+        reason = system_reason(errno);
+        ::close(descriptor);
+        return std::nullopt;
+    }
+    if (!S_ISREG(status.st_mode)) {
+        reason = "it " + not_regular(status.st_mode);
+        ::close(descriptor);
+        return std::nullopt;
+    }
+    std::string text;
+    char buffer[65536];
+    while (true) {
+        ssize_t count = ::read(descriptor, buffer, sizeof buffer);
+        if (count < 0 && errno == EINTR) {
+            continue;
+        }
+        if (count < 0) {
+            reason = system_reason(errno);
+            ::close(descriptor);
+            return std::nullopt;
+        }
+        if (count == 0) {
+            break;
+        }
+        text.append(buffer, static_cast<std::size_t>(count));
+    }
+    ::close(descriptor);
+    return text;
 }
 
 }  // namespace indels::geom

@@ -1,7 +1,5 @@
 #include "geom/gds_writer.h"
 
-#include "geom/files.h"
-
 #include <cmath>
 #include <cstdint>
 #include <set>
@@ -212,11 +210,6 @@ std::string gds_bytes(const std::string& library, const std::vector<const Cell*>
     }
     stream.empty(kEndLib);
     return stream.bytes();
-}
-
-void write_gds(const std::string& path, const std::string& library,
-               const std::vector<const Cell*>& cells) {
-    write_file(path, gds_bytes(library, cells));
 }
 
 }  // namespace indels::geom

@@ -1,9 +1,10 @@
 #include "tech/layers.h"
 
 #include <cstdlib>
-#include <fstream>
+#include <optional>
 #include <regex>
-#include <sstream>
+
+#include "geom/files.h"
 
 namespace indels::tech {
 
@@ -35,13 +36,12 @@ std::string LayerMap::kit_path() {
 }
 
 LayerMap LayerMap::read(const std::string& lyp_path) {
-    std::ifstream in(lyp_path);
-    if (!in) {
-        throw LayerError(lyp_path + ": cannot read the layer properties");
+    std::string reason;
+    std::optional<std::string> contents = geom::read_file(lyp_path, reason);
+    if (!contents) {
+        throw LayerError(lyp_path + ": cannot read the layer properties: " + reason);
     }
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    std::string text = buffer.str();
+    const std::string& text = *contents;
 
     LayerMap map;
     map.path_ = lyp_path;

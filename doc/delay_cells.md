@@ -23,7 +23,7 @@ Every PMOS source of the stage stacks sits on VDDQ. The PMOS bodies are the row'
 - A and X are Metal2 pins on the Metal2 tracks at the cell's two ends.
 - ptap1 and ntap1 strips run the full width under the rails, with a contact at every site centre, so abutted cells form one strip.
 
-The template holds devices from 0.30 µm to 1.73 µm wide on either side. At 1.73 µm an NMOS gate sits pSD.j from the ptap1 implant and a PMOS gate pSD.i inside its implant. Tests build both limits and fail 5 nm past them.
+The template holds devices from 0.30 µm to 1.73 µm wide on either side. At 1.73 µm an NMOS gate sits pSD.j from the ptap1 implant and a PMOS gate pSD.i inside its implant. Tests build both limits and fail 5 nm past them. The error names the device, its line and its width as written, so a width written without a unit, which SPICE reads in metres, is plain to see.
 
 ## What was run
 
