@@ -23,27 +23,37 @@ The other cells of the plan, the slice, rxcap8, the routed blocks, the benches a
 | cmake, g++ 12 | the C++17 tool `indels` |
 | Python 3.11 with pytest, klayout and gdstk | tests and the writer check |
 | ngspice 45, Magic, Netgen, KLayout | used by `signoff` |
+| git, and chattr from e2fsprogs | the fault-patch test, and the tool test whose output can't be moved into place |
 | the IHP SG13G2 kit under `PDK_ROOT` | layer names (`sg13g2.lyp`), rules, models and the kit's cells for comparison |
 
 ## Use
 
-On a fresh machine, from the repository root:
+On a fresh machine, run these from the repository root, in this order. `.ci/run` runs the first and the last of them.
 
 | command | does |
 |---|---|
-| `make` | builds the tool and every cell's GDS and LEF into `build/` |
+| `scripts/setup.sh` | installs the Debian packages and the pinned Python packages of `requirements.txt`, and stops if signoff, a simulator, a layout tool or the kit is missing. It needs root. |
+| `make` | builds the tool into `build/tool/indels` and every cell's GDS and LEF into `build/` |
 | `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
 
-`make views` copies the rebuilt LEF into `lef/`, which signoff's rebuilt check compares with each new build. `.ci/run` installs what the project uses and calls `make test`.
+`make views` copies the rebuilt LEF into `lef/`, which signoff's rebuilt check compares with each new build.
 
-The tool's commands:
+The tool is not put on PATH. From the repository root it runs as follows.
 
 ```
-indels cell dly_hf2 -o build/dly_hf2.gds    # GDS and build/dly_hf2.lef
-indels site -o build/indels_site.lef        # the site definition
+build/tool/indels cell dly_hf2 -o build/dly_hf2.gds    # GDS and build/dly_hf2.lef
+build/tool/indels site -o build/indels_site.lef        # the site definition
+build/tool/indels --help                               # the usage
 ```
 
-A coordinate off the 5 nm grid, an unknown layer name or a schematic the generator can't draw is an error that names the file and the fault, and leaves no output behind.
+| option | of | gives |
+|---|---|---|
+| `-o FILE` | cell, site | the output. It ends in `.gds` for a cell, whose LEF goes beside it, and in `.lef` for the site. |
+| `--schematic FILE` | cell | the schematic to draw, `cells/NAME.spice` by default |
+| `--lyp FILE` | cell | the kit's layer properties, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp` by default |
+| `--dump FILE` | cell | also writes the geometry core's text dump of the layout, which the writer check compares with the GDS |
+
+A run writes every output to a `.partial` file beside it and moves them all into place only when all are written. A run that fails leaves every earlier output as it was. An output path that exists and is not a regular file is refused, and a link is followed. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2 and other errors with 1.
 
 ## Repository
 
@@ -57,12 +67,22 @@ A coordinate off the 5 nm grid, an unknown layer name or a schematic the generat
 | `lef` | committed LEF, equal to the rebuilt ones |
 | `python/indels_sim` | the GDS writer check |
 | `signoff` | configuration, locked limits and the pending list |
+| `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
 | `doc` | design review table, note on the hold-fix delay cells |
 
 ## Faults
 
 `tests/faults/hold_fix_short_l.patch` makes the generator draw one 0.50 µm gate of dly_hf2 10 nm short, the smallest whole number of 5 nm steps above 1% of its length, and leaves the schematic alone. Its `[[fault]]` entry expects lvs of dly_hf2 to fail.
+
+signoff applies a fault patch with fuzz, so a patch whose code has moved may still land, somewhere else. `tests/test_fault_patches.py` therefore requires every patch in `tests/faults` to pass `git apply --check` at the very lines its hunks name. A patch that fails it is refreshed against the current tree.
+
+A random draw of six layout faults, each planted in a copy of the generator, failed the whole `signoff run` every time, and the drawn checks caught four. The two that got past them are kept as patches with no `[[fault]]` entry, because no check of the cell views catches them, and each has a `miss:` row in `signoff/pending` with its effect.
+
+| patch | plants | what fails |
+|---|---|---|
+| `dly_hf1_long_pmos_gate.patch` | dly_hf1's XMP2 drawn 555 nm long against 550 nm, inside lvs's 1% size tolerance | rebuilt only |
+| `dly_hf2_grown_obstruction.patch` | one Metal1 obstruction of dly_hf2's LEF grown 100 nm on every side | rebuilt only |
 
 ## CI budget
 
