@@ -32,7 +32,7 @@ std::string not_regular(mode_t mode) {
     return "is " + kind + ", not a regular file";
 }
 
-fs::path absolute(const std::string& path) {
+fs::path normal_form(const std::string& path) {
     std::error_code error;
     fs::path result = fs::weakly_canonical(path, error);
     return error ? fs::path(path).lexically_normal() : result;
@@ -131,7 +131,7 @@ void write_files(const std::vector<OutputFile>& files) {
     for (const OutputFile& file : files) {
         targets.push_back(resolve(file.path));
         for (std::size_t i = 0; i + 1 < targets.size(); ++i) {
-            if (absolute(targets[i].real) == absolute(targets.back().real)) {
+            if (normal_form(targets[i].real) == normal_form(targets.back().real)) {
                 throw FileError(file.path + ": the same file as the output " + targets[i].path);
             }
         }
