@@ -86,15 +86,15 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 4df8950 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 7280762 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 16.6 s | 41.4 s | 18.9 s | 32.7 s | 3, with the cells, slice and tile |
-| cells | `cells` | 0.3 s | 0.4 s | 0.3 s | 0.4 s | in the above |
-| C++ tests | `ctest` | 0.4 s | 0.5 s | 0.3 s | 0.4 s | 4, with pytest |
-| pytest | `pytest` | 5.2 s | 3.9 s | 4.5 s | 2.4 s | 4 |
-| sign-off with the fault | `signoff` | 57.5 s | 111.9 s | 79.0 s | 110.5 s | 38, for both sign-off runs |
-| all | | 80.0 s | 158.1 s | 103.0 s | 146.4 s | 100 |
+| tool | `tool` | 19.7 s | 48.9 s | 23.0 s | 39.5 s | 3, with the cells, slice and tile |
+| cells | `cells` | 0.7 s | 0.7 s | 0.5 s | 0.5 s | in the above |
+| C++ tests | `ctest` | 0.8 s | 0.8 s | 0.6 s | 0.6 s | 4, with pytest |
+| pytest | `pytest` | 6.2 s | 4.7 s | 5.3 s | 3.2 s | 4 |
+| sign-off with the fault | `signoff` | 62.2 s | 119.0 s | 84.1 s | 111.8 s | 38, for both sign-off runs |
+| all | | 89.5 s | 174.0 s | 113.4 s | 155.6 s | 100 |
 
-The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 80.2 s of wall time and 153.0 s of CPU time, which is 2.6 CPU-minutes.
+The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 94.8 s of wall time and 175.3 s of CPU time, which is 2.9 CPU-minutes.
