@@ -9,6 +9,7 @@
 #include "geom/files.h"
 #include "geom/gds_writer.h"
 #include "geom/lef_writer.h"
+#include "tech/layers.h"
 #include "tech/template.h"
 
 namespace {
@@ -18,14 +19,16 @@ constexpr const char* kUsage =
     "       indels site -o OUT.lef\n"
     "       indels --help\n";
 
-constexpr const char* kHelp =
+const std::string kHelp =
+    std::string("\n"
+                "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
+                "  site               writes the LEF of the row site IndelsSite\n"
+                "  -o FILE            the output, ending in .gds for cell and in .lef for site\n"
+                "  --schematic FILE   the schematic to draw, cells/NAME.spice by default\n"
+                "  --lyp FILE         the kit's layer properties, by default\n"
+                "                     $PDK_ROOT/") +
+    indels::tech::kKitLayerFile +
     "\n"
-    "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
-    "  site               writes the LEF of the row site IndelsSite\n"
-    "  -o FILE            the output, ending in .gds for cell and in .lef for site\n"
-    "  --schematic FILE   the schematic to draw, cells/NAME.spice by default\n"
-    "  --lyp FILE         the kit's layer properties, by default\n"
-    "                     $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp\n"
     "  --dump FILE        also writes the geometry core's text dump of the layout\n"
     "\n"
     "A run that fails writes nothing and leaves earlier outputs as they were.\n";

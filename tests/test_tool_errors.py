@@ -96,14 +96,19 @@ def schematic_copy(folder: Path, edit) -> tuple[Path, int]:
     return copy, number
 
 
-def device_parameter(device: str, key: str, value: str):
+def edit_line(prefix: str, change):
     def edit(lines, index):
-        index = next(i for i, line in enumerate(lines) if line.startswith(f"{device} "))
-        old = re.search(rf" {key}=\S+", lines[index])
-        assert old, f"{device} has no {key}"
-        edited = lines[index].replace(old[0], f" {key}={value}", 1)
-        return lines[:index] + [edited] + lines[index + 1:]
+        index = next(i for i, line in enumerate(lines) if line.startswith(prefix))
+        return lines[:index] + [change(lines[index])] + lines[index + 1:]
     return edit
+
+
+def device_parameter(device: str, key: str, value: str):
+    def change(line):
+        old = re.search(rf" {key}=\S+", line)
+        assert old, f"{device} has no {key}"
+        return line.replace(old[0], f" {key}={value}", 1)
+    return edit_line(f"{device} ", change)
 
 
 def nmos_parameter(key: str, value: str):
@@ -183,15 +188,8 @@ def test_schematic_without_ends_fails(tmp_path):
     assert_clean_failure(run, output, f"{copy}: .subckt dly_hf1 has no .ends")
 
 
-def replace_line(prefix: str, replacement: str):
-    def edit(lines, index):
-        index = next(i for i, line in enumerate(lines) if line.startswith(prefix))
-        return lines[:index] + [replacement] + lines[index + 1:]
-    return edit
-
-
 def test_port_named_twice_fails(tmp_path):
-    copy, _ = schematic_copy(tmp_path, replace_line(".subckt", ".subckt dly_hf1 A X VDD VDDQ VSS VSS\n"))
+    copy, _ = schematic_copy(tmp_path, edit_line(".subckt", lambda line: line.replace("VSS", "VSS VSS")))
 
     run, output = run_tool(tmp_path, "--schematic", str(copy))
     assert_clean_failure(run, output, f"{copy}:1: port VSS is named twice")
@@ -199,10 +197,7 @@ def test_port_named_twice_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["XMN1", "xmn1"])
 def test_device_named_twice_fails(tmp_path, name):
-    def rename(lines, index):
-        index = next(i for i, line in enumerate(lines) if line.startswith("XMN2 "))
-        return lines[:index] + [lines[index].replace("XMN2", name, 1)] + lines[index + 1:]
-
+    rename = edit_line("XMN2 ", lambda line: line.replace("XMN2", name, 1))
     copy, first = schematic_copy(tmp_path, rename)
 
     run, output = run_tool(tmp_path, "--schematic", str(copy))
@@ -212,9 +207,7 @@ def test_device_named_twice_fails(tmp_path, name):
 
 
 def appended(text: str):
-    def edit(lines, index):
-        return lines[:index] + [lines[index].rstrip("\n") + f" {text}\n"] + lines[index + 1:]
-    return edit
+    return edit_line("XMN1 ", lambda line: line.rstrip("\n") + f" {text}\n")
 
 
 @pytest.mark.parametrize("edit, message", [

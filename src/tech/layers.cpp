@@ -32,7 +32,7 @@ std::string LayerMap::kit_path() {
     if (root == nullptr || *root == '\0') {
         throw LayerError("PDK_ROOT is not set, so the kit's sg13g2.lyp cannot be found");
     }
-    return std::string(root) + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp";
+    return std::string(root) + "/" + kKitLayerFile;
 }
 
 LayerMap LayerMap::read(const std::string& lyp_path) {

@@ -13,6 +13,8 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+constexpr const char* kKitLayerFile = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp";  // under PDK_ROOT
+
 // Layer numbers by the kit's names, read from its KLayout layer properties.
 class LayerMap {
 public:
