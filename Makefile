@@ -7,10 +7,16 @@ CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open(
 ifeq ($(strip $(CELLS)),)
 $(error cannot read the cell list from signoff/indels.toml)
 endif
+SIM := PYTHONPATH=python $(PYTHON) -m indels_sim
+CORNERS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim.corners import load_config; print(' '.join(corner.name for corner in load_config('signoff/indels.toml').corners))")
+ifeq ($(strip $(CORNERS)),)
+$(error cannot read the corners from signoff/indels.toml)
+endif
+TYPICAL := $(firstword $(filter typ_%,$(CORNERS)))
 
-.PHONY: all tool cells views test ctest pytest signoff pending clean
+.PHONY: all tool cells extracted lib views test ctest pytest signoff pending clean
 
-all: tool cells
+all: tool cells lib
 
 # TOOL
 tool:
@@ -26,10 +32,29 @@ cells: tool
 		$(TOOL) cell $$cell -o build/$$cell.gds || exit 1; \
 	done
 
-# Copies the rebuilt LEF into lef/, where signoff's rebuilt check holds them.
-views: cells
-	@mkdir -p lef
+# LIBERTY AND VERILOG
+extracted: cells
+	signoff extract signoff/indels.toml $(CELLS)
+
+# Each char run uses every core, so the runs go one after another.
+lib: extracted
+	@for corner in $(CORNERS); do \
+		for cell in $(CELLS); do \
+			echo "$(TOOL) char $$cell --corner $$corner -o build/groups/$$corner/$$cell.lib"; \
+			$(TOOL) char $$cell --corner $$corner -o build/groups/$$corner/$$cell.lib || exit 1; \
+		done; \
+		$(SIM) merge --corner $$corner -o build/lib/indels_$$corner.lib \
+			$(foreach cell,$(CELLS),build/groups/$$corner/$(cell).lib) || exit 1; \
+	done
+	$(SIM) verilog build/lib/indels_$(TYPICAL).lib -o build/verilog
+
+# Copies the rebuilt LEF, Liberty and Verilog models to where signoff's
+# rebuilt check holds them.
+views: cells lib
+	@mkdir -p lef lib
 	cp build/indels_site.lef $(foreach cell,$(CELLS),build/$(cell).lef) lef/
+	cp $(foreach corner,$(CORNERS),build/lib/indels_$(corner).lib) lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) cells/
 
 # TESTS AND SIGN-OFF
 test: all ctest pytest signoff

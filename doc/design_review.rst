@@ -5,12 +5,12 @@ This table follows the fifteen findings of the plan's design review into
 this repository. For each one it gives the case that failed, its severity,
 the change the plan made, and the test or run that now covers it. A finding
 whose test is not written yet names its row in ``signoff/pending``. We last
-brought the table up to date with the work that built the geometry core, the
-generator, layouts and schematics of dly_hf1 and dly_hf2, the
-``hold_fix_short_l`` fault and the first sign-off of these two cells in CI.
-That run passes drc, abutment, lvs, pex, lef, original and logic for both
-cells. No Liberty, bench, pdly4, tgff6, slice, rxcap8, margin command,
-OpenROAD flow, trim register or rxcap8 configuration exists yet.
+brought the table up to date with the work that characterised dly_hf1 and
+dly_hf2 at the three corners. Their sign-off in CI passes drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs and rebuilt for both cells. The
+characterisation has no setup or hold search yet, because no sequential cell
+exists. No bench, pdly4, tgff6, slice, rxcap8, margin command, OpenROAD flow,
+trim register or rxcap8 configuration exists yet.
 
 Findings
 --------
@@ -103,7 +103,7 @@ Findings
      - Both ends are simulated first and must pass and fail. The bracket
        widens a bounded number of times, after which the run fails and
        writes no value.
-     - No test yet. Pending row ``plan:command:char``.
+     - No test yet. Pending row ``plan:command:char_constraints``.
    * - 10
      - medium
      - The ORFS grid joins only VDD and VSS and rxcap8's rails are loose

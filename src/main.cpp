@@ -1,3 +1,9 @@
+#include <unistd.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -17,19 +23,25 @@ namespace {
 constexpr const char* kUsage =
     "usage: indels cell NAME -o OUT.gds [--schematic FILE] [--lyp FILE] [--dump FILE]\n"
     "       indels site -o OUT.lef\n"
+    "       indels char CELL --corner C -o OUT.lib [--jobs N]\n"
     "       indels --help\n";
 
 const std::string kHelp =
     std::string("\n"
                 "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
                 "  site               writes the LEF of the row site IndelsSite\n"
-                "  -o FILE            the output, ending in .gds for cell and in .lef for site\n"
+                "  char CELL          characterises CELL on its extracted netlist at one corner\n"
+                "                     and writes its Liberty cell group\n"
+                "  -o FILE            the output, ending in .gds for cell, in .lef for site\n"
+                "                     and in .lib for char\n"
                 "  --schematic FILE   the schematic to draw, cells/NAME.spice by default\n"
                 "  --lyp FILE         the kit's layer properties, by default\n"
                 "                     $PDK_ROOT/") +
     indels::tech::kKitLayerFile +
     "\n"
     "  --dump FILE        also writes the geometry core's text dump of the layout\n"
+    "  --corner C         typ, slow, fast or a full corner name of signoff/indels.toml\n"
+    "  --jobs N           ngspice runs at once, by default the cores this process may use\n"
     "\n"
     "A run that fails writes nothing and leaves earlier outputs as they were.\n";
 
@@ -133,6 +145,54 @@ int site_command(Arguments arguments) {
     return 0;
 }
 
+std::string job_count(const std::string& text) {
+    bool digits = !text.empty() && text.size() <= 4 &&
+                  std::all_of(text.begin(), text.end(), [](char c) { return c >= '0' && c <= '9'; });
+    int count = digits ? std::stoi(text) : 0;
+    if (count < 1 || count > 1024) {
+        throw UsageError("--jobs '" + text + "' is not a whole number from 1 to 1024");
+    }
+    return std::to_string(count);
+}
+
+int char_command(Arguments arguments) {
+    if (arguments.words.size() < 2) {
+        throw UsageError("char needs a cell name");
+    }
+    std::string cell = arguments.words[1];
+    std::string output = output_path(arguments, ".lib");
+    std::string corner = take(arguments, "--corner", true);
+    std::string jobs;
+    if (arguments.options.count("--jobs") != 0) {
+        jobs = job_count(take(arguments, "--jobs", true));
+    }
+    no_leftovers(arguments, 2);
+
+    std::string python_path = INDELS_PYTHON_DIR;
+    const char* inherited = std::getenv("PYTHONPATH");
+    if (inherited != nullptr && *inherited != '\0') {
+        python_path += std::string(":") + inherited;
+    }
+    if (setenv("PYTHONPATH", python_path.c_str(), 1) != 0) {
+        int error = errno;
+        throw std::runtime_error(std::string("cannot set PYTHONPATH: ") + std::strerror(error));
+    }
+
+    std::vector<std::string> words = {"python3", "-m", "indels_sim", "char", cell, "--corner", corner,
+                                      "-o", output};
+    if (!jobs.empty()) {
+        words.insert(words.end(), {"--jobs", jobs});
+    }
+    std::vector<char*> command;
+    for (std::string& word : words) {
+        command.push_back(word.data());
+    }
+    command.push_back(nullptr);
+    execvp(command[0], command.data());
+    int error = errno;
+    throw std::runtime_error(std::string("cannot start python3: ") + std::strerror(error));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -151,6 +211,9 @@ int main(int argc, char** argv) {
         }
         if (command == "site") {
             return site_command(arguments);
+        }
+        if (command == "char") {
+            return char_command(arguments);
         }
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {

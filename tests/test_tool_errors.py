@@ -425,6 +425,7 @@ def test_option_given_twice_fails(tmp_path):
 @pytest.mark.parametrize("command", [
     ["site", "bogus", "-o", "{folder}/site.lef"],
     ["cell", "dly_hf1", "bogus", "-o", "{folder}/OUT.gds"],
+    ["char", "dly_hf1", "bogus", "--corner", "typ", "-o", "{folder}/OUT.lib"],
 ])
 def test_stray_word_fails(tmp_path, command):
     run = run_raw(*(word.format(folder=tmp_path) for word in command))
@@ -438,3 +439,57 @@ def test_option_without_value_fails(tmp_path):
     assert run.returncode == 2, run.stderr
     assert "option -o needs a value" in run.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+# CHARACTERISATION HANDOVER
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "typ", "-o", "{folder}/OUT.lib"], "char needs a cell name"),
+    (["dly_hf1", "-o", "{folder}/OUT.lib"], "missing --corner"),
+    (["dly_hf1", "--corner", "typ"], "missing -o"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.gds"],
+     "the output '{folder}/OUT.gds' does not end in .lib"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "0"],
+     "--jobs '0' is not a whole number from 1 to 1024"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "1025"],
+     "--jobs '1025' is not a whole number from 1 to 1024"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "abc"],
+     "--jobs 'abc' is not a whole number from 1 to 1024"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "2", "--jobs", "4"],
+     "option --jobs is given twice"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--lyp", "{folder}/sg13g2.lyp"],
+     "unknown option --lyp"),
+], ids=["no cell", "no corner", "no output", "output not .lib", "jobs 0", "jobs 1025", "jobs abc",
+        "jobs twice", "unknown option"])
+def test_bad_char_arguments_fail(tmp_path, arguments, message):
+    run = run_raw("char", *(word.format(folder=tmp_path) for word in arguments))
+    assert run.returncode == 2, run.stderr
+    assert message.format(folder=tmp_path) in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_char_hands_over_to_python(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "python3"
+    script.write_text('#!/bin/sh\n'
+                      'printf "%s\\n" "$@"\n'
+                      'echo "PYTHONPATH=$PYTHONPATH"\n'
+                      'exit 7\n')
+    script.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}", PYTHONPATH="/elsewhere")
+
+    run = run_raw("char", "dly_hf1", "--corner", "typ", "-o", "x.lib", environment=environment)
+    assert run.returncode == 7, run.stderr
+    *arguments, python_path = run.stdout.splitlines()
+    assert arguments == ["-m", "indels_sim", "char", "dly_hf1", "--corner", "typ", "-o", "x.lib"]
+    assert python_path.startswith(f"PYTHONPATH={REPOSITORY / 'python'}:"), python_path
+    assert python_path.endswith(":/elsewhere"), python_path
+
+
+def test_char_without_python_fails(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path))
+
+    run = run_raw("char", "dly_hf1", "--corner", "typ", "-o", "x.lib", environment=environment)
+    assert run.returncode == 1, run.stderr
+    assert "indels: cannot start python3: No such file or directory" in run.stderr

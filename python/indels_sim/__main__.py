@@ -1,0 +1,74 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import char, corners, liberty, ngspice, verilog
+
+CONFIG = Path("signoff/indels.toml")
+
+
+def write_output(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def char_command(arguments):
+    config = corners.load_config(CONFIG)
+    corner = config.corner(arguments.corner)
+    ngspice.check_version()
+    work = Path("build/char") / arguments.cell / corner.name
+    result = char.characterise(arguments.cell, corner, config, arguments.jobs or char.default_jobs(), work)
+    write_output(arguments.output, liberty.cell_group(result))
+    print(f"wrote {arguments.output}")
+
+
+def merge_command(arguments):
+    config = corners.load_config(CONFIG)
+    corner = config.corner(arguments.corner)
+    write_output(arguments.output, liberty.merge(arguments.groups, corner))
+    print(f"wrote {arguments.output}")
+
+
+def verilog_command(arguments):
+    written = verilog.write_models(arguments.library, arguments.output)
+    print(f"wrote {len(written)} models to {arguments.output}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m indels_sim")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("char", help="Liberty cell group of one cell at one corner")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("-o", dest="output", required=True)
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=char_command)
+
+    command = commands.add_parser("merge", help="one library of cell groups at one corner")
+    command.add_argument("groups", nargs="+")
+    command.add_argument("--corner", required=True)
+    command.add_argument("-o", dest="output", required=True)
+    command.set_defaults(run=merge_command)
+
+    command = commands.add_parser("verilog", help="Verilog models with specify delays from the typical Liberty")
+    command.add_argument("library")
+    command.add_argument("-o", dest="output", required=True)
+    command.set_defaults(run=verilog_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (corners.ConfigError, char.CharError, ngspice.NgspiceError, liberty.LibertyError,
+            verilog.VerilogError) as error:
+        print(f"indels {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

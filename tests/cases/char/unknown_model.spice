@@ -1,0 +1,4 @@
+* dly_hf1 built from a device the kit has no model for
+.subckt dly_hf1 A X VDD VDDQ VSS
+XMN1 X A VSS VSS sg13_lv_nmos_unknown w=0.30u l=0.13u ng=1 m=1
+.ends dly_hf1

@@ -1,0 +1,13 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["dly_hf1"]
+layout = "build/{cell}.gds"
+lef = ["build/{cell}.lef"]
+
+[[corner]]
+name = "odd_1p20V_25C"
+process = "xx"
+vdd = 1.2
+temp = 25

@@ -1,0 +1,99 @@
+from pathlib import Path
+
+import pytest
+
+from indels_sim import corners
+from indels_sim.ngspice import NgspiceError, parse_measurements, read_log
+
+CASES = Path(__file__).resolve().parent / "cases"
+POINT_LOG = CASES / "ngspice" / "point.log"
+POINT_NAMES = ["delay_rise", "delay_fall", "transition_rise", "transition_fall", "charge_in_rise",
+               "charge_in_fall", "charge_vdd_rise", "charge_vddq_rise", "charge_vdd_fall",
+               "charge_vddq_fall", "output_before_rise", "output_before_fall", "output_at_end"]
+
+
+# CORNERS
+
+@pytest.fixture
+def in_corner_cases(monkeypatch):
+    monkeypatch.chdir(CASES / "corners")
+
+
+@pytest.mark.parametrize("text, name", [("typ", "typ_1p20V_25C"), ("typ_1p20V_25C", "typ_1p20V_25C"),
+                                        ("slow", "slow_1p08V_125C")])
+def test_corner_by_alias_or_name(in_corner_cases, text, name):
+    corner = corners.load_config("library.toml").corner(text)
+    assert corner.name == name
+
+
+def test_corner_takes_process_voltage_and_temperature_from_the_include(in_corner_cases):
+    corner = corners.load_config("library.toml").corner("slow")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 1.08, 125)
+
+
+@pytest.mark.parametrize("text", ["fast", "typical", "tt", "TYP", ""])
+def test_unknown_corner_fails(in_corner_cases, text):
+    with pytest.raises(corners.ConfigError, match=f"no corner '{text}'.*typ \\(typ_1p20V_25C\\)"):
+        corners.load_config("library.toml").corner(text)
+
+
+def test_unknown_kit_fails(in_corner_cases):
+    with pytest.raises(corners.ConfigError, match="nokit_limits.toml: kit 'nokit' has no models"):
+        corners.load_config("nokit.toml")
+
+
+@pytest.mark.parametrize("case, cause", [("bad_process.toml", "process 'xx'"),
+                                         ("no_vdd.toml", "no number vdd"),
+                                         ("garbled.toml", "garbled.toml: .*line 2"),
+                                         ("missing.toml", "missing.toml: No such file")])
+def test_bad_configuration_fails(in_corner_cases, case, cause):
+    with pytest.raises(corners.ConfigError, match=cause):
+        corners.load_config(case)
+
+
+def test_models_follow_the_process(in_corner_cases):
+    config = corners.load_config("library.toml")
+    assert corners.model_lines(config.corner("slow"))[0].endswith("cornerMOSlv.lib mos_ss")
+    assert corners.model_lines(config.corner("typ"))[0].endswith("cornerMOSlv.lib mos_tt")
+
+
+# NGSPICE RESULTS
+
+def test_measurements_of_a_point_run():
+    values = parse_measurements(read_log(POINT_LOG), POINT_NAMES, POINT_LOG)
+    assert values["delay_rise"] == pytest.approx(2.037352e-10)
+    assert values["charge_in_fall"] == pytest.approx(1.64478e-15)
+    assert values["output_before_fall"] == pytest.approx(1.199999)
+
+
+def edited(old, new):
+    text = read_log(POINT_LOG)
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new, cause", [
+    ("delay_fall          =  2.012481e-10", "delay_fall          =  2.01.2481e-10", "line 33: delay_fall has no number"),
+    ("delay_fall          =  2.012481e-10", "delay_fall          =  nan", "line 33: delay_fall is nan"),
+    ("delay_fall          =  2.012481e-10", "delay_fall          =", "line 33: delay_fall has no number"),
+    ("delay_fall          =  2.012481e-10 targ=  5.451248e-09 trig=  5.250000e-09\n", "", "no value for delay_fall"),
+    ("output_at_end       =  3.389352e-07", "output_at_end       =  3.389352e-07\noutput_at_end = 0",
+     "line 45: output_at_end is given twice"),
+    ("  Measurements for Transient Analysis",
+     "Error: measure  delay_fall  trig(TRIG) : out of interval", "line 30: ngspice reports 'Error: measure"),
+    ("  Measurements for Transient Analysis", " .meas tran delay_fall trig v(a) val=0.6 fall=1 failed!",
+     "line 30: ngspice reports '.meas tran delay_fall"),
+])
+def test_garbled_or_missing_measurement_fails(old, new, cause):
+    with pytest.raises(NgspiceError, match=cause):
+        parse_measurements(edited(old, new), POINT_NAMES, POINT_LOG)
+
+
+def test_measurement_names_are_not_case_sensitive():
+    values = parse_measurements(edited("delay_rise ", "DELAY_RISE "), ["Delay_Rise"], POINT_LOG)
+    assert values == {"delay_rise": pytest.approx(2.037352e-10)}
+
+
+def test_empty_log_fails():
+    with pytest.raises(NgspiceError, match="no value for delay_fall, delay_rise"):
+        parse_measurements("", ["delay_rise", "delay_fall"], POINT_LOG)

@@ -1,0 +1,77 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from indels_sim import corners
+from indels_sim.char import NOMINAL_LOAD_PF as LOAD_PF
+from indels_sim.char import NOMINAL_SLEW_NS as SLEW_NS
+from indels_sim.ngspice import parse_measurements, read_log
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+LIBRARY = REPOSITORY / "build" / "lib" / "indels_typ_1p20V_25C.lib"
+VDD = 1.2
+
+
+def table_value(text, cell, group):
+    block = re.search(rf"^  cell \({cell}\) \{{\n(.*?)^  \}}", text, re.S | re.M)
+    assert block, f"{LIBRARY} has no cell {cell}"
+    table = re.search(rf"{group} \(\S+\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);"
+                      rf"\s*values \((.*?)\);", block[1], re.S)
+    assert table, f"{cell} has no {group}"
+    slews = [float(value) for value in table[1].split(",")]
+    loads = [float(value) for value in table[2].split(",")]
+    rows = re.findall(r'"([^"]*)"', table[3])
+    return float(rows[slews.index(SLEW_NS)].split(",")[loads.index(LOAD_PF)])
+
+
+# One edge a run, from a settled start, so that no window has to be split.
+# Leakage over the run is below 0.001 fJ here and is left in.
+def single_edge_energy(tmp_path, cell, edge):
+    ramp = SLEW_NS / 0.6 * 1e-9
+    start, stop = 1e-9, 6e-9
+    high, low = (0, VDD) if edge == "rise" else (VDD, 0)
+    deck = "\n".join([
+        f"* {cell}, one {edge} edge",
+        *corners.model_lines(corners.Corner("typ_1p20V_25C", "tt", VDD, 25)),
+        ".temp 25",
+        ".option method=gear reltol=1e-4",
+        f".include {REPOSITORY / 'build' / 'extracted' / f'{cell}.spice'}",
+        f"xcell a x supply quiet ground {cell}",
+        f"vsupply supply 0 {VDD}",
+        f"vquiet quiet 0 {VDD}",
+        "vground ground 0 0",
+        f"cload x 0 {LOAD_PF * 1e-12}",
+        f"vdrive a 0 pwl(0 {high} {start} {high} {start + ramp} {low})",
+        f".tran 1p {stop}",
+        f".meas tran supply_charge integ i(vsupply) from={start} to={stop}",
+        f".meas tran quiet_charge integ i(vquiet) from={start} to={stop}",
+        ".end",
+    ]) + "\n"
+    folder = tmp_path / f"{cell}_{edge}"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(corners.spiceinit_text())
+    with open(folder / "deck.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                             env=dict(os.environ, PDK=corners.KIT))
+    assert run.returncode == 0, read_log(folder / "deck.log")
+    values = parse_measurements(read_log(folder / "deck.log"), ["supply_charge", "quiet_charge"],
+                                folder / "deck.log")
+    drawn = -VDD * (values["supply_charge"] + values["quiet_charge"])
+    return (drawn - (LOAD_PF * 1e-12 * VDD * VDD if edge == "rise" else 0)) * 1e12
+
+
+# signoff compares only the sum of rise_power and fall_power, so this second
+# simulation holds each edge on its own.
+@pytest.mark.parametrize("cell", ["dly_hf1", "dly_hf2"])
+def test_each_edge_energy_matches_a_single_edge_run(tmp_path, cell):
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is missing; build it with 'make lib'")
+    text = LIBRARY.read_text()
+    rise, fall = table_value(text, cell, "rise_power"), table_value(text, cell, "fall_power")
+    assert abs(rise - fall) > 0.04 * max(rise, fall), "the edges are too alike to tell a swap"
+    assert single_edge_energy(tmp_path, cell, "rise") == pytest.approx(rise, rel=0.02)
+    assert single_edge_energy(tmp_path, cell, "fall") == pytest.approx(fall, rel=0.02)

@@ -21,8 +21,10 @@ The other cells of the plan, the slice, rxcap8, the routed blocks, the benches a
 |---|---|
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | cmake, g++ 12 | the C++17 tool `indels` |
-| Python 3.11 with pytest, klayout and gdstk | tests and the writer check |
-| ngspice 45, Magic, Netgen, KLayout | used by `signoff` |
+| Python 3.11 with pytest, klayout and gdstk | characterisation, Liberty and Verilog writers, tests and the writer check |
+| ngspice 45 | `indels char`, and `signoff` |
+| Icarus Verilog | the Verilog model test, and `signoff` |
+| Magic, Netgen, KLayout, OpenSTA, Yosys | used by `signoff` |
 | git, and chattr from e2fsprogs | the fault-patch test, and the tool test whose output can't be moved into place |
 | the IHP SG13G2 kit under `PDK_ROOT` | layer names (`sg13g2.lyp`), rules, models and the kit's cells for comparison |
 
@@ -33,10 +35,10 @@ On a fresh machine, run these from the repository root, in this order. `.ci/run`
 | command | does |
 |---|---|
 | `scripts/setup.sh` | installs the Debian packages and the pinned Python packages of `requirements.txt`, and stops if signoff, a simulator, a layout tool or the kit is missing. It needs root. |
-| `make` | builds the tool into `build/tool/indels` and every cell's GDS and LEF into `build/` |
+| `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, and the Liberty and Verilog models (see Characterisation) |
 | `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
 
-`make views` copies the rebuilt LEF into `lef/`, which signoff's rebuilt check compares with each new build.
+`make views` copies the rebuilt LEF into `lef/`, the Liberty into `lib/` and the Verilog models into `cells/`. signoff's rebuilt check compares these committed views with each new build.
 
 The tool is not put on PATH. From the repository root it runs as follows.
 
@@ -48,12 +50,47 @@ build/tool/indels --help                               # the usage
 
 | option | of | gives |
 |---|---|---|
-| `-o FILE` | cell, site | the output. It ends in `.gds` for a cell, whose LEF goes beside it, and in `.lef` for the site. |
+| `-o FILE` | cell, site, char | the output. It ends in `.gds` for a cell, whose LEF goes beside it, in `.lef` for the site and in `.lib` for char. |
 | `--schematic FILE` | cell | the schematic to draw, `cells/NAME.spice` by default |
 | `--lyp FILE` | cell | the kit's layer properties, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp` by default |
 | `--dump FILE` | cell | also writes the geometry core's text dump of the layout, which the writer check compares with the GDS |
+| `--corner C` | char | typ, slow, fast or a full corner name of `signoff/indels.toml` |
+| `--jobs N` | char | ngspice runs at once, by default the cores this process may use |
 
 A run writes every output to a `.partial` file beside it and moves them all into place only when all are written. A run that fails leaves every earlier output as it was. An output path that exists and is not a regular file is refused, and a link is followed. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2 and other errors with 1.
+
+The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's.
+
+## Characterisation
+
+`make lib` characterises every cell at every corner of `signoff/indels.toml`. It first runs `signoff extract signoff/indels.toml` on the cells, which writes `build/extracted/CELL.spice`. Then, for each corner and cell in turn, it runs
+
+```
+build/tool/indels char dly_hf1 --corner typ -o build/groups/typ_1p20V_25C/dly_hf1.lib
+```
+
+and merges each corner's cell groups into `build/lib/indels_CORNER.lib`. Last, it writes `build/verilog/CELL.v` from the typical library, with the specify delays taken from its tables.
+
+`indels char` simulates only the netlist that `signoff extract` wrote, and refuses one that is older than the cell's GDS. It takes the process, voltage and temperature from the locked corner table and the kit's `cornerMOSlv.lib` section of that process. VDD and VDDQ both sit at the corner's voltage. Every ngspice run has its own folder under `build/char/CELL/CORNER`, one thread and seed 1, and as many runs go at once as there are cores. A failed run, a missing or unreadable measurement, or an output that has not settled within 1% of its rail stops the cell. The error names the cell, the corner and the arc or leakage state, and no group is written.
+
+| figure | how it is taken |
+|---|---|
+| delay | 50% of the input to 50% of the output |
+| transition | 20% to 80% of the output. The input is a straight ramp whose 20% to 80% time is the table's input slew. |
+| input capacitance | charge into A over the rising or the falling edge, over the swing, at the nominal point |
+| leakage | DC power of every source, the input's included, with A low and with A high |
+| internal energy | charge from VDD and VDDQ over the edge, times the voltage, less the supplies' leakage, and less the load's C·V² when the output rises |
+
+The hold-fix cells drive only a flop's D input, so their tables stop at loads of a few fF.
+
+| index | values |
+|---|---|
+| input slew, ns | 0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.6 |
+| load, pF | 0.0005, 0.001, 0.0015, 0.0025, 0.004, 0.006, 0.008 |
+
+Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the capacitance of the D input of the kit's sg13g2_dfrbp_1. The Verilog specify delays are the table entries there, rounded to 1 ps.
+
+signoff's arcs check compares only the sum of the rise and fall energies with ngspice. `tests/test_energy_edges.py` therefore simulates each edge alone at the nominal point and holds each table entry to it within 2%.
 
 ## Repository
 
@@ -63,9 +100,9 @@ A run writes every output to a `.partial` file beside it and moves them all into
 | `src/tech` | the kit's layers by name, rule values, the slice template |
 | `src/devices` | transistor strips (fingers and series stacks), taps, contacts and vias |
 | `src/cells` | schematic reader and the delay-line generator |
-| `cells` | schematics and Verilog models |
-| `lef` | committed LEF, equal to the rebuilt ones |
-| `python/indels_sim` | the GDS writer check |
+| `cells` | schematics, and Verilog models generated from the typical Liberty |
+| `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
+| `python/indels_sim` | characterisation, Liberty merge, Verilog models, the GDS writer check |
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |

@@ -29,4 +29,4 @@ The template holds devices from 0.30 µm to 1.73 µm wide on either side. At 1.7
 
 - `signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original and logic for both cells, and catches the short-L fault in lvs of dly_hf2. CI runs it on every landing.
 - By hand, outside CI, we ran the kit's KLayout DRC on generator outputs at the 1.73 µm limit and on a four-stage schematic with three-device stacks of unequal NMOS and PMOS lengths, and signoff's drc, lvs, abutment, lef and pex on the latter. All were clean. These variants are not committed.
-- Delays, slews, energies and leakage after extraction come with the Liberty, and the comparison with sg13g2_dlygate4sd1_1 and sd2 with the hold-fix study. Until then the delay targets above are targets, not measured figures.
+- `make lib` characterises both cells on their extracted netlists at the three corners, and signoff's liberty, arcs and rebuilt checks pass on the result. The README gives each cell's delay at the nominal point of each corner. The comparison with sg13g2_dlygate4sd1_1 and sd2 comes with the hold-fix study.
