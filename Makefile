@@ -2,59 +2,76 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 TOOL_BUILD ?= build/tool
 TOOL := $(TOOL_BUILD)/indels
-# The library's cells are the ones that signoff/indels.toml lists.
+SIM := PYTHONPATH=python $(PYTHON) -m indels_sim
+CONFIG := signoff/indels.toml signoff/indels.limits.toml
+
+# The library's cells and corners are the ones that signoff/indels.toml lists.
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/indels.toml', 'rb'))['library']['cells']))")
 ifeq ($(strip $(CELLS)),)
 $(error cannot read the cell list from signoff/indels.toml)
 endif
-SIM := PYTHONPATH=python $(PYTHON) -m indels_sim
 CORNERS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim.corners import load_config; print(' '.join(corner.name for corner in load_config('signoff/indels.toml').corners))")
 ifeq ($(strip $(CORNERS)),)
 $(error cannot read the corners from signoff/indels.toml)
 endif
 TYPICAL := $(firstword $(filter typ_%,$(CORNERS)))
 
-.PHONY: all tool cells extracted lib views test ctest pytest signoff pending clean
+GDS := $(CELLS:%=build/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py)
 
-all: tool cells lib
+.PHONY: all tool cells extracted lib views test ctest pytest signoff pending clean FORCE
+
+all: cells lib
 
 # TOOL
-tool:
+# cmake relinks the tool only when a source changed, and the views below are
+# remade only when the tool is newer than they are.
+$(TOOL): FORCE
 	cmake -S . -B $(TOOL_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(TOOL_BUILD) -j $(JOBS)
 
+tool: $(TOOL)
+
 # CELL VIEWS
-cells: tool
+cells: build/indels_site.lef $(GDS)
+
+build/indels_site.lef: $(TOOL)
 	@mkdir -p build
-	$(TOOL) site -o build/indels_site.lef
-	@for cell in $(CELLS); do \
-		echo "$(TOOL) cell $$cell -o build/$$cell.gds"; \
-		$(TOOL) cell $$cell -o build/$$cell.gds || exit 1; \
-	done
+	$(TOOL) site -o $@
+
+build/%.gds build/%.lef: cells/%.spice $(TOOL)
+	@mkdir -p build
+	$(TOOL) cell $* -o build/$*.gds
 
 # LIBERTY AND VERILOG
-extracted: cells
-	signoff extract signoff/indels.toml $(CELLS)
+extracted: $(EXTRACTED)
 
-# Each char run uses every core, so the runs go one after another.
-lib: extracted
-	@for corner in $(CORNERS); do \
-		for cell in $(CELLS); do \
-			echo "$(TOOL) char $$cell --corner $$corner -o build/groups/$$corner/$$cell.lib"; \
-			$(TOOL) char $$cell --corner $$corner -o build/groups/$$corner/$$cell.lib || exit 1; \
-		done; \
-		$(SIM) merge --corner $$corner -o build/lib/indels_$$corner.lib \
-			$(foreach cell,$(CELLS),build/groups/$$corner/$(cell).lib) || exit 1; \
-	done
-	$(SIM) verilog build/lib/indels_$(TYPICAL).lib -o build/verilog
+build/extracted/%.spice: build/%.gds cells/%.spice $(CONFIG)
+	signoff extract signoff/indels.toml $*
+
+# Each char run uses every core, so make runs them one at a time.
+.SECONDEXPANSION:
+build/groups/%.lib: build/extracted/$$(notdir $$*).spice build/$$(notdir $$*).lef $(CHAR_SOURCES) $(CONFIG) | $(TOOL)
+	$(TOOL) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $@
+
+build/lib/indels_%.lib: $(foreach cell,$(CELLS),build/groups/%/$(cell).lib) python/indels_sim/liberty.py
+	$(SIM) merge --corner $* -o $@ $(filter build/groups/%,$^)
+
+$(VERILOG) &: build/lib/indels_$(TYPICAL).lib python/indels_sim/verilog.py
+	$(SIM) verilog $< -o build/verilog
+
+lib: $(LIBERTY) $(VERILOG)
 
 # Copies the rebuilt LEF, Liberty and Verilog models to where signoff's
 # rebuilt check holds them.
 views: cells lib
 	@mkdir -p lef lib
-	cp build/indels_site.lef $(foreach cell,$(CELLS),build/$(cell).lef) lef/
-	cp $(foreach corner,$(CORNERS),build/lib/indels_$(corner).lib) lib/
-	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) cells/
+	cp build/indels_site.lef $(CELLS:%=build/%.lef) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) cells/
 
 # TESTS AND SIGN-OFF
 test: all ctest pytest signoff

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -9,22 +8,20 @@ from indels_sim import corners
 from indels_sim.char import NOMINAL_LOAD_PF as LOAD_PF
 from indels_sim.char import NOMINAL_SLEW_NS as SLEW_NS
 from indels_sim.ngspice import parse_measurements, read_log
+from indels_sim.verilog import read_liberty, table
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIBRARY = REPOSITORY / "build" / "lib" / "indels_typ_1p20V_25C.lib"
 VDD = 1.2
 
 
-def table_value(text, cell, group):
-    block = re.search(rf"^  cell \({cell}\) \{{\n(.*?)^  \}}", text, re.S | re.M)
-    assert block, f"{LIBRARY} has no cell {cell}"
-    table = re.search(rf"{group} \(\S+\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);"
-                      rf"\s*values \((.*?)\);", block[1], re.S)
-    assert table, f"{cell} has no {group}"
-    slews = [float(value) for value in table[1].split(",")]
-    loads = [float(value) for value in table[2].split(",")]
-    rows = re.findall(r'"([^"]*)"', table[3])
-    return float(rows[slews.index(SLEW_NS)].split(",")[loads.index(LOAD_PF)])
+def table_value(library, cell, group):
+    cells = [found for found in library.top.children("cell") if found.names == (cell,)]
+    assert len(cells) == 1, f"{LIBRARY} has no cell {cell}"
+    powers = [power for pin in cells[0].children("pin") for power in pin.children("internal_power")]
+    assert len(powers) == 1, f"{cell} has {len(powers)} internal_power groups"
+    values = table(library, powers[0].children(group)[0])
+    return values.rows[values.index_1.index(SLEW_NS)][values.index_2.index(LOAD_PF)]
 
 
 # One edge a run, from a settled start, so that no window has to be split.
@@ -70,8 +67,8 @@ def single_edge_energy(tmp_path, cell, edge):
 def test_each_edge_energy_matches_a_single_edge_run(tmp_path, cell):
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY} is missing; build it with 'make lib'")
-    text = LIBRARY.read_text()
-    rise, fall = table_value(text, cell, "rise_power"), table_value(text, cell, "fall_power")
+    library = read_liberty(LIBRARY)
+    rise, fall = table_value(library, cell, "rise_power"), table_value(library, cell, "fall_power")
     assert abs(rise - fall) > 0.04 * max(rise, fall), "the edges are too alike to tell a swap"
     assert single_edge_energy(tmp_path, cell, "rise") == pytest.approx(rise, rel=0.02)
     assert single_edge_energy(tmp_path, cell, "fall") == pytest.approx(fall, rel=0.02)

@@ -135,7 +135,7 @@ def point_deck(cell, corner, netlist, ports, kind, slew, load):
     lines += [
         f"cload {x} 0 {load * 1e-12:g}",
         f"vin {a} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)",
-        f".tran 1p {stop + 1e-11:g}",
+        f".tran 10p {stop + 1e-11:g}",
         f".meas tran delay_rise trig v({a}) val={vdd / 2:g} rise=1 targ v({x}) val={vdd / 2:g} rise=1",
         f".meas tran delay_fall trig v({a}) val={vdd / 2:g} fall=1 targ v({x}) val={vdd / 2:g} fall=1",
         f".meas tran transition_rise trig v({x}) val={vdd * SLEW_LOW:g} rise=1 targ v({x}) val={vdd * SLEW_HIGH:g} rise=1",

@@ -90,6 +90,17 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the capacitance of the D input of the kit's sg13g2_dfrbp_1. The Verilog specify delays are the table entries there, rounded to 1 ps.
 
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in a clean clone of commit 46e741a. That run's libraries are byte for byte equal to the committed ones in `lib/`.
+
+| cell | corner | rise delay | fall delay | rise transition | fall transition |
+|---|---|---|---|---|---|
+| dly_hf1 | typ_1p20V_25C | 203.7 ps | 201.2 ps | 104.5 ps | 58.7 ps |
+| dly_hf1 | slow_1p08V_125C | 300.5 ps | 304.5 ps | 161.1 ps | 104.7 ps |
+| dly_hf1 | fast_1p32V_m40C | 147.6 ps | 142.9 ps | 73.1 ps | 38.2 ps |
+| dly_hf2 | typ_1p20V_25C | 373.5 ps | 366.3 ps | 186.2 ps | 114.7 ps |
+| dly_hf2 | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.1 ps | 207.0 ps |
+| dly_hf2 | fast_1p32V_m40C | 267.8 ps | 249.8 ps | 134.3 ps | 75.3 ps |
+
 signoff's arcs check compares only the sum of the rise and fall energies with ngspice. `tests/test_energy_edges.py` therefore simulates each edge alone at the nominal point and holds each table entry to it within 2%.
 
 ## Repository
