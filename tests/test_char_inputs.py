@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from indels_sim import corners
+from indels_sim import char, corners
 from indels_sim.ngspice import NgspiceError, parse_measurements, read_log
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -97,3 +97,23 @@ def test_measurement_names_are_not_case_sensitive():
 def test_empty_log_fails():
     with pytest.raises(NgspiceError, match="no value for delay_fall, delay_rise"):
         parse_measurements("", ["delay_rise", "delay_fall"], POINT_LOG)
+
+
+# SETTLING
+
+def settling(before_rise=0.0, before_fall=1.2, at_end=0.0):
+    return {"output_before_rise": before_rise, "output_before_fall": before_fall, "output_at_end": at_end}
+
+
+@pytest.mark.parametrize("values", [settling(before_rise=0.0119), settling(before_fall=1.1881),
+                                    settling(at_end=-0.0119)])
+def test_output_within_one_percent_has_settled(values):
+    char.settled("point", values, 1.2)
+
+
+@pytest.mark.parametrize("values, name", [(settling(before_rise=0.0121), "output_before_rise"),
+                                          (settling(before_fall=1.1879), "output_before_fall"),
+                                          (settling(at_end=0.0121), "output_at_end")])
+def test_output_just_past_one_percent_fails(values, name):
+    with pytest.raises(char.CharError, match=f"point: {name} is .* not within 1% of"):
+        char.settled("point", values, 1.2)

@@ -39,7 +39,7 @@ class CellKind:
     supplies: tuple = ("VDD", "VDDQ", "VSS")
 
 
-# The hold-fix cells drive only a flop's D input, about 2.5 fF with its wire,
+# The hold-fix cells drive only a flop's D input, about 2.5 fF,
 # so their loads stop at a few fF.
 HOLD_FIX_GRID = Grid(
     name="hold_fix",
@@ -171,7 +171,7 @@ def leakage_deck(cell, corner, netlist, ports, kind, level):
 
 # RESULTS
 
-def settled(cell, corner, label, values, vdd):
+def settled(label, values, vdd):
     expected = {"output_before_rise": 0.0, "output_before_fall": vdd, "output_at_end": 0.0}
     for name, level in expected.items():
         if abs(values[name] - level) > SETTLED * vdd:
@@ -265,7 +265,7 @@ def characterise(cell, corner, config, jobs, work):
         result.leakage_pw[level] = power * 1e12
 
     for (i, j), run, window, measured in zip(points, point_runs, windows, values[2:]):
-        settled(cell, corner, run[3], measured, corner.vdd)
+        settled(run[3], measured, corner.vdd)
         figures = point_figures(kind, corner, measured, window, grid.loads_pf[j], supplies_w)
         key = (grid.slews_ns[i], grid.loads_pf[j])
         tables = {"delay": result.delay_ns, "transition": result.transition_ns, "energy": result.energy_pj}

@@ -90,18 +90,18 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the capacitance of the D input of the kit's sg13g2_dfrbp_1. The Verilog specify delays are the table entries there, rounded to 1 ps.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in a clean clone of commit 46e741a. That run's libraries are byte for byte equal to the committed ones in `lib/`.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in a clean clone of commit 4d25686. That run's libraries are byte for byte equal to the committed ones in `lib/`.
 
 | cell | corner | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| dly_hf1 | typ_1p20V_25C | 203.7 ps | 201.2 ps | 104.5 ps | 58.7 ps |
-| dly_hf1 | slow_1p08V_125C | 300.5 ps | 304.5 ps | 161.1 ps | 104.7 ps |
-| dly_hf1 | fast_1p32V_m40C | 147.6 ps | 142.9 ps | 73.1 ps | 38.2 ps |
-| dly_hf2 | typ_1p20V_25C | 373.5 ps | 366.3 ps | 186.2 ps | 114.7 ps |
-| dly_hf2 | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.1 ps | 207.0 ps |
-| dly_hf2 | fast_1p32V_m40C | 267.8 ps | 249.8 ps | 134.3 ps | 75.3 ps |
+| dly_hf1 | typ_1p20V_25C | 203.6 ps | 201.3 ps | 104.6 ps | 59.7 ps |
+| dly_hf1 | slow_1p08V_125C | 300.3 ps | 304.3 ps | 161.2 ps | 105.1 ps |
+| dly_hf1 | fast_1p32V_m40C | 147.9 ps | 143.2 ps | 73.4 ps | 39.9 ps |
+| dly_hf2 | typ_1p20V_25C | 373.4 ps | 366.1 ps | 186.2 ps | 115.1 ps |
+| dly_hf2 | slow_1p08V_125C | 556.6 ps | 585.8 ps | 280.2 ps | 207.1 ps |
+| dly_hf2 | fast_1p32V_m40C | 267.7 ps | 249.9 ps | 134.3 ps | 75.8 ps |
 
-signoff's arcs check compares only the sum of the rise and fall energies with ngspice. `tests/test_energy_edges.py` therefore simulates each edge alone at the nominal point and holds each table entry to it within 2%.
+signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
 ## Repository
 
@@ -134,15 +134,16 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 7280762 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 4d25686 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children. On 8 cores we ran the pytest and sign-off stages a second time, because a test run of ours had shared the machine with the first, and the table gives the second run.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 19.7 s | 48.9 s | 23.0 s | 39.5 s | 3, with the cells, slice and tile |
-| cells | `cells` | 0.7 s | 0.7 s | 0.5 s | 0.5 s | in the above |
-| C++ tests | `ctest` | 0.8 s | 0.8 s | 0.6 s | 0.6 s | 4, with pytest |
-| pytest | `pytest` | 6.2 s | 4.7 s | 5.3 s | 3.2 s | 4 |
-| sign-off with the fault | `signoff` | 62.2 s | 119.0 s | 84.1 s | 111.8 s | 38, for both sign-off runs |
-| all | | 89.5 s | 174.0 s | 113.4 s | 155.6 s | 100 |
+| tool | `tool` | 21.7 s | 51.7 s | 29.1 s | 48.8 s | 3, with the cells, slice and tile |
+| cells | `cells` | 1.0 s | 1.0 s | 0.9 s | 1.0 s | in the above |
+| extraction and characterisation | `lib` | 34.2 s | 143.2 s | 69.1 s | 127.9 s | 25 |
+| C++ tests | `ctest` | 1.4 s | 1.1 s | 1.1 s | 1.0 s | 4, with pytest |
+| pytest | `pytest` | 26.6 s | 36.5 s | 27.0 s | 36.2 s | 4 |
+| sign-off with the fault | `signoff` | 70.6 s | 135.2 s | 100.8 s | 139.2 s | 38, for both sign-off runs |
+| all | | 155.6 s | 368.7 s | 228.1 s | 354.0 s | 100 |
 
-The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 94.8 s of wall time and 175.3 s of CPU time, which is 2.9 CPU-minutes.
+The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 141.9 s of wall time and 349.6 s of CPU time, which is 5.8 CPU-minutes.
