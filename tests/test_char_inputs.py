@@ -117,3 +117,15 @@ def test_output_within_one_percent_has_settled(values):
 def test_output_just_past_one_percent_fails(values, name):
     with pytest.raises(char.CharError, match=f"point: {name} is .* not within 1% of"):
         char.settled("point", values, 1.2)
+
+
+# LEAKAGE
+
+def test_leakage_above_zero_is_kept():
+    assert char.positive_leakage("leakage", 1e-15) == 1e-15
+
+
+@pytest.mark.parametrize("power", [0.0, -1e-15])
+def test_leakage_of_zero_or_below_fails(power):
+    with pytest.raises(char.CharError, match="leakage: the sources give .* W, not above zero"):
+        char.positive_leakage("leakage", power)

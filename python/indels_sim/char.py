@@ -206,6 +206,12 @@ def leakage_power(kind, corner, values, level):
     return {source: -levels[source] * values[f"current_{source}"] for source in levels}
 
 
+def positive_leakage(label, power):
+    if power <= 0:
+        raise CharError(f"{label}: the sources give {power:.3g} W, not above zero")
+    return power
+
+
 # RUN
 
 def default_jobs():
@@ -258,11 +264,8 @@ def characterise(cell, corner, config, jobs, work):
     by_source = [leakage_power(kind, corner, values[level], level) for level in (0, 1)]
     supplies_w = [sum(power for source, power in sources.items() if source != "in") for sources in by_source]
     for level, sources in enumerate(by_source):
-        power = sum(sources.values())
-        if power <= 0:
-            raise CharError(f"{cell} at {corner.name}: leakage with {kind.input_pin}={level} is {power:.3g} W, "
-                            f"not above zero")
-        result.leakage_pw[level] = power * 1e12
+        label = leakage_runs[level][3]
+        result.leakage_pw[level] = positive_leakage(label, sum(sources.values())) * 1e12
 
     for (i, j), run, window, measured in zip(points, point_runs, windows, values[2:]):
         settled(run[3], measured, corner.vdd)
