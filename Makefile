@@ -20,6 +20,7 @@ GDS := $(CELLS:%=build/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+GROUPS := $(foreach corner,$(CORNERS),$(CELLS:%=build/groups/$(corner)/%.lib))
 CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py)
 
 .PHONY: all tool cells extracted lib views test ctest pytest signoff pending clean FORCE
@@ -64,6 +65,9 @@ $(VERILOG) &: build/lib/indels_$(TYPICAL).lib python/indels_sim/verilog.py
 	$(SIM) verilog $< -o build/verilog
 
 lib: $(LIBERTY) $(VERILOG)
+
+# Keep the cell groups, which make would delete as intermediate files.
+.SECONDARY: $(GROUPS)
 
 # Copies the rebuilt LEF, Liberty and Verilog models to where signoff's
 # rebuilt check holds them.
