@@ -8,7 +8,7 @@ from indels_sim import corners
 from indels_sim.char import NOMINAL_LOAD_PF as LOAD_PF
 from indels_sim.char import NOMINAL_SLEW_NS as SLEW_NS
 from indels_sim.ngspice import parse_measurements, read_log
-from indels_sim.verilog import read_liberty, table
+from indels_sim.liberty import read_liberty, table
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIBRARY = REPOSITORY / "build" / "lib" / "indels_typ_1p20V_25C.lib"

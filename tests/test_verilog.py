@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from indels_sim.char import NOMINAL_LOAD_PF, NOMINAL_SLEW_NS
+from indels_sim.liberty import LibertyError
 from indels_sim.verilog import (
     VerilogError,
     models,
@@ -36,8 +37,9 @@ def line_of(path: Path, text: str) -> int:
     return lines[0]
 
 
+# The reader raises LibertyError and the generator VerilogError.
 def failure(path: Path) -> str:
-    with pytest.raises(VerilogError) as caught:
+    with pytest.raises((LibertyError, VerilogError)) as caught:
         models(path)
     return str(caught.value)
 
@@ -139,6 +141,10 @@ def test_unknown_function_operator_names_file_line_and_function():
 
 # FUNCTIONS
 
+def raise_cause(cause):
+    raise VerilogError(cause)
+
+
 @pytest.mark.parametrize("function, expression", [
     ("A", "A"),
     ("!A", "~A"),
@@ -149,10 +155,7 @@ def test_unknown_function_operator_names_file_line_and_function():
     ("0", "1'b0"),
 ])
 def test_function_translation(function, expression):
-    def fail(cause):
-        raise VerilogError(cause)
-
-    assert verilog_expression(translate(function, fail)) == expression
+    assert verilog_expression(translate(function, raise_cause)) == expression
 
 
 @pytest.mark.parametrize("function, cause", [
@@ -162,11 +165,8 @@ def test_function_translation(function, expression):
     ("A % B", "unknown operator \"%\""),
 ])
 def test_function_translation_refuses(function, cause):
-    def fail(cause):
-        raise VerilogError(cause)
-
     with pytest.raises(VerilogError, match=re.escape(cause)):
-        translate(function, fail)
+        translate(function, raise_cause)
 
 
 # SIMULATION

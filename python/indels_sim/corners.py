@@ -131,4 +131,4 @@ def spiceinit_text():
         text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise ConfigError(f"{path}: {error.strerror}") from None
-    return text.replace("$PDK_ROOT/$PDK", str(kit_root())) + "set num_threads=1\n"
+    return text + "set num_threads=1\n"

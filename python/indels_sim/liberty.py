@@ -1,4 +1,6 @@
+import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 GROUP_MARK = re.compile(r"^/\* indels char: cell (\S+), corner (\S+) \*/$")
@@ -208,3 +210,275 @@ def merge(paths, corner):
         lines += ["  " + line for line in block]
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# READING
+
+# A known group kind found under any other parent means a brace is missing above it.
+PARENTS = {
+    "cell": "library", "lu_table_template": "library", "power_lut_template": "library",
+    "operating_conditions": "library", "pin": "cell", "pg_pin": "cell", "leakage_power": "cell",
+    "timing": "pin", "internal_power": "pin", "cell_rise": "timing", "cell_fall": "timing",
+    "rise_transition": "timing", "fall_transition": "timing", "rise_power": "internal_power",
+    "fall_power": "internal_power",
+}
+
+
+
+@dataclass(frozen=True)
+class Token:
+    kind: str  # word, string, symbol or end
+    text: str
+    line: int
+
+    def shown(self):
+        return "the end of the file" if self.kind == "end" else f"'{self.text}'"
+
+
+@dataclass(frozen=True)
+class Attribute:
+    name: str
+    values: tuple[Token, ...]
+    line: int
+
+
+@dataclass
+class Group:
+    kind: str
+    names: tuple[str, ...]
+    line: int
+    attributes: list[Attribute] = field(default_factory=list)
+    groups: list["Group"] = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.kind} ({', '.join(self.names)})"
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    index_lines: tuple[int, int]
+    rows: tuple[tuple[float, ...], ...]
+
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    top: Group
+    templates: dict[str, Group]
+
+    def fail(self, line, cause):
+        raise LibertyError(f"{self.path}, line {line}: {cause}")
+
+    def attribute(self, group, name, required=True):
+        found = [attribute for attribute in group.attributes if attribute.name == name]
+        if len(found) > 1:
+            self.fail(found[1].line, f"{name} appears twice in {group.label}")
+        if not found and required:
+            self.fail(group.line, f"{group.label} has no {name}")
+        return found[0] if found else None
+
+    def simple(self, group, name, required=True):
+        attribute = self.attribute(group, name, required)
+        if attribute is None:
+            return None
+        if len(attribute.values) != 1:
+            self.fail(attribute.line, f"{name} of {group.label} must have one value")
+        return attribute.values[0].text
+
+
+# LIBERTY TOKENS
+
+LEXEME = re.compile(r"""
+    (?P<space>[ \t\r\f]+)
+  | (?P<newline>\n)
+  | (?P<continuation>\\[ \t\r]*\n)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"[^"\n]*")
+  | (?P<word>[A-Za-z0-9_.+\-]+)
+  | (?P<symbol>[(){}:;,])
+""", re.VERBOSE | re.DOTALL)
+
+
+def tokenise(path, text):
+    tokens, line, position = [], 1, 0
+    while position < len(text):
+        match = LEXEME.match(text, position)
+        if not match:
+            if text.startswith("/*", position):
+                cause = "comment is not closed"
+            elif text[position] == '"':
+                cause = "string is not closed on its line"
+            else:
+                cause = f"unexpected character '{text[position]}'"
+            raise LibertyError(f"{path}, line {line}: {cause}")
+        kind = match.lastgroup
+        if kind == "string":
+            tokens.append(Token(kind, match.group()[1:-1], line))
+        elif kind in ("word", "symbol"):
+            tokens.append(Token(kind, match.group(), line))
+        line += match.group().count("\n")
+        position = match.end()
+    tokens.append(Token("end", "", line))
+    return tokens
+
+
+# LIBERTY GROUPS
+
+class Parser:
+    def __init__(self, path, text):
+        self.path = path
+        self.tokens = tokenise(path, text)
+        self.position = 0
+
+    def fail(self, line, cause):
+        raise LibertyError(f"{self.path}, line {line}: {cause}")
+
+    def take(self):
+        token = self.tokens[self.position]
+        if token.kind != "end":
+            self.position += 1
+        return token
+
+    def top(self):
+        top = Group("", (), 1)
+        self.statements(top)
+        if len(top.groups) != 1 or top.groups[0].kind != "library" or top.attributes:
+            self.fail(1, "expected exactly one library group and nothing outside it")
+        return top.groups[0]
+
+    def statements(self, group):
+        while True:
+            token = self.take()
+            if token.kind == "symbol" and token.text == "}":
+                if not group.kind:
+                    self.fail(token.line, "'}' closes no group")
+                return
+            if token.kind == "end":
+                if group.kind:
+                    self.fail(group.line, f"{group.label} is not closed by the end of the file")
+                return
+            if token.kind != "word":
+                self.fail(token.line, f"expected an attribute or a group, found {token.shown()}")
+            self.statement(group, token)
+
+    def statement(self, group, name):
+        mark = self.take()
+        if mark.text == ":":
+            value = self.take()
+            if value.kind not in ("word", "string"):
+                self.fail(value.line, f"expected the value of {name.text}, found {value.shown()}")
+            end = self.take()
+            if end.text != ";":
+                self.fail(value.line, f"expected ';' after the value of {name.text}, found {end.shown()}")
+            group.attributes.append(Attribute(name.text, (value,), name.line))
+            return
+        if mark.text != "(":
+            self.fail(mark.line, f"expected ':' or '(' after {name.text}, found {mark.shown()}")
+
+        values = self.arguments(name)
+        after = self.take()
+        if after.text == ";":
+            group.attributes.append(Attribute(name.text, values, name.line))
+        elif after.text == "{":
+            child = Group(name.text, tuple(value.text for value in values), name.line)
+            parent = PARENTS.get(child.kind)
+            if group.kind and parent and parent != group.kind:
+                if PARENTS.get(group.kind) == parent:
+                    self.fail(group.line, f"{group.label} is not closed before {child.label} at line {name.line}")
+                self.fail(name.line, f"{child.label} belongs in a {parent} group, not in {group.label} "
+                                     f"of line {group.line}")
+            group.groups.append(child)
+            self.statements(child)
+        else:
+            self.fail(after.line, f"expected ';' or '{{' after {name.text} (...), found {after.shown()}")
+
+    def arguments(self, name):
+        values = []
+        token = self.take()
+        if token.text == ")":
+            return ()
+        while True:
+            if token.kind not in ("word", "string"):
+                self.fail(token.line, f"expected a value in {name.text} (...), found {token.shown()}")
+            values.append(token)
+            token = self.take()
+            if token.text == ")":
+                return tuple(values)
+            if token.text != ",":
+                self.fail(token.line, f"expected ',' or ')' in {name.text} (...), found {token.shown()}")
+            token = self.take()
+
+
+# TABLES
+
+def numbers(library, token, what):
+    values = []
+    for text in token.text.split(","):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            library.fail(token.line, f"{what} has '{text.strip()}', which is not a number")
+        values.append(value)
+    return tuple(values)
+
+
+def index(library, group, name):
+    attribute = library.attribute(group, name, required=False)
+    if attribute is None and group.names and group.names[0] in library.templates:
+        attribute = library.attribute(library.templates[group.names[0]], name, required=False)
+    if attribute is None:
+        return (), 0
+    if len(attribute.values) != 1:
+        library.fail(attribute.line, f"{name} of {group.label} must be one quoted list")
+    return numbers(library, attribute.values[0], name), attribute.line
+
+
+def table(library, group):
+    index_1, line_1 = index(library, group, "index_1")
+    index_2, line_2 = index(library, group, "index_2")
+    values = library.attribute(group, "values")
+    if index_2 and not index_1:
+        library.fail(line_2, f"{group.label} has an index_2 but no index_1")
+    length = len(index_2) or len(index_1) or 1
+    count = len(index_1) if index_2 else 1
+    if len(values.values) != count:
+        library.fail(values.line, f"values of {group.label} has {len(values.values)} rows, expected {count}")
+    rows = []
+    for token in values.values:
+        row = numbers(library, token, f"values of {group.label}")
+        if len(row) != length:
+            library.fail(token.line, f"values row of {group.label} has {len(row)} entries, expected {length}")
+        rows.append(row)
+    return Table(index_1, index_2, (line_1, line_2), tuple(rows))
+
+
+def every_table(library, group):
+    for child in group.groups:
+        if library.attribute(child, "values", required=False) and not child.kind.endswith("_template"):
+            table(library, child)
+        every_table(library, child)
+
+
+def read_liberty(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not a text file") from None
+
+    top = Parser(path, text).top()
+    templates = {group.names[0]: group for group in top.groups
+                 if group.kind.endswith("_template") and len(group.names) == 1}
+    library = Library(path, top, templates)
+    every_table(library, top)
+    return library

@@ -113,7 +113,7 @@ signoff's arcs check compares the sum of the rise and fall energies with ngspice
 | `src/cells` | schematic reader and the delay-line generator |
 | `cells` | schematics, and Verilog models generated from the typical Liberty |
 | `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
-| `python/indels_sim` | characterisation, Liberty merge, Verilog models, the GDS writer check |
+| `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the GDS writer check |
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
