@@ -22,10 +22,11 @@ LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 GROUPS := $(foreach corner,$(CORNERS),$(CELLS:%=build/groups/$(corner)/%.lib))
 CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py)
+SOFT := build/soft/indels_soft
 
-.PHONY: all tool cells extracted lib views test ctest pytest signoff pending clean FORCE
+.PHONY: all tool cells extracted lib soft views test ctest pytest signoff pending clean FORCE
 
-all: cells lib
+all: cells lib soft
 
 # TOOL
 # cmake relinks the tool only when a source changed, and the views below are
@@ -68,6 +69,26 @@ lib: $(LIBERTY) $(VERILOG)
 
 # Keep the cell groups, which make would delete as intermediate files.
 .SECONDARY: $(GROUPS)
+
+# ROUTED BLOCK
+# The block's netlist chains the library's logic cells, and OpenROAD inserts the
+# fillers, so the block grows with the cell list of signoff/indels.toml.
+soft: $(SOFT).gds
+
+build/template.tcl: $(TOOL)
+	$(TOOL) template -o $@
+
+$(SOFT).v build/soft/settings.tcl &: $(CELLS:%=build/%.lef) python/indels_sim/soft.py $(CONFIG)
+	$(SIM) soft -o build/soft
+
+$(SOFT).odb $(SOFT).def &: $(SOFT).v build/soft/settings.tcl build/template.tcl build/indels_site.lef \
+		flow/soft/soft.tcl flow/soft/procs.tcl
+	JOBS=$(JOBS) openroad -exit -no_init flow/soft/soft.tcl > build/soft/flow.log 2>&1 || \
+		{ tail -n 20 build/soft/flow.log; echo "flow/soft failed, see build/soft/flow.log"; exit 1; }
+	@cat build/soft/report.txt
+
+$(SOFT).gds: $(SOFT).def $(GDS) flow/soft/def2gds.py
+	PYTHONPATH=python $(PYTHON) flow/soft/def2gds.py $< $@
 
 # Copies the rebuilt LEF, Liberty and Verilog models to where signoff's
 # rebuilt check holds them.

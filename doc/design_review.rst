@@ -120,10 +120,11 @@ Findings
        configuration.
      - The soft block is generated from the cells that exist. CI signs off
        the library first and stops on failure, then rxcap8.
-     - Partly covered. The Makefile builds the central cells first and CI
-       signs off the library configuration. The soft block and the rxcap8
-       configuration are not built. Pending rows ``plan:block:soft`` and
-       ``plan:config:rxcap8``.
+     - Partly covered. ``python3 -m indels_sim soft`` chains the logic cells
+       of ``signoff/indels.toml`` and the flow inserts the fillers, so
+       ``flow/soft`` takes whatever row cells exist, and
+       ``tests/test_soft.py`` fails when a cell is dropped. The rxcap8
+       configuration is not written. Pending row ``plan:config:rxcap8``.
    * - 12
      - low
      - A fault that shortens a gate by a percentage lands off the 5 nm grid,

@@ -23,6 +23,7 @@ namespace {
 constexpr const char* kUsage =
     "usage: indels cell NAME -o OUT.gds [--schematic FILE] [--lyp FILE] [--dump FILE]\n"
     "       indels site -o OUT.lef\n"
+    "       indels template -o OUT.tcl\n"
     "       indels char CELL --corner C -o OUT.lib [--jobs N]\n"
     "       indels --help\n";
 
@@ -30,10 +31,12 @@ const std::string kHelp =
     std::string("\n"
                 "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
                 "  site               writes the LEF of the row site IndelsSite\n"
+                "  template           writes the slice template's site, rails and tracks as\n"
+                "                     Tcl variables for the OpenROAD flows\n"
                 "  char CELL          characterises CELL on its extracted netlist at one corner\n"
                 "                     and writes its Liberty cell group\n"
-                "  -o FILE            the output, ending in .gds for cell, in .lef for site\n"
-                "                     and in .lib for char\n"
+                "  -o FILE            the output, ending in .gds for cell, in .lef for site,\n"
+                "                     in .tcl for template and in .lib for char\n"
                 "  --schematic FILE   the schematic to draw, cells/NAME.spice by default\n"
                 "  --lyp FILE         the kit's layer properties, by default\n"
                 "                     $PDK_ROOT/") +
@@ -145,6 +148,13 @@ int site_command(Arguments arguments) {
     return 0;
 }
 
+int template_command(Arguments arguments) {
+    std::string output = output_path(arguments, ".tcl");
+    no_leftovers(arguments, 1);
+    indels::geom::write_file(output, indels::tech::slice::flow_tcl("indels template"));
+    return 0;
+}
+
 std::string job_count(const std::string& text) {
     bool digits = !text.empty() && text.size() <= 4 &&
                   std::all_of(text.begin(), text.end(), [](char c) { return c >= '0' && c <= '9'; });
@@ -211,6 +221,9 @@ int main(int argc, char** argv) {
         }
         if (command == "site") {
             return site_command(arguments);
+        }
+        if (command == "template") {
+            return template_command(arguments);
         }
         if (command == "char") {
             return char_command(arguments);

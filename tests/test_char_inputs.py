@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -129,3 +130,94 @@ def test_leakage_above_zero_is_kept():
 def test_leakage_of_zero_or_below_fails(power):
     with pytest.raises(char.CharError, match="leakage: the sources give .* W, not above zero"):
         char.positive_leakage("leakage", power)
+
+
+# FILLERS
+
+FILLER_CASES = CASES / "char"
+TYPICAL = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+
+
+def line_of(path, text):
+    lines = [number for number, line in enumerate(path.read_text().splitlines(), start=1) if line.startswith(text)]
+    assert len(lines) == 1, f"'{text}' does not start exactly one line of {path}"
+    return lines[0]
+
+
+def test_filler_netlist_of_capacitors_passes():
+    char.check_filler_netlist(FILLER_CASES / "filler.spice", "fill_s")
+
+
+@pytest.mark.parametrize("case, element", [("filler_mos.spice", "X0"), ("filler_resistor.spice", "R0")])
+def test_filler_netlist_with_a_device_fails(case, element):
+    path = FILLER_CASES / case
+    with pytest.raises(char.CharError) as caught:
+        char.check_filler_netlist(path, "fill_s")
+    assert str(caught.value) == (f"{path}, line {line_of(path, element)}: fill_s holds '{element}', "
+                                 "but a filler's netlist may hold only capacitors")
+
+
+@pytest.mark.parametrize("case, ports", [("filler_extra_port.spice", "VDD VDDQ VSS"),
+                                         ("filler_missing_port.spice", "VDD"),
+                                         ("filler_other_name.spice", "VDD GND")])
+def test_filler_ports_other_than_vdd_and_vss_fail(case, ports):
+    path = FILLER_CASES / case
+    with pytest.raises(char.CharError) as caught:
+        char.check_filler_netlist(path, "fill_s")
+    assert str(caught.value) == (f"{path}, line {line_of(path, '.subckt')}: fill_s has ports {ports}, "
+                                 "but a filler has only VDD and VSS")
+
+
+def test_filler_netlist_without_its_subcircuit_fails():
+    path = FILLER_CASES / "stuck_output.spice"
+    with pytest.raises(char.CharError, match="stuck_output.spice: no .subckt fill_s"):
+        char.check_filler_netlist(path, "fill_s")
+
+
+def filler_config(cells=("fill_s",)):
+    return corners.Config(Path("signoff/indels.toml"), corners.KIT, cells, "build/{cell}.gds",
+                          "build/{cell}.lef", (TYPICAL,))
+
+
+def filler_project(folder, netlist):
+    (folder / "build" / "extracted").mkdir(parents=True)
+    (folder / "build" / "fill_s.lef").write_text(
+        "MACRO fill_s\n  CLASS CORE SPACER ;\n  SIZE 0.48 BY 5.04 ;\nEND fill_s\n")
+    if netlist:
+        (folder / "build" / "extracted" / "fill_s.spice").write_text((FILLER_CASES / netlist).read_text())
+
+
+def test_filler_takes_its_area_from_the_lef(tmp_path, monkeypatch):
+    filler_project(tmp_path, "filler.spice")
+    monkeypatch.chdir(tmp_path)
+    result = char.filler("fill_s", TYPICAL, filler_config())
+    assert (result.cell, result.area_um2, result.supplies) == ("fill_s", 2.4192, ("VDD", "VSS"))
+
+
+def test_missing_filler_netlist_fails(tmp_path, monkeypatch):
+    filler_project(tmp_path, None)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(char.CharError, match="build/extracted/fill_s.spice: no such file; run signoff extract"):
+        char.filler("fill_s", TYPICAL, filler_config())
+
+
+def test_filler_netlist_older_than_its_layout_fails(tmp_path, monkeypatch):
+    filler_project(tmp_path, "filler.spice")
+    (tmp_path / "build" / "fill_s.gds").write_bytes(b"")
+    os.utime(tmp_path / "build" / "extracted" / "fill_s.spice", (1_000_000, 1_000_000))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(char.CharError, match="fill_s.spice is older than build/fill_s.gds"):
+        char.filler("fill_s", TYPICAL, filler_config())
+
+
+def test_cell_known_neither_as_delay_cell_nor_as_filler_fails():
+    config = filler_config(("fill_s", "nocell"))
+    with pytest.raises(char.CharError, match="indels char knows nocell neither as a delay cell nor as a filler"):
+        char.filler("nocell", TYPICAL, config)
+    with pytest.raises(char.CharError, match="indels char knows nocell neither as a delay cell nor as a filler"):
+        char.characterise("nocell", TYPICAL, config, 1, Path("unused"))
+
+
+def test_filler_is_not_simulated():
+    with pytest.raises(char.CharError, match="indels char has no arcs for fill_s, which is a filler"):
+        char.characterise("fill_s", TYPICAL, filler_config(), 1, Path("unused"))

@@ -12,23 +12,31 @@ EARLIER = "earlier output\n"
 
 
 # A folder laid out like the repository root, with the case as the extracted netlist.
-def project(tmp_path, netlist):
+def project(tmp_path, netlist, cell="dly_hf1"):
     (tmp_path / "signoff").mkdir()
     shutil.copy(CASES / "library.toml", tmp_path / "signoff" / "indels.toml")
     (tmp_path / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(REPOSITORY / "lef" / "dly_hf1.lef", tmp_path / "build" / "dly_hf1.lef")
+    shutil.copy(REPOSITORY / "lef" / f"{cell}.lef", tmp_path / "build" / f"{cell}.lef")
     if netlist:
-        shutil.copy(CASES / netlist, tmp_path / "build" / "extracted" / "dly_hf1.spice")
+        shutil.copy(CASES / netlist, tmp_path / "build" / "extracted" / f"{cell}.spice")
     (tmp_path / "out.lib").write_text(EARLIER)
     return tmp_path
 
 
-def char(folder, *arguments, path=None):
+def char(folder, *arguments, path=None, cell="dly_hf1"):
     environment = dict(os.environ, PYTHONPATH=str(REPOSITORY / "python"))
     if path is not None:
         environment["PATH"] = path
-    return subprocess.run([sys.executable, "-m", "indels_sim", "char", "dly_hf1", "-o", "out.lib", *arguments],
+    return subprocess.run([sys.executable, "-m", "indels_sim", "char", cell, "-o", "out.lib", *arguments],
                           cwd=folder, capture_output=True, text=True, env=environment)
+
+
+def old_ngspice(tmp_path):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho '** ngspice-44 : Circuit level simulation program'\n")
+    (fake / "ngspice").chmod(0o755)
+    return f"{fake}:{os.environ['PATH']}"
 
 
 def assert_failed(run, folder, *words):
@@ -82,9 +90,53 @@ def test_unknown_corner_fails(tmp_path, corner):
 
 def test_another_ngspice_version_fails(tmp_path):
     folder = project(tmp_path, "stuck_output.spice")
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho '** ngspice-44 : Circuit level simulation program'\n")
-    (fake / "ngspice").chmod(0o755)
-    run = char(folder, "--corner", "typ", path=f"{fake}:{os.environ['PATH']}")
+    run = char(folder, "--corner", "typ", path=old_ngspice(tmp_path))
     assert_failed(run, folder, "indels char needs ngspice-45, and ngspice -v says ngspice-44")
+
+
+# FILLERS
+
+FILLER_GROUP = """/* indels char: cell fill_s, corner typ_1p20V_25C */
+cell (fill_s) {
+  area : 2.4192;
+  cell_leakage_power : 0;
+  dont_touch : true;
+  dont_use : true;
+  is_filler_cell : true;
+  pg_pin (VDD) {
+    voltage_name : VDD;
+    pg_type : primary_power;
+  }
+  pg_pin (VSS) {
+    voltage_name : VSS;
+    pg_type : primary_ground;
+  }
+}
+"""
+
+
+# An ngspice of the wrong version stands on PATH, so the run shows that a filler needs none.
+def test_filler_group_is_written_without_ngspice(tmp_path):
+    folder = project(tmp_path, "filler.spice", cell="fill_s")
+    run = char(folder, "--corner", "typ", path=old_ngspice(tmp_path), cell="fill_s")
+    assert run.returncode == 0, run.stderr
+    assert (folder / "out.lib").read_text() == FILLER_GROUP
+    assert not (folder / "build" / "char").exists()
+
+
+def test_filler_with_a_device_writes_nothing(tmp_path):
+    folder = project(tmp_path, "filler_mos.spice", cell="fill_s")
+    run = char(folder, "--corner", "typ", cell="fill_s")
+    assert_failed(run, folder, "build/extracted/fill_s.spice, line 4: fill_s holds 'X0'")
+
+
+def test_missing_filler_netlist_fails(tmp_path):
+    folder = project(tmp_path, None, cell="fill_s")
+    run = char(folder, "--corner", "typ", cell="fill_s")
+    assert_failed(run, folder, "build/extracted/fill_s.spice: no such file")
+
+
+def test_cell_known_neither_way_fails(tmp_path):
+    folder = project(tmp_path, None)
+    run = char(folder, "--corner", "typ", cell="nocell")
+    assert_failed(run, folder, "indels char knows nocell neither as a delay cell nor as a filler")

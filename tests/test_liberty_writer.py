@@ -161,3 +161,60 @@ def test_garbled_group_fails(tmp_path, case, cause):
 def test_missing_group_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="missing.lib: No such file"):
         liberty.merge([tmp_path / "missing.lib"], TYPICAL)
+
+
+# FILLER
+
+def filler_result(corner=TYPICAL):
+    return char.FillerResult("fill_s", corner, 2.4192)
+
+
+def test_filler_group_has_no_template_and_no_pin():
+    lines = liberty.filler_group(filler_result()).splitlines()
+    assert lines[:7] == ["/* indels char: cell fill_s, corner typ_1p20V_25C */",
+                         "cell (fill_s) {",
+                         "  area : 2.4192;",
+                         "  cell_leakage_power : 0;",
+                         "  dont_touch : true;",
+                         "  dont_use : true;",
+                         "  is_filler_cell : true;"]
+    assert lines[7:] == ["  pg_pin (VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",
+                         "  pg_pin (VSS) {", "    voltage_name : VSS;", "    pg_type : primary_ground;", "  }",
+                         "}"]
+
+
+def write_filler(folder, corner):
+    path = folder / f"fill_s_{corner.name}.lib"
+    path.write_text(liberty.filler_group(filler_result(corner)))
+    return path
+
+
+@pytest.mark.parametrize("filler_first", [True, False])
+def test_filler_merges_with_a_delay_cell_in_either_order(tmp_path, filler_first):
+    delay, filler = write_group(tmp_path, "dly_hf1", TYPICAL), write_filler(tmp_path, TYPICAL)
+    text = liberty.merge([filler, delay] if filler_first else [delay, filler], TYPICAL)
+    assert text == liberty.merge([delay, filler], TYPICAL)
+    assert text.index("cell (dly_hf1)") < text.index("cell (fill_s)")
+
+    path = tmp_path / "merged_typ.lib"
+    path.write_text(text)
+    library = liberty.read_liberty(path)
+    cells = {group.names[0]: group for group in library.top.children("cell")}
+    assert sorted(cells) == ["dly_hf1", "fill_s"]
+    filler_cell = cells["fill_s"]
+    assert library.simple(filler_cell, "is_filler_cell") == "true"
+    assert library.simple(filler_cell, "cell_leakage_power") == "0"
+    assert filler_cell.children("pin") == []
+    assert [(pg.names[0], library.simple(pg, "pg_type")) for pg in filler_cell.children("pg_pin")] == \
+        [("VDD", "primary_power"), ("VSS", "primary_ground")]
+
+
+def test_filler_alone_merges(tmp_path):
+    text = liberty.merge([write_filler(tmp_path, TYPICAL)], TYPICAL)
+    assert "lu_table_template" not in text and "cell (fill_s) {" in text
+
+
+def test_filler_at_another_corner_fails(tmp_path):
+    delay, filler = write_group(tmp_path, "dly_hf1", TYPICAL), write_filler(tmp_path, SLOW)
+    with pytest.raises(liberty.LibertyError, match="characterised at slow_1p08V_125C, not at typ_1p20V_25C"):
+        liberty.merge([delay, filler], TYPICAL)

@@ -404,6 +404,31 @@ def test_output_link_to_a_file_writes_through(tmp_path, earlier):
     assert target.read_bytes()[:4] == bytes.fromhex("00060002")
 
 
+# FILLER
+
+def test_filler_is_one_site_with_rails_only(tmp_path):
+    run = run_raw("cell", "fill_s", "-o", str(tmp_path / "fill_s.gds"))
+    assert run.returncode == 0, run.stderr
+    lef = (tmp_path / "fill_s.lef").read_text()
+    assert "CLASS CORE SPACER ;" in lef
+    assert "SIZE 0.48 BY 5.04 ;" in lef
+    assert re.findall(r"PIN (\w+)", lef) == ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("fill_s_with_device.spice", "fill_s_with_device.spice:2: XMN1 is a device, and a filler holds none"),
+    ("fill_s_with_signal.spice", "fill_s_with_signal.spice: port A has no pin in the layout"),
+    ("fill_s_without_vss.spice", "fill_s_without_vss.spice: .subckt fill_s has no port VSS, which the layout draws"),
+])
+def test_filler_schematic_the_frame_cannot_draw_fails(tmp_path, case, message):
+    schematic = REPOSITORY / "tests" / "cases" / "schematics" / case
+
+    run = run_raw("cell", "fill_s", "-o", str(tmp_path / "fill_s.gds"), "--schematic", str(schematic))
+    assert run.returncode == 1, run.stderr
+    assert message in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
 # ARGUMENTS
 
 def test_help_prints_usage(tmp_path):
@@ -422,8 +447,16 @@ def test_option_given_twice_fails(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_template_output_not_ending_in_tcl_fails(tmp_path):
+    run = run_raw("template", "-o", str(tmp_path / "template.lef"))
+    assert run.returncode == 2, run.stderr
+    assert "does not end in .tcl" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("command", [
     ["site", "bogus", "-o", "{folder}/site.lef"],
+    ["template", "bogus", "-o", "{folder}/template.tcl"],
     ["cell", "dly_hf1", "bogus", "-o", "{folder}/OUT.gds"],
     ["char", "dly_hf1", "bogus", "--corner", "typ", "-o", "{folder}/OUT.lib"],
 ])

@@ -223,3 +223,15 @@ def test_command_output_is_reproducible(tmp_path):
         assert sorted(path.name for path in folder.iterdir()) == ["buffer.v", "inverter.v"]
         contents.append({path.name: path.read_bytes() for path in folder.iterdir()})
     assert contents[0] == contents[1]
+
+
+# FILLERS
+
+def test_filler_is_an_empty_module(tmp_path):
+    written = write_models(LIBERTY / "filler_typ.lib", tmp_path)
+    assert written == [tmp_path / "filler.v"]
+    assert written[0].read_text() == f"{HEADER}\n`timescale 1ns/1ps\n\nmodule filler ();\nendmodule\n"
+
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "filler.vvp"), str(written[0])],
+                           capture_output=True, text=True)
+    assert build.returncode == 0 and build.stderr == "", f"iverilog: {build.stderr}"

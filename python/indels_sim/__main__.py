@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import char, corners, liberty, ngspice, verilog
+from . import char, corners, liberty, ngspice, soft, verilog
 
 CONFIG = Path("signoff/indels.toml")
 
@@ -19,10 +19,14 @@ def write_output(path, text):
 def char_command(arguments):
     config = corners.load_config(CONFIG)
     corner = config.corner(arguments.corner)
-    ngspice.check_version()
-    work = Path("build/char") / arguments.cell / corner.name
-    result = char.characterise(arguments.cell, corner, config, arguments.jobs or char.default_jobs(), work)
-    write_output(arguments.output, liberty.cell_group(result))
+    if char.is_filler(arguments.cell):
+        text = liberty.filler_group(char.filler(arguments.cell, corner, config))
+    else:
+        ngspice.check_version()
+        work = Path("build/char") / arguments.cell / corner.name
+        result = char.characterise(arguments.cell, corner, config, arguments.jobs or char.default_jobs(), work)
+        text = liberty.cell_group(result)
+    write_output(arguments.output, text)
     print(f"wrote {arguments.output}")
 
 
@@ -36,6 +40,17 @@ def merge_command(arguments):
 def verilog_command(arguments):
     written = verilog.write_models(arguments.library, arguments.output)
     print(f"wrote {len(written)} models to {arguments.output}")
+
+
+def soft_command(arguments):
+    config = corners.load_config(CONFIG)
+    layout_plan = soft.plan(config)
+    text = soft.netlist(layout_plan, CONFIG)
+    soft.check_uses_every_cell(text, CONFIG, layout_plan, config.cells)
+    output = Path(arguments.output)
+    write_output(output / f"{soft.TOP}.v", text)
+    write_output(output / "settings.tcl", soft.flow_tcl(layout_plan, config, CONFIG))
+    print(f"wrote {output / soft.TOP}.v and {output}/settings.tcl")
 
 
 def main(argv=None):
@@ -60,11 +75,15 @@ def main(argv=None):
     command.add_argument("-o", dest="output", required=True)
     command.set_defaults(run=verilog_command)
 
+    command = commands.add_parser("soft", help="netlist and settings of the routed block flow/soft")
+    command.add_argument("-o", dest="output", required=True, help="folder")
+    command.set_defaults(run=soft_command)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (corners.ConfigError, char.CharError, ngspice.NgspiceError, liberty.LibertyError,
-            verilog.VerilogError) as error:
+            soft.SoftError, verilog.VerilogError) as error:
         print(f"indels {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -53,6 +53,10 @@ CELLS = {
     "dly_hf2": CellKind("A", "X", "A", HOLD_FIX_GRID),
 }
 
+# A filler holds no device, so its group is written without ngspice.
+FILLERS = {"fill_s"}
+FILLER_PORTS = ("VDD", "VSS")
+
 
 @dataclass
 class CellResult:
@@ -67,19 +71,41 @@ class CellResult:
     leakage_pw: dict = field(default_factory=dict)  # input level -> value
 
 
+@dataclass(frozen=True)
+class FillerResult:
+    cell: str
+    corner: corners.Corner
+    area_um2: float
+    supplies: tuple = FILLER_PORTS
+
+
 # NETLIST AND VIEWS
 
-def subcircuit_ports(path, cell):
+# Each statement with the number of its first line, continuations joined.
+def statements(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise CharError(f"{path}: {error.strerror}") from None
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and joined:
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([number, line])
+    return [tuple(statement) for statement in joined]
+
+
+def subcircuit_line(path, cell):
+    for number, line in statements(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
+            return number, words[2:]
     raise CharError(f"{path}: no .subckt {cell}")
+
+
+def subcircuit_ports(path, cell):
+    return subcircuit_line(path, cell)[1]
 
 
 def lef_area(path, cell):
@@ -99,6 +125,22 @@ def check_fresh(netlist, layout):
         raise CharError(f"{netlist}: no such file; run signoff extract signoff/indels.toml first")
     if layout.is_file() and layout.stat().st_mtime > netlist.stat().st_mtime:
         raise CharError(f"{netlist} is older than {layout}; run signoff extract again")
+
+
+# Zero leakage holds only while the extraction shows no device, so a filler's
+# netlist may hold capacitors and nothing else.
+def check_filler_netlist(path, cell):
+    number, ports = subcircuit_line(path, cell)
+    if sorted(ports) != sorted(FILLER_PORTS):
+        raise CharError(f"{path}, line {number}: {cell} has ports {' '.join(ports) or '(none)'}, "
+                        f"but a filler has only {' and '.join(FILLER_PORTS)}")
+    for number, line in statements(path):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
+            continue
+        if words[0][0].lower() != "c":
+            raise CharError(f"{path}, line {number}: {cell} holds '{words[0]}', "
+                            "but a filler's netlist may hold only capacitors")
 
 
 # DECKS
@@ -224,11 +266,29 @@ def _run_all(jobs, runs):
         return [future.result() for future in futures]
 
 
-def characterise(cell, corner, config, jobs, work):
+def check_known(cell, config):
     if cell not in config.cells:
         raise CharError(f"{config.path}: {cell} is not one of the library's cells ({', '.join(config.cells)})")
+    if cell not in CELLS and cell not in FILLERS:
+        raise CharError(f"indels char knows {cell} neither as a delay cell nor as a filler")
+
+
+def is_filler(cell):
+    return cell in FILLERS
+
+
+def filler(cell, corner, config):
+    check_known(cell, config)
+    netlist = Path("build/extracted") / f"{cell}.spice"
+    check_fresh(netlist, config.layout_of(cell))
+    check_filler_netlist(netlist, cell)
+    return FillerResult(cell, corner, lef_area(config.lef_of(cell), cell))
+
+
+def characterise(cell, corner, config, jobs, work):
+    check_known(cell, config)
     if cell not in CELLS:
-        raise CharError(f"indels char has no arcs for {cell}")
+        raise CharError(f"indels char has no arcs for {cell}, which is a filler")
     kind = CELLS[cell]
     if NOMINAL_SLEW_NS not in kind.grid.slews_ns or NOMINAL_LOAD_PF not in kind.grid.loads_pf:
         raise CharError(f"the grid {kind.grid.name} of {cell} lacks the nominal point")

@@ -33,6 +33,7 @@ class Config:
     layout: str
     lef: str
     corners: tuple
+    shared_lefs: tuple = ()  # LEF files of every cell, such as the site
 
     def corner(self, text):
         for corner in self.corners:
@@ -108,7 +109,8 @@ def load_config(path):
     if not corners:
         raise ConfigError(f"{path}: no [[corner]]")
 
-    return Config(Path(path), kit, tuple(library["cells"]), library["layout"], lefs[0], tuple(corners))
+    shared = tuple(Path(entry) for entry in library["lef"] if "{cell}" not in entry)
+    return Config(Path(path), kit, tuple(library["cells"]), library["layout"], lefs[0], tuple(corners), shared)
 
 
 def kit_root():

@@ -50,6 +50,14 @@ def template_names(cell_result):
     return f"{grid.name}_delay_{size}", f"{grid.name}_energy_{size}"
 
 
+def supply_lines(supplies):
+    lines = []
+    for supply in supplies:
+        kind_of_pin = "primary_ground" if supply == "VSS" else "primary_power"
+        lines += [f"  pg_pin ({supply}) {{", f"    voltage_name : {supply};", f"    pg_type : {kind_of_pin};", "  }"]
+    return lines
+
+
 def cell_group(result):
     kind, grid = result.kind, result.kind.grid
     delay_template, energy_template = template_names(result)
@@ -72,9 +80,7 @@ def cell_group(result):
              f"  area : {number(result.area_um2)};"]
 
     # SUPPLIES
-    for supply in kind.supplies:
-        kind_of_pin = "primary_ground" if supply == "VSS" else "primary_power"
-        lines += [f"  pg_pin ({supply}) {{", f"    voltage_name : {supply};", f"    pg_type : {kind_of_pin};", "  }"]
+    lines += supply_lines(kind.supplies)
 
     # LEAKAGE
     leakage = result.leakage_pw
@@ -115,6 +121,21 @@ def cell_group(result):
     for group, table in (("rise_power", result.energy_pj["rise"]), ("fall_power", result.energy_pj["fall"])):
         lines += table_lines(group, energy_template, slews, loads, table, 6)
     lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+# Mark the filler as the kit marks sg13g2_fill_1, so that synthesis and sizing leave it to
+# filler insertion.
+def filler_group(result):
+    lines = [f"/* indels char: cell {result.cell}, corner {result.corner.name} */",
+             f"cell ({result.cell}) {{",
+             f"  area : {number(result.area_um2)};",
+             "  cell_leakage_power : 0;",
+             "  dont_touch : true;",
+             "  dont_use : true;",
+             "  is_filler_cell : true;"]
+    lines += supply_lines(result.supplies)
+    lines.append("}")
     return "\n".join(lines) + "\n"
 
 

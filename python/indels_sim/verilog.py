@@ -236,10 +236,11 @@ def cell_module(library, group):
     # MODULE TEXT
     library_name = library.top.names[0] if library.top.names else "(unnamed)"
     lines = [HEADER.format(library=library_name), "`timescale 1ns/1ps", ""]
-    lines.append(f"module {cell} ({', '.join(ports)});" if ports else f"module {cell};")
+    lines.append(f"module {cell} ({', '.join(ports)});")
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {name};" for name, _ in outputs]
-    lines += [""] + assignments
+    if assignments:
+        lines += [""] + assignments
     if paths:
         lines += ["", "  specify",
                   f"    // input slew {NOMINAL_SLEW_NS:g} ns, load {NOMINAL_LOAD_PF:g} pF"]

@@ -3,6 +3,7 @@
 #include <set>
 
 #include "cells/delay_line.h"
+#include "cells/filler.h"
 
 namespace indels::cells {
 
@@ -13,9 +14,16 @@ const std::set<std::string>& delay_lines() {
     return names;
 }
 
+const std::set<std::string>& fillers() {
+    static const std::set<std::string> names = {"fill_s"};
+    return names;
+}
+
 }  // namespace
 
-bool is_leaf_cell(const std::string& name) { return delay_lines().count(name) > 0; }
+bool is_leaf_cell(const std::string& name) {
+    return delay_lines().count(name) > 0 || fillers().count(name) > 0;
+}
 
 CellViews build_cell(const std::string& name, const CellSources& sources,
                      const tech::LayerMap& layer_map) {
@@ -23,7 +31,11 @@ CellViews build_cell(const std::string& name, const CellSources& sources,
         throw SchematicError("no generator for a cell named '" + name + "'");
     }
     std::string schematic = sources.schematic.empty() ? "cells/" + name + ".spice" : sources.schematic;
-    return build_delay_line(read_subcircuit(schematic, name), layer_map);
+    Subcircuit subcircuit = read_subcircuit(schematic, name);
+    if (fillers().count(name) > 0) {
+        return build_filler(subcircuit, layer_map);
+    }
+    return build_delay_line(subcircuit, layer_map);
 }
 
 }  // namespace indels::cells

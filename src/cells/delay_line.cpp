@@ -4,6 +4,7 @@
 #include <cctype>
 #include <set>
 
+#include "cells/frame.h"
 #include "devices/devices.h"
 #include "tech/rules.h"
 #include "tech/template.h"
@@ -27,10 +28,8 @@ constexpr Coord kPmosBottom = slice::kWellLine + r::NW_c;
 constexpr Coord kBandY = slice::kWellLine;
 constexpr Coord kBandHalf = 110;  // Metal1 of the band, 220 nm wide
 constexpr Coord kPolyPadHalf = r::Cnt_a / 2 + r::Cnt_d;
-constexpr Coord kTapHalf = devices::kTapHalfHeight;
-constexpr Coord kRailHalf = slice::kRailWidth / 2;
-constexpr Coord kNtapY = slice::kHeight;
-constexpr Coord kPsdTop = kNtapY - kTapHalf - r::pSD_d1;
+constexpr Coord kRailHalf = frame::kRailHalf;
+constexpr Coord kPsdTop = frame::kPsdTop;
 
 // Drains keep M1.b from the rails. NMOS gates keep pSD.j from the ptap1 implant,
 // and PMOS gates keep pSD.i and their Activ pSD.c inside the PMOS implant.
@@ -55,7 +54,6 @@ constexpr Coord kContactStripHalf = r::Cnt_a / 2;
 static_assert(kPinTop >= kBandY + r::V1_a / 2 + r::M2_c1, "the pin must hold its Via1");
 static_assert((2 * kStackPadHalfX) * (2 * kStackPadHalfY) >= r::M2_d, "stack Metal2 below M2.d");
 constexpr Coord kEdgeMargin = 110;  // Activ from the cell side, inside the pSD overhang
-constexpr Coord kImplantOverhang = devices::kTapImplantOverhang;
 
 std::string stage_where(const Subcircuit& schematic, const Device& device) {
     return schematic.path + ":" + std::to_string(device.line) + ": " + device.name;
@@ -282,69 +280,10 @@ CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& la
                              pin_x_x + kViaPadHalf + r::M1_b / 2});
     Coord width = (needed + slice::kSiteWidth - 1) / slice::kSiteWidth * slice::kSiteWidth;
 
-    // TAPS, RAILS AND WELLS
-    devices::ptap1(cell, layers, 0, width, 0);
-    devices::ntap1(cell, layers, 0, width, kNtapY);
-    Rect vss(0, -kRailHalf, width, kRailHalf);
-    Rect vdd(0, slice::kHeight - kRailHalf, width, slice::kHeight + kRailHalf);
-    cell.add(layers.metal1, vss);
-    cell.add(layers.metal1, vdd);
-    cell.add(layers.nwell, Rect(-r::NW_e, slice::kWellLine, width + r::NW_e,
-                                kNtapY + kTapHalf + r::NW_e));
-    cell.add(layers.psd, Rect(-kImplantOverhang, slice::kWellLine, width + kImplantOverhang, kPsdTop));
-    Rect vddq(0, slice::kVddqY - slice::kVddqWidth / 2, width, slice::kVddqY + slice::kVddqWidth / 2);
-    cell.add(layers.metal3, vddq);
-    cell.add(layers.boundary, Rect(0, 0, width, slice::kHeight));
-
-    // PINS AND LABELS
-    struct PinView {
-        std::string name, direction, use, layer;
-        Rect rect;
-        geom::Layer drawn, pin, text;
-    };
-    std::vector<PinView> pins = {
-        {"A", "INPUT", "SIGNAL", "Metal2", pin_a, layers.metal2, layers.metal2_pin, layers.metal2_text},
-        {"X", "OUTPUT", "SIGNAL", "Metal2", pin_x, layers.metal2, layers.metal2_pin, layers.metal2_text},
-        {"VDD", "INOUT", "POWER", "Metal1", vdd, layers.metal1, layers.metal1_pin, layers.metal1_text},
-        {"VDDQ", "INOUT", "POWER", "Metal3", vddq, layers.metal3, layers.metal3_pin, layers.metal3_text},
-        {"VSS", "INOUT", "GROUND", "Metal1", vss, layers.metal1, layers.metal1_pin, layers.metal1_text},
-    };
-    geom::LefMacro& lef = views.abstract;
-    lef.name = schematic.name;
-    lef.site = slice::kSiteName;
-    lef.width = width;
-    lef.height = slice::kHeight;
-    for (const std::string& port : schematic.ports) {
-        auto found = std::find_if(pins.begin(), pins.end(),
-                                  [&](const PinView& p) { return p.name == port; });
-        if (found == pins.end()) {
-            throw SchematicError(schematic.path + ": port " + port + " has no pin in the layout");
-        }
-        cell.add(found->pin, found->rect);
-        Point centre = found->rect.centre();
-        centre.x -= centre.x % geom::kGrid;
-        centre.y -= centre.y % geom::kGrid;
-        cell.add_label(found->text, found->name, centre);
-        lef.pins.push_back({found->name, found->direction, found->use, {{found->layer, found->rect}}});
-    }
-
-    // OBSTRUCTIONS
-    const std::vector<std::pair<geom::Layer, std::string>> metals = {
-        {layers.metal1, "Metal1"}, {layers.metal2, "Metal2"}, {layers.metal3, "Metal3"}};
-    for (const auto& [layer, name] : metals) {
-        auto found = cell.shapes().find(layer);
-        if (found == cell.shapes().end()) {
-            continue;
-        }
-        for (const geom::Polygon& polygon : found->second) {
-            Rect bounds = polygon.bounds();
-            bool is_pin = std::any_of(pins.begin(), pins.end(),
-                                      [&](const PinView& p) { return p.drawn == layer && p.rect == bounds; });
-            if (!is_pin) {
-                lef.obstructions.push_back({name, bounds});
-            }
-        }
-    }
+    // FRAME
+    frame::Rails rails = frame::draw(cell, layers, width, true);
+    views.abstract = frame::abstract(cell, layers, schematic, rails,
+                                     {{"A", "INPUT", pin_a}, {"X", "OUTPUT", pin_x}}, width, "CORE");
     return views;
 }
 

@@ -5,8 +5,6 @@
 
 namespace indels::geom {
 
-namespace {
-
 std::string microns(Coord nm) {
     bool negative = nm < 0;
     Coord magnitude = negative ? -nm : nm;
@@ -23,6 +21,8 @@ std::string microns(Coord nm) {
     }
     return negative ? "-" + text : text;
 }
+
+namespace {
 
 std::string rect_line(const Rect& r) {
     return "RECT " + microns(r.x0) + " " + microns(r.y0) + " " + microns(r.x1) + " " +

@@ -30,6 +30,9 @@ struct LefMacro {
     std::vector<LefShape> obstructions;
 };
 
+// "0.48" for 480 nm, with no trailing zeros.
+std::string microns(Coord nm);
+
 // Each text opens with a comment naming the command that generated it.
 std::string lef_site(const std::string& name, Coord width, Coord height,
                      const std::string& generator);

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <string>
+
 #include "geom/geometry.h"
 
 // The slice template that every row cell, the flows and the tiler share.
@@ -31,5 +33,8 @@ constexpr Coord kVddqY = kMetal3Offset + kVddqTrack * kMetal3Pitch;
 constexpr Coord kVddqWidth = 220;
 
 constexpr Coord metal2_track_x(int index) { return kMetal2Offset + index * kMetal2Pitch; }
+
+// The numbers above as Tcl variables, for the OpenROAD flows.
+std::string flow_tcl(const std::string& generator);
 
 }  // namespace indels::tech::slice

@@ -2,7 +2,7 @@ kind = "cells"
 kit = "ihp-sg13g2"
 
 [library]
-cells = ["dly_hf1"]
+cells = ["dly_hf1", "fill_s", "nocell"]
 layout = "build/{cell}.gds"
 lef = ["build/{cell}.lef"]
 

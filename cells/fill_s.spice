@@ -1,0 +1,2 @@
+.subckt fill_s VDD VSS
+.ends fill_s

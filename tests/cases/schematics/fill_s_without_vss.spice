@@ -1,0 +1,2 @@
+.subckt fill_s VDD
+.ends fill_s

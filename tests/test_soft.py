@@ -1,0 +1,176 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from indels_sim import corners, soft
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases" / "soft"
+CONFIG = REPOSITORY / "signoff" / "indels.toml"
+TOOL = REPOSITORY / "build" / "tool" / "indels"
+
+
+def library_config():
+    config = corners.load_config(CONFIG)
+    for cell in config.cells:
+        if not (REPOSITORY / config.lef_of(cell)).is_file():
+            pytest.fail(f"{config.lef_of(cell)} is missing; build it with 'make cells'")
+    return config
+
+
+def case_config(*cells, lef):
+    return corners.Config(Path("case.toml"), "ihp-sg13g2", cells, "build/{cell}.gds", str(CASES / lef), (), ())
+
+
+@pytest.fixture(autouse=True)
+def at_repository(monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+
+
+# NETLIST
+
+def test_netlist_uses_every_row_cell_of_the_configuration():
+    config = library_config()
+    layout_plan = soft.plan(config)
+    text = soft.netlist(layout_plan, "signoff/indels.toml")
+
+    soft.check_uses_every_cell(text, "generated", layout_plan, config.cells)
+    inserted = {cell for cells in layout_plan.inserted.values() for cell in cells}
+    logic = {macro.name for macro in layout_plan.logic}
+    assert logic | inserted == set(config.cells)
+    assert soft.instantiated(text, "generated") == logic
+
+
+def test_netlist_chains_each_cell_in_turn_from_in_to_out():
+    config = library_config()
+    layout_plan = soft.plan(config)
+    text = soft.netlist(layout_plan, "signoff/indels.toml", copies=2)
+
+    instances = re.findall(r"^  (\w+) (chain_\d+) \(\.A\((\w+)\), \.X\((\w+)\)\);$", text, re.MULTILINE)
+    names = [macro.name for macro in layout_plan.logic]
+    assert [cell for cell, *_ in instances] == names * 2
+    assert instances[0][2] == "in" and instances[-1][3] == "out"
+    for before, after in zip(instances, instances[1:]):
+        assert before[3] == after[2]
+
+
+def test_a_cell_dropped_from_the_generated_netlist_fails():
+    config = library_config()
+    layout_plan = soft.plan(config)
+    dropped = layout_plan.logic[-1].name
+    text = soft.netlist(layout_plan, "signoff/indels.toml")
+    kept = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(f"  {dropped} "))
+
+    with pytest.raises(soft.SoftError, match=f"uses no {dropped}"):
+        soft.check_uses_every_cell(kept, "edited", layout_plan, config.cells)
+
+
+def test_a_committed_netlist_with_a_dropped_cell_fails():
+    layout_plan = soft.Plan([], {"fill": ["fill_s"]})
+    text = (CASES / "dropped_cell.v").read_text()
+
+    with pytest.raises(soft.SoftError, match=r"dropped_cell\.v: the block uses no dly_hf2$"):
+        soft.check_uses_every_cell(text, CASES / "dropped_cell.v", layout_plan, ("dly_hf1", "dly_hf2", "fill_s"))
+
+
+def test_a_filler_that_the_flow_does_not_insert_is_missing():
+    text = (CASES / "dropped_cell.v").read_text()
+
+    with pytest.raises(soft.SoftError, match="uses no fill_s"):
+        soft.check_uses_every_cell(text, "case", soft.Plan([], {}), ("dly_hf1", "fill_s"))
+
+
+def test_a_cell_outside_the_library_fails():
+    text = (CASES / "dropped_cell.v").read_text()
+
+    with pytest.raises(soft.SoftError, match="dly_hf1 is not a cell of the library"):
+        soft.check_uses_every_cell(text, "case", soft.Plan([], {}), ())
+
+
+def test_an_instance_split_over_lines_fails():
+    text = "module top (a);\n  dly_hf1 chain_1 (.A(a),\n    .X(b));\nendmodule\n"
+
+    with pytest.raises(soft.SoftError, match="split, line 2"):
+        soft.instantiated(text, "split")
+
+
+# LEF OF THE CELLS
+
+def test_each_cell_gets_its_role_from_its_lef_class():
+    layout_plan = soft.plan(library_config())
+
+    assert [macro.name for macro in layout_plan.logic] == ["dly_hf1", "dly_hf2"]
+    assert layout_plan.inserted == {"fill": ["fill_s"]}
+
+
+@pytest.mark.parametrize("cell, lef, message", [
+    ("splitter", "two_outputs.lef", "1 inputs and 2 outputs"),
+    ("classless", "no_class.lef", "MACRO classless has no CLASS"),
+    ("slab", "block_class.lef", "CLASS BLOCK, which sits on no row"),
+    ("vague", "no_direction.lef", r"line 7: pin A of vague lacks a DIRECTION"),
+    ("open_ended", "unclosed.lef", "MACRO open_ended has no END open_ended"),
+    ("absent", "two_outputs.lef", "no MACRO absent"),
+    ("splitter", "missing.lef", "missing.lef: No such file"),
+])
+def test_a_cell_the_chain_cannot_take_fails(cell, lef, message):
+    with pytest.raises(soft.SoftError, match=message):
+        soft.plan(case_config(cell, lef=lef))
+
+
+def test_settings_name_every_lef_and_the_inserted_cells():
+    config = library_config()
+    text = soft.flow_tcl(soft.plan(config), config, "signoff/indels.toml")
+
+    assert "set soft_lefs {build/indels_site.lef build/dly_hf1.lef build/dly_hf2.lef build/fill_s.lef}" in text
+    assert "set soft_fill_cells {fill_s}" in text
+    assert "set soft_tap_cells {}" in text
+
+
+# PINS ON TRACKS
+
+def pin_check(tmp_path, netlist, top, placements):
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        pytest.fail("openroad is not on PATH")
+    if not TOOL.is_file():
+        pytest.fail(f"{TOOL} is missing; build it with 'make tool'")
+    template = tmp_path / "template.tcl"
+    site = tmp_path / "site.lef"
+    subprocess.run([str(TOOL), "template", "-o", str(template)], check=True)
+    subprocess.run([str(TOOL), "site", "-o", str(site)], check=True)
+    environment = dict(os.environ, TEMPLATE=str(template), SITE_LEF=str(site), NETLIST=str(CASES / netlist),
+                       TOP=top, PLACEMENTS=placements)
+    run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(CASES / "pin_check.tcl")],
+                         cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "pin check done" in run.stdout, run.stdout
+    return [line[len("off track: "):] for line in run.stdout.splitlines() if line.startswith("off track: ")]
+
+
+@pytest.mark.parametrize("orient", ["R0", "MX", "MY", "R180"])
+def test_a_pin_5_nm_off_its_track_is_reported_in_every_flip(tmp_path, orient):
+    placements = f"good 1.92 0 {orient} shifted 4.8 5.04 {orient}"
+
+    faults = pin_check(tmp_path, "pin_cells.v", "pin_cells", placements)
+
+    mirrored = orient in ("MY", "R180")
+    centre = 4.8 + (0.96 - 0.245 if mirrored else 0.245)
+    assert faults == [f"shifted/A of just_off_track is centred at x = {centre:.3f} um, off the Metal2 tracks"]
+
+
+def test_a_cell_placed_off_the_site_grid_has_every_pin_off_track(tmp_path):
+    faults = pin_check(tmp_path, "pin_cells.v", "pin_cells", "good 2.16 0 R0 shifted 4.8 0 R0")
+
+    assert len(faults) == 3
+    assert "good/A of on_track is centred at x = 2.400 um, off the Metal2 tracks" in faults
+    assert "good/X of on_track is centred at x = 2.880 um, off the Metal2 tracks" in faults
+
+
+def test_a_signal_pin_on_metal3_is_reported(tmp_path):
+    faults = pin_check(tmp_path, "metal3_pin.v", "metal3_pin_block", "upper 1.92 0 R0")
+
+    assert faults == ["upper/A of metal3_pin has a shape on Metal3, not on Metal2"]

@@ -10,10 +10,13 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 |---|---|---|---|---|---|
 | dly_hf1 | X = A, hold-fix delay, target 0.18 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 6 | 14.515 µm² |
 | dly_hf2 | X = A, hold-fix delay, target 0.35 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 7 | 16.934 µm² |
+| fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
 Both are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
 
-The other cells of the plan, the slice, rxcap8, the routed blocks, the benches and the studies are not built yet. Each has a `plan:` row in `signoff/pending`.
+fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
+
+The other cells of the plan, the slice, rxcap8, the block rxfront, the benches and the studies are not built yet. Each has a `plan:` row in `signoff/pending`.
 
 ## Tools
 
@@ -24,6 +27,7 @@ The other cells of the plan, the slice, rxcap8, the routed blocks, the benches a
 | Python 3.11 with pytest, klayout and gdstk | characterisation, Liberty and Verilog writers, tests and the writer check |
 | ngspice 45 | `indels char`, and `signoff` |
 | Icarus Verilog | the Verilog model test, and `signoff` |
+| OpenROAD | the routed block `flow/soft` |
 | Magic, Netgen, KLayout, OpenSTA, Yosys | used by `signoff` |
 | git, and chattr from e2fsprogs | the fault-patch test, and the tool test whose output can't be moved into place |
 | the IHP SG13G2 kit under `PDK_ROOT` | layer names (`sg13g2.lyp`), rules, models and the kit's cells for comparison |
@@ -35,7 +39,7 @@ On a fresh machine, run these from the repository root, in this order. `.ci/run`
 | command | does |
 |---|---|
 | `scripts/setup.sh` | installs the Debian packages and the pinned Python packages of `requirements.txt`, and stops if signoff, a simulator, a layout tool or the kit is missing. It needs root. |
-| `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, and the Liberty and Verilog models (see Characterisation) |
+| `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, the Liberty and Verilog models (see Characterisation) and the routed block (see Routed block) |
 | `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
 
 `make views` copies the rebuilt LEF into `lef/`, the Liberty into `lib/` and the Verilog models into `cells/`. signoff's rebuilt check compares these committed views with each new build.
@@ -45,12 +49,13 @@ The tool is not put on PATH. From the repository root it runs as follows.
 ```
 build/tool/indels cell dly_hf2 -o build/dly_hf2.gds    # GDS and build/dly_hf2.lef
 build/tool/indels site -o build/indels_site.lef        # the site definition
+build/tool/indels template -o build/template.tcl       # the template's numbers for the flows
 build/tool/indels --help                               # the usage
 ```
 
 | option | of | gives |
 |---|---|---|
-| `-o FILE` | cell, site, char | the output. It ends in `.gds` for a cell, whose LEF goes beside it, in `.lef` for the site and in `.lib` for char. |
+| `-o FILE` | cell, site, template, char | the output. It ends in `.gds` for a cell, whose LEF goes beside it, in `.lef` for the site, in `.tcl` for the template and in `.lib` for char. |
 | `--schematic FILE` | cell | the schematic to draw, `cells/NAME.spice` by default |
 | `--lyp FILE` | cell | the kit's layer properties, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp` by default |
 | `--dump FILE` | cell | also writes the geometry core's text dump of the layout, which the writer check compares with the GDS |
@@ -103,6 +108,25 @@ The delays below are the library's at the nominal point, taken from `build/lib/i
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
+### Fillers
+
+fill_s holds no device, so `indels char` writes its group without ngspice. `char.py` names the fillers in `FILLERS`, beside the delay cells of `CELLS`, and refuses a cell that is in neither. For a filler it still reads `build/extracted/fill_s.spice`, and refuses a netlist that is older than the GDS. It also refuses, naming the line, a netlist that holds anything other than capacitors or whose ports are not VDD and VSS. The group then states the LEF's area, a leakage of zero and the kit's filler marks `dont_touch`, `dont_use` and `is_filler_cell`, with no pin and no template. The Verilog model of fill_s is an empty module.
+
+signoff's arcs and logic checks find nothing to simulate in fill_s, so the zero leakage rests on the extraction showing no device.
+
+## Routed block
+
+`flow/soft` is an OpenROAD Tcl script that places and routes the library's row cells in a block of their own. It proves that they abut, take power and route on IndelsSite rows, and it is signoff's `routed` check of `signoff/indels.toml`. `make soft` builds it into `build/soft/`.
+
+- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six dly_hf1 and six dly_hf2. A first input carries the chain and any further input becomes a port. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list.
+- **Floorplan.** Rows of IndelsSite only, in mirrored pairs, sized for 50% utilisation. The core's corner sits 16 sites and two rows from the die's, which keeps it on the site grid and on the tracks.
+- **Tracks.** `indels template` writes the numbers of `src/tech/template.h` as Tcl, and the flow makes its tracks from them. Vertical tracks lie at x = 0.24 + k·0.48 µm and horizontal ones at y = 0.21 + k·0.42 µm on Metal1 to Metal5.
+- **Power.** pdngen lays VDD and VSS on the Metal1 rails and VDDQ on the reserved Metal3 track of every row, at 3.15 µm above a row's foot or below its head in a mirrored row. All three run out to a ring on Metal4 and Metal5 whose Metal4 sides are the block's pins VDD, VSS and VDDQ.
+- **Placement and routing.** Global and detailed placement, fillers, then routing on Metal2 to Metal5. The flow stops when the detailed router leaves a violation.
+- **Views.** The database, DEF, a wire-length table and `report.txt`, and a GDS that `flow/soft/def2gds.py` builds in KLayout from the DEF and our cells' own GDS. The script refuses a missing LEF and checks that every cell stands where the DEF places it, because KLayout passes over a LEF it can't find.
+
+After placement the flow checks that every signal pin of every placed cell is a Metal2 shape centred on a Metal2 track, and stops with a list of the pins that aren't. The router gives no such warning. In a trial we moved dly_hf1's pin A by 50 nm in a copy of its LEF that is not committed, and then by 240 nm, to midway between two tracks. Both times the detailed router finished with no violation, the first time reaching the pin on the track that still crosses it and the second time with a Metal2 wire off the track grid. `tests/test_soft.py` places cells with a pin 5 nm off its track in all four orientations, and a pin on Metal3.
+
 ## Repository
 
 | path | holds |
@@ -110,10 +134,11 @@ signoff's arcs check compares the sum of the rise and fall energies with ngspice
 | `src/geom` | integer-nanometre geometry, GDSII and LEF writers |
 | `src/tech` | the kit's layers by name, rule values, the slice template |
 | `src/devices` | transistor strips (fingers and series stacks), taps, contacts and vias |
-| `src/cells` | schematic reader and the delay-line generator |
+| `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators |
 | `cells` | schematics, and Verilog models generated from the typical Liberty |
 | `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
-| `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the GDS writer check |
+| `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the routed block's netlist, the GDS writer check |
+| `flow/soft` | the OpenROAD script of the routed block, its pin check and the DEF-to-GDS step |
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
