@@ -127,6 +127,19 @@ signoff's arcs and logic checks find nothing to simulate in fill_s, so the zero 
 
 After placement the flow checks that every signal pin of every placed cell is a Metal2 shape centred on a Metal2 track, and stops with a list of the pins that aren't. The router gives no such warning. In a trial we moved dly_hf1's pin A by 50 nm in a copy of its LEF that is not committed, and then by 240 nm, to midway between two tracks. Both times the detailed router finished with no violation, the first time reaching the pin on the track that still crosses it and the second time with a Metal2 wire off the track grid. `tests/test_soft.py` places cells with a pin 5 nm off its track in all four orientations, and a pin on Metal3.
 
+The block of commit 47fbfea, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. The run time is that of the soft stage in the CI budget below.
+
+| figure | value |
+|---|---|
+| die | 34.08 µm by 40.32 µm |
+| core | 18.72 µm by 20.16 µm, 4 rows of 39 sites |
+| instances | 6 dly_hf1, 6 dly_hf2 and 78 fill_s |
+| signal wire after detailed routing | 97.54 µm |
+| `make soft` | 3.1 s wall and 3.8 CPU-s on 8 cores, 3.6 s and 3.9 CPU-s on 2 cores |
+| signoff routed | DRC and LVS of the block's GDS clean, 60 devices matched |
+
+The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte.
+
 ## Repository
 
 | path | holds |
@@ -159,16 +172,17 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 4d25686 on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children. On 8 cores we ran the pytest and sign-off stages a second time, because a test run of ours had shared the machine with the first, and the table gives the second run.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 47fbfea on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 21.7 s | 51.7 s | 29.1 s | 48.8 s | 3, with the cells, slice and tile |
-| cells | `cells` | 1.0 s | 1.0 s | 0.9 s | 1.0 s | in the above |
-| extraction and characterisation | `lib` | 34.2 s | 143.2 s | 69.1 s | 127.9 s | 25 |
-| C++ tests | `ctest` | 1.4 s | 1.1 s | 1.1 s | 1.0 s | 4, with pytest |
-| pytest | `pytest` | 26.6 s | 36.5 s | 27.0 s | 36.2 s | 4 |
-| sign-off with the fault | `signoff` | 70.6 s | 135.2 s | 100.8 s | 139.2 s | 38, for both sign-off runs |
-| all | | 155.6 s | 368.7 s | 228.1 s | 354.0 s | 100 |
+| tool | `tool` | 17.2 s | 49.7 s | 30.6 s | 54.3 s | 3, with the cells, slice and tile |
+| cells | `cells` | 0.9 s | 0.9 s | 0.9 s | 0.9 s | in the above |
+| extraction and characterisation | `lib` | 27.0 s | 131.2 s | 72.6 s | 131.6 s | 25 |
+| routed block | `soft` | 3.1 s | 3.8 s | 3.6 s | 3.9 s | 10, for both OpenROAD runs |
+| C++ tests | `ctest` | 0.9 s | 0.9 s | 0.9 s | 0.9 s | 4, with pytest |
+| pytest | `pytest` | 28.1 s | 36.7 s | 29.8 s | 38.7 s | 4 |
+| sign-off with the fault | `signoff` | 81.3 s | 162.7 s | 104.4 s | 148.4 s | 38, for both sign-off runs |
+| all | | 158.6 s | 385.9 s | 242.7 s | 378.8 s | 100 |
 
-The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 141.9 s of wall time and 349.6 s of CPU time, which is 5.8 CPU-minutes.
+The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 173.7 s of wall time and 412.5 s of CPU time, which is 6.9 CPU-minutes.
