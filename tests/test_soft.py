@@ -1,9 +1,11 @@
+import importlib.util
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as klayout_db
 import pytest
 
 from indels_sim import corners, soft
@@ -174,3 +176,61 @@ def test_a_signal_pin_on_metal3_is_reported(tmp_path):
     faults = pin_check(tmp_path, "metal3_pin.v", "metal3_pin_block", "upper 1.92 0 R0")
 
     assert faults == ["upper/A of metal3_pin has a shape on Metal3, not on Metal2"]
+
+
+# GDS OF THE BLOCK
+
+def def2gds():
+    spec = importlib.util.spec_from_file_location("def2gds", REPOSITORY / "flow" / "soft" / "def2gds.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def one_cell_config(tmp_path, lef_folder):
+    if not (REPOSITORY / "build" / "dly_hf1.gds").is_file():
+        pytest.fail("build/dly_hf1.gds is missing; build it with 'make cells'")
+    config = tmp_path / "one_cell.toml"
+    config.write_text(f"""kit = "ihp-sg13g2"
+[library]
+cells = ["dly_hf1"]
+layout = "{REPOSITORY}/build/{{cell}}.gds"
+lef = ["{REPOSITORY}/lef/indels_site.lef", "{lef_folder}/{{cell}}.lef"]
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+""")
+    return config
+
+
+def test_block_gds_holds_each_cell_where_the_def_places_it(tmp_path):
+    module = def2gds()
+    gds = tmp_path / "two_cells.gds"
+
+    module.build(str(CASES / "two_cells.def"), str(gds), one_cell_config(tmp_path, REPOSITORY / "lef"))
+
+    layout = klayout_db.Layout()
+    layout.read(str(gds))
+    placed = sorted((instance.cell.name, instance.trans.disp.x) for instance in layout.top_cell().each_inst())
+    assert placed == [("dly_hf1", 0), ("dly_hf1", 5760)]
+
+
+def test_block_gds_with_a_lef_that_is_not_the_cell_fails(tmp_path):
+    module = def2gds()
+    gds = tmp_path / "two_cells.gds"
+    gds.write_bytes(b"earlier")
+
+    with pytest.raises(module.Def2GdsError, match="do not stand where .*two_cells.def places them"):
+        module.build(str(CASES / "two_cells.def"), str(gds), one_cell_config(tmp_path, CASES / "wide"))
+    assert gds.read_bytes() == b"earlier"
+
+
+def test_block_gds_with_a_missing_lef_fails(tmp_path):
+    module = def2gds()
+    gds = tmp_path / "two_cells.gds"
+
+    with pytest.raises(module.Def2GdsError, match=r"no LEF file .*absent/dly_hf1\.lef"):
+        module.build(str(CASES / "two_cells.def"), str(gds), one_cell_config(tmp_path, tmp_path / "absent"))
+    assert not gds.exists()

@@ -11,7 +11,12 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 BOUNDARY = (189, 4)  # prBoundary.boundary
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
+CONFIG = "signoff/indels.toml"
 COMPONENT = re.compile(r"^\s*- (\S+) (\S+) .*\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (N|S|FN|FS) ;")
+
+
+class Def2GdsError(Exception):
+    pass
 
 
 def placements(def_path, sizes):
@@ -26,8 +31,8 @@ def placements(def_path, sizes):
     return sorted(boxes)
 
 
-def main(def_path, gds_path):
-    config = corners.load_config("signoff/indels.toml")
+def build(def_path, gds_path, config_path=CONFIG):
+    config = corners.load_config(config_path)
     macros, boxes, sizes = [], {}, {}
     for cell in config.cells:
         layout = db.Layout()
@@ -41,7 +46,7 @@ def main(def_path, gds_path):
     lefs = [TECH_LEF] + list(config.shared_lefs) + [config.lef_of(cell) for cell in config.cells]
     for lef in lefs:
         if not Path(lef).is_file():
-            sys.exit(f"def2gds: no LEF file {lef}")
+            raise Def2GdsError(f"no LEF file {lef}")
 
     lefdef = db.LEFDEFReaderConfiguration()
     lefdef.map_file = str(LAYER_MAP)
@@ -58,7 +63,7 @@ def main(def_path, gds_path):
     for cell in config.cells:
         placed = block.cell(cell)
         if placed is not None and placed.bbox() != boxes[cell]:
-            sys.exit(f"def2gds: {cell} in {def_path} is not the layout of {config.layout_of(cell)}")
+            raise Def2GdsError(f"{cell} in {def_path} is not the layout of {config.layout_of(cell)}")
     boundary_layer = block.layer(*BOUNDARY)
     drawn = []
     for instance in block.top_cell().each_inst():
@@ -67,7 +72,7 @@ def main(def_path, gds_path):
             box = instance.cell.bbox_per_layer(boundary_layer).transformed(instance.trans)
             drawn.append((name, box.left, box.bottom, box.right, box.top))
     if sorted(drawn) != placements(def_path, sizes):
-        sys.exit(f"def2gds: the cells in the GDS do not stand where {def_path} places them")
+        raise Def2GdsError(f"the cells in the GDS do not stand where {def_path} places them")
 
     partial = gds_path + ".partial"
     block.write(partial, db.SaveLayoutOptions())
@@ -75,4 +80,7 @@ def main(def_path, gds_path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    try:
+        build(sys.argv[1], sys.argv[2])
+    except (Def2GdsError, corners.ConfigError) as error:
+        sys.exit(f"def2gds: {error}")
