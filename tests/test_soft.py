@@ -234,3 +234,22 @@ def test_block_gds_with_a_missing_lef_fails(tmp_path):
     with pytest.raises(module.Def2GdsError, match=r"no LEF file .*absent/dly_hf1\.lef"):
         module.build(str(CASES / "two_cells.def"), str(gds), one_cell_config(tmp_path, tmp_path / "absent"))
     assert not gds.exists()
+
+
+def test_block_gds_from_a_missing_def_fails(tmp_path):
+    module = def2gds()
+
+    with pytest.raises(module.Def2GdsError, match=r"absent\.def: no such file"):
+        module.build(str(tmp_path / "absent.def"), str(tmp_path / "out.gds"),
+                     one_cell_config(tmp_path, REPOSITORY / "lef"))
+    assert list(tmp_path.iterdir()) == [tmp_path / "one_cell.toml"]
+
+
+def test_block_gds_from_a_garbled_def_fails(tmp_path):
+    module = def2gds()
+    garbled = tmp_path / "garbled.def"
+    garbled.write_text((CASES / "two_cells.def").read_text().replace("COMPONENTS 2 ;", "COMPONENTS 2"))
+
+    with pytest.raises(module.Def2GdsError, match=r"garbled\.def: "):
+        module.build(str(garbled), str(tmp_path / "out.gds"), one_cell_config(tmp_path, REPOSITORY / "lef"))
+    assert not (tmp_path / "out.gds").exists()

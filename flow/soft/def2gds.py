@@ -31,12 +31,21 @@ def placements(def_path, sizes):
     return sorted(boxes)
 
 
+def read(layout, path, *options):
+    if not Path(path).is_file():
+        raise Def2GdsError(f"{path}: no such file")
+    try:
+        layout.read(str(path), *options)
+    except RuntimeError as error:
+        raise Def2GdsError(f"{path}: {error}") from None
+    return layout
+
+
 def build(def_path, gds_path, config_path=CONFIG):
     config = corners.load_config(config_path)
     macros, boxes, sizes = [], {}, {}
     for cell in config.cells:
-        layout = db.Layout()
-        layout.read(str(config.layout_of(cell)))
+        layout = read(db.Layout(), config.layout_of(cell))
         macros.append(layout)
         boxes[cell] = layout.cell(cell).bbox()
         boundary = layout.cell(cell).bbox_per_layer(layout.layer(*BOUNDARY))
@@ -55,8 +64,7 @@ def build(def_path, gds_path, config_path=CONFIG):
     lefdef.macro_layouts = macros
     options = db.LoadLayoutOptions()
     options.lefdef_config = lefdef
-    block = db.Layout()
-    block.read(def_path, options)
+    block = read(db.Layout(), def_path, options)
 
     # KLayout leaves a cell empty when no GDS holds it, so each must match its own,
     # and every instance must stand where the DEF places it.
