@@ -21,12 +21,17 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 GROUPS := $(foreach corner,$(CORNERS),$(CELLS:%=build/groups/$(corner)/%.lib))
+KIT_CELLS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import benches; print(' '.join(dict.fromkeys(benches.KIT_CELLS)))")
+ifeq ($(strip $(KIT_CELLS)),)
+$(error cannot read the kit cells of the benches from python/indels_sim/benches.py)
+endif
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py)
 SOFT := build/soft/indels_soft
 
-.PHONY: all tool cells extracted lib soft views test ctest pytest signoff pending clean FORCE
+.PHONY: all tool cells extracted lib soft study views test ctest pytest signoff pending clean FORCE
 
-all: cells lib soft
+all: cells lib soft study
 
 # TOOL
 # cmake relinks the tool only when a source changed, and the views below are
@@ -89,6 +94,18 @@ $(SOFT).odb $(SOFT).def &: $(SOFT).v build/soft/settings.tcl build/template.tcl 
 
 $(SOFT).gds: $(SOFT).def $(GDS) flow/soft/def2gds.py
 	PYTHONPATH=python $(PYTHON) flow/soft/def2gds.py $< $@
+
+# STUDIES
+# The benches compare our cells with the kit's, which signoff extracts too.
+STUDY_SOURCES := $(wildcard benches/*.sp) $(addprefix python/indels_sim/,benches.py study.py ngspice.py corners.py)
+
+build/extracted/sg13g2_%.spice: $(CONFIG)
+	signoff extract signoff/indels.toml sg13g2_$*
+
+study: build/study/study.md
+
+build/study/study.md: $(EXTRACTED) $(KIT_EXTRACTED) $(CELLS:%=build/%.lef) $(STUDY_SOURCES)
+	$(SIM) study -o build/study --jobs $(JOBS)
 
 # Copies the rebuilt LEF, Liberty and Verilog models to where signoff's
 # rebuilt check holds them.

@@ -5,12 +5,14 @@ This table follows the fifteen findings of the plan's design review into
 this repository. For each one it gives the case that failed, its severity,
 the change the plan made, and the test or run that now covers it. A finding
 whose test is not written yet names its row in ``signoff/pending``. We last
-brought the table up to date with the work that characterised dly_hf1 and
-dly_hf2 at the three corners. Their sign-off in CI passes drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs and rebuilt for both cells. The
-characterisation has no setup or hold search yet, because no sequential cell
-exists. No bench, pdly4, tgff6, slice, rxcap8, margin command, OpenROAD flow,
-trim register or rxcap8 configuration exists yet.
+brought the table up to date with the hold-fix and quiet-supply studies of
+dly_hf1 and dly_hf2. By then the library held dly_hf1, dly_hf2 and fill_s,
+characterised at the three corners, and the routed soft block. The benches
+``noise_dly_hf1`` and ``noise_dly_hf2`` had joined signoff, and the FO4 and
+comparison benches ran through ``make study``. No pdly4, tgff6, slice, rxcap8,
+margin command, trim register or rxcap8 configuration exists yet, and the
+characterisation has no setup or hold search, because no sequential cell
+exists.
 
 Findings
 --------
@@ -76,16 +78,20 @@ Findings
        lower peak of the two kit chains that bracket its delay by 30%. The
        per-cell bump is reported only. With all bits toggling, no trimmed
        delay may shift by more than half an S0 step.
-     - No test yet. Pending rows ``plan:bench:noise_dly_hf1``,
-       ``plan:bench:noise_dly_hf2`` and ``plan:bench:block_noise``.
+     - The benches ``noise_dly_hf1`` and ``noise_dly_hf2`` of
+       ``signoff/indels.toml`` load each cell with 2.5 fF and judge the spec
+       rows at every corner. ``tests/test_bench_crosschecks.py`` holds the
+       peak and the bump to a second simulation and to Ohm's law. The block
+       part waits in pending row ``plan:bench:block_noise``.
    * - 7
      - medium
      - A cell whose delay has no kit chain close to it fails the quiet-supply
        row for a reason that has nothing to do with current.
      - The closeness rule is dropped for the bracketing pair of finding 6.
        pdly4 is measured at code 11.
-     - No test yet. Pending rows ``plan:bench:noise_dly_hf1`` and
-       ``plan:bench:noise_dly_hf2``.
+     - The noise benches pick the bracketing pair from nine kit chains at
+       each corner. ``tests/test_benches.py`` tests the choice. pdly4 at
+       code 11 waits in pending row ``plan:bench:noise_pdly4``.
    * - 8
      - medium
      - An SDC without its maximum input delay leaves OpenSTA with no setup

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import char, corners, liberty, ngspice, soft, verilog
+from . import benches, char, corners, liberty, ngspice, soft, study, verilog
 
 CONFIG = Path("signoff/indels.toml")
 
@@ -53,6 +53,28 @@ def soft_command(arguments):
     print(f"wrote {output / soft.TOP}.v and {output}/settings.tcl")
 
 
+# Under signoff the corner, header and netlist come from its environment.
+def bench_command(arguments):
+    config = corners.load_config(CONFIG)
+    cells = benches.bench_cells(arguments.bench)
+    if arguments.corner:
+        corner = config.corner(arguments.corner)
+        folder = Path(arguments.folder or Path("build/benches") / arguments.bench / corner.name)
+        setup = benches.own_setup(config, corner, cells, folder)
+    else:
+        setup = benches.signoff_setup(os.environ)
+    ngspice.check_version()
+    print(benches.run_bench(setup, arguments.bench, config, arguments.step))
+
+
+def study_command(arguments):
+    config = corners.load_config(CONFIG)
+    ngspice.check_version()
+    results = study.run(config, Path(arguments.output), arguments.jobs or char.default_jobs())
+    write_output(Path(arguments.output) / "study.md", study.tables(results, config))
+    print(f"wrote {Path(arguments.output) / 'study.md'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m indels_sim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -79,11 +101,23 @@ def main(argv=None):
     command.add_argument("-o", dest="output", required=True, help="folder")
     command.set_defaults(run=soft_command)
 
+    command = commands.add_parser("bench", help="one bench at one corner, as signoff runs it or on its own")
+    command.add_argument("bench")
+    command.add_argument("--corner", help="run on our own header and build/extracted, not under signoff")
+    command.add_argument("--dir", dest="folder", help="run folder with --corner")
+    command.add_argument("--step", type=float, default=benches.STEP_PS, help="largest time step, ps")
+    command.set_defaults(run=bench_command)
+
+    command = commands.add_parser("study", help="the hold-fix and quiet-supply studies at every corner")
+    command.add_argument("-o", dest="output", required=True, help="folder")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=study_command)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (corners.ConfigError, char.CharError, ngspice.NgspiceError, liberty.LibertyError,
-            soft.SoftError, verilog.VerilogError) as error:
+            soft.SoftError, verilog.VerilogError, benches.BenchError) as error:
         print(f"indels {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

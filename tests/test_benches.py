@@ -1,0 +1,339 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from indels_sim import benches, ngspice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases" / "benches"
+TIMES = {"t_rise": 200.0, "t_fall": 2200.0, "t_stop": 3200.0}  # gaps of 2000 and 1000 ps
+VDD = 1.2
+
+
+@pytest.fixture(autouse=True)
+def at_repository(monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+
+
+# BRACKETING CHAINS
+
+def chains(*entries):
+    return [benches.Chain(name, benches.chain_cells(name), delay) for name, delay in entries]
+
+
+KIT_CHAINS = chains(("k1", 130.0), ("k2", 190.0), ("k11", 260.0), ("k3", 360.0))
+
+
+@pytest.mark.parametrize("order", [KIT_CHAINS, KIT_CHAINS[::-1]], ids=["fast first", "slow first"])
+@pytest.mark.parametrize("delay, lower, upper", [
+    (189.9, "k1", "k2"),
+    (190.0, "k2", "k11"),
+    (190.1, "k2", "k11"),
+], ids=["just below", "equal", "just above"])
+def test_the_cell_sits_between_the_chains_around_its_delay(order, delay, lower, upper):
+    found = benches.bracket(delay, order)
+
+    assert (found[0].name, found[1].name) == (lower, upper)
+
+
+@pytest.mark.parametrize("order", [KIT_CHAINS, KIT_CHAINS[::-1]], ids=["fast first", "slow first"])
+def test_a_cell_faster_than_every_chain_names_the_fastest(order):
+    with pytest.raises(benches.BenchError, match=r"no chain is as fast as the cell's 129\.9 ps; the fastest, k1,"):
+        benches.bracket(129.9, order)
+
+
+@pytest.mark.parametrize("order", [KIT_CHAINS, KIT_CHAINS[::-1]], ids=["fast first", "slow first"])
+def test_a_cell_slower_than_every_chain_names_the_slowest(order):
+    with pytest.raises(benches.BenchError, match=r"no chain is slower than the cell's 360\.0 ps; the slowest, k3,"):
+        benches.bracket(360.0, order)
+
+
+TIED = chains(("k1", 130.0), ("k11", 200.0), ("k2", 200.0), ("k3", 360.0))
+
+
+@pytest.mark.parametrize("order", [TIED, TIED[::-1]], ids=["two cells first", "one cell first"])
+@pytest.mark.parametrize("delay, side", [(210.0, 0), (190.0, 1)], ids=["tie below", "tie above"])
+def test_of_two_equally_slow_chains_the_shorter_one_is_taken(order, delay, side):
+    assert benches.bracket(delay, order)[side].name == "k2"
+
+
+# PEAKS AND SETTLING
+
+@pytest.mark.parametrize("edges, expected", [
+    ({"rise": 41.0, "fall": 38.0}, (41.0, "rise")),
+    ({"rise": 38.0, "fall": 41.0}, (41.0, "fall")),
+    ({"fall": 38.0, "rise": 41.0}, (41.0, "rise")),
+    ({"fall": 41.0, "rise": 38.0}, (41.0, "fall")),
+], ids=["rise larger", "fall larger", "rise larger, fall first", "fall larger, fall first"])
+def test_the_peak_is_the_larger_edge(edges, expected):
+    assert benches.peak(edges) == expected
+
+
+def test_no_edges_have_no_peak():
+    with pytest.raises(benches.BenchError, match="no edge"):
+        benches.peak({})
+
+
+# The room is 0.75 of the shorter gap, 1000 ps here, so 750 ps.
+def test_a_delay_just_inside_the_room_settles():
+    benches.check_settled({"cell (rise)": 749.9, "k1 (fall)": 120.0}, TIMES, "case")
+
+
+def test_a_delay_just_past_the_room_fails():
+    with pytest.raises(benches.BenchError, match=r"case: cell \(fall\) takes 750\.1 ps, more than the 750 ps"):
+        benches.check_settled({"cell (rise)": 120.0, "cell (fall)": 750.1}, TIMES, "case")
+
+
+# QUIET-SUPPLY FIGURES
+
+def noise_values(dut, delays_ps, peaks_ua, bumps_mv=None):
+    bumps_mv = bumps_mv or {edge: peaks_ua[edge] * 1e-3 * benches.FEED_OHMS for edge in peaks_ua}
+    values = {}
+    for edge in ("rise", "fall"):
+        values[f"delay_{edge}_{dut}"] = delays_ps[edge] * 1e-12
+        values[f"peak_{edge}_{dut}"] = peaks_ua[edge] * 1e-6
+        values[f"low_{edge}_{dut}"] = VDD - bumps_mv[edge] * 1e-3
+    return values
+
+
+# The bumps differ from the peaks times the feed, so that the bump is seen to
+# come from the feed voltage.
+@pytest.mark.parametrize("peaks, bumps", [
+    ({"rise": 40.0, "fall": 30.0}, {"rise": 0.45, "fall": 0.35}),
+    ({"rise": 30.0, "fall": 40.0}, {"rise": 0.35, "fall": 0.45}),
+], ids=["rise larger", "fall larger"])
+def test_noise_figures_take_the_mean_delay_and_the_larger_edge(peaks, bumps):
+    values = {**noise_values("cell", {"rise": 160.0, "fall": 180.0}, peaks, bumps),
+              **noise_values("k1", {"rise": 124.0, "fall": 143.0}, {"rise": 158.0, "fall": 107.0})}
+
+    figures = benches.noise_figures(values, ["cell", "k1"], VDD, TIMES, "case")
+
+    assert figures["cell"]["delay_ps"] == pytest.approx(170.0)
+    assert figures["cell"]["peak_ua"] == pytest.approx(40.0)
+    assert figures["cell"]["bump_mv"] == pytest.approx(0.45)
+    assert (figures["cell"]["peak_rise_ua"], figures["cell"]["peak_fall_ua"]) == pytest.approx(
+        (peaks["rise"], peaks["fall"]))
+    assert figures["k1"]["delay_ps"] == pytest.approx(133.5)
+    assert figures["k1"]["peak_ua"] == pytest.approx(158.0)
+    assert figures["k1"]["bump_mv"] == pytest.approx(1.58)
+
+
+@pytest.mark.parametrize("delay", [0.0, -5.0])
+def test_a_delay_that_is_not_positive_fails(delay):
+    values = {**noise_values("cell", {"rise": 160.0, "fall": delay}, {"rise": 40.0, "fall": 30.0}),
+              **noise_values("k1", {"rise": 124.0, "fall": 143.0}, {"rise": 158.0, "fall": 107.0})}
+
+    with pytest.raises(benches.BenchError, match="case: delay_fall_cell is"):
+        benches.noise_figures(values, ["cell", "k1"], VDD, TIMES, "case")
+
+
+def fixed_run(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        pytest.fail(f"the hand-built values lack {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+# Cell peak 40 µA. The chains around it peak at 150 and 120 µA, so the
+# reference is 120 µA and the cut is 100 × (1 − 40/120).
+def test_the_peak_cut_is_taken_against_the_lower_chain_peak(monkeypatch, tmp_path):
+    edge = {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0}
+    values = {**noise_values("cell", {"rise": 165.0, "fall": 175.0}, {"rise": 40.0, "fall": 30.0}),
+              **noise_values("k1", {"rise": 125.0, "fall": 135.0}, {"rise": 150.0, "fall": 100.0}),
+              **noise_values("k2", {"rise": 180.0, "fall": 200.0}, {"rise": 90.0, "fall": 120.0})}
+    for number, name in enumerate(("k3", "k11", "k12", "k13", "k22", "k23", "k33")):
+        values.update(noise_values(name, {"rise": 300.0 + 50 * number, "fall": 320.0 + 50 * number},
+                                   {"rise": 140.0, "fall": 110.0}))
+    monkeypatch.setattr(benches, "fo4", lambda setup, step_ps=benches.STEP_PS: dict(edge))
+    monkeypatch.setattr(benches, "run_deck", lambda setup, name, params, names, folder=None: fixed_run(values, names))
+    setup = benches.Setup("typ_1p20V_25C", VDD, "", tmp_path / "cells.spice", tmp_path)
+
+    report = benches.run_bench(setup, "noise_dly_hf1", None)
+
+    lines = dict(line.split(" = ") for line in report.splitlines() if " = " in line)
+    assert "lower chain k1: sg13g2_dlygate4sd1_1" in report
+    assert "upper chain k2: sg13g2_dlygate4sd2_1" in report
+    assert float(lines["peak_ua"]) == pytest.approx(40.0)
+    assert float(lines["lower_peak_ua"]) == pytest.approx(150.0)
+    assert float(lines["upper_peak_ua"]) == pytest.approx(120.0)
+    assert float(lines["peak_cut_pct"]) == pytest.approx(100 * (1 - 40 / 120), abs=1e-4)
+
+
+# CHAINS AND DECKS
+
+def test_a_chain_name_gives_its_kit_cells_in_order():
+    assert benches.chain_cells("k13") == ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1")
+
+
+@pytest.mark.parametrize("name", ["k4", "x1"])
+def test_a_chain_name_outside_the_kit_cells_fails(name):
+    with pytest.raises(benches.BenchError, match=f"'{name}' is not a chain"):
+        benches.chain_cells(name)
+
+
+def test_a_deck_whose_fall_comes_before_its_rise_fails(monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", CASES)
+    path, body = benches.deck_body("fall_first")
+
+    with pytest.raises(benches.BenchError, match=r"fall_first\.sp: t_rise, t_fall and t_stop are not in order"):
+        benches.deck_times(path, body)
+
+
+def test_a_deck_without_a_foreach_list_fails(monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", CASES)
+    path, body = benches.deck_body("no_foreach")
+
+    with pytest.raises(benches.BenchError, match=r"no_foreach\.sp: no 'foreach name' list"):
+        benches.foreach_names(path, body)
+
+
+# SIGNOFF ENVIRONMENT
+
+@pytest.fixture
+def environment(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(".temp 25\n.param vdd=1.2\n")
+    return {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def test_a_full_signoff_environment_gives_the_setup(environment):
+    setup = benches.signoff_setup(environment)
+
+    assert (setup.corner, setup.vdd) == ("typ_1p20V_25C", 1.2)
+    assert setup.header == ".temp 25\n.param vdd=1.2\n"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "SIGNOFF_DIR"])
+def test_a_missing_signoff_variable_is_named(environment, name):
+    del environment[name]
+
+    with pytest.raises(benches.BenchError, match=rf"\b{name}\b"):
+        benches.signoff_setup(environment)
+
+
+def test_a_garbled_signoff_vdd_is_named(environment):
+    environment["SIGNOFF_VDD"] = "1.2V"
+
+    with pytest.raises(benches.BenchError, match=r"SIGNOFF_VDD\b.*'1\.2V'"):
+        benches.signoff_setup(environment)
+
+
+def test_a_missing_signoff_header_is_named(environment, tmp_path):
+    environment["SIGNOFF_HEADER"] = str(tmp_path / "absent.sp")
+
+    with pytest.raises(benches.BenchError, match=r"absent\.sp: No such file"):
+        benches.signoff_setup(environment)
+
+
+# NGSPICE OUTPUT
+
+NOISE_NAMES = benches.noise_names(["cell", "k1"])
+
+
+def test_a_complete_log_gives_every_value():
+    path = CASES / "noise_complete.log"
+
+    values = ngspice.parse_measurements(ngspice.read_log(path), NOISE_NAMES, path)
+
+    assert sorted(values) == sorted(NOISE_NAMES)
+    assert values["peak_rise_cell"] == pytest.approx(3.854836e-05)
+    assert values["low_fall_k1"] == pytest.approx(1.198927)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_missing.log", r"noise_missing\.log: no value for peak_fall_k1$"),
+    ("noise_nan.log", r"noise_nan\.log, line 7: delay_rise_cell is nan$"),
+    ("noise_text.log", r"noise_text\.log, line 18: low_fall_k1 has no number but 'undefined'$"),
+])
+def test_a_missing_or_garbled_value_fails(case, message):
+    path = CASES / case
+
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        ngspice.parse_measurements(ngspice.read_log(path), NOISE_NAMES, path)
+
+
+# HOLD-FIX FIGURES
+
+def hold_fix_values():
+    values = {}
+    for name in benches.hold_fix_names():
+        if name.startswith("delay_"):
+            values[name] = 150e-12
+        elif name.startswith("slew_"):
+            values[name] = 60e-12
+        elif name.startswith(("charge_", "well_")) and name.split("_")[1] in ("rise", "fall"):
+            values[name] = 10e-15
+        else:
+            values[name] = 100e-12
+    return values
+
+
+def test_hold_fix_figures_of_plain_values():
+    areas = {dut: 14.5152 for dut in benches.COMPARED}
+
+    figures = benches.hold_fix_figures(hold_fix_values(), areas, VDD, TIMES, 10.0, "case")
+
+    assert figures["hf1"]["energy_rise_fj"] == pytest.approx(1e15 * VDD * 20e-15)
+    assert figures["sd1"]["energy_rise_fj"] == pytest.approx(1e15 * VDD * 10e-15)
+    assert figures["sd1"]["leakage_pw"] == pytest.approx(VDD * 100)
+    assert figures["sd1"]["delay_per_um2_ps"] == pytest.approx(150 / 14.5152)
+    assert figures["sd1"]["droop_ps_per_10mv"] == pytest.approx(0.0)
+
+
+def test_a_zero_slew_fails():
+    values = hold_fix_values()
+    values["slew_fall_hf2"] = 0.0
+    areas = {dut: 14.5152 for dut in benches.COMPARED}
+
+    with pytest.raises(benches.BenchError, match="case: dly_hf2 has slew_fall_ps 0"):
+        benches.hold_fix_figures(values, areas, VDD, TIMES, 10.0, "case")
+
+
+# RUNNER PARAMETERS
+
+def deck_sent(monkeypatch, tmp_path, bench, params):
+    decks = []
+    monkeypatch.setattr(ngspice, "run", lambda folder, deck, names, label: decks.append(deck) or {})
+    setup = benches.Setup("typ_1p20V_25C", VDD, "* header", tmp_path / "cells.spice", tmp_path)
+    benches.run_deck(setup, bench, params, [])
+    return decks[0]
+
+
+# ngspice keeps the last .param of a name, so a default in the deck body would
+# override the value that the runner sets above it.
+@pytest.mark.parametrize("bench", [
+    "fo4", "hold_fix", "noise_dly_hf1", "noise_dly_hf2",
+])
+def test_the_runner_has_the_last_word_on_its_parameters(monkeypatch, tmp_path, bench):
+    params = {"step": "0.2p"} if bench == "fo4" else benches.edge_params({"ramp_rise_ps": 103.0,
+                                                                          "ramp_fall_ps": 88.0}, 0.2)
+    deck = deck_sent(monkeypatch, tmp_path, bench, params)
+
+    for name, value in params.items():
+        settings = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", deck, re.M | re.I)
+        assert settings and settings[-1] == value, f"{name} ends as {settings[-1:]}"
+
+
+# QUIET-SUPPLY STEP
+
+def test_the_droop_figure_follows_the_deck(monkeypatch):
+    values = hold_fix_values()
+    values["delay_rise_low_sd1"] = values["delay_fall_low_sd1"] = 154e-12
+    areas = {dut: 14.5152 for dut in benches.COMPARED}
+
+    at_10_mv = benches.hold_fix_figures(values, areas, VDD, TIMES, 10.0, "case")
+    at_20_mv = benches.hold_fix_figures(values, areas, VDD, TIMES, 20.0, "case")
+
+    assert at_10_mv["sd1"]["droop_ps_per_10mv"] == pytest.approx(4.0)
+    assert at_20_mv["sd1"]["droop_ps_per_10mv"] == pytest.approx(2.0)
+
+
+def test_a_deck_without_its_droop_fails(monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", CASES)
+    path, body = benches.deck_body("fall_first")
+
+    with pytest.raises(benches.BenchError, match=r"fall_first.sp: no .param droop in m"):
+        benches.deck_param(path, body, "droop", "m")

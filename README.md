@@ -16,7 +16,7 @@ Both are two inverting stages. A minimum inverter keeps the input small, and a l
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-The other cells of the plan, the slice, rxcap8, the block rxfront, the benches and the studies are not built yet. Each has a `plan:` row in `signoff/pending`.
+The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of pdly4, tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
 ## Tools
 
@@ -25,7 +25,7 @@ The other cells of the plan, the slice, rxcap8, the block rxfront, the benches a
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | cmake, g++ 12 | the C++17 tool `indels` |
 | Python 3.11 with pytest, klayout and gdstk | characterisation, Liberty and Verilog writers, tests and the writer check |
-| ngspice 45 | `indels char`, and `signoff` |
+| ngspice 45 | `indels char`, the benches, and `signoff` |
 | Icarus Verilog | the Verilog model test, and `signoff` |
 | OpenROAD | the routed block `flow/soft` |
 | Magic, Netgen, KLayout, OpenSTA, Yosys | used by `signoff` |
@@ -39,7 +39,7 @@ On a fresh machine, run these from the repository root, in this order. `.ci/run`
 | command | does |
 |---|---|
 | `scripts/setup.sh` | installs the Debian packages and the pinned Python packages of `requirements.txt`, and stops if signoff, a simulator, a layout tool or the kit is missing. It needs root. |
-| `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, the Liberty and Verilog models (see Characterisation) and the routed block (see Routed block) |
+| `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, the Liberty and Verilog models (see Characterisation), the study tables (see Benches and studies) and the routed block (see Routed block) |
 | `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
 
 `make views` copies the rebuilt LEF into `lef/`, the Liberty into `lib/` and the Verilog models into `cells/`. signoff's rebuilt check compares these committed views with each new build.
@@ -93,7 +93,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 | input slew, ns | 0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.6 |
 | load, pF | 0.0005, 0.001, 0.0015, 0.0025, 0.004, 0.006, 0.008 |
 
-Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the capacitance of the D input of the kit's sg13g2_dfrbp_1. The Verilog specify delays are the table entries there, rounded to 1 ps.
+Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog specify delays are the table entries there, rounded to 1 ps.
 
 The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in a clean clone of commit 4d25686. That run's libraries are byte for byte equal to the committed ones in `lib/`.
 
@@ -113,6 +113,38 @@ signoff's arcs check compares the sum of the rise and fall energies with ngspice
 fill_s holds no device, so `indels char` writes its group without ngspice. `char.py` names the fillers in `FILLERS`, beside the delay cells of `CELLS`, and refuses a cell that is in neither. For a filler it still reads `build/extracted/fill_s.spice`, and refuses a netlist that is older than the GDS. It also refuses, naming the line, a netlist that holds anything other than capacitors or whose ports are not VDD and VSS. The group then states the LEF's area, a leakage of zero and the kit's filler marks `dont_touch`, `dont_use` and `is_filler_cell`, with no pin and no template. The Verilog model of fill_s is an empty module.
 
 signoff's arcs and logic checks find nothing to simulate in fill_s, so the zero leakage rests on the extraction showing no device.
+
+## Benches and studies
+
+The benches in `benches/` are plain ngspice decks. Each compares our delay cells with the kit's on the extracted netlists of both, which `signoff extract` writes for the kit's cells too.
+
+| bench | deck | measures |
+|---|---|---|
+| fo4 | `fo4.sp` | sg13g2_inv_1 driving four sg13g2_inv_1, behind two shaping stages of fanout four. It gives the FO4 delay and the stage's output edge, 10 to 90%. |
+| hold_fix | `hold_fix.sp` | dly_hf1 and dly_hf2 beside sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd2_1. Delay and slew of each edge, energy per edge, leakage, delay per µm² and the delay change per 10 mV of quiet supply. |
+| noise_dly_hf1, noise_dly_hf2 | `noise_dly_hf1.sp`, `noise_dly_hf2.sp` with `kit_chains.sp` | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω. Peak supply current and supply bump of each edge, and `peak_cut_pct`. |
+
+Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp as long as the FO4 edge at that corner, so each cell sees the same FO4-shaped edge. The runner therefore runs the FO4 deck first and passes its edge to the others. Each cell drives 2.5 fF, the load of a flop's D input in the slice. tgff6 is not built yet, so that figure stands in for its D input, and `signoff/pending` holds the row `plan:load:tgff6_d`. Every transient takes steps of 2 ps at most.
+
+The quiet-supply bench is the one that signoff judges. `signoff/indels.toml` runs `python3 -m indels_sim bench noise_dly_hf1` and `noise_dly_hf2` as commands at every corner, on signoff's header and netlists, and the spec rows `dly_hf1_quiet_supply` and `dly_hf2_quiet_supply` hold `peak_cut_pct` to at least 30%.
+
+- **Delay.** The mean of the rising and the falling delay, 50% to 50%.
+- **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series.
+- **Bump.** The larger of the two edges' drops of the feed node below vdd.
+- **Reference.** The lower chain is the slowest chain whose delay is no more than the cell's, and the upper chain the fastest one whose delay is more. Of two chains with equal delay, the one with fewer cells counts. The reference peak is the lower of the two chains' peaks.
+- **Figure.** `peak_cut_pct` = 100·(1 − cell peak / reference peak).
+
+A run stops with an error when no chain is as fast as the cell or none is slower, when any delay takes more than three quarters of the time to the next edge, and on any ngspice error or missing measurement.
+
+`make study` runs the FO4, comparison and both quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. `doc/hold_fix_study.md` gives the figures and what we learned from them. A single bench runs at one corner as
+
+```
+PYTHONPATH=python python3 -m indels_sim bench noise_dly_hf1 --corner typ
+```
+
+with `--step PS` for another largest time step.
+
+`tests/test_benches.py` tests the post-processing on written cases. `tests/test_bench_crosschecks.py` compares each kind of figure once with a hand calculation or a second simulation at the typical corner.
 
 ## Routed block
 
@@ -150,12 +182,13 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 | `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators |
 | `cells` | schematics, and Verilog models generated from the typical Liberty |
 | `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
-| `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the routed block's netlist, the GDS writer check |
+| `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the routed block's netlist, the GDS writer check, the bench runner and the studies |
+| `benches` | ngspice decks of the studies |
 | `flow/soft` | the OpenROAD script of the routed block, its pin check and the DEF-to-GDS step |
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
-| `doc` | design review table, note on the hold-fix delay cells |
+| `doc` | design review table, note on the hold-fix delay cells, the hold-fix study |
 
 ## Faults
 
