@@ -21,7 +21,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 GROUPS := $(foreach corner,$(CORNERS),$(CELLS:%=build/groups/$(corner)/%.lib))
-KIT_CELLS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import benches; print(' '.join(dict.fromkeys(benches.KIT_CELLS)))")
+KIT_CELLS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import benches; print(' '.join(benches.KIT_CELLS))")
 ifeq ($(strip $(KIT_CELLS)),)
 $(error cannot read the kit cells of the benches from python/indels_sim/benches.py)
 endif

@@ -160,10 +160,10 @@ def test_peak_current_holds_at_a_tenth_of_the_step(noise_runs):
 
 
 def test_bump_is_the_peak_current_through_the_feed(noise_runs):
-    (_, lower, upper, figures), _ = noise_runs
+    (result, lower, upper, figures), _ = noise_runs
 
     for name in ("cell", lower.name, upper.name):
-        expected_mv = figures[name]["peak_ua"] * 1e-6 * benches.FEED_OHMS * 1e3
+        expected_mv = figures[name]["peak_ua"] * 1e-6 * result["feed_ohms"] * 1e3
         assert figures[name]["bump_mv"] == pytest.approx(expected_mv, rel=BUMP_TOLERANCE), name
 
 

@@ -9,6 +9,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "benches"
 TIMES = {"t_rise": 200.0, "t_fall": 2200.0, "t_stop": 3200.0}  # gaps of 2000 and 1000 ps
 VDD = 1.2
+FEED_OHMS = 10.0
 
 
 @pytest.fixture(autouse=True)
@@ -88,7 +89,7 @@ def test_a_delay_just_past_the_room_fails():
 # QUIET-SUPPLY FIGURES
 
 def noise_values(dut, delays_ps, peaks_ua, bumps_mv=None):
-    bumps_mv = bumps_mv or {edge: peaks_ua[edge] * 1e-3 * benches.FEED_OHMS for edge in peaks_ua}
+    bumps_mv = bumps_mv or {edge: peaks_ua[edge] * 1e-3 * FEED_OHMS for edge in peaks_ua}
     values = {}
     for edge in ("rise", "fall"):
         values[f"delay_{edge}_{dut}"] = delays_ps[edge] * 1e-12
@@ -335,5 +336,5 @@ def test_a_deck_without_its_droop_fails(monkeypatch):
     monkeypatch.setattr(benches, "BENCHES", CASES)
     path, body = benches.deck_body("fall_first")
 
-    with pytest.raises(benches.BenchError, match=r"fall_first.sp: no .param droop in m"):
+    with pytest.raises(benches.BenchError, match=r"fall_first.sp: no .param droop=NUMBERm"):
         benches.deck_param(path, body, "droop", "m")

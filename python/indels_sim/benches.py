@@ -1,4 +1,3 @@
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,6 @@ EXTRACTED = "build/extracted/{cell}.spice"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 STEP_PS = 2  # largest time step of every transient
-FEED_OHMS = 10  # each quiet supply's feed in the noise benches
 
 # An edge's slowest delay must end inside this share of the time to the next
 # edge, or the window's peak and charge would run into the next edge.
@@ -20,7 +18,7 @@ KIT_DELAY_CELLS = {digit: f"sg13g2_dlygate4sd{digit}_1" for digit in "123"}
 DRIVER = "sg13g2_inv_1"
 COMPARED = {"hf1": "dly_hf1", "hf2": "dly_hf2", "sd1": "sg13g2_dlygate4sd1_1", "sd2": "sg13g2_dlygate4sd2_1"}
 OUR_CELLS = ("hf1", "hf2")
-KIT_CELLS = (DRIVER, *KIT_DELAY_CELLS.values(), *(cell for cell in COMPARED.values() if cell.startswith("sg13g2_")))
+KIT_CELLS = (DRIVER, *KIT_DELAY_CELLS.values())
 
 
 class BenchError(Exception):
@@ -49,7 +47,8 @@ class Chain:
 
 # SETUPS
 
-# Our own runs mirror the header that signoff writes for a bench.
+# Our own runs load only the kit's MOS models, since the extracted netlists hold
+# MOS devices and capacitors alone. signoff's header loads every model section.
 def own_setup(config, corner, cells, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -112,12 +111,11 @@ def foreach_names(path, body):
     return lists[0].split()
 
 
-def run_deck(setup, name, params, names, folder=None):
-    path, body = deck_body(name)
-    settings = " ".join(f"{key}={value}" for key, value in params.items())
-    deck = "\n".join([f"{name} at {setup.corner}", setup.header, f".include {setup.netlist}",
-                      *[f".param {settings}"] * bool(params), body])
-    return ngspice.run(folder or setup.folder / name, deck, names, f"bench {name} at {setup.corner}")
+def run_deck(setup, name, params, names):
+    _, body = deck_body(name)
+    settings = [".param " + " ".join(f"{key}={value}" for key, value in params.items())] if params else []
+    deck = "\n".join([f"{name} at {setup.corner}", setup.header, f".include {setup.netlist}", *settings, body])
+    return ngspice.run(setup.folder / name, deck, names, f"bench {name} at {setup.corner}")
 
 
 # FO4
@@ -143,7 +141,7 @@ def edge_params(edge, step_ps):
 def deck_param(path, body, key, unit):
     match = re.search(rf"^\.param\b.*\b{key}=([\d.]+){unit}(?=\s|$)", body, re.M)
     if not match:
-        raise BenchError(f"{path}: no .param {key} in {unit}")
+        raise BenchError(f"{path}: no .param {key}=NUMBER{unit}")
     return float(match.group(1))
 
 
@@ -227,6 +225,7 @@ def noise(setup, bench, step_ps=STEP_PS):
         raise BenchError(f"{path}: the foreach list must start with cell and name two chains or more")
     chain_parts = {name: chain_cells(name) for name in duts[1:]}
     times = deck_times(path, body)
+    feed_ohms = deck_param(path, body, "rfeed", "")
 
     edge = fo4(setup, step_ps)
     values = run_deck(setup, bench, edge_params(edge, step_ps), noise_names(duts))
@@ -241,10 +240,12 @@ def noise(setup, bench, step_ps=STEP_PS):
     reference = min(figures[lower.name]["peak_ua"], figures[upper.name]["peak_ua"])
     cell = figures["cell"]
     result = {
-        "ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"],
+        "ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"], "feed_ohms": feed_ohms,
         "delay_ps": cell["delay_ps"], "lower_delay_ps": figures[lower.name]["delay_ps"],
         "upper_delay_ps": figures[upper.name]["delay_ps"],
         "peak_rise_ua": cell["peak_rise_ua"], "peak_fall_ua": cell["peak_fall_ua"], "peak_ua": cell["peak_ua"],
+        "lower_peak_rise_ua": figures[lower.name]["peak_rise_ua"], "lower_peak_fall_ua": figures[lower.name]["peak_fall_ua"],
+        "upper_peak_rise_ua": figures[upper.name]["peak_rise_ua"], "upper_peak_fall_ua": figures[upper.name]["peak_fall_ua"],
         "lower_peak_ua": figures[lower.name]["peak_ua"], "upper_peak_ua": figures[upper.name]["peak_ua"],
         "bump_mv": cell["bump_mv"], "lower_bump_mv": figures[lower.name]["bump_mv"],
         "upper_bump_mv": figures[upper.name]["bump_mv"],
@@ -271,7 +272,7 @@ def hold_fix_names():
     names = []
     for dut in COMPARED:
         for edge in ("rise", "fall"):
-            names += [f"{figure}_{edge}_{dut}" for figure in ("delay", "slew", "charge", "delay")]
+            names += [f"{figure}_{edge}_{dut}" for figure in ("delay", "slew", "charge")]
             names += [f"delay_{edge}_low_{dut}"]
         names += [f"leak_high_{dut}", f"leak_low_{dut}"]
         if dut in OUR_CELLS:
@@ -354,6 +355,3 @@ def run_bench(setup, bench, config, step_ps=STEP_PS):
     return "\n".join([f"lower chain {lower.name}: {lower.text}", f"upper chain {upper.name}: {upper.text}",
                       format_figures(result)])
 
-
-def environment_setup():
-    return signoff_setup(os.environ)

@@ -129,7 +129,7 @@ Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp
 The quiet-supply bench is the one that signoff judges. `signoff/indels.toml` runs `python3 -m indels_sim bench noise_dly_hf1` and `noise_dly_hf2` as commands at every corner, on signoff's header and netlists, and the spec rows `dly_hf1_quiet_supply` and `dly_hf2_quiet_supply` hold `peak_cut_pct` to at least 30%.
 
 - **Delay.** The mean of the rising and the falling delay, 50% to 50%.
-- **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series.
+- **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series. The bench prints each edge's peak too, for the cell and both chains.
 - **Bump.** The larger of the two edges' drops of the feed node below vdd.
 - **Reference.** The lower chain is the slowest chain whose delay is no more than the cell's, and the upper chain the fastest one whose delay is more. Of two chains with equal delay, the one with fewer cells counts. The reference peak is the lower of the two chains' peaks.
 - **Figure.** `peak_cut_pct` = 100·(1 − cell peak / reference peak).
@@ -159,7 +159,7 @@ with `--step PS` for another largest time step.
 
 After placement the flow checks that every signal pin of every placed cell is a Metal2 shape centred on a Metal2 track, and stops with a list of the pins that aren't. The router gives no such warning. In a trial we moved dly_hf1's pin A by 50 nm in a copy of its LEF that is not committed, and then by 240 nm, to midway between two tracks. Both times the detailed router finished with no violation, the first time reaching the pin on the track that still crosses it and the second time with a Metal2 wire off the track grid. `tests/test_soft.py` places cells with a pin 5 nm off its track in all four orientations, and a pin on Metal3.
 
-The block of commit 47fbfea, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. The run time is that of the soft stage in the CI budget below.
+The block of commit 47fbfea, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. The run time is that of the soft stage in the CI budget below, measured again at commit 61d27c5.
 
 | figure | value |
 |---|---|
@@ -167,7 +167,7 @@ The block of commit 47fbfea, built by `make soft` from a clean clone on this pro
 | core | 18.72 µm by 20.16 µm, 4 rows of 39 sites |
 | instances | 6 dly_hf1, 6 dly_hf2 and 78 fill_s |
 | signal wire after detailed routing | 97.54 µm |
-| `make soft` | 3.1 s wall and 3.8 CPU-s on 8 cores, 3.6 s and 3.9 CPU-s on 2 cores |
+| `make soft` | 3.6 s wall and 4.3 CPU-s on 8 cores, 4.0 s and 4.4 CPU-s on 2 cores |
 | signoff routed | DRC and LVS of the block's GDS clean, 60 devices matched |
 
 The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte.
@@ -205,17 +205,20 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 47fbfea on this project's 8-core machine, on 2026-12-19. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 61d27c5 on this project's 8-core machine, on 2026-12-20. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 17.2 s | 49.7 s | 30.6 s | 54.3 s | 3, with the cells, slice and tile |
-| cells | `cells` | 0.9 s | 0.9 s | 0.9 s | 0.9 s | in the above |
-| extraction and characterisation | `lib` | 27.0 s | 131.2 s | 72.6 s | 131.6 s | 25 |
-| routed block | `soft` | 3.1 s | 3.8 s | 3.6 s | 3.9 s | 10, for both OpenROAD runs |
-| C++ tests | `ctest` | 0.9 s | 0.9 s | 0.9 s | 0.9 s | 4, with pytest |
-| pytest | `pytest` | 28.1 s | 36.7 s | 29.8 s | 38.7 s | 4 |
-| sign-off with the fault | `signoff` | 81.3 s | 162.7 s | 104.4 s | 148.4 s | 38, for both sign-off runs |
-| all | | 158.6 s | 385.9 s | 242.7 s | 378.8 s | 100 |
+| tool | `tool` | 18.7 s | 52.0 s | 29.6 s | 52.6 s | 3, with the cells, slice and tile |
+| cells | `cells` | 1.1 s | 1.2 s | 0.9 s | 1.0 s | in the above |
+| extraction and characterisation | `lib` | 28.2 s | 130.7 s | 69.8 s | 124.9 s | 25 |
+| routed block | `soft` | 3.6 s | 4.3 s | 4.0 s | 4.4 s | 10, for both OpenROAD runs |
+| benches and studies | `study` | 25.9 s | 103.7 s | 67.6 s | 121.2 s | 20, with the margin, capture, noise and power-up benches |
+| C++ tests | `ctest` | 1.2 s | 1.2 s | 1.5 s | 1.4 s | 4, with pytest |
+| pytest | `pytest` | 140.9 s | 149.5 s | 164.8 s | 170.8 s | 4 |
+| sign-off with the fault | `signoff` | 74.2 s | 217.5 s | 142.0 s | 226.5 s | 38, for both sign-off runs |
+| all | | 293.8 s | 660.0 s | 480.3 s | 702.9 s | 100 |
 
-The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 173.7 s of wall time and 412.5 s of CPU time, which is 6.9 CPU-minutes.
+The sign-off stage now runs the quiet-supply benches at every corner. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, which took 135 s alone in a run on the tree of commit 0a625ce. Its run of the quiet-supply bench at a tenth of the time step is the largest part.
+
+The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 342.6 s of wall time and 744.8 s of CPU time, which is 12.4 CPU-minutes.
