@@ -138,7 +138,7 @@ def fixed_run(values, names):
 
 # Cell peak 40 µA. The chains around it peak at 150 and 120 µA, so the
 # reference is 120 µA and the cut is 100 × (1 − 40/120).
-def test_the_peak_cut_is_taken_against_the_lower_chain_peak(monkeypatch, tmp_path):
+def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(monkeypatch, tmp_path):
     edge = {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0}
     values = {**noise_values("cell", {"rise": 165.0, "fall": 175.0}, {"rise": 40.0, "fall": 30.0}),
               **noise_values("k1", {"rise": 125.0, "fall": 135.0}, {"rise": 150.0, "fall": 100.0}),
@@ -147,7 +147,7 @@ def test_the_peak_cut_is_taken_against_the_lower_chain_peak(monkeypatch, tmp_pat
         values.update(noise_values(name, {"rise": 300.0 + 50 * number, "fall": 320.0 + 50 * number},
                                    {"rise": 140.0, "fall": 110.0}))
     monkeypatch.setattr(benches, "fo4", lambda setup, step_ps=benches.STEP_PS: dict(edge))
-    monkeypatch.setattr(benches, "run_deck", lambda setup, name, params, names, folder=None: fixed_run(values, names))
+    monkeypatch.setattr(benches, "run_deck", lambda setup, name, params, names: fixed_run(values, names))
     setup = benches.Setup("typ_1p20V_25C", VDD, "", tmp_path / "cells.spice", tmp_path)
 
     report = benches.run_bench(setup, "noise_dly_hf1", None)
