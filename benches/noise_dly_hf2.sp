@@ -1,8 +1,8 @@
 Quiet-supply bench of dly_hf2 against chains of the kit's delay cells
 
-* The runner supplies the models, the temperature, vdd and the cells, and sets
-* ramp_rise and ramp_fall to the FO4 bench's output edge (10 to 90%) and step
-* to the largest time step.
+* The runner supplies the models, the temperature, vdd and the cells. It sets
+* the source's ramp_rise and ramp_fall to the FO4 bench's output edge (10 to
+* 90%), and step to the largest time step. Each cell sees its driver's edge.
 .param rfeed=10 cload=2.5f
 .param t_rise=0.2n t_fall=2.2n t_stop=4.2n
 .csparam supply={vdd} t_rise={t_rise} t_fall={t_fall} t_stop={t_stop}

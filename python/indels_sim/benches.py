@@ -341,17 +341,26 @@ def bench_cells(bench):
     return [match.group(1), *KIT_DELAY_CELLS.values(), DRIVER]
 
 
+def measure(setup, bench, config, step_ps=STEP_PS):
+    """The raw results of one bench at one corner, which run_bench prints and the study tabulates."""
+    bench_cells(bench)
+    if bench == "fo4":
+        return fo4(setup, step_ps)
+    if bench == "hold_fix":
+        return hold_fix(setup, config, step_ps)
+    return noise(setup, bench, step_ps)
+
+
 def run_bench(setup, bench, config, step_ps=STEP_PS):
     """The figures of one bench at one corner, as 'name = value' lines."""
+    results = measure(setup, bench, config, step_ps)
     if bench == "fo4":
-        return format_figures(fo4(setup, step_ps))
+        return format_figures(results)
     if bench == "hold_fix":
-        edge, figures = hold_fix(setup, config, step_ps)
+        edge, figures = results
         lines = [format_figures({"ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"]})]
         lines += [format_figures(figures[dut], f"{COMPARED[dut]}_") for dut in COMPARED]
         return "\n".join(lines)
-    bench_cells(bench)
-    result, lower, upper, _ = noise(setup, bench, step_ps)
+    result, lower, upper, _ = results
     return "\n".join([f"lower chain {lower.name}: {lower.text}", f"upper chain {upper.name}: {upper.text}",
                       format_figures(result)])
-

@@ -8,11 +8,7 @@ NOISE_CELLS = ("dly_hf1", "dly_hf2")
 
 def _one(config, corner, bench, folder):
     setup = benches.own_setup(config, corner, benches.bench_cells(bench), folder / bench / corner.name)
-    if bench == "fo4":
-        return benches.fo4(setup)
-    if bench == "hold_fix":
-        return benches.hold_fix(setup, config)
-    return benches.noise(setup, bench)
+    return benches.measure(setup, bench, config)
 
 
 def run(config, folder, jobs):
