@@ -40,11 +40,10 @@ constexpr Coord kPmosTopLimit =
               kPsdTop - r::pSD_i});
 constexpr Coord kMinWidth = r::Cnt_a + 2 * r::Cnt_c;
 
-// VDDQ STACK AND PINS
-// The Metal2 of each VDDQ via stack is 300 by 500 nm for M2.d, and the 1.2 um pins
-// stop M2.b below it.
-constexpr Coord kStackPadHalfX = 150;
-constexpr Coord kStackPadHalfY = 250;
+// PINS
+// The 1.2 um pins stop M2.b below the Metal2 of the VDDQ stacks.
+constexpr Coord kStackPadHalfX = frame::kStackPadHalfX;
+constexpr Coord kStackPadHalfY = frame::kStackPadHalfY;
 constexpr Coord kPinTop = slice::kVddqY - kStackPadHalfY - r::M2_b;
 constexpr Coord kPinBottom = kPinTop - 1200;
 constexpr Coord kPinHalf = r::M2_a / 2;
@@ -250,10 +249,9 @@ CellViews build_delay_line(const Subcircuit& schematic, const tech::LayerMap& la
         cell.add(layers.metal1,
                  Rect(source_x - kSourceStripHalf, std::min(kPmosBottom + r::Cnt_c - r::M1_c1, via_low),
                       source_x + kSourceStripHalf, std::max(pmos_top - r::Cnt_c + r::M1_c1, via_high)));
-        devices::via1(cell, layers, {source_x, slice::kVddqY});
-        cell.add(layers.metal2, Rect(source_x - kStackPadHalfX, slice::kVddqY - kStackPadHalfY,
-                                     source_x + kStackPadHalfX, slice::kVddqY + kStackPadHalfY));
-        devices::via2(cell, layers, {source_x, slice::kVddqY});
+        for (const frame::Shape& shape : frame::vddq_stack(layers, source_x)) {
+            cell.add(shape.layer, shape.rect);
+        }
 
         // Drain strip across the band
         cell.add(layers.metal1, Rect(drain_x - kContactStripHalf, nmos_bottom + r::Cnt_c - r::M1_c1,

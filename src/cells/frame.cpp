@@ -39,6 +39,15 @@ Rails draw(geom::Cell& cell, const tech::Layers& layers, Coord width, bool vddq)
     return rails;
 }
 
+std::vector<Shape> vddq_stack(const tech::Layers& layers, Coord x) {
+    Coord via1_half = r::V1_a / 2;
+    Coord via2_half = r::V2_a / 2;
+    return {{layers.via1, Rect(x - via1_half, slice::kVddqY - via1_half, x + via1_half, slice::kVddqY + via1_half)},
+            {layers.metal2, Rect(x - kStackPadHalfX, slice::kVddqY - kStackPadHalfY, x + kStackPadHalfX,
+                                 slice::kVddqY + kStackPadHalfY)},
+            {layers.via2, Rect(x - via2_half, slice::kVddqY - via2_half, x + via2_half, slice::kVddqY + via2_half)}};
+}
+
 geom::LefMacro abstract(geom::Cell& cell, const tech::Layers& layers, const Subcircuit& schematic,
                         const Rails& rails, const std::vector<SignalPin>& signals, Coord width,
                         const std::string& macro_class) {

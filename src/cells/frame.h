@@ -35,6 +35,16 @@ struct SignalPin {
 
 Rails draw(geom::Cell& cell, const tech::Layers& layers, geom::Coord width, bool vddq);
 
+// The stack that takes a PMOS source column at x down from the VDDQ track: Via1, a
+// Metal2 pad of 300 by 500 nm that keeps M2.d, and Via2.
+struct Shape {
+    geom::Layer layer;
+    geom::Rect rect;
+};
+constexpr geom::Coord kStackPadHalfX = 150;
+constexpr geom::Coord kStackPadHalfY = 250;
+std::vector<Shape> vddq_stack(const tech::Layers& layers, geom::Coord x);
+
 // Labels each schematic port on its pin and returns the LEF abstract, with every
 // other shape on Metal1 to Metal3 as an obstruction.
 geom::LefMacro abstract(geom::Cell& cell, const tech::Layers& layers, const Subcircuit& schematic,
