@@ -16,11 +16,18 @@ $(error cannot read the corners from signoff/indels.toml)
 endif
 TYPICAL := $(firstword $(filter typ_%,$(CORNERS)))
 
+# indels char writes Liberty for the cells it knows. pdly4's arcs by code come with
+# its trim bench, so until then it has views and sign-off checks but no Liberty.
+CHARACTERISED := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import char; print(' '.join(cell for cell in '$(CELLS)'.split() if cell in char.CELLS or cell in char.FILLERS))")
+ifeq ($(strip $(CHARACTERISED)),)
+$(error cannot read the characterised cells from python/indels_sim/char.py)
+endif
+
 GDS := $(CELLS:%=build/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
-GROUPS := $(foreach corner,$(CORNERS),$(CELLS:%=build/groups/$(corner)/%.lib))
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+GROUPS := $(foreach corner,$(CORNERS),$(CHARACTERISED:%=build/groups/$(corner)/%.lib))
 KIT_CELLS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import benches; print(' '.join(benches.KIT_CELLS))")
 ifeq ($(strip $(KIT_CELLS)),)
 $(error cannot read the kit cells of the benches from python/indels_sim/benches.py)
@@ -64,7 +71,7 @@ build/extracted/%.spice: build/%.gds cells/%.spice $(CONFIG)
 build/groups/%.lib: build/extracted/$$(notdir $$*).spice build/$$(notdir $$*).lef $(CHAR_SOURCES) $(CONFIG) | $(TOOL)
 	$(TOOL) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $@
 
-build/lib/indels_%.lib: $(foreach cell,$(CELLS),build/groups/%/$(cell).lib) python/indels_sim/liberty.py
+build/lib/indels_%.lib: $(foreach cell,$(CHARACTERISED),build/groups/%/$(cell).lib) python/indels_sim/liberty.py
 	$(SIM) merge --corner $* -o $@ $(filter build/groups/%,$^)
 
 $(VERILOG) &: build/lib/indels_$(TYPICAL).lib python/indels_sim/verilog.py

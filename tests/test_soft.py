@@ -52,12 +52,22 @@ def test_netlist_chains_each_cell_in_turn_from_in_to_out():
     layout_plan = soft.plan(config)
     text = soft.netlist(layout_plan, "signoff/indels.toml", copies=2)
 
-    instances = re.findall(r"^  (\w+) (chain_\d+) \(\.A\((\w+)\), \.X\((\w+)\)\);$", text, re.MULTILINE)
+    instances = re.findall(r"^  (\w+) (chain_\d+) \(\.A\((\w+)\),(?: \.\w+\(\w+\),)* \.X\((\w+)\)\);$", text,
+                           re.MULTILINE)
     names = [macro.name for macro in layout_plan.logic]
     assert [cell for cell, *_ in instances] == names * 2
     assert instances[0][2] == "in" and instances[-1][3] == "out"
     for before, after in zip(instances, instances[1:]):
         assert before[3] == after[2]
+
+
+def test_further_inputs_become_ports_of_their_own():
+    layout_plan = soft.plan(library_config())
+    text = soft.netlist(layout_plan, "signoff/indels.toml", copies=1)
+
+    index = [macro.name for macro in layout_plan.logic].index("pdly4") + 1
+    assert f"  pdly4 chain_{index} (.A(n{index - 1}), .S0(chain_{index}_S0), .S1(chain_{index}_S1), " in text
+    assert f"input in, chain_{index}_S0, chain_{index}_S1;" in text
 
 
 def test_a_cell_dropped_from_the_generated_netlist_fails():
@@ -105,7 +115,7 @@ def test_an_instance_split_over_lines_fails():
 def test_each_cell_gets_its_role_from_its_lef_class():
     layout_plan = soft.plan(library_config())
 
-    assert [macro.name for macro in layout_plan.logic] == ["dly_hf1", "dly_hf2"]
+    assert [macro.name for macro in layout_plan.logic] == ["dly_hf1", "dly_hf2", "pdly4"]
     assert layout_plan.inserted == {"fill": ["fill_s"]}
 
 
@@ -127,7 +137,8 @@ def test_settings_name_every_lef_and_the_inserted_cells():
     config = library_config()
     text = soft.flow_tcl(soft.plan(config), config, "signoff/indels.toml")
 
-    assert "set soft_lefs {build/indels_site.lef build/dly_hf1.lef build/dly_hf2.lef build/fill_s.lef}" in text
+    assert ("set soft_lefs {build/indels_site.lef build/dly_hf1.lef build/dly_hf2.lef build/pdly4.lef "
+            "build/fill_s.lef}") in text
     assert "set soft_fill_cells {fill_s}" in text
     assert "set soft_tap_cells {}" in text
 

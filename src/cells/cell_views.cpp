@@ -4,6 +4,7 @@
 
 #include "cells/delay_line.h"
 #include "cells/filler.h"
+#include "cells/pdly4.h"
 
 namespace indels::cells {
 
@@ -22,7 +23,7 @@ const std::set<std::string>& fillers() {
 }  // namespace
 
 bool is_leaf_cell(const std::string& name) {
-    return delay_lines().count(name) > 0 || fillers().count(name) > 0;
+    return delay_lines().count(name) > 0 || fillers().count(name) > 0 || name == "pdly4";
 }
 
 CellViews build_cell(const std::string& name, const CellSources& sources,
@@ -34,6 +35,9 @@ CellViews build_cell(const std::string& name, const CellSources& sources,
     Subcircuit subcircuit = read_subcircuit(schematic, name);
     if (fillers().count(name) > 0) {
         return build_filler(subcircuit, layer_map);
+    }
+    if (name == "pdly4") {
+        return build_pdly4(subcircuit, layer_map);
     }
     return build_delay_line(subcircuit, layer_map);
 }

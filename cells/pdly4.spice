@@ -1,0 +1,79 @@
+.subckt pdly4 A S0 S1 X VDD VDDQ VSS
+
+* INPUT BUFFER
+* B1 and B2 equal a line stage, so tap 0 sees the edge that every other tap sees.
+XMNB0 b0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPB0 b0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNB1 b1 b0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPB1 b1 b0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNB2 t0 b1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPB2 t0 b1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+* LINE
+XMNL1A m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL1A m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNL1B t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL1B t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNL2A m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL2A m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNL2B t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL2B t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNL3A m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL3A m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNL3B t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL3B t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+* DUMMY LOAD ON TAP 3
+XMNL4A m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPL4A m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+* DECODE
+* Each leg decodes its own code and inverts a select where it needs to, so that
+* only S0 and S1 run the length of the cell.
+XMNE0H sel0 S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNE0L sel0 S0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPE0H e0 S1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPE0L sel0 S0 e0 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNI0 selb0 sel0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPI0 selb0 sel0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+XMNR1 r1 S0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPR1 r1 S0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNE1H sel1 S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNE1L sel1 r1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPE1H e1 S1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPE1L sel1 r1 e1 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNI1 selb1 sel1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPI1 selb1 sel1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+XMNR2 r2 S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPR2 r2 S1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNE2H sel2 r2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNE2L sel2 S0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPE2H e2 r2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPE2L sel2 S0 e2 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNI2 selb2 sel2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPI2 selb2 sel2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+XMNE3H f3 S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNE3L selb3 S0 f3 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPE3H selb3 S1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPE3L selb3 S0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNI3 sel3 selb3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPI3 sel3 selb3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+* PASS LEGS
+XMNT0 t0 sel0 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPT0 t0 selb0 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNT1 t1 sel1 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPT1 t1 selb1 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNT2 t2 sel2 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPT2 t2 selb2 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNT3 t3 sel3 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPT3 t3 selb3 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+* OUTPUT STAGE
+XMNO X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPO X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+.ends pdly4

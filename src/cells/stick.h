@@ -1,0 +1,77 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cells/cell_views.h"
+#include "cells/schematic.h"
+#include "geom/geometry.h"
+
+// The device layer of branching cells. A cell's generator writes its floor plan as
+// a stick diagram: runs of shared diffusion, each a row of NMOS under a row of
+// PMOS, with contact columns between gate columns, and a Metal1 track for every net.
+namespace indels::cells::stick {
+
+using geom::Coord;
+
+// ROWS
+// NMOS stand on the lowest edge that keeps pSD.j to the ptap1 implant, PMOS on
+// NW.c above the well line. Between them lie the band tracks, above the PMOS the
+// top tracks, all on the template's Metal1 pitch.
+constexpr Coord kNmosBottom = 480;
+constexpr Coord kPmosBottom = 2830;
+constexpr Coord kMaxNmosWidth = 300;  // keeps M1.b from the lowest band track
+constexpr Coord kMaxPmosWidth = 500;  // keeps M1.b from the lowest top track
+constexpr int kFirstBandTrack = 2;
+constexpr int kLastBandTrack = 5;
+constexpr int kFirstTopTrack = 8;
+constexpr int kLastTopTrack = 10;
+
+// The stub track: a PMOS contact column that joins its net through the band reaches
+// it straight down, so no gate contact of another net may sit beside it there.
+constexpr int kStubTrack = kLastBandTrack;
+
+// A run of diffusion. Both rows list contact, gate, contact, ..., contact. A contact
+// is a net, "a|b" for two contacts with a diffusion break between them, or "" where
+// the row has no diffusion. A gate is a device of the schematic, or "".
+struct Run {
+    std::vector<std::string> nmos;
+    std::vector<std::string> pmos;
+    bool tile = false;  // starts a new tile, one tile pitch after the last
+};
+
+class Diagram {
+public:
+    explicit Diagram(const Subcircuit& schematic);
+
+    void run(std::vector<std::string> nmos, std::vector<std::string> pmos);
+
+    // Every run after tile_pitch() that tile() marks starts a whole number of pitches
+    // after the first such run, so that the tiles are equal to the nanometre.
+    void tile_pitch(Coord pitch);
+    void tile();
+
+    // Each net that joins more than one column runs on one Metal1 track.
+    void route(const std::string& net, int track);
+
+    const Subcircuit& schematic() const { return schematic_; }
+    const std::vector<Run>& runs() const { return runs_; }
+    const std::map<std::string, int>& tracks() const { return tracks_; }
+    Coord pitch() const { return pitch_; }
+
+private:
+    const Subcircuit& schematic_;
+    std::vector<Run> runs_;
+    std::map<std::string, int> tracks_;
+    Coord pitch_ = 0;
+    bool next_tile_ = false;
+};
+
+// Draws the diagram on the row frame, with the port nets as pins: an output's pin is
+// its Metal2 jumper, and an input's a Metal2 piece on a free Metal2 track.
+CellViews draw(const Diagram& diagram, const tech::LayerMap& layer_map);
+
+Coord track_y(int track);
+
+}  // namespace indels::cells::stick

@@ -1,0 +1,172 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+TOOL = REPOSITORY / "build" / "tool" / "indels"
+SCHEMATIC = REPOSITORY / "cells" / "pdly4.spice"
+ADDED = "XMN9 y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n"
+
+
+def run_raw(*arguments: str):
+    if not TOOL.is_file():
+        pytest.fail(f"{TOOL} is missing; build it with 'make tool'")
+    return subprocess.run([str(TOOL), *arguments], cwd=REPOSITORY, capture_output=True, text=True)
+
+
+def run_tool(folder: Path, schematic: Path):
+    output = folder / "out"
+    output.mkdir(exist_ok=True)
+    run = run_raw("cell", "pdly4", "-o", str(output / "OUT.gds"), "--schematic", str(schematic),
+                  "--dump", str(output / "OUT.dump"))
+    return run, output
+
+
+def assert_clean_failure(run, output: Path, message: str):
+    assert run.returncode == 1, f"expected exit 1, got {run.returncode}: {run.stderr}"
+    assert run.stderr == f"indels: {message}\n"
+    left = sorted(p.name for p in output.iterdir())
+    assert left == [], f"failed run left {left} in {output}"
+    partial = sorted(str(p) for p in output.parent.rglob("*.partial"))
+    assert partial == [], f"failed run left {partial}"
+
+
+def assert_success(run, output: Path):
+    assert run.returncode == 0, f"indels failed: {run.stderr}"
+    assert sorted(p.name for p in output.iterdir()) == ["OUT.dump", "OUT.gds", "OUT.lef"]
+
+
+# SCHEMATIC EDITS
+
+def schematic_copy(folder: Path, edit=lambda lines: lines) -> Path:
+    copy = folder / "pdly4.spice"
+    copy.write_text("".join(edit(SCHEMATIC.read_text().splitlines(keepends=True))))
+    return copy
+
+
+def device_line(schematic: Path, device: str) -> int:
+    lines = schematic.read_text().splitlines()
+    return next(i for i, line in enumerate(lines, start=1) if line.startswith(f"{device} "))
+
+
+def edit_line(device: str, change):
+    def edit(lines):
+        index = next(i for i, line in enumerate(lines) if line.startswith(f"{device} "))
+        return lines[:index] + [change(lines[index])] + lines[index + 1:]
+    return edit
+
+
+def device_parameter(device: str, key: str, value: str):
+    def change(line):
+        old = re.search(rf" {key}=\S+", line)
+        assert old, f"{device} has no {key}"
+        return line.replace(old[0], f" {key}={value}", 1)
+    return edit_line(device, change)
+
+
+def without(device: str):
+    def edit(lines):
+        kept = [line for line in lines if not line.startswith(f"{device} ")]
+        assert len(kept) == len(lines) - 1, f"{device} found {len(lines) - len(kept)} times"
+        return kept
+    return edit
+
+
+def before_ends(text: str):
+    def edit(lines):
+        index = next(i for i, line in enumerate(lines) if line.startswith(".ends"))
+        return lines[:index] + [text] + lines[index:]
+    return edit
+
+
+def fails_at(tmp_path, edit, device: str, message: str):
+    copy = schematic_copy(tmp_path, edit)
+
+    run, output = run_tool(tmp_path, copy)
+    assert_clean_failure(run, output, f"{copy}:{device_line(copy, device)}: {device} {message}")
+
+
+# DEVICE SIZES
+
+def test_unchanged_schematic_builds(tmp_path):
+    run, output = run_tool(tmp_path, schematic_copy(tmp_path))
+    assert_success(run, output)
+
+
+# XMNB0 and XMPB0 stand alone in their diffusion, so each width is judged by itself.
+@pytest.mark.parametrize("device, width", [("XMNB0", "0.30u"), ("XMPB0", "0.30u"), ("XMPB0", "0.50u")])
+def test_width_at_row_limits_builds(tmp_path, device, width):
+    copy = schematic_copy(tmp_path, device_parameter(device, "w", width))
+
+    run, output = run_tool(tmp_path, copy)
+    assert_success(run, output)
+
+
+@pytest.mark.parametrize("device, width, message", [
+    ("XMNB0", "0.305u", "w=0.305u is 305 nm, wider than the 300 nm that the lowest band track leaves for an NMOS"),
+    ("XMNB0", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("XMPB0", "0.505u", "w=0.505u is 505 nm, wider than the 500 nm that the lowest top track leaves for a PMOS"),
+    ("XMPB0", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+])
+def test_width_past_row_limits_fails(tmp_path, device, width, message):
+    fails_at(tmp_path, device_parameter(device, "w", width), device, message)
+
+
+def test_gate_below_gat_a_fails(tmp_path):
+    fails_at(tmp_path, device_parameter("XMNB0", "l", "0.125u"), "XMNB0",
+             "length 125 nm is below Gat.a, 130 nm")
+
+
+def test_width_differing_in_shared_diffusion_fails(tmp_path):
+    fails_at(tmp_path, device_parameter("XMPE0H", "w", "0.45u"), "XMPE0H",
+             "differs in width from XMPI0 in the same diffusion")
+
+
+# SYMMETRY
+
+# The message cites the first device of the group that differs from the group's
+# first device, so a change to XMPT0 is reported on the line of XMPT1.
+@pytest.mark.parametrize("device, key, value, cited, message", [
+    ("XMPT2", "w", "0.45u", "XMPT2",
+     "(w 450 nm, l 130 nm) differs from XMPT0 (w 500 nm, l 130 nm), and the four pass legs must be equal"),
+    ("XMPT0", "w", "0.45u", "XMPT1",
+     "(w 500 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
+    ("XMNL2B", "l", "0.15u", "XMNL2B",
+     "(w 300 nm, l 150 nm) differs from XMNB2 (w 300 nm, l 130 nm), "
+     "and the inverters that drive the taps must be equal"),
+    ("XMPL4A", "w", "0.45u", "XMPL4A",
+     "(w 450 nm, l 130 nm) differs from XMPB1 (w 500 nm, l 130 nm), "
+     "and the first inverters of the stages and the dummy load must be equal"),
+], ids=["XMPT2", "XMPT0", "XMNL2B", "XMPL4A"])
+def test_unequal_group_fails(tmp_path, device, key, value, cited, message):
+    fails_at(tmp_path, device_parameter(device, key, value), cited, message)
+
+
+def test_leg_wired_to_another_tap_fails(tmp_path):
+    rewire = edit_line("XMNT2", lambda line: line.replace("XMNT2 t2 ", "XMNT2 m2 ", 1))
+
+    fails_at(tmp_path, rewire, "XMNT2", "joins y and m2, and the floor plan puts it between t2 and y")
+
+
+# FLOOR PLAN
+
+def test_device_without_place_fails(tmp_path):
+    fails_at(tmp_path, before_ends(ADDED), "XMN9", "has no place in the floor plan of pdly4")
+
+
+def test_removed_device_fails(tmp_path):
+    copy = schematic_copy(tmp_path, without("XMNT3"))
+
+    run, output = run_tool(tmp_path, copy)
+    assert_clean_failure(run, output,
+                         f"{copy}: .subckt pdly4 has no device XMNT3, which the floor plan of pdly4 places")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (edit_line("XMNB0", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
+    (device_parameter("XMNB0", "ng", "2"), "has fingers or a multiplier, which the floor plan does not draw"),
+], ids=["bulk VDD", "ng=2"])
+def test_device_form_the_rows_cannot_draw_fails(tmp_path, edit, message):
+    fails_at(tmp_path, edit, "XMNB0", message)
