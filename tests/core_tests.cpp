@@ -8,6 +8,7 @@
 
 #include "cells/delay_line.h"
 #include "cells/schematic.h"
+#include "cells/stick.h"
 #include "devices/devices.h"
 #include "geom/files.h"
 #include "geom/gds_writer.h"
@@ -516,6 +517,44 @@ void gds_cases() {
 
 // RUNNER
 
+// STICK SPACING
+
+void spacing_cases() {
+    const Layer metal1{8, 0};
+    const Layer metal2{10, 0};
+    const std::vector<cells::stick::Space> rules = {{metal1, 180, "Metal1"}};
+    auto check = [&](const std::vector<cells::stick::Shape>& shapes) {
+        cells::stick::check_spacing(shapes, rules, "case");
+    };
+    Rect left(0, 0, 200, 200);
+
+    // Apart by the space, and 5 nm short of it in both orders
+    check({{metal1, left, "a"}, {metal1, Rect(380, 0, 580, 200), "b"}});
+    CHECK_THROWS_WITH(GeometryError, "Metal1 of a at (0, 0) within 175 nm of b",
+                      check({{metal1, left, "a"}, {metal1, Rect(375, 0, 575, 200), "b"}}));
+    CHECK_THROWS_WITH(GeometryError, "Metal1 of b at (375, 0) within 175 nm of a",
+                      check({{metal1, Rect(375, 0, 575, 200), "b"}, {metal1, left, "a"}}));
+    CHECK_THROWS_WITH(GeometryError, "within 175 nm",
+                      check({{metal1, left, "a"}, {metal1, Rect(0, 375, 200, 575), "b"}}));
+
+    // Corners apart by the diagonal
+    check({{metal1, left, "a"}, {metal1, Rect(330, 330, 530, 530), "b"}});
+    CHECK_THROWS_WITH(GeometryError, "within 176 nm",
+                      check({{metal1, left, "a"}, {metal1, Rect(325, 325, 525, 525), "b"}}));
+
+    // Touching shapes
+    check({{metal1, left, "a"}, {metal1, Rect(200, 0, 400, 200), "a"}});
+    check({{metal1, left, "a"}, {metal1, Rect(100, 100, 300, 300), ""}});
+    CHECK_THROWS_WITH(GeometryError, "Metal1 of a at (0, 0) within 0 nm of b",
+                      check({{metal1, left, "a"}, {metal1, Rect(200, 0, 400, 200), "b"}}));
+    CHECK_THROWS_WITH(GeometryError, "within 100 nm of a",
+                      check({{metal1, left, "a"}, {metal1, Rect(300, 0, 500, 200), "a"}}));
+
+    // Other layers and no shapes
+    check({{metal1, left, "a"}, {metal2, Rect(200, 0, 400, 200), "b"}});
+    check({});
+}
+
 int main() {
     struct Case {
         const char* name;
@@ -526,7 +565,7 @@ int main() {
         {"dump", dump_cases},           {"layer map", layer_map_cases},
         {"lengths", length_cases},      {"schematic reader", reader_cases},
         {"stages", stage_cases},        {"strip plan", strip_cases},
-        {"gds", gds_cases},
+        {"gds", gds_cases},             {"stick spacing", spacing_cases},
     };
 
     std::string folder = (std::filesystem::temp_directory_path() / "indels_core_tests.XXXXXX").string();

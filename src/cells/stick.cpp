@@ -84,12 +84,6 @@ std::vector<std::string> split_contact(const std::string& token) {
     return parts;
 }
 
-struct Tagged {
-    geom::Layer layer;
-    Rect rect;
-    std::string net;
-};
-
 // One row of one contact position: its contact or two contacts across a break.
 struct RowContact {
     std::vector<std::string> nets;  // empty: no diffusion
@@ -144,7 +138,7 @@ private:
     const Subcircuit& schematic_;
     const tech::Layers& layers_;
     std::vector<PlacedRun> runs_;
-    std::vector<Tagged> shapes_;
+    std::vector<Shape> shapes_;
     std::map<std::string, std::set<Coord>> jumpers_;   // net -> jumper x
     std::map<std::string, std::vector<std::pair<Coord, Coord>>> terminals_;  // net -> x spans on its track
     std::map<std::string, int> uses_;  // device name -> times placed
@@ -778,7 +772,7 @@ std::vector<frame::SignalPin> Planner::draw_pins() {
         bool output = jumpers_.count(port) > 0;
         if (output) {
             Coord x = *jumpers_[port].begin();
-            auto found = std::find_if(shapes_.begin(), shapes_.end(), [&](const Tagged& t) {
+            auto found = std::find_if(shapes_.begin(), shapes_.end(), [&](const Shape& t) {
                 return t.layer == layers_.metal2 && t.net == port && t.rect.x0 == x - kJumperHalf;
             });
             pins.push_back({port, "OUTPUT", found->rect});
@@ -804,7 +798,7 @@ std::vector<frame::SignalPin> Planner::draw_pins() {
         Coord x = ceil_to(leftmost, slice::kMetal2Pitch, slice::kMetal2Offset);
         auto clashes = [&](Coord candidate) {
             Rect pin(candidate - kJumperHalf - r::M2_b, low, candidate + kJumperHalf + r::M2_b, high);
-            return std::any_of(shapes_.begin(), shapes_.end(), [&](const Tagged& t) {
+            return std::any_of(shapes_.begin(), shapes_.end(), [&](const Shape& t) {
                 return t.layer == layers_.metal2 && t.rect.x0 < pin.x1 && t.rect.x1 > pin.x0 &&
                        t.rect.y0 < pin.y1 + r::M2_b && t.rect.y1 > pin.y0 - r::M2_b;
             });
@@ -827,46 +821,14 @@ std::vector<frame::SignalPin> Planner::draw_pins() {
     return pins;
 }
 
-// SPACING
-// Shapes of two nets on one layer keep the layer's space, so that a floor plan that
-// can't be drawn stops here, naming both nets, rather than in the kit's deck.
 void Planner::check_spacing() const {
-    struct Rule {
-        geom::Layer layer;
-        Coord space;
-        const char* name;
-    };
-    const std::vector<Rule> rules = {{layers_.metal1, r::M1_b, "Metal1"},
-                                     {layers_.metal2, r::M2_b, "Metal2"},
-                                     {layers_.gatpoly, r::Gat_b, "GatPoly"},
-                                     {layers_.via1, r::V1_b, "Via1"},
-                                     {layers_.cont, r::Cnt_b, "Cont"}};
-    for (const Rule& rule : rules) {
-        std::vector<const Tagged*> on_layer;
-        for (const Tagged& t : shapes_) {
-            if (t.layer == rule.layer) on_layer.push_back(&t);
-        }
-        for (std::size_t a = 0; a < on_layer.size(); ++a) {
-            for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
-                const Tagged& s = *on_layer[a];
-                const Tagged& t = *on_layer[b];
-                Coord dx = std::max<Coord>({0, s.rect.x0 - t.rect.x1, t.rect.x0 - s.rect.x1});
-                Coord dy = std::max<Coord>({0, s.rect.y0 - t.rect.y1, t.rect.y0 - s.rect.y1});
-                bool touching = dx == 0 && dy == 0;
-                // Shapes of one net may touch, and the kit's deck judges a gap between them as a notch.
-                if (touching && (s.net == t.net || s.net.empty() || t.net.empty())) continue;
-                double distance = std::sqrt(static_cast<double>(dx * dx + dy * dy));
-                if (touching || distance < rule.space) {
-                    std::ostringstream message;
-                    message << "the floor plan of " << schematic_.name << " brings " << rule.name << " of "
-                            << s.net << " at (" << s.rect.x0 << ", " << s.rect.y0 << ") within "
-                            << static_cast<Coord>(distance) << " nm of " << t.net << " at (" << t.rect.x0
-                            << ", " << t.rect.y0 << "), under the " << rule.space << " nm it needs";
-                    throw geom::GeometryError(message.str());
-                }
-            }
-        }
-    }
+    stick::check_spacing(shapes_,
+                         {{layers_.metal1, r::M1_b, "Metal1"},
+                          {layers_.metal2, r::M2_b, "Metal2"},
+                          {layers_.gatpoly, r::Gat_b, "GatPoly"},
+                          {layers_.via1, r::V1_b, "Via1"},
+                          {layers_.cont, r::Cnt_b, "Cont"}},
+                         schematic_.name);
 }
 
 CellViews Planner::build() {
@@ -880,7 +842,7 @@ CellViews Planner::build() {
     check_spacing();
 
     Coord needed = right_edge_ + kEdgeMargin;
-    for (const Tagged& t : shapes_) {
+    for (const Shape& t : shapes_) {
         needed = std::max(needed, t.rect.x1 + r::M2_b / 2 + geom::kGrid);
     }
     Coord width = (needed + slice::kSiteWidth - 1) / slice::kSiteWidth * slice::kSiteWidth;
@@ -888,7 +850,7 @@ CellViews Planner::build() {
     CellViews views;
     views.layout = std::make_unique<geom::Cell>(schematic_.name);
     geom::Cell& cell = *views.layout;
-    for (const Tagged& t : shapes_) {
+    for (const Shape& t : shapes_) {
         cell.add(t.layer, t.rect);
     }
     frame::Rails rails = frame::draw(cell, layers_, width, true);
@@ -899,6 +861,34 @@ CellViews Planner::build() {
 }  // namespace
 
 Coord track_y(int track) { return slice::kMetal1Offset + track * slice::kMetal1Pitch; }
+
+void check_spacing(const std::vector<Shape>& shapes, const std::vector<Space>& rules, const std::string& cell) {
+    for (const Space& rule : rules) {
+        std::vector<const Shape*> on_layer;
+        for (const Shape& shape : shapes) {
+            if (shape.layer == rule.layer) on_layer.push_back(&shape);
+        }
+        for (std::size_t a = 0; a < on_layer.size(); ++a) {
+            for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
+                const Shape& s = *on_layer[a];
+                const Shape& t = *on_layer[b];
+                Coord dx = std::max<Coord>({0, s.rect.x0 - t.rect.x1, t.rect.x0 - s.rect.x1});
+                Coord dy = std::max<Coord>({0, s.rect.y0 - t.rect.y1, t.rect.y0 - s.rect.y1});
+                bool touching = dx == 0 && dy == 0;
+                if (touching && (s.net == t.net || s.net.empty() || t.net.empty())) continue;
+                double distance = std::sqrt(static_cast<double>(dx * dx + dy * dy));
+                if (touching || distance < rule.space) {
+                    std::ostringstream message;
+                    message << "the floor plan of " << cell << " brings " << rule.name << " of " << s.net << " at ("
+                            << s.rect.x0 << ", " << s.rect.y0 << ") within " << static_cast<Coord>(distance)
+                            << " nm of " << t.net << " at (" << t.rect.x0 << ", " << t.rect.y0 << "), under the "
+                            << rule.space << " nm it needs";
+                    throw geom::GeometryError(message.str());
+                }
+            }
+        }
+    }
+}
 
 Diagram::Diagram(const Subcircuit& schematic) : schematic_(schematic) {}
 

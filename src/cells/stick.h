@@ -68,6 +68,25 @@ private:
     bool next_tile_ = false;
 };
 
+// SPACING
+// A shape the layer drew, with its net, "" for one that carries none such as Activ.
+struct Shape {
+    geom::Layer layer;
+    geom::Rect rect;
+    std::string net;
+};
+
+struct Space {
+    geom::Layer layer;
+    Coord space;
+    std::string name;
+};
+
+// Two shapes on one layer that come closer than its space, or two nets that touch,
+// stop the drawing with an error that names both nets. Shapes of one net may touch,
+// and a gap between them is a notch that the kit's deck judges like a space.
+void check_spacing(const std::vector<Shape>& shapes, const std::vector<Space>& rules, const std::string& cell);
+
 // Draws the diagram on the row frame, with the port nets as pins: an output's pin is
 // its Metal2 jumper, and an input's a Metal2 piece on a free Metal2 track.
 CellViews draw(const Diagram& diagram, const tech::LayerMap& layer_map);
