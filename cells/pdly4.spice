@@ -1,31 +1,46 @@
 .subckt pdly4 A S0 S1 X VDD VDDQ VSS
 
-* INPUT BUFFER
-* B1 and B2 equal a line stage, so tap 0 sees the edge that every other tap sees.
-XMNB0 b0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPB0 b0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNB1 b1 b0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPB1 b1 b0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNB2 t0 b1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPB2 t0 b1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+* TAP 0 DRIVER
+* Tap 0's driver is the input buffer. It equals every other tap's driver, so
+* tap 0 sees the edge that the others see.
+XMNG0A t0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNG0B t0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG0A t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPG0B t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * LINE
-XMNL1A m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL1A m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNL1B t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL1B t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNL2A m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL2A m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNL2B t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL2B t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNL3A m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL3A m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMNL3B t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL3B t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNF1A m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNF1B m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF1A m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPF1B m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG1A t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNG1B t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG1A t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPG1B t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+XMNF2A m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNF2B m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF2A m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPF2B m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG2A t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNG2B t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG2A t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPG2B t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+
+XMNF3A m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNF3B m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF3A m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPF3B m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG3A t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNG3B t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG3A t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPG3B t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * DUMMY LOAD ON TAP 3
-XMNL4A m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPL4A m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNF4A m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNF4B m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF4A m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPF4B m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * DECODE
 * Each leg decodes its own code and inverts a select where it needs to, so that
@@ -73,7 +88,9 @@ XMNT3 t3 sel3 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMPT3 t3 selb3 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * OUTPUT STAGE
-XMNO X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPO X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNOA X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNOB X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPOA X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMPOB X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 .ends pdly4

@@ -2,17 +2,17 @@ Design review findings
 ======================
 
 This table follows the fifteen findings of the plan's design review into
-this repository. For each one it gives the case that failed, its severity,
-the change the plan made, and the test or run that now covers it. A finding
-whose test is not written yet names its row in ``signoff/pending``. We last
-brought the table up to date with the hold-fix and quiet-supply studies of
-dly_hf1 and dly_hf2. By then the library held dly_hf1, dly_hf2 and fill_s,
-characterised at the three corners, and the routed soft block. The benches
-``noise_dly_hf1`` and ``noise_dly_hf2`` had joined signoff, and the FO4 and
-comparison benches ran through ``make study``. No pdly4, tgff6, slice, rxcap8,
-margin command, trim register or rxcap8 configuration exists yet, and the
-characterisation has no setup or hold search, because no sequential cell
-exists.
+this repository, and findings 16 and 20 of its second review. For each one it
+gives the case that failed, its severity, the change the plan made, and the
+test or run that now covers it. A finding whose test is not written yet names
+its row in ``signoff/pending``. We last brought the table up to date with
+pdly4's circuit, generator and layout. By then the library held dly_hf1,
+dly_hf2, pdly4 and fill_s, the hold-fix cells and fill_s characterised at the
+three corners, and the routed soft block with all four. pdly4 has no Liberty
+yet, and no trim bench, quiet-supply bench or select-swap fault. No tgff6,
+slice, rxcap8, margin command, trim register or rxcap8 configuration exists
+yet, and the characterisation has no setup or hold search, because no
+sequential cell exists.
 
 Findings
 --------
@@ -68,8 +68,15 @@ Findings
      - The mux is symmetric, with a one-hot decode, identical pass stages,
        one shared output stage and identical wiring. The line input is
        buffered. The S0 step is at least 20 ps at every corner.
-     - No test yet. Pending rows ``plan:cell:pdly4``, ``plan:bench:trim``
-       and ``plan:fault:pdly4_select_swap``.
+     - Partly covered. pdly4 has one transmission gate per tap, each
+       selected by its own decode, one shared output stage, a dummy load on
+       tap 3, and tiles that start a whole number of pitches apart so that
+       every tap's wire is the same. ``tests/test_pdly4_generator.py``
+       refuses a schematic whose legs, tap drivers or stage inputs differ,
+       or whose leg is wired to another tap. By hand, the extracted cell
+       gave ratios of 2.021 to 2.046 and S0 steps of 43.6 ps at least
+       (``doc/pdly4.md``). The signed-off figures wait in pending rows
+       ``plan:bench:trim`` and ``plan:fault:pdly4_select_swap``.
    * - 6
      - medium
      - At an FO4 load the output stage sets the peak supply current, so the
@@ -169,6 +176,133 @@ Findings
      - Covered. ``signoff/pending`` lists every unbuilt part under ``plan:``
        and every failing signoff item under ``indels:``, and ``make test``
        prints it.
+
+Findings of the second review
+-----------------------------
+
+The second review of the plan, held before pdly4 and tgff6, added findings 16
+to 20. We track the two that pdly4's layout issue names here. Findings 17 to
+19 come with tgff6's characterisation, tgff6's sizing and pdly4's select-swap
+fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 27 33 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 16
+     - high
+     - pdly4 had only an upper bound. Hold at fast code 00 needs pdly4 and
+       dly_hf2 together to reach 0.27 ns, and the extracted dly_hf2 gives
+       208 ps there, so pdly4 must give 62 ps, which a 60 ps step at typ
+       with a short buffer and mux does not.
+     - pdly4 at code 00 takes at least 80 ps at fast, and at code 11 at most
+       0.75 ns at slow, on both edges. The input buffer, not the step, takes
+       up a shortfall.
+     - Partly covered. By hand, the extracted cell gave code 00 at fast
+       121.7 and 123.9 ps and code 11 at slow 674.1 and 704.3 ps
+       (``doc/pdly4.md``). The rows ``pdly4_hold_end`` and
+       ``pdly4_setup_end`` come with the trim bench, pending row
+       ``plan:bench:trim``.
+   * - 20
+     - low
+     - pdly4 joining the library before its Liberty makes signoff's liberty
+       check fail at every corner.
+     - Until pdly4's Liberty lands, liberty and arcs for pdly4 stand in
+       pending, and logic passes on the Verilog model.
+     - Covered. ``signoff/pending`` holds ``indels:liberty:pdly4/*/present``
+       and ``indels:arcs:pdly4/*/run``. signoff's logic check passes pdly4
+       at typ and slow on ``cells/pdly4.v``, written by hand, which the
+       rebuilt check leaves out until make lib writes it.
+
+Review of pdly4's circuit, floor plan and device layer
+------------------------------------------------------
+
+pdly4's layout issue asked for one reviewer with no part in the work, given
+the plan and the issue, before the cell was drawn. The reviewer took the
+first drawing: a three-inverter input buffer, single devices throughout and a
+tile pitch of 12 sites. It simulated the schematic and the netlist of
+``signoff extract`` at the three corners, measured the wire of every net in the
+extraction and compared the tiles layer by layer in the GDS. The layout and
+schematic changed while it worked, and it did not review the second version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 42 45
+
+   * - Case
+     - Severity
+     - What the reviewer found
+     - What we did, and what covers it
+   * - 1
+     - high
+     - The extracted first drawing missed the setup end. Code 11 at slow took
+       948.9 and 985.9 ps against 750 ps, and the S0 step was 84 ps at typ.
+       Wire the schematic leaves out added 191 ps to the mux alone, and y
+       carried 9.73 fF.
+     - We made tap 0's driver the input buffer and doubled the line's
+       inverters and the output stage. By hand, the extracted cell now gives
+       code 11 at slow 674.1 and 704.3 ps and a step of 68.4 ps at typ
+       (``doc/pdly4.md``). The trim bench will judge it, pending row
+       ``plan:bench:trim``. y still carries 10.5 fF.
+   * - 2
+     - high
+     - The device layer could not make a device stronger. An NMOS draws only
+       at 300 nm and a PMOS up to 500 nm, fingers are refused, and the tile
+       pitch was a constant.
+     - Parallel devices written apart in the schematic now double every
+       inverter of the line. The pitch follows the longest tile.
+       ``tests/test_pdly4_generator.py`` builds the widths at their limits
+       and refuses them 5 nm past, and builds a line of longer gates. Fingers
+       are still refused, and tgff6's sizing may need them.
+   * - 3
+     - high
+     - A clocked inverter cannot be drawn. Where a stack's inner node has no
+       contact in either row, two gates stand Gat.b apart, and a gate contact
+       on one overhangs the other's poly.
+     - Open. pdly4 has no such stack, so it is not affected. Pending row
+       ``miss:stick_clocked_inverter`` holds the case until tgff6's layout.
+   * - 4
+     - medium
+     - The dummy load's output sat two columns from X and coupled to it, so
+       code 10 came 4.8 ps early at typ.
+     - The output stage moved to the first tile, far from the dummy load.
+       The per-tap offset comes with the trim study.
+   * - 5
+     - low
+     - The tiles are equal only up to the pass leg. Legs 1 and 2 hold an
+       extra inverter, and their wires on the track beside the taps added
+       up to 0.3 fF to t1 and t2. A decode of unequal sizes drew without a
+       word.
+     - Still true of the second drawing, whose taps carry 3.59, 3.65, 3.70
+       and 3.37 fF. The generator now refuses unequal decodes, and
+       ``tests/test_pdly4_generator.py`` has the case.
+   * - 6
+     - low
+     - Three refusals named no file, line or device, among them a tile that
+       overran the pitch, and input pins were searched only to the left.
+     - The pitch now follows the tiles, and input pins take the nearest free
+       track on either side. A spacing clash still names the two nets and
+       the place rather than a line of the schematic.
+   * - 7
+     - low
+     - The schematic did not say which supply the decode uses, or why. With
+       VDDQ 0.3 V above VDD, one cell drew 1.35 µA from VDDQ at typ through
+       PMOS that VDD-level inputs leave partly on, and 15 nA into VDD at slow.
+     - ``doc/pdly4.md`` states the choice, VDDQ because the plan keeps every
+       source of a delay cell on VDDQ, and its cost. The power-up bench,
+       pending row ``plan:bench:powerup``, will count the current.
+
+The reviewer also found sound, by its own runs: equal stages, tap contacts,
+pass legs and jumpers in all four tiles of the first drawing; equal drain and
+source areas on every leg in the extraction; no disturbance of y or X by an
+off leg at any corner; select lines that hold within 20 mV when driven by
+sg13g2_inv_1; every PMOS source on VDDQ and every n-well on VDD in the
+extraction; and a parallel pair and a keeper drawn clean in the kit's decks.
 
 Trim register from the second review
 ------------------------------------

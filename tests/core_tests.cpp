@@ -36,6 +36,7 @@ namespace {
 
 int passed = 0;
 int failed = 0;
+int missed = 0;  // listed misses, each with its row in signoff/pending
 std::filesystem::path scratch;  // temp folder of this run
 
 void expect(bool ok, const std::string& what, const char* file, int line) {
@@ -62,6 +63,21 @@ void expect_throw(Body body, const std::string& fragment, const std::string& wha
         return;
     }
     expect(false, what + " did not throw", file, line);
+}
+
+// A case that is known to fail, with its row in signoff/pending. It counts as a miss
+// while it fails and as a failure once it passes, so that its row goes too.
+template <typename Body>
+void expect_miss(const std::string& row, Body body) {
+    try {
+        body();
+    } catch (const std::exception& error) {
+        ++missed;
+        std::cout << "listed miss " << row << ": " << error.what() << "\n";
+        return;
+    }
+    ++failed;
+    std::cout << "FAILED " << row << " no longer misses; remove its row from signoff/pending\n";
 }
 
 }  // namespace
@@ -550,9 +566,37 @@ void spacing_cases() {
     CHECK_THROWS_WITH(GeometryError, "within 100 nm of a",
                       check({{metal1, left, "a"}, {metal1, Rect(300, 0, 500, 200), "a"}}));
 
+    // A pad and a piece of one net joined by a line are one polygon, and apart they notch
+    Rect piece(100, 0, 230, 300);
+    Rect pad(0, 410, 300, 710);
+    check({{metal1, piece, "a"}, {metal1, pad, "a"}, {metal1, Rect(100, 0, 230, 710), "a"}});
+    CHECK_THROWS_WITH(GeometryError, "within 110 nm of a", check({{metal1, piece, "a"}, {metal1, pad, "a"}}));
+
     // Other layers and no shapes
     check({{metal1, left, "a"}, {metal2, Rect(200, 0, 400, 200), "b"}});
     check({});
+}
+
+// A clocked inverter behind an inverter. Its second column has CK on the NMOS and
+// CKB on the PMOS, and neither of its stacks' inner nodes has a contact.
+void clocked_inverter_case() {
+    cells::Subcircuit inverter = read_text("clocked",
+                                           ".subckt clocked D CK CKB X VDD VDDQ VSS\n"
+                                           "XMN0 A D VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                           "XMP0 A D VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                           "XMN1 n1 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                           "XMN2 X CK n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                           "XMP1 p1 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                           "XMP2 X CKB p1 VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                           ".ends clocked\n");
+    cells::stick::Diagram plan(inverter);
+    plan.run({"A", "XMN0", "VSS", "XMN1", "n1", "XMN2", "X"}, {"A", "XMP0", "VDDQ", "XMP1", "p1", "XMP2", "X"});
+    plan.route("D", 4);
+    plan.route("A", 3);
+    plan.route("CK", 2);
+    plan.route("CKB", 9);
+    LayerMap kit = LayerMap::read(LayerMap::kit_path());
+    expect_miss("miss:stick_clocked_inverter", [&] { cells::stick::draw(plan, kit); });
 }
 
 int main() {
@@ -566,6 +610,7 @@ int main() {
         {"lengths", length_cases},      {"schematic reader", reader_cases},
         {"stages", stage_cases},        {"strip plan", strip_cases},
         {"gds", gds_cases},             {"stick spacing", spacing_cases},
+        {"clocked inverter", clocked_inverter_case},
     };
 
     std::string folder = (std::filesystem::temp_directory_path() / "indels_core_tests.XXXXXX").string();
@@ -589,6 +634,6 @@ int main() {
     std::error_code ignored;
     std::filesystem::remove_all(scratch, ignored);
 
-    std::cout << passed << " passed, " << failed << " failed\n";
+    std::cout << passed << " passed, " << failed << " failed, " << missed << " listed misses\n";
     return failed == 0 ? 0 : 1;
 }

@@ -95,33 +95,54 @@ def test_unchanged_schematic_builds(tmp_path):
     assert_success(run, output)
 
 
-# XMNB0 and XMPB0 stand alone in their diffusion, so each width is judged by itself.
-@pytest.mark.parametrize("device, width", [("XMNB0", "0.30u"), ("XMPB0", "0.30u"), ("XMPB0", "0.50u")])
-def test_width_at_row_limits_builds(tmp_path, device, width):
-    copy = schematic_copy(tmp_path, device_parameter(device, "w", width))
+def every(model: str, key: str, value: str):
+    def edit(lines):
+        changed = [re.sub(rf" {key}=\S+", f" {key}={value}", line, count=1) if f" {model} " in line else line
+                   for line in lines]
+        assert any(f" {model} " in line for line in lines), f"no {model} line"
+        return changed
+    return edit
 
-    run, output = run_tool(tmp_path, copy)
+
+# Every device of a row changes at once, since the equal groups and the shared
+# diffusion would refuse one changed alone. The first in the floor plan's order is
+# the output stage's, at the start of tile 0.
+@pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "0.30u"), ("sg13_lv_pmos", "0.30u"),
+                                          ("sg13_lv_pmos", "0.50u")])
+def test_width_at_row_limits_builds(tmp_path, model, width):
+    run, output = run_tool(tmp_path, schematic_copy(tmp_path, every(model, "w", width)))
     assert_success(run, output)
 
 
-@pytest.mark.parametrize("device, width, message", [
-    ("XMNB0", "0.305u", "w=0.305u is 305 nm, wider than the 300 nm that the lowest band track leaves for an NMOS"),
-    ("XMNB0", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
-    ("XMPB0", "0.505u", "w=0.505u is 505 nm, wider than the 500 nm that the lowest top track leaves for a PMOS"),
-    ("XMPB0", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+@pytest.mark.parametrize("model, device, width, message", [
+    ("sg13_lv_nmos", "XMNOA", "0.305u",
+     "w=0.305u is 305 nm, wider than the 300 nm that the lowest band track leaves for an NMOS"),
+    ("sg13_lv_nmos", "XMNOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_pmos", "XMPOA", "0.505u",
+     "w=0.505u is 505 nm, wider than the 500 nm that the lowest top track leaves for a PMOS"),
+    ("sg13_lv_pmos", "XMPOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
 ])
-def test_width_past_row_limits_fails(tmp_path, device, width, message):
-    fails_at(tmp_path, device_parameter(device, "w", width), device, message)
+def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
+    fails_at(tmp_path, every(model, "w", width), device, message)
+
+
+# The tiles' pitch follows the longest tile, so a line of longer gates still draws.
+def test_longer_line_gates_build(tmp_path):
+    def longer(lines):
+        return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP][FG]\d[AB] ", line) else line
+                for line in lines]
+
+    run, output = run_tool(tmp_path, schematic_copy(tmp_path, longer))
+    assert_success(run, output)
 
 
 def test_gate_below_gat_a_fails(tmp_path):
-    fails_at(tmp_path, device_parameter("XMNB0", "l", "0.125u"), "XMNB0",
-             "length 125 nm is below Gat.a, 130 nm")
+    fails_at(tmp_path, every("sg13_lv_nmos", "l", "0.125u"), "XMNOA", "length 125 nm is below Gat.a, 130 nm")
 
 
 def test_width_differing_in_shared_diffusion_fails(tmp_path):
-    fails_at(tmp_path, device_parameter("XMPE0H", "w", "0.45u"), "XMPE0H",
-             "differs in width from XMPI0 in the same diffusion")
+    fails_at(tmp_path, device_parameter("XMPOB", "w", "0.45u"), "XMPOB",
+             "differs in width from XMPOA in the same diffusion")
 
 
 # SYMMETRY
@@ -133,13 +154,15 @@ def test_width_differing_in_shared_diffusion_fails(tmp_path):
      "(w 450 nm, l 130 nm) differs from XMPT0 (w 500 nm, l 130 nm), and the four pass legs must be equal"),
     ("XMPT0", "w", "0.45u", "XMPT1",
      "(w 500 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
-    ("XMNL2B", "l", "0.15u", "XMNL2B",
-     "(w 300 nm, l 150 nm) differs from XMNB2 (w 300 nm, l 130 nm), "
+    ("XMNG2A", "l", "0.15u", "XMNG2A",
+     "(w 300 nm, l 150 nm) differs from XMNG0A (w 300 nm, l 130 nm), "
      "and the inverters that drive the taps must be equal"),
-    ("XMPL4A", "w", "0.45u", "XMPL4A",
-     "(w 450 nm, l 130 nm) differs from XMPB1 (w 500 nm, l 130 nm), "
+    ("XMPF4B", "w", "0.45u", "XMPF4B",
+     "(w 450 nm, l 130 nm) differs from XMPF1A (w 500 nm, l 130 nm), "
      "and the first inverters of the stages and the dummy load must be equal"),
-], ids=["XMPT2", "XMPT0", "XMNL2B", "XMPL4A"])
+    ("XMPE2H", "w", "0.40u", "XMPE2H",
+     "(w 400 nm, l 130 nm) differs from XMPE0H (w 500 nm, l 130 nm), and the gates of the four decodes must be equal"),
+], ids=["XMPT2", "XMPT0", "XMNG2A", "XMPF4B", "XMPE2H"])
 def test_unequal_group_fails(tmp_path, device, key, value, cited, message):
     fails_at(tmp_path, device_parameter(device, key, value), cited, message)
 
@@ -165,8 +188,8 @@ def test_removed_device_fails(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (edit_line("XMNB0", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
-    (device_parameter("XMNB0", "ng", "2"), "has fingers or a multiplier, which the floor plan does not draw"),
+    (edit_line("XMNE0H", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
+    (device_parameter("XMNE0H", "ng", "2"), "has fingers or a multiplier, which the floor plan does not draw"),
 ], ids=["bulk VDD", "ng=2"])
 def test_device_form_the_rows_cannot_draw_fails(tmp_path, edit, message):
-    fails_at(tmp_path, edit, "XMNB0", message)
+    fails_at(tmp_path, edit, "XMNE0H", message)

@@ -9,17 +9,12 @@ namespace indels::cells {
 namespace {
 
 // TRACKS
-constexpr int kStageTrack = 2;  // a stage's middle node, and each leg's select
+constexpr int kStageTrack = 2;  // a stage's middle node, A, and each leg's select
 constexpr int kTapTrack = 3;    // each tap, on to the next stage
-constexpr int kLegTrack = 4;    // each leg's inverted select, and A
+constexpr int kLegTrack = 4;    // each leg's inverted select
 constexpr int kOutputTrack = 8;
 constexpr int kS0Track = 9;
 constexpr int kS1Track = 10;
-
-// One tile for each tap: the stage that drives the tap, its pass leg and the
-// leg's decode. Equal tiles give every tap the same wire to its leg and to the
-// next stage.
-constexpr geom::Coord kTilePitch = 12 * 480;
 
 const Device& find(const Subcircuit& schematic, const std::string& name) {
     auto found = std::find_if(schematic.devices.begin(), schematic.devices.end(),
@@ -55,18 +50,27 @@ std::string indexed(const std::string& stem, int k, const std::string& rest = ""
 }  // namespace
 
 CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_map) {
-    for (const char* row : {"XMN", "XMP"}) {
-        std::string r(row);
-        check_equal(schematic, {r + "B1", r + "L1A", r + "L2A", r + "L3A", r + "L4A"},
-                    "the first inverters of the stages and the dummy load");
-        check_equal(schematic, {r + "B2", r + "L1B", r + "L2B", r + "L3B"}, "the inverters that drive the taps");
-        check_equal(schematic, {r + "T0", r + "T1", r + "T2", r + "T3"}, "the four pass legs");
+    for (const std::string row : {"XMN", "XMP"}) {
+        std::vector<std::string> first, second, legs;
+        for (int k = 0; k < 4; ++k) {
+            first.push_back(row + indexed("F", k + 1, "A"));
+            first.push_back(row + indexed("F", k + 1, "B"));
+            second.push_back(row + indexed("G", k, "A"));
+            second.push_back(row + indexed("G", k, "B"));
+            legs.push_back(row + indexed("T", k));
+        }
+        check_equal(schematic, first, "the first inverters of the stages and the dummy load");
+        check_equal(schematic, second, "the inverters that drive the taps");
+        check_equal(schematic, legs, "the four pass legs");
+        check_equal(schematic, {row + "I0", row + "I1", row + "I2", row + "I3"}, "the legs' select inverters");
+        check_equal(schematic,
+                    {row + "E0H", row + "E0L", row + "E1H", row + "E1L", row + "E2H", row + "E2L", row + "E3H",
+                     row + "E3L"},
+                    "the gates of the four decodes");
+        check_equal(schematic, {row + "R1", row + "R2"}, "the decodes' select inverters");
     }
 
     stick::Diagram plan(schematic);
-
-    // INPUT BUFFER
-    plan.run({"VSS", "XMNB0", "b0"}, {"VDDQ", "XMPB0", "b0"});
 
     // DECODE
     // Legs 1 and 2 invert one select each. Leg 3 decodes with a NAND, so its inverter
@@ -83,30 +87,42 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     };
 
     // TILES
-    // Tile 0's stage is the buffer's B1 and B2, and tile 4 holds the dummy load on
-    // tap 3 where tile 4's stage would start, and the output stage.
-    plan.tile_pitch(kTilePitch);
-    for (int k = 0; k < 4; ++k) {
-        std::string middle = k == 0 ? "b1" : indexed("m", k);
-        std::string first = k == 0 ? "B1" : indexed("L", k, "A");
-        std::string second = k == 0 ? "B2" : indexed("L", k, "B");
-        std::string tap = indexed("t", k);
+    // Tile k holds stage k, tap k's pass leg and the leg's decode. Tile 0 holds the
+    // output stage where a stage's first inverter would stand, and tile 4 the dummy
+    // load on tap 3 where tile 4's first inverter would stand.
+    for (int k = 0; k <= 4; ++k) {
+        std::string first = k == 0 ? "O" : indexed("F", k);
+        std::string middle = k == 0 ? "X" : indexed("m", k);
+        std::vector<std::string> nmos = {"VSS", "XMN" + first + "A", middle, "XMN" + first + "B", "VSS"};
+        std::vector<std::string> pmos = {"VDDQ", "XMP" + first + "A", middle, "XMP" + first + "B", "VDDQ"};
+        if (k < 4) {
+            std::string tap = indexed("t", k);
+            std::string second = indexed("G", k);
+            for (const char* side : {"A", "B"}) {
+                nmos.push_back("XMN" + second + side);
+                pmos.push_back("XMP" + second + side);
+                nmos.push_back(side == std::string("A") ? tap : "VSS");
+                pmos.push_back(side == std::string("A") ? tap : "VDDQ");
+            }
+        }
         plan.tile();
-        plan.run({middle, "XMN" + first, "VSS", "XMN" + second, tap, indexed("XMNT", k), "y"},
-                 {middle, "XMP" + first, "VDDQ", "XMP" + second, tap, indexed("XMPT", k), "y"});
+        plan.run(nmos, pmos);
+        if (k == 4) {
+            break;
+        }
+        std::string tap = indexed("t", k);
+        plan.run({tap, indexed("XMNT", k), "y"}, {tap, indexed("XMPT", k), "y"});
         plan.run(decode[k].nmos, decode[k].pmos);
-        plan.route(middle, kStageTrack);
+        if (k > 0) {
+            plan.route(middle, kStageTrack);
+        }
         plan.route(tap, kTapTrack);
         plan.route(indexed("sel", k), kStageTrack);
         plan.route(indexed("selb", k), kLegTrack);
     }
     plan.route("r1", kLegTrack);
     plan.route("r2", kLegTrack);
-    plan.tile();
-    plan.run({"m4", "XMNL4A", "VSS", "XMNO", "X"}, {"m4", "XMPL4A", "VDDQ", "XMPO", "X"});
-
-    plan.route("A", kLegTrack);
-    plan.route("b0", kTapTrack);
+    plan.route("A", kStageTrack);
     plan.route("y", kOutputTrack);
     plan.route("S0", kS0Track);
     plan.route("S1", kS1Track);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <set>
 #include <sstream>
 
@@ -101,6 +102,7 @@ struct Position {
     RowContact nmos, pmos;
     std::vector<Coord> x;       // one or two contact centres, left to right
     std::vector<Coord> jumper;  // the Metal2 track of each part's jumper, or -1
+    std::vector<Coord> piece_left, piece_right;  // the NMOS piece of each part, if any
 };
 
 // What a row holds at one part of a contact position.
@@ -143,6 +145,8 @@ private:
     std::map<std::string, std::vector<std::pair<Coord, Coord>>> terminals_;  // net -> x spans on its track
     std::map<std::string, int> uses_;  // device name -> times placed
     Coord right_edge_ = 0;
+    Coord pitch_ = 0;                   // of the tiles, once measured
+    std::vector<Coord> tile_starts_, tile_ends_;
 
     std::string where(const Device& device) const {
         return schematic_.path + ":" + std::to_string(device.line) + ": " + device.name;
@@ -153,6 +157,7 @@ private:
 
     void resolve();
     void place();
+    void place_pass();
     void draw_devices();
     void draw_gate_pads();
     void draw_contacts();
@@ -333,30 +338,46 @@ void Planner::resolve() {
 // Columns stand as close as the rules allow. Each contact column that a jumper joins
 // takes the nearest Metal2 track within reach, and moves right until its Metal1
 // pieces keep M1.b from the columns before it and its jumper keeps M2.b from the
-// VDDQ stacks.
+// VDDQ stacks. A first pass lets each tile start where the last one ended and
+// measures the longest, and the second starts every tile a whole number of that
+// pitch after the first, on a Metal2 track, so that all tiles are equal.
 void Planner::place() {
+    pitch_ = 0;
+    place_pass();
+    Coord longest = 0;
+    for (std::size_t i = 0; i + 1 < tile_starts_.size(); ++i) {
+        longest = std::max(longest, tile_ends_[i] - tile_starts_[i]);
+    }
+    if (longest > 0) {
+        pitch_ = ceil_to(longest, slice::kMetal2Pitch, 0);
+        place_pass();
+    }
+}
+
+void Planner::place_pass() {
     Coord cursor = kEdgeMargin + r::Cnt_c + kContactHalf;
-    Coord tile_origin = -1;
-    int tile_count = 0;
+    tile_starts_.clear();
+    tile_ends_.clear();
+    right_edge_ = 0;
     Coord nmos_edge = -r::M1_b, pmos_edge = -r::M1_b, stub_edge = -r::M1_b, zone_edge = -r::M2_b;
     const std::vector<Run>& runs = diagram_.runs();
     for (std::size_t k = 0; k < runs_.size(); ++k) {
         PlacedRun& run = runs_[k];
         if (runs[k].tile) {
-            if (tile_origin < 0) {
-                tile_origin = ceil_to(cursor, slice::kMetal2Pitch, slice::kMetal2Offset);
-                cursor = tile_origin;
-            } else {
-                ++tile_count;
-                Coord start = tile_origin + tile_count * diagram_.pitch();
-                if (start < cursor) {
-                    throw geom::GeometryError("the tiles of " + schematic_.name + " need " +
-                                              std::to_string(cursor - start + diagram_.pitch()) +
-                                              " nm, more than the pitch of " +
-                                              std::to_string(diagram_.pitch()) + " nm");
+            Coord start = ceil_to(cursor, slice::kMetal2Pitch, slice::kMetal2Offset);
+            if (!tile_starts_.empty()) {
+                tile_ends_.push_back(cursor);
+                if (pitch_ > 0) {
+                    start = tile_starts_.front() + static_cast<Coord>(tile_starts_.size()) * pitch_;
+                    if (start < cursor) {
+                        throw geom::GeometryError("tile " + std::to_string(tile_starts_.size()) + " of " +
+                                                  schematic_.name + " overruns the pitch of " +
+                                                  std::to_string(pitch_) + " nm");
+                    }
                 }
-                cursor = start;
             }
+            tile_starts_.push_back(start);
+            cursor = start;
         }
         Coord gate_end = 0;
         for (std::size_t i = 0; i < run.contacts.size(); ++i) {
@@ -380,6 +401,8 @@ void Planner::place() {
             x = floor_to_grid(x + geom::kGrid - 1);
             position.x.clear();
             position.jumper.clear();
+            position.piece_left.clear();
+            position.piece_right.clear();
             for (std::size_t part = 0; part < (split ? 2u : 1u); ++part) {
                 if (part == 1) {
                     x = position.x[0] + kBreakPitch;
@@ -393,7 +416,7 @@ void Planner::place() {
                     top = track != diagram_.tracks().end() && track->second >= kFirstTopTrack;
                 }
                 bool joined = n == Hold::joined || p == Hold::joined;
-                Coord chosen = -1, chosen_jumper = -1;
+                Coord chosen = -1, chosen_jumper = -1, chosen_piece_left = 0;
                 Coord n_right = 0, p_right = 0, s_right = 0, z_right = 0;
                 for (Coord candidate = x; candidate < x + 2 * slice::kMetal2Pitch; candidate += geom::kGrid) {
                     std::vector<Coord> tracks;
@@ -413,7 +436,13 @@ void Planner::place() {
                         } else if (n == Hold::joined) {
                             nl = std::min(candidate - kContactHalf, jumper - kViaPadAlong);
                             nr = std::max(candidate + kContactHalf, jumper + kViaPadAlong);
-                            nr = std::max(nr, nl + kPieceLength);
+                            // A short piece grows left first, where the columns before it leave room.
+                            Coord missing = kPieceLength - (nr - nl);
+                            if (missing > 0) {
+                                Coord room = std::max<Coord>(0, nl - (nmos_edge + r::M1_b));
+                                nl -= std::min(missing, room);
+                                nr = std::max(nr, nl + kPieceLength);
+                            }
                         }
                         if (n == Hold::rail || n == Hold::joined) fits = fits && nl >= nmos_edge + r::M1_b;
                         if (p == Hold::rail) {
@@ -441,6 +470,7 @@ void Planner::place() {
                         if (fits) {
                             chosen = candidate;
                             chosen_jumper = jumper;
+                            chosen_piece_left = nl;
                             n_right = (n == Hold::rail || n == Hold::joined) ? nr : nmos_edge;
                             p_right = (p == Hold::rail || p == Hold::joined) ? pr : pmos_edge;
                             s_right = (p == Hold::joined && !top) ? sr : stub_edge;
@@ -461,6 +491,8 @@ void Planner::place() {
                 zone_edge = z_right;
                 position.x.push_back(chosen);
                 position.jumper.push_back(chosen_jumper);
+                position.piece_left.push_back(n == Hold::joined ? chosen_piece_left : 0);
+                position.piece_right.push_back(n == Hold::joined ? n_right : 0);
             }
             Coord right = position.x.back();
             if (i < run.gates.size()) {
@@ -680,9 +712,8 @@ void Planner::draw_contacts() {
                         throw SchematicError(schematic_.path + ": the floor plan takes a source from VDD, "
                                              "and the delay cells' sources sit on VDDQ");
                     } else if (nmos) {
-                        Coord left = std::min(x - kContactHalf, jumper - kViaPadAlong);
-                        Coord right = std::max({x + kContactHalf, jumper + kViaPadAlong, left + kPieceLength});
-                        add(layers_.metal1, Rect(left, kPieceBottom, right, kPieceTop), net);
+                        add(layers_.metal1,
+                            Rect(position.piece_left[part], kPieceBottom, position.piece_right[part], kPieceTop), net);
                         ys.push_back(kNmosViaY);
                     } else if (top) {
                         add(layers_.metal1, Rect(x - kContactHalf, kPmosStripBottom, x + kContactHalf, strip_top), net);
@@ -795,7 +826,7 @@ std::vector<frame::SignalPin> Planner::draw_pins() {
         }
         Coord leftmost = spans->second.front().first;
         for (const auto& span : spans->second) leftmost = std::min(leftmost, span.first);
-        Coord x = ceil_to(leftmost, slice::kMetal2Pitch, slice::kMetal2Offset);
+        Coord nearest = ceil_to(leftmost, slice::kMetal2Pitch, slice::kMetal2Offset);
         auto clashes = [&](Coord candidate) {
             Rect pin(candidate - kJumperHalf - r::M2_b, low, candidate + kJumperHalf + r::M2_b, high);
             return std::any_of(shapes_.begin(), shapes_.end(), [&](const Shape& t) {
@@ -803,10 +834,17 @@ std::vector<frame::SignalPin> Planner::draw_pins() {
                        t.rect.y0 < pin.y1 + r::M2_b && t.rect.y1 > pin.y0 - r::M2_b;
             });
         };
-        while (x - kJumperHalf - r::M2_b / 2 > 0 && clashes(x)) {
-            x -= slice::kMetal2Pitch;
+        // The nearest free track, left before right
+        Coord x = -1;
+        for (Coord step = 0; x < 0 && step <= right_edge_; step += slice::kMetal2Pitch) {
+            for (Coord candidate : {nearest - step, nearest + step}) {
+                bool inside = candidate - kJumperHalf >= r::M2_b / 2 && candidate + kJumperHalf <= right_edge_;
+                if (x < 0 && inside && !clashes(candidate)) {
+                    x = candidate;
+                }
+            }
         }
-        if (x - kJumperHalf - r::M2_b / 2 < 0 || clashes(x)) {
+        if (x < 0) {
             throw geom::GeometryError("no free Metal2 track for pin " + port + " of " + schematic_.name);
         }
         Rect pin(x - kJumperHalf, low, x + kJumperHalf, high);
@@ -863,21 +901,39 @@ CellViews Planner::build() {
 Coord track_y(int track) { return slice::kMetal1Offset + track * slice::kMetal1Pitch; }
 
 void check_spacing(const std::vector<Shape>& shapes, const std::vector<Space>& rules, const std::string& cell) {
+    auto gaps = [](const Rect& a, const Rect& b) {
+        return std::make_pair(std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1}),
+                              std::max<Coord>({0, a.y0 - b.y1, b.y0 - a.y1}));
+    };
     for (const Space& rule : rules) {
         std::vector<const Shape*> on_layer;
         for (const Shape& shape : shapes) {
             if (shape.layer == rule.layer) on_layer.push_back(&shape);
         }
+
+        // Pieces of one net that touch form one polygon
+        std::vector<std::size_t> group(on_layer.size());
+        for (std::size_t i = 0; i < group.size(); ++i) group[i] = i;
+        std::function<std::size_t(std::size_t)> root = [&](std::size_t i) {
+            return group[i] == i ? i : group[i] = root(group[i]);
+        };
         for (std::size_t a = 0; a < on_layer.size(); ++a) {
             for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
+                auto [dx, dy] = gaps(on_layer[a]->rect, on_layer[b]->rect);
+                bool same = on_layer[a]->net == on_layer[b]->net || on_layer[a]->net.empty() ||
+                            on_layer[b]->net.empty();
+                if (dx == 0 && dy == 0 && same) group[root(a)] = root(b);
+            }
+        }
+
+        for (std::size_t a = 0; a < on_layer.size(); ++a) {
+            for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
+                if (root(a) == root(b)) continue;
                 const Shape& s = *on_layer[a];
                 const Shape& t = *on_layer[b];
-                Coord dx = std::max<Coord>({0, s.rect.x0 - t.rect.x1, t.rect.x0 - s.rect.x1});
-                Coord dy = std::max<Coord>({0, s.rect.y0 - t.rect.y1, t.rect.y0 - s.rect.y1});
-                bool touching = dx == 0 && dy == 0;
-                if (touching && (s.net == t.net || s.net.empty() || t.net.empty())) continue;
+                auto [dx, dy] = gaps(s.rect, t.rect);
                 double distance = std::sqrt(static_cast<double>(dx * dx + dy * dy));
-                if (touching || distance < rule.space) {
+                if ((dx == 0 && dy == 0) || distance < rule.space) {
                     std::ostringstream message;
                     message << "the floor plan of " << cell << " brings " << rule.name << " of " << s.net << " at ("
                             << s.rect.x0 << ", " << s.rect.y0 << ") within " << static_cast<Coord>(distance)
@@ -897,14 +953,7 @@ void Diagram::run(std::vector<std::string> nmos, std::vector<std::string> pmos) 
     next_tile_ = false;
 }
 
-void Diagram::tile_pitch(Coord pitch) { pitch_ = pitch; }
-
-void Diagram::tile() {
-    if (pitch_ <= 0) {
-        throw geom::GeometryError("a tile needs a pitch first");
-    }
-    next_tile_ = true;
-}
+void Diagram::tile() { next_tile_ = true; }
 
 void Diagram::route(const std::string& net, int track) {
     bool band = track >= kFirstBandTrack && track <= kLastBandTrack;

@@ -38,7 +38,7 @@ constexpr int kStubTrack = kLastBandTrack;
 struct Run {
     std::vector<std::string> nmos;
     std::vector<std::string> pmos;
-    bool tile = false;  // starts a new tile, one tile pitch after the last
+    bool tile = false;  // starts a new tile
 };
 
 class Diagram {
@@ -47,9 +47,9 @@ public:
 
     void run(std::vector<std::string> nmos, std::vector<std::string> pmos);
 
-    // Every run after tile_pitch() that tile() marks starts a whole number of pitches
-    // after the first such run, so that the tiles are equal to the nanometre.
-    void tile_pitch(Coord pitch);
+    // The next run starts a tile. Tiles start a whole number of pitches apart, the
+    // pitch being the longest tile's length on the Metal2 pitch, so that they are
+    // equal to the nanometre.
     void tile();
 
     // Each net that joins more than one column runs on one Metal1 track.
@@ -58,13 +58,11 @@ public:
     const Subcircuit& schematic() const { return schematic_; }
     const std::vector<Run>& runs() const { return runs_; }
     const std::map<std::string, int>& tracks() const { return tracks_; }
-    Coord pitch() const { return pitch_; }
 
 private:
     const Subcircuit& schematic_;
     std::vector<Run> runs_;
     std::map<std::string, int> tracks_;
-    Coord pitch_ = 0;
     bool next_tile_ = false;
 };
 
@@ -83,8 +81,9 @@ struct Space {
 };
 
 // Two shapes on one layer that come closer than its space, or two nets that touch,
-// stop the drawing with an error that names both nets. Shapes of one net may touch,
-// and a gap between them is a notch that the kit's deck judges like a space.
+// stop the drawing with an error that names both nets. Shapes of one net that touch
+// form one polygon, and a gap between two such polygons of one net is a notch that
+// the kit's deck judges like a space.
 void check_spacing(const std::vector<Shape>& shapes, const std::vector<Space>& rules, const std::string& cell);
 
 // Draws the diagram on the row frame, with the port nets as pins: an output's pin is

@@ -10,13 +10,16 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 |---|---|---|---|---|---|
 | dly_hf1 | X = A, hold-fix delay, target 0.18 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 6 | 14.515 µm² |
 | dly_hf2 | X = A, hold-fix delay, target 0.35 ns at typ into 2 fF | VDDQ, n-well on VDD | A, X | 7 | 16.934 µm² |
+| pdly4 | X = A delayed by S0 + 2·S1 steps of about 60 ps at typ | VDDQ, n-well on VDD | A, S0, S1, X | 69 | 166.92 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
-Both are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
+The hold-fix cells are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of pdly4, tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
+pdly4 is a line of three equal stages whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan and its delay at each code. Its layout is signed off, and its Liberty by code, its trim and quiet-supply benches and its select-swap fault come next, each with a row in `signoff/pending`.
+
+The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
 ## Tools
 
@@ -68,7 +71,7 @@ The char command checks only its own arguments and then replaces itself with `py
 
 ## Characterisation
 
-`make lib` characterises every cell at every corner of `signoff/indels.toml`. It first runs `signoff extract signoff/indels.toml` on the cells, which writes `build/extracted/CELL.spice`. Then, for each corner and cell in turn, it runs
+`make lib` characterises every cell of `signoff/indels.toml` that `indels char` knows, the hold-fix cells and fill_s, at every corner. pdly4 waits for its arcs by code, so until then its Verilog model `cells/pdly4.v` is written by hand and has no specify block. It first runs `signoff extract signoff/indels.toml` on the cells, which writes `build/extracted/CELL.spice`. Then, for each corner and cell in turn, it runs
 
 ```
 build/tool/indels char dly_hf1 --corner typ -o build/groups/typ_1p20V_25C/dly_hf1.lib
@@ -150,7 +153,7 @@ with `--step PS` for another largest time step.
 
 `flow/soft` is an OpenROAD Tcl script that places and routes the library's row cells in a block of their own. It proves that they abut, take power and route on IndelsSite rows, and it is signoff's `routed` check of `signoff/indels.toml`. `make soft` builds it into `build/soft/`.
 
-- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six dly_hf1 and six dly_hf2. A first input carries the chain and any further input becomes a port. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list.
+- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six each of dly_hf1, dly_hf2 and pdly4. A first input carries the chain and any further input becomes a port, so each pdly4's S0 and S1 are ports of the block. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list.
 - **Floorplan.** Rows of IndelsSite only, in mirrored pairs, sized for 50% utilisation. The core's corner sits 16 sites and two rows from the die's, which keeps it on the site grid and on the tracks.
 - **Tracks.** `indels template` writes the numbers of `src/tech/template.h` as Tcl, and the flow makes its tracks from them. Vertical tracks lie at x = 0.24 + k·0.48 µm and horizontal ones at y = 0.21 + k·0.42 µm on Metal1 to Metal5.
 - **Power.** pdngen lays VDD and VSS on the Metal1 rails and VDDQ on the reserved Metal3 track of every row, at 3.15 µm above a row's foot or below its head in a mirrored row. All three run out to a ring on Metal4 and Metal5 whose Metal4 sides are the block's pins VDD, VSS and VDDQ.
@@ -179,7 +182,7 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 | `src/geom` | integer-nanometre geometry, GDSII and LEF writers |
 | `src/tech` | the kit's layers by name, rule values, the slice template |
 | `src/devices` | transistor strips (fingers and series stacks), taps, contacts and vias |
-| `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators |
+| `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators, the stick-diagram device layer and pdly4's generator |
 | `cells` | schematics, and Verilog models generated from the typical Liberty |
 | `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
 | `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the routed block's netlist, the GDS writer check, the bench runner and the studies |
@@ -188,7 +191,7 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
-| `doc` | design review table, note on the hold-fix delay cells, the hold-fix study |
+| `doc` | design review table, notes on the hold-fix delay cells and on pdly4, the hold-fix study |
 
 ## Faults
 

@@ -14,45 +14,65 @@ pdly4 delays A to X by S0 + 2·S1 unit steps. S0 and S1 are static while A moves
 
 The cell is a delay line with four taps and a 4:1 mux whose legs are all equal.
 
-- **Input buffer.** Three inverters, B0 to B2, drive tap 0. B1 and B2 equal the two inverters of a line stage, so tap 0 sees the same regenerated edge as the other taps, whatever edge A brings. B0 keeps A's load to one small inverter.
+- **Tap 0's driver.** The input buffer is one inverter equal to every tap's driver, so tap 0 sees the same regenerated edge as the other taps. The taps carry A inverted.
 - **Line.** Three equal non-inverting stages, each two inverters, give taps 1 to 3. A fourth first inverter hangs on tap 3 as a dummy load, so every tap drives one stage input and one pass leg.
 - **Pass legs.** One transmission gate per tap joins it to the shared node y. Only the selected gate is on, so every other tap sees the diffusion of an open gate and nothing behind it.
-- **Output stage.** One inverter turns y back to the polarity of A and drives X. The taps carry A inverted, because the buffer has three inverters.
+- **Output stage.** One inverter turns y back to the polarity of A and drives X.
 - **Decode.** Each leg decodes its own code into sel and its complement, which drive the gate's NMOS and PMOS. Leg 0 is a NOR of S1 and S0, legs 1 and 2 each invert one select first, and leg 3 is a NAND of S1 and S0 whose inverter gives sel3. So only S0 and S1 run the length of the cell.
 
-Every device is a minimum-length sg13_lv device, NMOS 0.30 µm wide and PMOS 0.50 µm. The steps come from the stages' own loads, not from long gates.
+Every device is 0.13 µm long, NMOS 0.30 µm wide and PMOS 0.50 µm. Each inverter of the line, tap 0's driver and the output stage is two such devices in parallel on each side. The decode and the pass legs use one.
 
-Every source, the decode's included, sits on VDDQ, and the n-well on VDD, as in dly_hf1 and dly_hf2. The plan lets a delay cell touch VDD only through its n-well tap, and a select gate whose high level is VDDQ holds a PMOS of the pass leg fully off even when VDDQ rises above VDD during power-up. The decode draws no current while the code stands still, so it adds nothing to the quiet supply's noise.
+Every source, the decode's included, sits on VDDQ, and the n-well on VDD, as in dly_hf1 and dly_hf2. The plan lets a delay cell touch VDD only through its n-well tap. A select gate whose high level is VDDQ also holds a pass leg's PMOS fully off. The decode draws no current while the code stands still. The price is static current while VDDQ leads VDD during power-up, because S0, S1 and A arrive at VDD's level and leave some PMOS partly on.
 
-We chose pass gates with a one-hot decode over selects in series inside each leg. In the schematic, a leg of three devices in series drove y, which carries the drains of all four legs, in about 125 ps at typ, and code 11 at slow then came to 870 ps, past the 0.75 ns the setup budget allows. A pass gate adds about 40 ps at typ.
+## Sizing
+
+We sized the cell on the extracted netlist, because its wiring nearly doubled the delays of the schematic. The first drawing used a three-inverter input buffer and single devices throughout. Extracted, it took 949 and 986 ps at slow code 11 against the 750 ps that setup allows, with an S0 step of 84 ps at typ. Three changes brought it inside the window.
+
+- Tap 0's driver became the input buffer, which took two inverters out of every code.
+- The line's inverters and the output stage doubled, which brought the step to about 60 ps at typ and shortened the climb of the heavily loaded y.
+- The output stage moved to the far end of the cell from the dummy load, which had coupled to X and made code 10 early by 5 ps at typ.
+
+We chose pass gates with a one-hot decode over selects in series inside each leg. In the first schematic, a leg of three devices in series drove y, which carries the drains of all four legs, in about 125 ps at typ, and code 11 at slow then came to 870 ps before any wiring.
 
 ## Layout
 
 The generator draws pdly4 from a stick diagram in `src/cells/pdly4.cpp`, on the device layer of `src/cells/stick.cpp`.
 
-- The cell is an input buffer, four equal tiles of 12 sites and a last part with the dummy load and the output stage. Tile k holds tap k's stage, its pass leg and the leg's decode. The tiles start a whole number of pitches apart, so each tap's wire to its leg and to the next stage is the same to the nanometre. Tile 0's stage is B1 and B2, and the dummy load stands where tile 4's stage would start.
-- NMOS stand on the row's lowest edge and PMOS on the well line's upper edge, leaving band tracks 2 to 5 between them and top tracks 8 to 10 above the PMOS. Each net runs on one Metal1 track. A stage's middle node and each leg's select use track 2, the taps track 3, each leg's complement and the decode's own inversions track 4, y track 8, S0 track 9 and S1 track 10.
+- The cell is four equal tiles and a last part. Tile k holds tap k's driver, its pass leg and the leg's decode, and the first inverter of stage k where k is 1 to 3. Tile 0 holds the output stage where a stage's first inverter would stand, and the last part holds the dummy load where tile 4's first inverter would stand.
+- Tiles start a whole number of pitches apart, the pitch being the longest tile rounded up to the Metal2 pitch. So each tap's wire to its leg and to the next stage is the same to the nanometre. The tiles of legs 1 and 2 set the pitch, 16 sites, because their decodes hold an extra inverter and a diffusion break.
+- NMOS stand on the row's lowest edge and PMOS on the well line's upper edge, leaving band tracks 2 to 5 between them and top tracks 8 to 10 above the PMOS. Each net runs on one Metal1 track. A stage's middle node, A and each leg's select use track 2, the taps track 3, each leg's complement and the decode's own inversions track 4, y track 8, S0 track 9 and S1 track 10.
 - A gate takes its contact on its net's track. The pass gate's NMOS and PMOS take theirs on tracks 2 and 4, which keeps their two pieces of poly apart.
 - Each contact column of a signal joins its net through a Metal2 jumper on the nearest Metal2 track. The NMOS reaches it through a Metal1 piece in the row, the PMOS through a stub down to track 5, or through a piece in the row when the jumper climbs to the top tracks.
 - X's pin is its jumper. A, S0 and S1 have Metal2 pins on free Metal2 tracks, A over the band and the selects above the VDDQ track.
 
-The schematic stays the one source of sizes. The generator refuses a schematic that the stick diagram can't draw, and names the file, the line and the device: a device missing from the floor plan or one that it doesn't place, a device whose source and drain are not the nets beside it in the diagram, a bulk other than VSS or VDD, fingers, a gate under 130 nm, an NMOS other than 300 nm wide, a PMOS under 300 nm or over 500 nm, unequal widths in one diffusion, and any difference in width or length among the four pass legs, the four tap drivers, or the line's first inverters with the dummy load. Before it writes, it checks the spacing of every Metal1, Metal2, poly, contact and Via1 shape it drew, so that a floor plan that can't be drawn stops with the two nets that clash.
+The schematic stays the one source of sizes. The generator refuses a schematic that the stick diagram can't draw, and names the file, the line and the device:
 
-The tiles cost area. pdly4 is 55 sites, 133.06 µm², against 81.65 µm² for the kit's nearest combination, sg13g2_mux4_1 (38.10 µm²) and three sg13g2_dlygate4sd1_1 (43.55 µm²). Two tiles carry a decode of four gates and a diffusion break, and the pitch follows them, so the other two tiles hold about two empty sites each.
+- a device missing from the floor plan, or one that it doesn't place;
+- a device whose source and drain are not the nets beside it in the diagram;
+- a bulk other than VSS or VDD, fingers, or a gate under 130 nm;
+- an NMOS other than 300 nm wide, or a PMOS under 300 nm or over 500 nm;
+- unequal widths in one diffusion;
+- any difference in width or length among the four pass legs, the tap drivers, the line's first inverters with the dummy load, the legs' select inverters, the gates of the four decodes, or the decodes' select inverters.
+
+Before it writes, it checks the spacing of every Metal1, Metal2, poly, contact and Via1 shape it drew, so that a floor plan that can't be drawn stops with the two nets that clash.
+
+The tiles cost area. pdly4 is 69 sites, 166.92 µm², against 81.65 µm² for the kit's nearest combination, sg13g2_mux4_1 (38.10 µm²) and three sg13g2_dlygate4sd1_1 (43.55 µm²). The rows are thin and the cell has only seven Metal1 tracks to route on, so the decodes stand inside the tiles, and two of them hold a column that the others leave empty.
 
 ## What was run
 
-Before drawing, we simulated `cells/pdly4.spice` by hand at the three locked corners with a deck that is not committed. Each code's copy was driven through sg13g2_inv_1 from a 100 ps ramp and loaded with the dly_hf2 schematic's input, with a 2 ps step. Delays are from A at 50% to X at 50%, in ps.
+We simulated the cell by hand at the three locked corners with a deck that is not committed, first the schematic and then the netlist that `signoff extract` wrote. Each code's copy was driven through sg13g2_inv_1 from a 100 ps ramp and loaded with the input of dly_hf2, schematic or extracted to match, with a 2 ps step. Delays are from the driver's output at 50% to X at 50%, in ps, rising and falling.
 
-| corner | edge | code 00 | code 01 | code 10 | code 11 | S0 step | S1 step | S1/S0 |
-|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 173.7 | 234.0 | 294.3 | 354.3 | 60.3 | 120.6 | 1.999 |
-| typ_1p20V_25C | fall | 181.1 | 242.0 | 302.9 | 366.6 | 61.0 | 121.8 | 1.998 |
-| slow_1p08V_125C | rise | 285.7 | 384.8 | 483.8 | 582.1 | 99.1 | 198.1 | 1.999 |
-| slow_1p08V_125C | fall | 293.1 | 392.5 | 491.7 | 595.2 | 99.4 | 198.7 | 1.998 |
-| fast_1p32V_m40C | rise | 113.1 | 152.1 | 191.0 | 229.9 | 39.0 | 77.9 | 1.999 |
-| fast_1p32V_m40C | fall | 115.3 | 154.4 | 193.5 | 234.6 | 39.1 | 78.2 | 1.998 |
+| corner | netlist | code 00 | code 01 | code 10 | code 11 | S0 step | S1/S0 |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | schematic | 111.7 / 117.4 | 168.8 / 174.7 | 225.8 / 231.9 | 281.6 / 292.0 | 57.1 / 57.4 | 1.997 / 1.997 |
+| slow_1p08V_125C | schematic | 183.6 / 188.7 | 276.7 / 281.8 | 369.6 / 374.9 | 460.5 / 472.3 | 93.1 / 93.2 | 1.998 / 1.998 |
+| fast_1p32V_m40C | schematic | 73.7 / 75.1 | 110.6 / 112.1 | 147.5 / 149.1 | 183.7 / 188.0 | 37.0 / 37.1 | 1.997 / 1.996 |
+| typ_1p20V_25C | extracted | 191.1 / 200.6 | 259.5 / 270.1 | 329.7 / 342.3 | 400.6 / 425.7 | 68.4 / 69.5 | 2.026 / 2.039 |
+| slow_1p08V_125C | extracted | 323.7 / 333.1 | 437.6 / 447.5 | 555.2 / 567.2 | 674.1 / 704.3 | 113.9 / 114.4 | 2.032 / 2.046 |
+| fast_1p32V_m40C | extracted | 121.7 / 123.9 | 165.4 / 167.8 | 209.9 / 213.1 | 255.2 / 265.5 | 43.6 / 43.9 | 2.021 / 2.031 |
 
-In the schematic, code 00 at fast leaves 33 ps over the 80 ps that hold needs, and code 11 at slow leaves 155 ps under the 0.75 ns that setup allows. Leg 3's select drivers differ from the other legs', a NAND and an inverter in place of a NOR and an inverter. An earlier schematic in which all four legs had a NOR and an inverter gave code 11 1.6 ps slower rising and 1.6 ps faster falling at typ, and the same codes 00 to 10, so that difference is a per-tap offset of code 11 alone.
+Extracted, code 00 at fast leaves 41.7 ps over the 80 ps that hold needs, and code 11 at slow leaves 45.7 ps under the 750 ps that setup allows, both on the tighter edge. The schematic alone would miss the hold end by 6.3 ps, since it carries none of the wiring.
+
+The ratio sits above 2 because the taps differ a little. In the extraction, t0 to t3 carry 3.59, 3.65, 3.70 and 3.37 fF. The tap wires are equal, but they cross decodes that are not, and t3's dummy load has no wire behind its output. The trim study will measure the per-tap offset.
 
 `signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original, logic (at typ and slow, on the Verilog model) and routed for pdly4. Its Liberty by code, the trim bench, the quiet-supply bench and the select-swap fault come next, and their rows stand in `signoff/pending`.
