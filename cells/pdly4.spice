@@ -9,6 +9,8 @@ XMPG0A t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XMPG0B t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * LINE
+* Each inverter of the line, tap 0's driver and the output stage is two equal
+* devices on each side, which the floor plan draws around a shared drain.
 XMNF1A m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMNF1B m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMPF1A m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
@@ -45,6 +47,8 @@ XMPF4B m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 * DECODE
 * Each leg decodes its own code and inverts a select where it needs to, so that
 * only S0 and S1 run the length of the cell.
+* Its sources sit on VDDQ like every other source of the cell, since a delay
+* cell touches VDD only through its n-well tap.
 XMNE0H sel0 S1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMNE0L sel0 S0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMPE0H e0 S1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1

@@ -11,7 +11,7 @@ namespace {
 // TRACKS
 constexpr int kStageTrack = 2;  // a stage's middle node, A, and each leg's select
 constexpr int kTapTrack = 3;    // each tap, on to the next stage
-constexpr int kLegTrack = 4;    // each leg's inverted select
+constexpr int kLegTrack = 4;    // each leg's inverted select, and the decodes' inversions
 constexpr int kOutputTrack = 8;
 constexpr int kS0Track = 9;
 constexpr int kS1Track = 10;

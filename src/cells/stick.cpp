@@ -1,6 +1,7 @@
 #include "cells/stick.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <functional>
 #include <set>
