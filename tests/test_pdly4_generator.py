@@ -1,19 +1,14 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from test_tool_errors import assert_clean_failure as assert_failure_naming
+from test_tool_errors import assert_success, device_line, device_parameter, edit_line, run_raw
+
 REPOSITORY = Path(__file__).resolve().parents[1]
-TOOL = REPOSITORY / "build" / "tool" / "indels"
 SCHEMATIC = REPOSITORY / "cells" / "pdly4.spice"
 ADDED = "XMN9 y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n"
-
-
-def run_raw(*arguments: str):
-    if not TOOL.is_file():
-        pytest.fail(f"{TOOL} is missing; build it with 'make tool'")
-    return subprocess.run([str(TOOL), *arguments], cwd=REPOSITORY, capture_output=True, text=True)
 
 
 def run_tool(folder: Path, schematic: Path):
@@ -25,49 +20,21 @@ def run_tool(folder: Path, schematic: Path):
 
 
 def assert_clean_failure(run, output: Path, message: str):
-    assert run.returncode == 1, f"expected exit 1, got {run.returncode}: {run.stderr}"
+    assert_failure_naming(run, output, message)
     assert run.stderr == f"indels: {message}\n"
-    left = sorted(p.name for p in output.iterdir())
-    assert left == [], f"failed run left {left} in {output}"
-    partial = sorted(str(p) for p in output.parent.rglob("*.partial"))
-    assert partial == [], f"failed run left {partial}"
-
-
-def assert_success(run, output: Path):
-    assert run.returncode == 0, f"indels failed: {run.stderr}"
-    assert sorted(p.name for p in output.iterdir()) == ["OUT.dump", "OUT.gds", "OUT.lef"]
 
 
 # SCHEMATIC EDITS
 
-def schematic_copy(folder: Path, edit=lambda lines: lines) -> Path:
+# Each edit takes the lines and an unused index, as the edits of test_tool_errors.py do.
+def schematic_copy(folder: Path, edit=lambda lines, _: lines) -> Path:
     copy = folder / "pdly4.spice"
-    copy.write_text("".join(edit(SCHEMATIC.read_text().splitlines(keepends=True))))
+    copy.write_text("".join(edit(SCHEMATIC.read_text().splitlines(keepends=True), None)))
     return copy
 
 
-def device_line(schematic: Path, device: str) -> int:
-    lines = schematic.read_text().splitlines()
-    return next(i for i, line in enumerate(lines, start=1) if line.startswith(f"{device} "))
-
-
-def edit_line(device: str, change):
-    def edit(lines):
-        index = next(i for i, line in enumerate(lines) if line.startswith(f"{device} "))
-        return lines[:index] + [change(lines[index])] + lines[index + 1:]
-    return edit
-
-
-def device_parameter(device: str, key: str, value: str):
-    def change(line):
-        old = re.search(rf" {key}=\S+", line)
-        assert old, f"{device} has no {key}"
-        return line.replace(old[0], f" {key}={value}", 1)
-    return edit_line(device, change)
-
-
 def without(device: str):
-    def edit(lines):
+    def edit(lines, _):
         kept = [line for line in lines if not line.startswith(f"{device} ")]
         assert len(kept) == len(lines) - 1, f"{device} found {len(lines) - len(kept)} times"
         return kept
@@ -75,7 +42,7 @@ def without(device: str):
 
 
 def before_ends(text: str):
-    def edit(lines):
+    def edit(lines, _):
         index = next(i for i, line in enumerate(lines) if line.startswith(".ends"))
         return lines[:index] + [text] + lines[index:]
     return edit
@@ -96,7 +63,7 @@ def test_unchanged_schematic_builds(tmp_path):
 
 
 def every(model: str, key: str, value: str):
-    def edit(lines):
+    def edit(lines, _):
         changed = [re.sub(rf" {key}=\S+", f" {key}={value}", line, count=1) if f" {model} " in line else line
                    for line in lines]
         assert any(f" {model} " in line for line in lines), f"no {model} line"
@@ -128,7 +95,7 @@ def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
 
 # The tiles' pitch follows the longest tile, so a line of longer gates still draws.
 def test_longer_line_gates_build(tmp_path):
-    def longer(lines):
+    def longer(lines, _):
         return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP][FG]\d[AB] ", line) else line
                 for line in lines]
 
@@ -168,7 +135,7 @@ def test_unequal_group_fails(tmp_path, device, key, value, cited, message):
 
 
 def test_leg_wired_to_another_tap_fails(tmp_path):
-    rewire = edit_line("XMNT2", lambda line: line.replace("XMNT2 t2 ", "XMNT2 m2 ", 1))
+    rewire = edit_line("XMNT2 ", lambda line: line.replace("XMNT2 t2 ", "XMNT2 m2 ", 1))
 
     fails_at(tmp_path, rewire, "XMNT2", "joins y and m2, and the floor plan puts it between t2 and y")
 
@@ -188,7 +155,7 @@ def test_removed_device_fails(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (edit_line("XMNE0H", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
+    (edit_line("XMNE0H ", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
     (device_parameter("XMNE0H", "ng", "2"), "has fingers or a multiplier, which the floor plan does not draw"),
 ], ids=["bulk VDD", "ng=2"])
 def test_device_form_the_rows_cannot_draw_fails(tmp_path, edit, message):
