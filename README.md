@@ -224,4 +224,4 @@ The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make t
 
 The sign-off stage took about 145 CPU-s more than at commit 61d27c5, now that pdly4 joins its drawn, logic and routed checks. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, which took 135 s alone in a run on the tree of commit 0a625ce.
 
-The whole `.ci/run` of the same commit on 8 cores, with an empty HOME and the package installs included, took 342.6 s of wall time and 744.8 s of CPU time, which is 12.4 CPU-minutes.
+The whole `.ci/run` of commit b28d8ef on 8 cores, with an empty HOME and the package installs included, took 358.6 s of wall time and 846.5 s of CPU time, which is 14.1 CPU-minutes.
