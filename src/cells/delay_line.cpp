@@ -1,7 +1,6 @@
 #include "cells/delay_line.h"
 
 #include <algorithm>
-#include <cctype>
 #include <set>
 
 #include "cells/frame.h"
@@ -54,10 +53,6 @@ static_assert(kPinTop >= kBandY + r::V1_a / 2 + r::M2_c1, "the pin must hold its
 static_assert((2 * kStackPadHalfX) * (2 * kStackPadHalfY) >= r::M2_d, "stack Metal2 below M2.d");
 constexpr Coord kEdgeMargin = 110;  // Activ from the cell side, inside the pSD overhang
 
-std::string stage_where(const Subcircuit& schematic, const Device& device) {
-    return schematic.path + ":" + std::to_string(device.line) + ": " + device.name;
-}
-
 std::vector<Device> series_chain(const Subcircuit& schematic, std::vector<Device> devices,
                                  const std::string& rail, std::string& end) {
     std::vector<Device> chain;
@@ -67,7 +62,7 @@ std::vector<Device> series_chain(const Subcircuit& schematic, std::vector<Device
             return d.source == net || d.drain == net;
         });
         if (next == devices.end()) {
-            throw SchematicError(stage_where(schematic, devices.front()) +
+            throw SchematicError(where(schematic, devices.front()) +
                                  " is not in series from " + rail);
         }
         int touching = static_cast<int>(std::count_if(
@@ -88,7 +83,7 @@ std::vector<Device> series_chain(const Subcircuit& schematic, std::vector<Device
 void check_uniform_width(const Subcircuit& schematic, const std::vector<Device>& devices) {
     for (const Device& d : devices) {
         if (d.width != devices.front().width) {
-            throw SchematicError(stage_where(schematic, d) + " differs in width from " +
+            throw SchematicError(where(schematic, d) + " differs in width from " +
                                  devices.front().name + " in the same stack");
         }
     }
@@ -97,11 +92,7 @@ void check_uniform_width(const Subcircuit& schematic, const std::vector<Device>&
 void check_template_width(const Subcircuit& schematic, const Device& device) {
     bool nmos = device.model == "sg13_lv_nmos";
     Coord widest = nmos ? kNmosTop - kNmosBottomLimit : kPmosTopLimit - kPmosBottom;
-    std::string written = stage_where(schematic, device) + " w=" + device.width_text + " is " +
-                          std::to_string(device.width) + " nm";
-    if (!device.width_text.empty() && std::isdigit(static_cast<unsigned char>(device.width_text.back()))) {
-        written += " (a length without a unit is in metres)";
-    }
+    std::string written = width_as_written(schematic, device);
     if (device.width < kMinWidth) {
         throw SchematicError(written + ", narrower than the " + std::to_string(kMinWidth) +
                              " nm that one contact needs");
@@ -125,15 +116,15 @@ std::vector<Stage> trace_stages(const Subcircuit& schematic) {
     for (const Device& d : schematic.devices) {
         bool nmos = d.model == "sg13_lv_nmos";
         if (d.bulk != (nmos ? "VSS" : "VDD")) {
-            throw SchematicError(stage_where(schematic, d) + " bulk must be " +
+            throw SchematicError(where(schematic, d) + " bulk must be " +
                                  (nmos ? "VSS" : "VDD"));
         }
         if (d.length < r::Gat_a) {
-            throw SchematicError(stage_where(schematic, d) + " length " + std::to_string(d.length) +
+            throw SchematicError(where(schematic, d) + " length " + std::to_string(d.length) +
                                  " nm is below Gat.a, " + std::to_string(r::Gat_a) + " nm");
         }
         if (d.fingers != 1 || d.multiplier != 1) {
-            throw SchematicError(stage_where(schematic, d) +
+            throw SchematicError(where(schematic, d) +
                                  " has fingers or a multiplier, which this generator does not draw");
         }
     }
@@ -178,7 +169,7 @@ std::vector<Stage> trace_stages(const Subcircuit& schematic) {
     }
     for (const Device& d : schematic.devices) {
         if (!used.count(d.name)) {
-            throw SchematicError(stage_where(schematic, d) + " is not on the chain from A to X");
+            throw SchematicError(where(schematic, d) + " is not on the chain from A to X");
         }
     }
     return stages;

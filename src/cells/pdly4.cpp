@@ -1,7 +1,5 @@
 #include "cells/pdly4.h"
 
-#include <algorithm>
-
 #include "cells/stick.h"
 
 namespace indels::cells {
@@ -17,9 +15,8 @@ constexpr int kS0Track = 9;
 constexpr int kS1Track = 10;
 
 const Device& find(const Subcircuit& schematic, const std::string& name) {
-    auto found = std::find_if(schematic.devices.begin(), schematic.devices.end(),
-                              [&](const Device& d) { return d.name == name; });
-    if (found == schematic.devices.end()) {
+    const Device* found = find_device(schematic, name);
+    if (!found) {
         throw SchematicError(schematic.path + ": .subckt " + schematic.name + " has no device " + name +
                              ", which the floor plan of pdly4 places");
     }

@@ -241,4 +241,23 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
     return result;
 }
 
+std::string where(const Subcircuit& schematic, const Device& device) {
+    return schematic.path + ":" + std::to_string(device.line) + ": " + device.name;
+}
+
+std::string width_as_written(const Subcircuit& schematic, const Device& device) {
+    std::string written = where(schematic, device) + " w=" + device.width_text + " is " +
+                          std::to_string(device.width) + " nm";
+    if (!device.width_text.empty() && std::isdigit(static_cast<unsigned char>(device.width_text.back()))) {
+        written += " (a length without a unit is in metres)";
+    }
+    return written;
+}
+
+const Device* find_device(const Subcircuit& schematic, const std::string& name) {
+    auto found = std::find_if(schematic.devices.begin(), schematic.devices.end(),
+                              [&](const Device& d) { return d.name == name; });
+    return found == schematic.devices.end() ? nullptr : &*found;
+}
+
 }  // namespace indels::cells

@@ -36,6 +36,16 @@ struct Subcircuit {
 // nanometres on the manufacturing grid.
 Subcircuit read_subcircuit(const std::string& path, const std::string& name);
 
+// "PATH:LINE: NAME", the place a device's errors start with.
+std::string where(const Subcircuit& schematic, const Device& device);
+
+// "PATH:LINE: NAME w=0.3 is 300000000 nm (a length without a unit is in metres)",
+// so that a width written without a unit is plain to see.
+std::string width_as_written(const Subcircuit& schematic, const Device& device);
+
+// The device of that name, or nullptr.
+const Device* find_device(const Subcircuit& schematic, const std::string& name);
+
 // "0.42u" or "420n" or "4.2e-7" in nanometres; throws when not a whole nanometre.
 geom::Coord parse_length(const std::string& text);
 

@@ -1,13 +1,13 @@
 #include "cells/stick.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <functional>
 #include <set>
 #include <sstream>
 
 #include "cells/frame.h"
+#include "devices/devices.h"
 #include "tech/rules.h"
 #include "tech/template.h"
 
@@ -149,9 +149,7 @@ private:
     Coord pitch_ = 0;                   // of the tiles, once measured
     std::vector<Coord> tile_starts_, tile_ends_;
 
-    std::string where(const Device& device) const {
-        return schematic_.path + ":" + std::to_string(device.line) + ": " + device.name;
-    }
+    std::string where(const Device& device) const { return cells::where(schematic_, device); }
     const Device& device(const std::string& name, bool nmos) const;
     bool internal(const std::string& net) const;
     int track_of(const std::string& net, const std::string& why) const;
@@ -172,9 +170,8 @@ private:
 };
 
 const Device& Planner::device(const std::string& name, bool nmos) const {
-    auto found = std::find_if(schematic_.devices.begin(), schematic_.devices.end(),
-                              [&](const Device& d) { return d.name == name; });
-    if (found == schematic_.devices.end()) {
+    const Device* found = find_device(schematic_, name);
+    if (!found) {
         throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name + " places " +
                              name + ", which the schematic does not hold");
     }
@@ -276,10 +273,7 @@ void Planner::resolve() {
                                          " nm is below Gat.a, " + std::to_string(r::Gat_a) + " nm");
                 }
                 Coord widest = nmos ? kMaxNmosWidth : kMaxPmosWidth;
-                std::string written = where(d) + " w=" + d.width_text + " is " + std::to_string(d.width) + " nm";
-                if (!d.width_text.empty() && std::isdigit(static_cast<unsigned char>(d.width_text.back()))) {
-                    written += " (a length without a unit is in metres)";
-                }
+                std::string written = width_as_written(schematic_, d);
                 if (d.width < r::Cnt_a + 2 * r::Cnt_c) {
                     throw SchematicError(written + ", narrower than the " +
                                          std::to_string(r::Cnt_a + 2 * r::Cnt_c) +
@@ -681,14 +675,8 @@ void Planner::draw_contacts() {
                     Coord top_edge = bottom + width;
                     Coord strip_bottom = bottom + r::Cnt_c - r::M1_c1;
                     Coord strip_top = top_edge - r::Cnt_c + r::M1_c1;
-                    Coord room = width - 2 * r::Cnt_c;
-                    Coord pitch = r::Cnt_a + r::Cnt_b;
-                    Coord count = (room + r::Cnt_b) / pitch;
-                    Coord used = count * r::Cnt_a + (count - 1) * r::Cnt_b;
-                    Coord first = bottom + r::Cnt_c + floor_to_grid((room - used) / 2);
-                    for (Coord c = 0; c < count; ++c) {
-                        Coord y = first + c * pitch;
-                        add(layers_.cont, Rect(x - kContactHalf, y, x + kContactHalf, y + r::Cnt_a), net);
+                    for (const Rect& contact : devices::contact_rects(x, bottom, top_edge)) {
+                        add(layers_.cont, contact, net);
                     }
 
                     if (net == "VSS") {

@@ -47,8 +47,7 @@ Rect via2(Cell& cell, const tech::Layers& layers, const Point& centre) {
     return r;
 }
 
-std::vector<Rect> contact_column(Cell& cell, const tech::Layers& layers, Coord x, Coord bottom,
-                                 Coord top) {
+std::vector<Rect> contact_rects(Coord x, Coord bottom, Coord top) {
     Coord room = top - bottom - 2 * r::Cnt_c;
     if (room < r::Cnt_a) {
         throw GeometryError("diffusion of " + std::to_string(top - bottom) +
@@ -61,9 +60,16 @@ std::vector<Rect> contact_column(Cell& cell, const tech::Layers& layers, Coord x
     std::vector<Rect> contacts;
     for (Coord i = 0; i < count; ++i) {
         Coord y = first + i * pitch;
-        Rect c(x - r::Cnt_a / 2, y, x + r::Cnt_a / 2, y + r::Cnt_a);
+        contacts.push_back(Rect(x - r::Cnt_a / 2, y, x + r::Cnt_a / 2, y + r::Cnt_a));
+    }
+    return contacts;
+}
+
+std::vector<Rect> contact_column(Cell& cell, const tech::Layers& layers, Coord x, Coord bottom,
+                                 Coord top) {
+    std::vector<Rect> contacts = contact_rects(x, bottom, top);
+    for (const Rect& c : contacts) {
         cell.add(layers.cont, c);
-        contacts.push_back(c);
     }
     return contacts;
 }

@@ -18,6 +18,7 @@ Rect via1(Cell& cell, const tech::Layers& layers, const Point& centre);
 Rect via2(Cell& cell, const tech::Layers& layers, const Point& centre);
 
 // Contacts spread evenly over a diffusion column from bottom to top of its Activ.
+std::vector<Rect> contact_rects(Coord x, Coord bottom, Coord top);
 std::vector<Rect> contact_column(Cell& cell, const tech::Layers& layers, Coord x, Coord bottom,
                                  Coord top);
 
