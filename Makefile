@@ -16,8 +16,8 @@ $(error cannot read the corners from signoff/indels.toml)
 endif
 TYPICAL := $(firstword $(filter typ_%,$(CORNERS)))
 
-# indels char writes Liberty for the cells it knows. pdly4's arcs by code come with
-# its trim bench, so until then it has views and sign-off checks but no Liberty.
+# indels char writes Liberty for the cells it knows, pdly4 with one arc for each
+# trim code.
 CHARACTERISED := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import char; print(' '.join(cell for cell in '$(CELLS)'.split() if cell in char.CELLS or cell in char.FILLERS))")
 ifeq ($(strip $(CHARACTERISED)),)
 $(error cannot read the characterised cells from python/indels_sim/char.py)

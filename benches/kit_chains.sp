@@ -1,5 +1,6 @@
 * CHAINS OF THE KIT'S DELAY CELLS
 * A chain kNM holds sg13g2_dlygate4sdN_1 followed by sg13g2_dlygate4sdM_1.
+* Each drives the including deck's chain_load, which its cell drives too.
 .subckt chain_k1 A X VDD VSS
 X1 X A VDD VSS sg13g2_dlygate4sd1_1
 .ends
@@ -47,52 +48,52 @@ Xdrive_k1 a_k1 in vdd vss sg13g2_inv_1
 Rfeed_k1 vdd f_k1 {rfeed}
 Vsense_k1 f_k1 q_k1 0
 Xchain_k1 a_k1 x_k1 q_k1 vss chain_k1
-Cload_k1 x_k1 vss {cload}
+Xload_k1 x_k1 vdd vss chain_load
 
 Xdrive_k2 a_k2 in vdd vss sg13g2_inv_1
 Rfeed_k2 vdd f_k2 {rfeed}
 Vsense_k2 f_k2 q_k2 0
 Xchain_k2 a_k2 x_k2 q_k2 vss chain_k2
-Cload_k2 x_k2 vss {cload}
+Xload_k2 x_k2 vdd vss chain_load
 
 Xdrive_k3 a_k3 in vdd vss sg13g2_inv_1
 Rfeed_k3 vdd f_k3 {rfeed}
 Vsense_k3 f_k3 q_k3 0
 Xchain_k3 a_k3 x_k3 q_k3 vss chain_k3
-Cload_k3 x_k3 vss {cload}
+Xload_k3 x_k3 vdd vss chain_load
 
 Xdrive_k11 a_k11 in vdd vss sg13g2_inv_1
 Rfeed_k11 vdd f_k11 {rfeed}
 Vsense_k11 f_k11 q_k11 0
 Xchain_k11 a_k11 x_k11 q_k11 vss chain_k11
-Cload_k11 x_k11 vss {cload}
+Xload_k11 x_k11 vdd vss chain_load
 
 Xdrive_k12 a_k12 in vdd vss sg13g2_inv_1
 Rfeed_k12 vdd f_k12 {rfeed}
 Vsense_k12 f_k12 q_k12 0
 Xchain_k12 a_k12 x_k12 q_k12 vss chain_k12
-Cload_k12 x_k12 vss {cload}
+Xload_k12 x_k12 vdd vss chain_load
 
 Xdrive_k13 a_k13 in vdd vss sg13g2_inv_1
 Rfeed_k13 vdd f_k13 {rfeed}
 Vsense_k13 f_k13 q_k13 0
 Xchain_k13 a_k13 x_k13 q_k13 vss chain_k13
-Cload_k13 x_k13 vss {cload}
+Xload_k13 x_k13 vdd vss chain_load
 
 Xdrive_k22 a_k22 in vdd vss sg13g2_inv_1
 Rfeed_k22 vdd f_k22 {rfeed}
 Vsense_k22 f_k22 q_k22 0
 Xchain_k22 a_k22 x_k22 q_k22 vss chain_k22
-Cload_k22 x_k22 vss {cload}
+Xload_k22 x_k22 vdd vss chain_load
 
 Xdrive_k23 a_k23 in vdd vss sg13g2_inv_1
 Rfeed_k23 vdd f_k23 {rfeed}
 Vsense_k23 f_k23 q_k23 0
 Xchain_k23 a_k23 x_k23 q_k23 vss chain_k23
-Cload_k23 x_k23 vss {cload}
+Xload_k23 x_k23 vdd vss chain_load
 
 Xdrive_k33 a_k33 in vdd vss sg13g2_inv_1
 Rfeed_k33 vdd f_k33 {rfeed}
 Vsense_k33 f_k33 q_k33 0
 Xchain_k33 a_k33 x_k33 q_k33 vss chain_k33
-Cload_k33 x_k33 vss {cload}
+Xload_k33 x_k33 vdd vss chain_load

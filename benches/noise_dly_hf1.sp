@@ -14,13 +14,19 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin in 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise+ramp_fall/0.8} 0 {t_fall} 0 {t_fall+ramp_rise/0.8} {vdd})
 
+* LOAD
+* A stand-in for tgff6's D input. Every chain drives one too.
+.subckt chain_load X VDD VSS
+Cload X VSS {cload}
+.ends
+
 * CELL ON ITS OWN VDDQ FEED
 * The n-well stays on the ideal VDD, as in the slice.
 Xdrive_cell a_cell in vdd vss sg13g2_inv_1
 Rfeed_cell vdd f_cell {rfeed}
 Vsense_cell f_cell q_cell 0
 Xcell a_cell x_cell vdd q_cell vss dly_hf1
-Cload_cell x_cell vss {cload}
+Xload_cell x_cell vdd vss chain_load
 
 .include kit_chains.sp
 

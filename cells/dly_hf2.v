@@ -9,6 +9,6 @@ module dly_hf2 (A, X);
 
   specify
     // input slew 0.1 ns, load 0.0025 pF
-    (A => X) = (0.373, 0.366);
+    (A => X) = (0.374, 0.366);
   endspecify
 endmodule

@@ -8,6 +8,7 @@ import pytest
 from indels_sim import benches, corners, liberty, ngspice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases" / "benches"
 OUR_LIBERTY = REPOSITORY / "lib" / "indels_typ_1p20V_25C.lib"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 LOAD_PF = 2.5e-3  # cload of hold_fix.sp
@@ -362,3 +363,33 @@ def test_fo4_ramp_into_a_linear_load_matches_the_kit_liberty(config, tmp_path):
         slew_ns = values[f"ramp_{opposite}_ps"] * 1e-3 * TO_20_80
         expected_ps = lookup(library, timing, f"{edge}_transition", slew_ns, load_pf) * 1e3 / TO_20_80
         assert values[f"ramp_{edge}_ps"] == pytest.approx(expected_ps, rel=FO4_TOLERANCE), edge
+
+
+# TRIM BENCH
+
+# Code 01 takes one unit stage more than code 00 and an equal pass leg, so its
+# step is the delay of one stage between taps that drive no selected leg. A
+# second run measures it in place, tap 1 to tap 2 at code 00. Tap 0 won't do,
+# because at code 00 it drives y and its slower edge lengthens the next stage.
+STAGE_TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def trim_run(config, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trim")
+    _, (reported, _) = benches.trim(setup_of(config, "trim", folder / "bench"))
+
+    setup = setup_of(config, "trim", folder / "stage")
+    edge = benches.fo4(setup)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(benches, "BENCHES", CASES)
+        stage = benches.run_deck(setup, "trim_unit_stage", benches.edge_params(edge, benches.STEP_PS),
+                                 ["stage_rise", "stage_fall"])
+    return reported, {edge: 1e12 * stage[f"stage_{edge}"] for edge in benches.EDGES}
+
+
+@pytest.mark.parametrize("edge", benches.EDGES)
+def test_the_s0_step_is_one_unit_stage(trim_run, edge):
+    reported, stage_ps = trim_run
+
+    assert reported[f"{edge}_s0_step_ps"] == pytest.approx(stage_ps[edge], rel=STAGE_TOLERANCE)

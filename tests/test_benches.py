@@ -306,7 +306,7 @@ def deck_sent(monkeypatch, tmp_path, bench, params):
 # ngspice keeps the last .param of a name, so a default in the deck body would
 # override the value that the runner sets above it.
 @pytest.mark.parametrize("bench", [
-    "fo4", "hold_fix", "noise_dly_hf1", "noise_dly_hf2",
+    "fo4", "hold_fix", "trim", "noise_dly_hf1", "noise_dly_hf2", "noise_pdly4",
 ])
 def test_the_runner_has_the_last_word_on_its_parameters(monkeypatch, tmp_path, bench):
     params = {"step": "0.2p"} if bench == "fo4" else benches.edge_params({"ramp_rise_ps": 103.0,

@@ -221,3 +221,131 @@ def test_cell_known_neither_as_delay_cell_nor_as_filler_fails():
 def test_filler_is_not_simulated():
     with pytest.raises(char.CharError, match="indels char has no arcs for fill_s, which is a filler"):
         char.characterise("fill_s", TYPICAL, filler_config(), 1, Path("unused"))
+
+
+# CODES AND STATES
+
+PDLY4 = char.CELLS["pdly4"]
+HOLD_FIX = char.CELLS["dly_hf1"]
+PDLY4_PORTS = ["A", "S0", "S1", "X", "VDD", "VDDQ", "VSS"]
+CODES = ["!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1"]
+
+
+def test_pdly4_has_one_arc_condition_a_code():
+    assert char.arc_conditions(PDLY4) == CODES
+
+
+def test_hold_fix_arcs_take_no_condition():
+    assert char.arc_conditions(HOLD_FIX) == [""]
+    assert char.leakage_conditions(HOLD_FIX) == ["!A", "A"]
+
+
+def test_pdly4_leakage_states_are_every_level_of_a_and_the_selects():
+    conditions = char.leakage_conditions(PDLY4)
+    assert len(conditions) == len(set(conditions)) == 8
+    assert {condition.replace("!", "") for condition in conditions} == {"A & S0 & S1"}
+    assert conditions[:2] == ["!A & !S0 & !S1", "A & !S0 & !S1"]
+
+
+def test_select_toggles_with_every_level_of_the_other_static_pins():
+    assert [char.when(state) for state in char.select_states(PDLY4, "S0")] == \
+        ["!A & !S1", "A & !S1", "!A & S1", "A & S1"]
+    assert [char.when(state) for state in char.select_states(PDLY4, "S1")] == \
+        ["!A & !S0", "A & !S0", "!A & S0", "A & S0"]
+
+
+def test_code_folders_name_s1_first_as_the_plan_does():
+    assert [char.code_suffix(code) for code in char.codes(PDLY4)] == ["_code00", "_code01", "_code10", "_code11"]
+    assert char.code_suffix({}) == ""
+
+
+def test_pdly4_grid_is_seven_by_seven_around_the_nominal_point():
+    grid = PDLY4.grid
+    assert char.NOMINAL_SLEW_NS in grid.slews_ns and char.NOMINAL_LOAD_PF in grid.loads_pf
+    assert (len(set(grid.slews_ns)), len(set(grid.loads_pf))) == (7, 7)
+
+
+# PDLY4 DECKS
+
+@pytest.mark.parametrize("code, s0, s1", [({"S0": 1, "S1": 0}, "1.2", "0"), ({"S0": 0, "S1": 1}, "0", "1.2")])
+def test_point_deck_holds_each_select_at_its_code(tmp_path, code, s0, s1):
+    deck, _, _ = char.point_deck("pdly4", TYPICAL, tmp_path / "pdly4.spice", PDLY4_PORTS, PDLY4, 0.1, 0.0025, code)
+    lines = deck.splitlines()
+    assert "xdut a s0 s1 x vdd vddq vss pdly4" in lines
+    assert f"vs0 s0 0 {s0}" in lines and f"vs1 s1 0 {s1}" in lines
+    assert any(line.startswith("vin a 0 pwl(") for line in lines)
+
+
+def test_select_deck_toggles_one_select_and_holds_the_other_pins(tmp_path):
+    deck, names = char.select_deck("pdly4", TYPICAL, tmp_path / "pdly4.spice", PDLY4_PORTS, PDLY4,
+                                   "S1", {"A": 1, "S0": 1})
+    lines = deck.splitlines()
+    assert "vin a 0 1.2" in lines and "vs0 s0 0 1.2" in lines
+    sources = [line for line in lines if line.startswith("vs1 ")]
+    assert len(sources) == 1 and sources[0].startswith("vs1 s1 0 pwl(0 0 1e-09 0 ")
+    assert any(line.startswith(".meas tran charge_in_rise integ i(vs1)") for line in lines)
+    assert "cload x 0 2.5e-15" in lines
+    assert names == ["charge_in_rise", "charge_in_fall", "output_before_rise", "output_before_fall",
+                     "output_at_end"]
+
+
+def test_leakage_deck_measures_the_select_sources(tmp_path):
+    deck, names = char.leakage_deck("pdly4", TYPICAL, tmp_path / "pdly4.spice", PDLY4_PORTS, PDLY4,
+                                    {"A": 0, "S0": 1, "S1": 0})
+    lines = deck.splitlines()
+    assert "vin a 0 0" in lines and "vs0 s0 0 1.2" in lines and "vs1 s1 0 0" in lines
+    assert names == ["current_vdd", "current_vddq", "current_in", "current_s0", "current_s1"]
+
+
+def test_netlist_without_a_select_port_fails():
+    path = CASES / "char" / "pdly4_no_s1.spice"
+    with pytest.raises(char.CharError) as caught:
+        char.check_ports(path, "pdly4", PDLY4)
+    assert str(caught.value) == (f"{path}, line {line_of(path, '.subckt')}: pdly4 has no port S1, "
+                                 "which indels char drives")
+
+
+def test_netlist_with_a_port_beyond_the_kind_fails():
+    path = CASES / "char" / "pdly4_line.spice"
+    with pytest.raises(char.CharError, match="pdly4_line.spice, line 2: pdly4 has port S0, which indels char does not"):
+        char.check_ports(path, "pdly4", HOLD_FIX)
+
+
+# PDLY4 FIGURES
+
+def test_leakage_counts_a_select_held_high():
+    values = {"current_vdd": -1e-10, "current_vddq": -2e-10, "current_in": 0.0, "current_s0": -3e-12,
+              "current_s1": -5e-12}
+    power = char.leakage_power(PDLY4, TYPICAL, values, {"A": 0, "S0": 1, "S1": 0})
+    assert power == pytest.approx({"vdd": 1.2e-10, "vddq": 2.4e-10, "in": 0.0, "s0": 3.6e-12, "s1": 0.0})
+
+
+def test_capacitance_is_charge_over_swing_on_each_edge():
+    capacitance = char.charge_capacitance({"charge_in_rise": -12e-15, "charge_in_fall": 12.6e-15}, 1.2)
+    assert capacitance == pytest.approx({"rise": 0.01, "fall": 0.0105})
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_output_that_holds_a_passes_a_select_toggle(level):
+    char.held("toggle", settling(1.2 * level, 1.2 * level, 1.2 * level + 0.0119), 1.2, level)
+
+
+def test_output_that_moves_while_a_select_toggles_fails():
+    with pytest.raises(char.CharError, match="toggle: output_before_fall is 0 V, not within 1% of 1.2 V"):
+        char.held("toggle", settling(1.2, 0.0, 1.2), 1.2, 1)
+
+
+# Each edge has its greatest value in a different state, so a pick of one whole state fails.
+@pytest.mark.parametrize("measured", [[{"rise": 0.0128, "fall": 0.0121}, {"rise": 0.0123, "fall": 0.0125}],
+                                      [{"rise": 0.0123, "fall": 0.0125}, {"rise": 0.0128, "fall": 0.0121}]])
+def test_pin_capacitance_is_the_greatest_of_its_states_in_either_order(measured):
+    assert char.greatest_capacitance(measured) == {"rise": 0.0128, "fall": 0.0125}
+
+
+# A point of pdly4 at fast came out 2.5 ps slow in its 26 ps transition with ngspice's default trtol.
+def test_decks_bound_the_truncation_error_and_let_the_step_grow(tmp_path):
+    deck, _, _ = char.point_deck("pdly4", TYPICAL, tmp_path / "pdly4.spice", PDLY4_PORTS, PDLY4, 0.1, 0.0025,
+                                 {"S0": 1, "S1": 1})
+    lines = deck.splitlines()
+    assert ".option seed=1 method=gear reltol=1e-4 trtol=0.15" in lines
+    assert [line for line in lines if line.startswith(".tran ")][0].endswith(" 0 2e-10")

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from indels_sim import corners
+from indels_sim.char import CELLS, CellKind, Grid, characterise
+from indels_sim.ngspice import NgspiceError
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "char"
 EARLIER = "earlier output\n"
@@ -140,3 +144,46 @@ def test_cell_known_neither_way_fails(tmp_path):
     folder = project(tmp_path, None)
     run = char(folder, "--corner", "typ", cell="nocell")
     assert_failed(run, folder, "indels char knows nocell neither as a delay cell nor as a filler")
+
+
+# PDLY4 CODES
+
+# In process on one grid point, because the whole grid would take 196 runs for each case.
+@pytest.fixture
+def pdly4_project(tmp_path, monkeypatch):
+    grid = Grid("point", slews_ns=(0.1,), loads_pf=(0.0025,), settle_ns=1.0)
+    monkeypatch.setitem(CELLS, "pdly4", CellKind("A", "X", "A", grid, selects=("S0", "S1")))
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(REPOSITORY / "lef" / "pdly4.lef", tmp_path / "build" / "pdly4.lef")
+    monkeypatch.chdir(tmp_path)
+    typical = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    config = corners.Config(Path("signoff/indels.toml"), corners.KIT, ("pdly4",), "build/{cell}.gds",
+                            "build/{cell}.lef", (typical,))
+
+    def run(netlist):
+        shutil.copy(CASES / netlist, tmp_path / "build" / "extracted" / "pdly4.spice")
+        return characterise("pdly4", typical, config, 2, tmp_path / "work")
+    return run
+
+
+def test_each_code_takes_its_own_tap(pdly4_project):
+    result = pdly4_project("pdly4_line.spice")
+    point = (0.1, 0.0025)
+    delays = {condition: tables["rise"][point] for condition, tables in result.delay_ns.items()}
+    assert list(delays) == ["!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1"]
+    assert delays["!S0 & !S1"] < 0.005 < delays["S0 & !S1"] < delays["!S0 & S1"] < delays["S0 & S1"]
+    assert set(result.transition_ns) == set(result.energy_pj) == set(delays)
+
+    assert result.capacitance_pf["S0"]["rise"] == pytest.approx(0.002, rel=0.01)
+    assert result.capacitance_pf["S1"]["fall"] == pytest.approx(0.003, rel=0.01)
+    assert result.capacitance_pf["A"]["rise"] == pytest.approx(0.003, rel=0.01)
+    assert len(result.leakage_pw) == 8
+    assert result.leakage_pw["A & S0 & !S1"] == pytest.approx(1.2 * 1.2 / 1e9 * 1e12, rel=0.01)
+
+
+def test_stuck_code_names_its_run_and_condition(pdly4_project):
+    with pytest.raises(NgspiceError) as caught:
+        pdly4_project("pdly4_stuck_code11.spice")
+    message = str(caught.value)
+    assert message.startswith("pdly4 at typ_1p20V_25C, arc A to X when S0 & S1 at 0.1 ns and 2.5 fF: "), message
+    assert "point_0_0_code11/run.log" in message and "measure  delay_rise" in message

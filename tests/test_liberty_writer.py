@@ -21,11 +21,11 @@ def table(base, order):
 
 def result(cell, corner, order="ascending"):
     outcome = char.CellResult(cell, SMALL_KIND, corner, 14.5152)
-    outcome.delay_ns = {"rise": table(1, order), "fall": table(2, order)}
-    outcome.transition_ns = {"rise": table(3, order), "fall": table(4, order)}
-    outcome.energy_pj = {"rise": table(5, order), "fall": table(6, order)}
-    outcome.capacitance_pf = {"rise": 0.00137, "fall": 0.00138}
-    outcome.leakage_pw = {0: 138.3, 1: 120.6}
+    outcome.delay_ns = {"": {"rise": table(1, order), "fall": table(2, order)}}
+    outcome.transition_ns = {"": {"rise": table(3, order), "fall": table(4, order)}}
+    outcome.energy_pj = {"": {"rise": table(5, order), "fall": table(6, order)}}
+    outcome.capacitance_pf = {"A": {"rise": 0.00137, "fall": 0.00138}}
+    outcome.leakage_pw = {"!A": 138.3, "A": 120.6}
     return outcome
 
 
@@ -87,14 +87,14 @@ def test_limits_are_the_greatest_index_values_in_either_order():
 
 def test_table_with_a_point_missing_fails():
     outcome = result("dly_hf1", TYPICAL)
-    del outcome.delay_ns["fall"][(0.1, 0.0025)]
+    del outcome.delay_ns[""]["fall"][(0.1, 0.0025)]
     with pytest.raises(liberty.LibertyError, match=r"cell_fall has no value at \(0.1, 0.0025\)"):
         liberty.cell_group(outcome)
 
 
 def test_table_with_a_point_off_its_index_fails():
     outcome = result("dly_hf1", TYPICAL)
-    outcome.energy_pj["rise"][(0.2, 0.0025)] = 1.0
+    outcome.energy_pj[""]["rise"][(0.2, 0.0025)] = 1.0
     with pytest.raises(liberty.LibertyError, match=r"rise_power has a value at \(0.2, 0.0025\), off its index"):
         liberty.cell_group(outcome)
 
@@ -218,3 +218,128 @@ def test_filler_at_another_corner_fails(tmp_path):
     delay, filler = write_group(tmp_path, "dly_hf1", TYPICAL), write_filler(tmp_path, SLOW)
     with pytest.raises(liberty.LibertyError, match="characterised at slow_1p08V_125C, not at typ_1p20V_25C"):
         liberty.merge([delay, filler], TYPICAL)
+
+
+# PDLY4
+
+PDLY4_KIND = char.CellKind("A", "X", "A", SMALL_GRID, selects=("S0", "S1"))
+CODES = ["!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1"]
+STATES = ["!A & !S0 & !S1", "A & !S0 & !S1", "!A & S0 & !S1", "A & S0 & !S1",
+          "!A & !S0 & S1", "A & !S0 & S1", "!A & S0 & S1", "A & S0 & S1"]
+
+
+# Each code's tables start ten units above the last code's, and each state leaks 10 pW more.
+def pdly4_result(corner=TYPICAL):
+    outcome = char.CellResult("pdly4", PDLY4_KIND, corner, 166.9248)
+    for number, code in enumerate(CODES):
+        base = 10 * number
+        outcome.delay_ns[code] = {"rise": table(base + 1, "ascending"), "fall": table(base + 2, "ascending")}
+        outcome.transition_ns[code] = {"rise": table(base + 3, "ascending"), "fall": table(base + 4, "ascending")}
+        outcome.energy_pj[code] = {"rise": table(base + 5, "ascending"), "fall": table(base + 6, "ascending")}
+    outcome.capacitance_pf = {"A": {"rise": 0.0038, "fall": 0.0039}, "S0": {"rise": 0.0128, "fall": 0.0127},
+                              "S1": {"rise": 0.0134, "fall": 0.0135}}
+    outcome.leakage_pw = {state: 600 + 10 * number for number, state in enumerate(STATES)}
+    return outcome
+
+
+def read_cell(tmp_path, text, cell="pdly4"):
+    path = tmp_path / "group.lib"
+    path.write_text(text)
+    library_path = tmp_path / "merged_typ.lib"
+    library_path.write_text(liberty.merge([path], TYPICAL))
+    library = liberty.read_liberty(library_path)
+    return library, next(group for group in library.top.children("cell") if group.names == (cell,))
+
+
+def pin_of(cell, name):
+    return next(pin for pin in cell.children("pin") if pin.names == (name,))
+
+
+def test_pdly4_has_one_arc_a_code_and_none_without_when(tmp_path):
+    library, cell = read_cell(tmp_path, liberty.cell_group(pdly4_result()))
+    timings = pin_of(cell, "X").children("timing")
+    assert [library.simple(timing, "when", required=False) for timing in timings] == CODES
+    assert all(library.simple(timing, "related_pin") == "A" for timing in timings)
+    powers = pin_of(cell, "X").children("internal_power")
+    assert [library.simple(power, "when", required=False) for power in powers] == CODES
+
+
+def test_each_code_carries_its_own_tables(tmp_path):
+    library, cell = read_cell(tmp_path, liberty.cell_group(pdly4_result()))
+    timings = pin_of(cell, "X").children("timing")
+    powers = pin_of(cell, "X").children("internal_power")
+    for number, (timing, power) in enumerate(zip(timings, powers)):
+        base = 10 * number
+        assert liberty.table(library, timing.children("cell_rise")[0]).rows[0][0] == base + 1
+        assert liberty.table(library, timing.children("fall_transition")[0]).rows[2][1] == base + 4.21
+        assert liberty.table(library, power.children("fall_power")[0]).rows[1][2] == base + 6.12
+
+
+def test_pdly4_leakage_states_all_present(tmp_path):
+    library, cell = read_cell(tmp_path, liberty.cell_group(pdly4_result()))
+    states = {library.simple(group, "when"): float(library.simple(group, "value"))
+              for group in cell.children("leakage_power")}
+    assert states == {state: 600 + 10 * number for number, state in enumerate(STATES)}
+    assert library.simple(cell, "cell_leakage_power") == "635"
+
+
+def test_selects_are_inputs_with_their_own_capacitance(tmp_path):
+    library, cell = read_cell(tmp_path, liberty.cell_group(pdly4_result()))
+    assert [pin.names[0] for pin in cell.children("pin")] == ["A", "S0", "S1", "X"]
+    for name, rise, fall in (("S0", "0.0128", "0.0127"), ("S1", "0.0134", "0.0135")):
+        pin = pin_of(cell, name)
+        assert library.simple(pin, "direction") == "input"
+        assert (library.simple(pin, "rise_capacitance"), library.simple(pin, "fall_capacitance")) == (rise, fall)
+        assert pin.children("timing") == []
+    assert library.simple(pin_of(cell, "A"), "max_transition") == "0.6"
+
+
+@pytest.mark.parametrize("tables", ["delay_ns", "transition_ns", "energy_pj"])
+def test_pdly4_with_a_code_missing_fails(tables):
+    outcome = pdly4_result()
+    del getattr(outcome, tables)["!S0 & S1"]
+    with pytest.raises(liberty.LibertyError, match=r"pdly4 has no \w+ of the arc A to X when !S0 & S1$"):
+        liberty.cell_group(outcome)
+
+
+def test_pdly4_with_an_arc_without_when_fails():
+    outcome = pdly4_result()
+    outcome.delay_ns[""] = outcome.delay_ns["S0 & S1"]
+    with pytest.raises(liberty.LibertyError, match="pdly4 has delays of the arc A to X, which is none of its states"):
+        liberty.cell_group(outcome)
+
+
+def test_hold_fix_with_an_arc_under_a_when_fails():
+    outcome = result("dly_hf1", TYPICAL)
+    outcome.energy_pj["S0"] = outcome.energy_pj[""]
+    with pytest.raises(liberty.LibertyError, match="dly_hf1 has energies of the arc A to X when S0, which is none"):
+        liberty.cell_group(outcome)
+
+
+def test_pdly4_with_a_leakage_state_missing_fails():
+    outcome = pdly4_result()
+    del outcome.leakage_pw["A & S0 & !S1"]
+    with pytest.raises(liberty.LibertyError, match="pdly4 has no leakage when A & S0 & !S1$"):
+        liberty.cell_group(outcome)
+
+
+def test_pdly4_without_a_select_capacitance_fails():
+    outcome = pdly4_result()
+    del outcome.capacitance_pf["S1"]
+    with pytest.raises(liberty.LibertyError, match="pdly4 has no capacitance of pin S1"):
+        liberty.cell_group(outcome)
+
+
+def test_table_missing_a_point_names_its_code():
+    outcome = pdly4_result()
+    del outcome.transition_ns["S0 & !S1"]["rise"][(0.6, 0.008)]
+    with pytest.raises(liberty.LibertyError, match=r"rise_transition when S0 & !S1 has no value at \(0.6, 0.008\)"):
+        liberty.cell_group(outcome)
+
+
+def test_pdly4_merges_beside_the_hold_fix_cells(tmp_path):
+    delay = write_group(tmp_path, "dly_hf1", TYPICAL)
+    trim = tmp_path / "pdly4_typ.lib"
+    trim.write_text(liberty.cell_group(pdly4_result()))
+    text = liberty.merge([trim, delay], TYPICAL)
+    assert text.index("cell (dly_hf1)") < text.index("cell (pdly4)")

@@ -235,3 +235,101 @@ def test_filler_is_an_empty_module(tmp_path):
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "filler.vvp"), str(written[0])],
                            capture_output=True, text=True)
     assert build.returncode == 0 and build.stderr == "", f"iverilog: {build.stderr}"
+
+
+# CONDITIONAL ARCS
+
+TRIM = LIBERTY / "trim_typ.lib"
+TRIM_BENCH = REPOSITORY / "tests" / "cases" / "verilog" / "trim_tb.v"
+
+
+def edited_trim(tmp_path: Path, *replacements) -> Path:
+    text = TRIM.read_text()
+    for old, new in replacements:
+        assert text.count(old) == 1, f"'{old}' is not in {TRIM} exactly once"
+        text = text.replace(old, new)
+    path = tmp_path / "trim_typ.lib"
+    path.write_text(text)
+    return path
+
+
+def test_one_conditional_path_a_code():
+    lines = models(TRIM)["trim"].splitlines()
+    start = lines.index("  specify")
+    assert lines[start + 1:start + 7] == ["    // input slew 0.1 ns, load 0.0025 pF",
+                                          "    if (!S0 && !S1) (A => X) = (0.190, 0.200);",
+                                          "    if (S0 && !S1) (A => X) = (0.260, 0.270);",
+                                          "    if (!S0 && S1) (A => X) = (0.330, 0.340);",
+                                          "    if (S0 && S1) (A => X) = (0.400, 0.430);",
+                                          "  endspecify"]
+    assert "  assign X = A;" in lines and "  input S1;" in lines
+
+
+def test_output_follows_input_after_the_delay_of_its_code(tmp_path):
+    written = write_models(TRIM, tmp_path / "models")
+    compiled = tmp_path / "trim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), str(TRIM_BENCH),
+                            *map(str, written)], capture_output=True, text=True)
+    assert build.returncode == 0 and build.stderr == "", f"iverilog: {build.stderr}"
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    assert run.returncode == 0, f"vvp failed: {run.stderr}"
+
+    edges = [line for line in run.stdout.splitlines() if line.startswith("code ")]
+    assert edges == ["code 00 0 0.200", "code 00 1 10.190", "code 00 0 20.200",
+                     "code 01 1 40.260", "code 01 0 50.270", "code 10 1 70.330", "code 10 0 80.340",
+                     "code 11 1 100.400", "code 11 0 110.430"], run.stdout
+
+
+def lines_with(path: Path, text: str) -> list[int]:
+    return [number for number, line in enumerate(path.read_text().splitlines(), start=1) if text in line]
+
+
+@pytest.mark.parametrize("repeated", ["S0 & !S1", "!S1 & S0"])
+def test_repeated_when_names_file_line_and_both_arcs(tmp_path, repeated):
+    path = edited_trim(tmp_path, ('when : "!S0 & S1";', f'when : "{repeated}";'))
+    first, second = lines_with(path, 'when : "S0 & !S1";')[0], lines_with(path, f'when : "{repeated}";')[-1]
+    assert failure(path) == (f"{path}, line {second}: cell trim: the arc A to X when {repeated} appears twice, "
+                             f"first as when S0 & !S1 at line {first}")
+
+
+# The arc without when stands first in one case and last in the other.
+@pytest.mark.parametrize("dropped, position", [('        when : "!S0 & !S1";\n', 1),
+                                               ('        when : "S0 & S1";\n', 3)])
+def test_arcs_with_and_without_when_fail(tmp_path, dropped, position):
+    path = edited_trim(tmp_path, (dropped, ""))
+    timings = lines_with(path, "timing () {")
+    assert failure(path) == (f"{path}, line {timings[position]}: cell trim: the arc A to X has arcs with and "
+                             f"without when, the first at line {timings[0]}")
+
+
+def test_overlapping_whens_fail(tmp_path):
+    path = edited_trim(tmp_path, ('when : "S0 & S1";', 'when : "S1";'))
+    line, earlier = line_of(path, 'when : "S1";'), line_of(path, 'when : "!S0 & S1";')
+    assert failure(path) == (f"{path}, line {line}: cell trim: the arc A to X when S1 and when !S0 & S1 "
+                             f"of line {earlier} both hold at S0=0 S1=1")
+
+
+def test_state_that_no_when_covers_fails(tmp_path):
+    path = edited_trim(tmp_path, ('when : "S0 & S1";', 'when : "S0 & S1 & A";'))
+    first_timing = lines_with(path, "timing () {")[0]
+    assert failure(path) == f"{path}, line {first_timing}: cell trim: no when of the arc A to X holds at A=0 S0=1 S1=1"
+
+
+@pytest.mark.parametrize("when, cause", [("S2 & S1", "uses S2, which is not an input pin"),
+                                         ("S0 &", "ends early"),
+                                         ("S0 $ S1", "has the unknown operator \"$\"")])
+def test_garbled_when_names_file_line_and_cause(tmp_path, when, cause):
+    path = edited_trim(tmp_path, ('when : "S0 & S1";', f'when : "{when}";'))
+    message = failure(path)
+    line = line_of(path, f'when : "{when}";')
+    assert message == f"{path}, line {line}: cell trim, pin X: when \"{when}\" {cause}"
+
+
+@pytest.mark.parametrize("function, expression", [
+    ("!S0 & !S1", "!S0 && !S1"),
+    ("A * !B + C", "(A && !B) || C"),
+    ("!(A + B)", "!(A || B)"),
+    ("A ^ B", "A ^ B"),
+])
+def test_condition_translation_takes_logical_operators(function, expression):
+    assert verilog_expression(translate(function, raise_cause), logical=True) == expression

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,7 +19,13 @@ KIT_DELAY_CELLS = {digit: f"sg13g2_dlygate4sd{digit}_1" for digit in "123"}
 DRIVER = "sg13g2_inv_1"
 COMPARED = {"hf1": "dly_hf1", "hf2": "dly_hf2", "sd1": "sg13g2_dlygate4sd1_1", "sd2": "sg13g2_dlygate4sd2_1"}
 OUR_CELLS = ("hf1", "hf2")
-KIT_CELLS = (DRIVER, *KIT_DELAY_CELLS.values())
+KIT_MUX = "sg13g2_mux4_1"
+KIT_CELLS = (DRIVER, *KIT_DELAY_CELLS.values(), KIT_MUX)
+
+# pdly4 drives the hold-fix cell's input in the slice, and dly_hf2 is the one
+# that closes hold, so the trim and pdly4's quiet-supply benches load it so.
+HOLD_FIX_LOAD = "dly_hf2"
+LOADED_BY = {"pdly4": HOLD_FIX_LOAD}
 
 
 class BenchError(Exception):
@@ -254,6 +261,126 @@ def noise(setup, bench, step_ps=STEP_PS):
     return result, lower, upper, figures
 
 
+# TRIM
+
+CODES = ("00", "01", "10", "11")  # S1 S0, in the order of their steps
+EDGES = ("rise", "fall")
+
+# A smaller S0 step leaves the ratio undefined. The measurements resolve far
+# finer than the 2 ps time step, so this is no limit on a working cell.
+STEP_RESOLUTION_PS = 0.1
+
+
+def trim_names():
+    return [f"{prefix}delay_{edge}_{code}" for prefix in ("", "edge_") for code in CODES for edge in EDGES]
+
+
+def trim_steps(delays, label):
+    """Steps, ratio, monotonicity and per-tap offsets of one edge's delays by code, in ps."""
+    missing = [code for code in CODES if code not in delays]
+    unknown = sorted(set(delays) - set(CODES))
+    if missing or unknown:
+        raise BenchError(f"{label}: the codes are {', '.join(sorted(delays)) or 'none'}, "
+                         f"expected {', '.join(CODES)}")
+    for code in CODES:
+        if not isinstance(delays[code], (int, float)) or not math.isfinite(delays[code]) or delays[code] <= 0:
+            raise BenchError(f"{label}: the delay at code {code} is {delays[code]!r}, not a positive number")
+
+    s0_step = delays["01"] - delays["00"]
+    s1_step = delays["10"] - delays["00"]
+    if abs(s0_step) < STEP_RESOLUTION_PS:
+        raise BenchError(f"{label}: the S0 step is {s0_step:.3f} ps, under the {STEP_RESOLUTION_PS:g} ps "
+                         "that a ratio needs, so S1 over S0 is undefined")
+    rises = all(delays[later] > delays[earlier] for earlier, later in zip(CODES, CODES[1:]))
+    figures = {"s0_step_ps": s0_step, "s1_step_ps": s1_step, "s1_over_s0": s1_step / s0_step,
+               "monotonic": 1 if rises else 0}
+    for steps, code in enumerate(CODES):
+        if steps > 1:
+            figures[f"offset_{code}_ps"] = delays[code] - delays["00"] - steps * s0_step
+    return figures
+
+
+def trim_figures(values, times, label):
+    """Per-edge delays and steps of both sources, and the figures that the spec rows judge."""
+    missing = [name for name in trim_names() if name not in values]
+    if missing:
+        raise BenchError(f"{label}: no value for {', '.join(missing)}")
+    delays = {(source, edge): {code: 1e12 * values[f"{source}delay_{edge}_{code}"] for code in CODES}
+              for source in ("", "edge_") for edge in EDGES}
+    check_settled({f"{source}delay_{edge}_{code}": delay for (source, edge), by_code in delays.items()
+                   for code, delay in by_code.items()}, times, label)
+
+    reported, steps = {}, {}
+    for (source, edge), by_code in delays.items():
+        prefix = ("edge100_" if source else "") + f"{edge}_"
+        steps[source, edge] = trim_steps(by_code, f"{label}, {source}delay_{edge}")
+        reported.update({f"{prefix}delay_{code}_ps": delay for code, delay in by_code.items()})
+        reported.update({prefix + name: value for name, value in steps[source, edge].items()})
+
+    # Each edge's figure is printed under the row's name, so that signoff judges both.
+    judged = [(name, steps["", edge][name]) for name in ("s0_step_ps", "s1_step_ps", "s1_over_s0") for edge in EDGES]
+    judged.append(("monotonic", min(steps["", edge]["monotonic"] for edge in EDGES)))
+    judged.append(("delay_min_ps", min(delays["", edge]["00"] for edge in EDGES)))
+    judged.append(("delay_max_ps", max(delays["", edge]["11"] for edge in EDGES)))
+    return reported, judged
+
+
+def trim(setup, step_ps=STEP_PS):
+    path, body = deck_body("trim")
+    times = deck_times(path, body)
+    edge = fo4(setup, step_ps)
+    values = run_deck(setup, "trim", edge_params(edge, step_ps), trim_names())
+    return edge, trim_figures(values, times, f"bench trim at {setup.corner}")
+
+
+# TRIM AGAINST THE KIT
+
+TRIM_COMPARED = {"p00": "pdly4 at 00", "p11": "pdly4 at 11", "k00": "kit at 00", "k11": "kit at 11"}
+KIT_TRIM = {KIT_MUX: 1, KIT_DELAY_CELLS["1"]: 3}  # kit cell, count
+
+
+def trim_compare_names():
+    names = [f"{figure}_{edge}_{dut}" for dut in TRIM_COMPARED for figure in ("delay", "peak", "charge")
+             for edge in EDGES]
+    return names + [f"well_{edge}_{dut}" for dut in TRIM_COMPARED if dut.startswith("p") for edge in EDGES]
+
+
+def trim_areas(config):
+    try:
+        kit_lef = corners.kit_root() / KIT_LEF
+        kit = sum(count * char.lef_area(kit_lef, cell) for cell, count in KIT_TRIM.items())
+        return {"pdly4": char.lef_area(config.lef_of("pdly4"), "pdly4"), "kit": kit}
+    except char.CharError as error:
+        raise BenchError(str(error)) from None
+
+
+def trim_compare_figures(values, vdd, times, label):
+    check_settled({f"{dut} ({edge})": 1e12 * values[f"delay_{edge}_{dut}"] for dut in TRIM_COMPARED for edge in EDGES},
+                  times, label)
+    figures = {}
+    for dut in TRIM_COMPARED:
+        by_edge = {}
+        for edge in EDGES:
+            charge = values[f"charge_{edge}_{dut}"] + values.get(f"well_{edge}_{dut}", 0.0)
+            by_edge.update({f"delay_{edge}_ps": 1e12 * values[f"delay_{edge}_{dut}"],
+                            f"energy_{edge}_fj": 1e15 * vdd * charge,
+                            f"peak_{edge}_ua": 1e6 * values[f"peak_{edge}_{dut}"]})
+        for name, value in by_edge.items():
+            if value <= 0:
+                raise BenchError(f"{label}: {TRIM_COMPARED[dut]} has {name} {value:g}")
+        figures[dut] = by_edge
+    return figures
+
+
+def trim_compare(setup, config, step_ps=STEP_PS):
+    path, body = deck_body("trim_compare")
+    times = deck_times(path, body)
+    areas = trim_areas(config)
+    edge = fo4(setup, step_ps)
+    values = run_deck(setup, "trim_compare", edge_params(edge, step_ps), trim_compare_names())
+    return areas, trim_compare_figures(values, setup.vdd, times, f"bench trim_compare at {setup.corner}")
+
+
 # COMPARISON WITH THE KIT
 
 def lef_areas(config):
@@ -335,10 +462,16 @@ def bench_cells(bench):
         return [DRIVER]
     if bench == "hold_fix":
         return [*COMPARED.values(), DRIVER]
+    if bench == "trim":
+        return ["pdly4", HOLD_FIX_LOAD, DRIVER]
+    if bench == "trim_compare":
+        return ["pdly4", *KIT_TRIM, HOLD_FIX_LOAD, DRIVER]
     match = re.fullmatch(r"noise_(\w+)", bench)
     if not match:
-        raise BenchError(f"no bench {bench}; the benches are fo4, hold_fix and noise_CELL")
-    return [match.group(1), *KIT_DELAY_CELLS.values(), DRIVER]
+        raise BenchError(f"no bench {bench}; the benches are fo4, hold_fix, trim, trim_compare and noise_CELL")
+    cell = match.group(1)
+    loads = [LOADED_BY[cell]] if cell in LOADED_BY else []
+    return [cell, *KIT_DELAY_CELLS.values(), DRIVER, *loads]
 
 
 def measure(setup, bench, config, step_ps=STEP_PS):
@@ -348,6 +481,10 @@ def measure(setup, bench, config, step_ps=STEP_PS):
         return fo4(setup, step_ps)
     if bench == "hold_fix":
         return hold_fix(setup, config, step_ps)
+    if bench == "trim":
+        return trim(setup, step_ps)
+    if bench == "trim_compare":
+        return trim_compare(setup, config, step_ps)
     return noise(setup, bench, step_ps)
 
 
@@ -360,6 +497,15 @@ def run_bench(setup, bench, config, step_ps=STEP_PS):
         edge, figures = results
         lines = [format_figures({"ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"]})]
         lines += [format_figures(figures[dut], f"{COMPARED[dut]}_") for dut in COMPARED]
+        return "\n".join(lines)
+    if bench == "trim":
+        edge, (reported, judged) = results
+        return "\n".join([format_figures({"ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"]}),
+                          format_figures(reported), *(f"{name} = {value:.6g}" for name, value in judged)])
+    if bench == "trim_compare":
+        areas, figures = results
+        lines = [format_figures({f"{name}_area_um2": area for name, area in areas.items()})]
+        lines += [format_figures(figures[dut], f"{dut}_") for dut in TRIM_COMPARED]
         return "\n".join(lines)
     result, lower, upper, _ = results
     return "\n".join([f"lower chain {lower.name}: {lower.text}", f"upper chain {upper.name}: {upper.text}",

@@ -11,6 +11,12 @@ SLEW_LOW = 0.2  # slew thresholds, share of the swing
 SLEW_HIGH = 0.8
 SETTLED = 0.01  # an output within 1% of its rail has settled
 
+# With ngspice's default trtol a 25 ps edge takes a few steps of up to 10 ps, which
+# puts its 20% and 80% crossings off by up to 10%. A tight trtol shortens the steps on
+# the edges alone, so the longest step can stay long where nothing moves.
+SOLVER_OPTIONS = "method=gear reltol=1e-4 trtol=0.15"
+LONGEST_STEP = 200e-12
+
 # One table point of every grid gives the pin capacitance, the Verilog delays
 # and the README's figures.
 NOMINAL_SLEW_NS = 0.1
@@ -37,6 +43,7 @@ class CellKind:
     grid: Grid
     power_pin: str = "VDDQ"
     supplies: tuple = ("VDD", "VDDQ", "VSS")
+    selects: tuple = ()  # static inputs; the arc is taken at each of their codes
 
 
 # The hold-fix cells drive only a flop's D input, about 2.5 fF,
@@ -48,9 +55,19 @@ HOLD_FIX_GRID = Grid(
     settle_ns=4.0,
 )
 
+# pdly4 drives a hold-fix cell's input and its wire, so it takes the hold-fix
+# slews and loads. Its slowest edge is about 1 ns at slow, 8 fF and 0.6 ns.
+PDLY4_GRID = Grid(
+    name="pdly4",
+    slews_ns=HOLD_FIX_GRID.slews_ns,
+    loads_pf=HOLD_FIX_GRID.loads_pf,
+    settle_ns=1.5,
+)
+
 CELLS = {
     "dly_hf1": CellKind("A", "X", "A", HOLD_FIX_GRID),
     "dly_hf2": CellKind("A", "X", "A", HOLD_FIX_GRID),
+    "pdly4": CellKind("A", "X", "A", PDLY4_GRID, selects=("S0", "S1")),
 }
 
 # A filler holds no device, so its group is written without ngspice.
@@ -64,11 +81,11 @@ class CellResult:
     kind: CellKind
     corner: corners.Corner
     area_um2: float
-    delay_ns: dict = field(default_factory=dict)  # edge -> {(slew, load): value}
+    delay_ns: dict = field(default_factory=dict)  # when -> edge -> {(slew, load): value}
     transition_ns: dict = field(default_factory=dict)
     energy_pj: dict = field(default_factory=dict)
-    capacitance_pf: dict = field(default_factory=dict)  # edge -> value
-    leakage_pw: dict = field(default_factory=dict)  # input level -> value
+    capacitance_pf: dict = field(default_factory=dict)  # pin -> edge -> value
+    leakage_pw: dict = field(default_factory=dict)  # when -> value
 
 
 @dataclass(frozen=True)
@@ -102,10 +119,6 @@ def subcircuit_line(path, cell):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return number, words[2:]
     raise CharError(f"{path}: no .subckt {cell}")
-
-
-def subcircuit_ports(path, cell):
-    return subcircuit_line(path, cell)[1]
 
 
 def lef_area(path, cell):
@@ -143,28 +156,112 @@ def check_filler_netlist(path, cell):
                             "but a filler's netlist may hold only capacitors")
 
 
+# CODES AND STATES
+
+# Levels of the pins for every combination, the first pin changing fastest, so
+# the second code of pdly4 holds S0 high.
+def combinations(pins):
+    return [{pin: (number >> bit) & 1 for bit, pin in enumerate(pins)} for number in range(2 ** len(pins))]
+
+
+def codes(kind):
+    return combinations(kind.selects)
+
+
+def when(levels):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def arc_conditions(kind):
+    return [when(code) for code in codes(kind)]
+
+
+def leakage_states(kind):
+    return combinations((kind.input_pin, *kind.selects))
+
+
+def leakage_conditions(kind):
+    return [when(state) for state in leakage_states(kind)]
+
+
+# The states of the other static pins while one select toggles.
+def select_states(kind, select):
+    return combinations((kind.input_pin, *(pin for pin in kind.selects if pin != select)))
+
+
+def full_state(kind, levels):
+    return {pin: levels[pin] for pin in (kind.input_pin, *kind.selects)}
+
+
+def levels_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+# Codes are named S1 first, as the plan names them.
+def code_suffix(code):
+    return "_code" + "".join(str(level) for level in reversed(code.values())) if code else ""
+
+
+def arc_label(cell, corner, kind, code):
+    condition = when(code)
+    return (f"{cell} at {corner.name}, arc {kind.input_pin} to {kind.output_pin}"
+            + (f" when {condition}" if condition else ""))
+
+
 # DECKS
 
-def _header(cell, corner, netlist, ports, kind):
-    nets = {pin: pin.lower() for pin in ports}
-    unknown = [pin for pin in ports if pin not in (kind.input_pin, kind.output_pin) + kind.supplies]
+def check_ports(path, cell, kind):
+    number, ports = subcircuit_line(path, cell)
+    driven = (kind.input_pin, *kind.selects, kind.output_pin, *kind.supplies)
+    unknown = [pin for pin in ports if pin not in driven]
     if unknown:
-        raise CharError(f"{netlist}: {cell} has port {unknown[0]}, which indels char does not drive")
+        raise CharError(f"{path}, line {number}: {cell} has port {unknown[0]}, which indels char does not drive")
+    missing = [pin for pin in driven if pin not in ports]
+    if missing:
+        raise CharError(f"{path}, line {number}: {cell} has no port {missing[0]}, which indels char drives")
+    return ports
+
+
+def _header(cell, corner, netlist, ports, kind, static):
     lines = [f"* {cell} at {corner.name}", *corners.model_lines(corner), f".temp {corner.temp:g}",
-             ".option seed=1 method=gear reltol=1e-4", f".include {netlist.resolve()}",
-             f"xdut {' '.join(nets[pin] for pin in ports)} {cell}"]
+             f".option seed=1 {SOLVER_OPTIONS}", f".include {netlist.resolve()}",
+             f"xdut {' '.join(pin.lower() for pin in ports)} {cell}"]
     for supply in kind.supplies:
         level = 0 if supply == "VSS" else corner.vdd
         lines.append(f"v{supply.lower()} {supply.lower()} 0 {level:g}")
+    for pin, level in static.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level * corner.vdd:g}")
     return lines
 
 
+def supply_sources(kind):
+    return [supply.lower() for supply in kind.supplies if supply != "VSS"]
+
+
 def _supply_charges(kind, edge, start, stop):
-    return [f".meas tran charge_{supply.lower()}_{edge} integ i(v{supply.lower()}) from={start:g} to={stop:g}"
-            for supply in kind.supplies if supply != "VSS"]
+    return [f".meas tran charge_{source}_{edge} integ i(v{source}) from={start:g} to={stop:g}"
+            for source in supply_sources(kind)]
 
 
-def point_deck(cell, corner, netlist, ports, kind, slew, load):
+OUTPUT_CHECKS = ("output_before_rise", "output_before_fall", "output_at_end")
+
+
+def _output_checks(x, rise, fall, stop):
+    return [f".meas tran output_before_rise find v({x}) at={rise:g}",
+            f".meas tran output_before_fall find v({x}) at={fall:g}",
+            f".meas tran output_at_end find v({x}) at={stop:g}"]
+
+
+def _charge_names(kind):
+    return ["charge_in_rise", "charge_in_fall"] + [f"charge_{source}_{edge}" for source in supply_sources(kind)
+                                                   for edge in ("rise", "fall")]
+
+
+def charge_capacitance(values, vdd):
+    return {"rise": -values["charge_in_rise"] / vdd * 1e12, "fall": values["charge_in_fall"] / vdd * 1e12}
+
+
+def point_deck(cell, corner, netlist, ports, kind, slew, load, code):
     vdd = corner.vdd
     a, x = kind.input_pin.lower(), kind.output_pin.lower()
     ramp = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
@@ -173,11 +270,11 @@ def point_deck(cell, corner, netlist, ports, kind, slew, load):
     fall = rise + ramp + settle
     stop = fall + ramp + settle
 
-    lines = _header(cell, corner, netlist, ports, kind)
+    lines = _header(cell, corner, netlist, ports, kind, code)
     lines += [
         f"cload {x} 0 {load * 1e-12:g}",
         f"vin {a} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)",
-        f".tran 10p {stop + 1e-11:g}",
+        f".tran 10p {stop + 1e-11:g} 0 {LONGEST_STEP:g}",
         f".meas tran delay_rise trig v({a}) val={vdd / 2:g} rise=1 targ v({x}) val={vdd / 2:g} rise=1",
         f".meas tran delay_fall trig v({a}) val={vdd / 2:g} fall=1 targ v({x}) val={vdd / 2:g} fall=1",
         f".meas tran transition_rise trig v({x}) val={vdd * SLEW_LOW:g} rise=1 targ v({x}) val={vdd * SLEW_HIGH:g} rise=1",
@@ -186,22 +283,44 @@ def point_deck(cell, corner, netlist, ports, kind, slew, load):
         f".meas tran charge_in_fall integ i(vin) from={fall:g} to={stop:g}",
         *_supply_charges(kind, "rise", rise, fall),
         *_supply_charges(kind, "fall", fall, stop),
-        f".meas tran output_before_rise find v({x}) at={rise:g}",
-        f".meas tran output_before_fall find v({x}) at={fall:g}",
-        f".meas tran output_at_end find v({x}) at={stop:g}",
+        *_output_checks(x, rise, fall, stop),
         ".end",
     ]
-    names = ["delay_rise", "delay_fall", "transition_rise", "transition_fall", "charge_in_rise",
-             "charge_in_fall", "output_before_rise", "output_before_fall", "output_at_end"]
-    names += [f"charge_{supply.lower()}_{edge}" for supply in kind.supplies if supply != "VSS"
-              for edge in ("rise", "fall")]
+    names = ["delay_rise", "delay_fall", "transition_rise", "transition_fall", *OUTPUT_CHECKS, *_charge_names(kind)]
     return "\n".join(lines) + "\n", names, (fall - rise, stop - fall)
 
 
-# Leakage counts the input's source too, because a gate held high leaks into it.
-def leakage_deck(cell, corner, netlist, ports, kind, level):
-    lines = _header(cell, corner, netlist, ports, kind)
-    lines += [f"vin {kind.input_pin.lower()} 0 {level * corner.vdd:g}", ".tran 1p 10p"]
+# One select rises and falls at the nominal slew while A and the other select
+# stand still, into the nominal load, which X must not leave.
+def select_deck(cell, corner, netlist, ports, kind, select, state):
+    vdd = corner.vdd
+    s, x = select.lower(), kind.output_pin.lower()
+    ramp = NOMINAL_SLEW_NS / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    settle = kind.grid.settle_ns * 1e-9
+    rise = 1e-9
+    fall = rise + ramp + settle
+    stop = fall + ramp + settle
+
+    static = {pin: level for pin, level in state.items() if pin != kind.input_pin}
+    lines = _header(cell, corner, netlist, ports, kind, static)
+    lines += [
+        f"vin {kind.input_pin.lower()} 0 {state[kind.input_pin] * vdd:g}",
+        f"cload {x} 0 {NOMINAL_LOAD_PF * 1e-12:g}",
+        f"v{s} {s} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)",
+        f".tran 10p {stop + 1e-11:g} 0 {LONGEST_STEP:g}",
+        f".meas tran charge_in_rise integ i(v{s}) from={rise:g} to={fall:g}",
+        f".meas tran charge_in_fall integ i(v{s}) from={fall:g} to={stop:g}",
+        *_output_checks(x, rise, fall, stop),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["charge_in_rise", "charge_in_fall", *OUTPUT_CHECKS]
+
+
+# Leakage counts the sources of the inputs too, because a gate held high leaks into them.
+def leakage_deck(cell, corner, netlist, ports, kind, state):
+    static = {pin: level for pin, level in state.items() if pin != kind.input_pin}
+    lines = _header(cell, corner, netlist, ports, kind, static)
+    lines += [f"vin {kind.input_pin.lower()} 0 {state[kind.input_pin] * corner.vdd:g}", ".tran 1p 10p"]
     names = []
     for source in leakage_sources(kind):
         name = f"current_{source}"
@@ -213,38 +332,48 @@ def leakage_deck(cell, corner, netlist, ports, kind, level):
 
 # RESULTS
 
-def settled(label, values, vdd):
-    expected = {"output_before_rise": 0.0, "output_before_fall": vdd, "output_at_end": 0.0}
+def settled(label, values, vdd, expected=None):
+    expected = expected or {"output_before_rise": 0.0, "output_before_fall": vdd, "output_at_end": 0.0}
     for name, level in expected.items():
         if abs(values[name] - level) > SETTLED * vdd:
             raise CharError(f"{label}: {name} is {values[name]:.4g} V, not within 1% of {level:g} V; "
                             f"the output did not settle")
 
 
+def held(label, values, vdd, level):
+    settled(label, values, vdd, {name: level * vdd for name in OUTPUT_CHECKS})
+
+
 def point_figures(kind, corner, values, windows, load, supplies_w):
     vdd = corner.vdd
     figures = {}
     for edge, window, level in (("rise", windows[0], 1), ("fall", windows[1], 0)):
-        drawn = -sum(vdd * values[f"charge_{supply.lower()}_{edge}"]
-                     for supply in kind.supplies if supply != "VSS")
+        drawn = -sum(vdd * values[f"charge_{source}_{edge}"] for source in supply_sources(kind))
         energy = drawn - supplies_w[level] * window
         if edge == "rise":
             energy -= load * 1e-12 * vdd * vdd
         figures[("delay", edge)] = values[f"delay_{edge}"] * 1e9
         figures[("transition", edge)] = values[f"transition_{edge}"] * 1e9
         figures[("energy", edge)] = energy * 1e12
-    figures[("capacitance", "rise")] = -values["charge_in_rise"] / vdd * 1e12
-    figures[("capacitance", "fall")] = values["charge_in_fall"] / vdd * 1e12
+    for edge, capacitance in charge_capacitance(values, vdd).items():
+        figures[("capacitance", edge)] = capacitance
     return figures
 
 
+# A pin's capacitance is the greatest that any state shows, for each edge.
+def greatest_capacitance(measured):
+    return {edge: max(capacitance[edge] for capacitance in measured) for edge in ("rise", "fall")}
+
+
 def leakage_sources(kind):
-    return [supply.lower() for supply in kind.supplies if supply != "VSS"] + ["in"]
+    return supply_sources(kind) + ["in"] + [pin.lower() for pin in kind.selects]
 
 
-def leakage_power(kind, corner, values, level):
-    levels = {source: corner.vdd for source in leakage_sources(kind)}
-    levels["in"] = level * corner.vdd
+def leakage_power(kind, corner, values, state):
+    levels = {source: corner.vdd for source in supply_sources(kind)}
+    levels["in"] = state[kind.input_pin] * corner.vdd
+    for pin in kind.selects:
+        levels[pin.lower()] = state[pin] * corner.vdd
     return {source: -levels[source] * values[f"current_{source}"] for source in levels}
 
 
@@ -294,7 +423,7 @@ def characterise(cell, corner, config, jobs, work):
         raise CharError(f"the grid {kind.grid.name} of {cell} lacks the nominal point")
     netlist = Path("build/extracted") / f"{cell}.spice"
     check_fresh(netlist, config.layout_of(cell))
-    ports = subcircuit_ports(netlist, cell)
+    ports = check_ports(netlist, cell, kind)
     result = CellResult(cell, kind, corner, lef_area(config.lef_of(cell), cell))
 
     work = Path(work)
@@ -303,38 +432,63 @@ def characterise(cell, corner, config, jobs, work):
 
     # LEAKAGE
     leakage_runs = []
-    for level in (0, 1):
-        deck, names = leakage_deck(cell, corner, netlist, ports, kind, level)
-        label = f"{cell} at {corner.name}, leakage with {kind.input_pin}={level}"
-        leakage_runs.append((work / f"leakage_{level}", deck, names, label))
+    for state in leakage_states(kind):
+        deck, names = leakage_deck(cell, corner, netlist, ports, kind, state)
+        label = f"{cell} at {corner.name}, leakage with {levels_text(state)}"
+        code = {pin: level for pin, level in state.items() if pin != kind.input_pin}
+        folder = work / f"leakage_{state[kind.input_pin]}{code_suffix(code)}"
+        leakage_runs.append((folder, deck, names, label))
 
     # TABLE POINTS
     grid = kind.grid
-    points = [(i, j) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))]
-    point_runs, windows = [], []
-    for i, j in points:
+    points = [(i, j, code) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))
+              for code in codes(kind)]
+    point_runs, point_windows = [], []
+    for i, j, code in points:
         slew, load = grid.slews_ns[i], grid.loads_pf[j]
-        deck, names, window = point_deck(cell, corner, netlist, ports, kind, slew, load)
-        label = (f"{cell} at {corner.name}, arc {kind.input_pin} to {kind.output_pin} "
-                 f"at {slew:g} ns and {load * 1000:g} fF")
-        point_runs.append((work / f"point_{i}_{j}", deck, names, label))
-        windows.append(window)
+        deck, names, window = point_deck(cell, corner, netlist, ports, kind, slew, load, code)
+        label = f"{arc_label(cell, corner, kind, code)} at {slew:g} ns and {load * 1000:g} fF"
+        point_runs.append((work / f"point_{i}_{j}{code_suffix(code)}", deck, names, label))
+        point_windows.append(window)
 
-    values = _run_all(jobs, leakage_runs + point_runs)
-    by_source = [leakage_power(kind, corner, values[level], level) for level in (0, 1)]
-    supplies_w = [sum(power for source, power in sources.items() if source != "in") for sources in by_source]
-    for level, sources in enumerate(by_source):
-        label = leakage_runs[level][3]
-        result.leakage_pw[level] = positive_leakage(label, sum(sources.values())) * 1e12
+    # SELECTS
+    toggles = [(select, state) for select in kind.selects for state in select_states(kind, select)]
+    select_runs = []
+    for select, state in toggles:
+        deck, names = select_deck(cell, corner, netlist, ports, kind, select, state)
+        label = f"{cell} at {corner.name}, {select} toggling with {levels_text(state)}"
+        folder = work / ("_".join([f"select_{select}", *(f"{pin}{level}" for pin, level in state.items())]))
+        select_runs.append((folder, deck, names, label))
 
-    for (i, j), run, window, measured in zip(points, point_runs, windows, values[2:]):
+    values = _run_all(jobs, leakage_runs + point_runs + select_runs)
+    leakage_values = values[:len(leakage_runs)]
+    point_values = values[len(leakage_runs):len(leakage_runs) + len(point_runs)]
+    select_values = values[len(leakage_runs) + len(point_runs):]
+
+    supplies_w = {}
+    for state, run, measured in zip(leakage_states(kind), leakage_runs, leakage_values):
+        by_source = leakage_power(kind, corner, measured, state)
+        supplies_w[when(state)] = sum(by_source[source] for source in supply_sources(kind))
+        result.leakage_pw[when(state)] = positive_leakage(run[3], sum(by_source.values())) * 1e12
+
+    nominal = []
+    tables = {"delay": result.delay_ns, "transition": result.transition_ns, "energy": result.energy_pj}
+    for (i, j, code), run, window, measured in zip(points, point_runs, point_windows, point_values):
         settled(run[3], measured, corner.vdd)
-        figures = point_figures(kind, corner, measured, window, grid.loads_pf[j], supplies_w)
+        leakage_w = {level: supplies_w[when(full_state(kind, {**code, kind.input_pin: level}))] for level in (0, 1)}
+        figures = point_figures(kind, corner, measured, window, grid.loads_pf[j], leakage_w)
         key = (grid.slews_ns[i], grid.loads_pf[j])
-        tables = {"delay": result.delay_ns, "transition": result.transition_ns, "energy": result.energy_pj}
         for (figure, edge), value in figures.items():
             if figure in tables:
-                tables[figure].setdefault(edge, {})[key] = value
-            elif key == (NOMINAL_SLEW_NS, NOMINAL_LOAD_PF):
-                result.capacitance_pf[edge] = value
+                tables[figure].setdefault(when(code), {}).setdefault(edge, {})[key] = value
+        if key == (NOMINAL_SLEW_NS, NOMINAL_LOAD_PF):
+            nominal.append({edge: figures[("capacitance", edge)] for edge in ("rise", "fall")})
+    result.capacitance_pf[kind.input_pin] = greatest_capacitance(nominal)
+
+    select_capacitance = {select: [] for select in kind.selects}
+    for (select, state), run, measured in zip(toggles, select_runs, select_values):
+        held(run[3], measured, corner.vdd, state[kind.input_pin])
+        select_capacitance[select].append(charge_capacitance(measured, corner.vdd))
+    for select, measured in select_capacitance.items():
+        result.capacitance_pf[select] = greatest_capacitance(measured)
     return result

@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import char
+
 GROUP_MARK = re.compile(r"^/\* indels char: cell (\S+), corner (\S+) \*/$")
 TOP_BLOCK = re.compile(r"^(lu_table_template|power_lut_template|cell) \((\S+)\) \{$")
 
@@ -20,15 +22,15 @@ def index_text(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table_lines(group, template, rows, columns, values, indent):
+def table_lines(group, template, rows, columns, values, indent, label=None):
     # Rows and columns follow the sorted index, whatever order the points came in.
     rows, columns = sorted(rows), sorted(columns)
     missing = [(row, column) for row in rows for column in columns if (row, column) not in values]
     if missing:
-        raise LibertyError(f"{group} has no value at {missing[0]}")
+        raise LibertyError(f"{label or group} has no value at {missing[0]}")
     extra = [point for point in values if point[0] not in rows or point[1] not in columns]
     if extra:
-        raise LibertyError(f"{group} has a value at {extra[0]}, off its index")
+        raise LibertyError(f"{label or group} has a value at {extra[0]}, off its index")
 
     pad = " " * indent
     lines = [f"{pad}{group} ({template}) {{",
@@ -58,10 +60,46 @@ def supply_lines(supplies):
     return lines
 
 
+def condition_text(condition):
+    return f" when {condition}" if condition else ""
+
+
+# Each state needs figures of its own, and no figure may stand for a state that the cell lacks.
+def check_conditions(cell, what, found, expected):
+    missing = [condition for condition in expected if condition not in found]
+    if missing:
+        raise LibertyError(f"{cell} has no {what}{condition_text(missing[0])}")
+    extra = [condition for condition in found if condition not in expected]
+    if extra:
+        raise LibertyError(f"{cell} has {what}{condition_text(extra[0])}, which is none of its states")
+
+
+def input_pin_lines(result, pin, max_transition=None):
+    capacitance = result.capacitance_pf.get(pin)
+    if capacitance is None:
+        raise LibertyError(f"{result.cell} has no capacitance of pin {pin}")
+    lines = [f"  pin ({pin}) {{",
+             "    direction : input;",
+             f"    related_power_pin : {result.kind.power_pin};",
+             "    related_ground_pin : VSS;",
+             f"    capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
+             f"    rise_capacitance : {number(capacitance['rise'])};",
+             f"    fall_capacitance : {number(capacitance['fall'])};"]
+    if max_transition is not None:
+        lines.append(f"    max_transition : {number(max_transition)};")
+    return lines
+
+
 def cell_group(result):
     kind, grid = result.kind, result.kind.grid
     delay_template, energy_template = template_names(result)
     slews, loads = sorted(grid.slews_ns), sorted(grid.loads_pf)
+    arc = f"arc {kind.input_pin} to {kind.output_pin}"
+    conditions = char.arc_conditions(kind)
+    for what, tables in (("delays", result.delay_ns), ("transitions", result.transition_ns),
+                         ("energies", result.energy_pj)):
+        check_conditions(result.cell, f"{what} of the {arc}", tables, conditions)
+    check_conditions(result.cell, "leakage", result.leakage_pw, char.leakage_conditions(kind))
 
     lines = [f"/* indels char: cell {result.cell}, corner {result.corner.name} */",
              f"lu_table_template ({delay_template}) {{",
@@ -85,21 +123,14 @@ def cell_group(result):
     # LEAKAGE
     leakage = result.leakage_pw
     lines.append(f"  cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};")
-    for level in sorted(leakage):
-        when = kind.input_pin if level else f"!{kind.input_pin}"
-        lines += ["  leakage_power () {", f'    when : "{when}";', f"    value : {number(leakage[level])};", "  }"]
+    for condition in char.leakage_conditions(kind):
+        lines += ["  leakage_power () {", f'    when : "{condition}";', f"    value : {number(leakage[condition])};",
+                  "  }"]
 
-    # INPUT
-    capacitance = result.capacitance_pf
-    lines += [f"  pin ({kind.input_pin}) {{",
-              "    direction : input;",
-              f"    related_power_pin : {kind.power_pin};",
-              "    related_ground_pin : VSS;",
-              f"    capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
-              f"    rise_capacitance : {number(capacitance['rise'])};",
-              f"    fall_capacitance : {number(capacitance['fall'])};",
-              f"    max_transition : {number(max(slews))};",
-              "  }"]
+    # INPUTS
+    lines += input_pin_lines(result, kind.input_pin, max(slews)) + ["  }"]
+    for select in kind.selects:
+        lines += input_pin_lines(result, select) + ["  }"]
 
     # OUTPUT
     lines += [f"  pin ({kind.output_pin}) {{",
@@ -107,20 +138,30 @@ def cell_group(result):
               f'    function : "{kind.function}";',
               f"    related_power_pin : {kind.power_pin};",
               "    related_ground_pin : VSS;",
-              f"    max_capacitance : {number(max(loads))};",
-              "    timing () {",
-              f'      related_pin : "{kind.input_pin}";',
-              "      timing_sense : positive_unate;",
-              "      timing_type : combinational;"]
-    for group, table in (("cell_rise", result.delay_ns["rise"]), ("rise_transition", result.transition_ns["rise"]),
-                         ("cell_fall", result.delay_ns["fall"]), ("fall_transition", result.transition_ns["fall"])):
-        lines += table_lines(group, delay_template, slews, loads, table, 6)
-    lines += ["    }",
-              "    internal_power () {",
-              f'      related_pin : "{kind.input_pin}";']
-    for group, table in (("rise_power", result.energy_pj["rise"]), ("fall_power", result.energy_pj["fall"])):
-        lines += table_lines(group, energy_template, slews, loads, table, 6)
-    lines += ["    }", "  }", "}"]
+              f"    max_capacitance : {number(max(loads))};"]
+    when_lines = {condition: [f'      when : "{condition}";'] if condition else [] for condition in conditions}
+    for condition in conditions:
+        lines += ["    timing () {",
+                  f'      related_pin : "{kind.input_pin}";',
+                  "      timing_sense : positive_unate;",
+                  "      timing_type : combinational;",
+                  *when_lines[condition]]
+        for group, tables, edge in (("cell_rise", result.delay_ns, "rise"),
+                                    ("rise_transition", result.transition_ns, "rise"),
+                                    ("cell_fall", result.delay_ns, "fall"),
+                                    ("fall_transition", result.transition_ns, "fall")):
+            lines += table_lines(group, delay_template, slews, loads, tables[condition][edge], 6,
+                                 group + condition_text(condition))
+        lines.append("    }")
+    for condition in conditions:
+        lines += ["    internal_power () {",
+                  f'      related_pin : "{kind.input_pin}";',
+                  *when_lines[condition]]
+        for group, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            lines += table_lines(group, energy_template, slews, loads, result.energy_pj[condition][edge], 6,
+                                 group + condition_text(condition))
+        lines.append("    }")
+    lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import benches
 
-NOISE_CELLS = ("dly_hf1", "dly_hf2")
+NOISE_CELLS = ("dly_hf1", "dly_hf2", "pdly4")
 
 
 def _one(config, corner, bench, folder):
@@ -13,7 +13,7 @@ def _one(config, corner, bench, folder):
 
 def run(config, folder, jobs):
     """Every bench of the studies at every corner, each in its own folder."""
-    names = ["fo4", "hold_fix", *(f"noise_{cell}" for cell in NOISE_CELLS)]
+    names = ["fo4", "hold_fix", "trim", "trim_compare", *(f"noise_{cell}" for cell in NOISE_CELLS)]
     runs = [(corner, bench) for corner in config.corners for bench in names]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {run: pool.submit(_one, config, *run, Path(folder)) for run in runs}
@@ -47,6 +47,36 @@ def tables(results, config):
                 ("delay_rise_ps", 1), ("delay_fall_ps", 1), ("slew_rise_ps", 1), ("slew_fall_ps", 1), ("area_um2", 2),
                 ("energy_rise_fj", 2), ("energy_fall_fj", 2), ("leakage_pw", 1), ("delay_per_um2_ps", 2),
                 ("droop_ps_per_10mv", 2)))] for dut in benches.COMPARED]))
+
+    parts += ["", "## Trim", "",
+              "Delays in ps at each code S1 S0, for the FO4-shaped edge through sg13g2_inv_1 and for 100 ps edges "
+              "straight into A. The offsets are each code's delay less code 00's less its multiple of the S0 step.", ""]
+    rows = []
+    for name in corners:
+        _, (reported, _) = results[name, "trim"]
+        for source, shown in (("", "FO4-shaped"), ("edge100_", "100 ps")):
+            for edge in benches.EDGES:
+                prefix = f"{source}{edge}_"
+                rows.append([name, shown, edge, *(f"{reported[f'{prefix}delay_{code}_ps']:.1f}" for code in benches.CODES),
+                             f"{reported[prefix + 's0_step_ps']:.1f}", f"{reported[prefix + 's1_step_ps']:.1f}",
+                             f"{reported[prefix + 's1_over_s0']:.3f}", f"{reported[prefix + 'offset_10_ps']:.1f}",
+                             f"{reported[prefix + 'offset_11_ps']:.1f}", f"{reported[prefix + 'monotonic']:.0f}"])
+    parts.append(_table(["corner", "edge", "A", *benches.CODES, "S0 step", "S1 step", "S1/S0", "offset 10",
+                         "offset 11", "monotonic"], rows))
+
+    parts += ["", "## Trim against the kit", ""]
+    areas, _ = results[corners[0], "trim_compare"]
+    parts += [f"Area: pdly4 {areas['pdly4']:.2f} µm², sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1 "
+              f"{areas['kit']:.2f} µm².", ""]
+    rows = []
+    for name in corners:
+        _, figures = results[name, "trim_compare"]
+        for dut, shown in benches.TRIM_COMPARED.items():
+            rows.append([name, shown, *(f"{figures[dut][key]:.{digits}f}" for key, digits in (
+                ("delay_rise_ps", 1), ("delay_fall_ps", 1), ("energy_rise_fj", 2), ("energy_fall_fj", 2),
+                ("peak_rise_ua", 1), ("peak_fall_ua", 1)))])
+    parts.append(_table(["corner", "design", "delay rise, ps", "delay fall, ps", "energy rise, fJ", "energy fall, fJ",
+                         "peak rise, µA", "peak fall, µA"], rows))
 
     parts += ["", "## Quiet supply", ""]
     rows = []

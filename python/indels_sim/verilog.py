@@ -1,5 +1,6 @@
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from .char import NOMINAL_LOAD_PF, NOMINAL_SLEW_NS
@@ -106,14 +107,20 @@ class FunctionParser:
         self.fail("ends early" if kind == "end" else f"has an unexpected '{text}'")
 
 
-def verilog_expression(tree, nested=False):
+LOGICAL = {"~": "!", "&": "&&", "|": "||", "^": "^"}
+
+
+# A specify condition reads as logic, so it takes the logical operators.
+def verilog_expression(tree, nested=False, logical=False):
     kind = tree[0]
     if kind == "name":
         return tree[1]
     if kind == "~":
-        inner = verilog_expression(tree[1])
-        return "~" + inner if tree[1][0] == "name" else f"~({inner})"
-    text = f" {kind} ".join(verilog_expression(part, nested=True) for part in tree[1])
+        inner = verilog_expression(tree[1], logical=logical)
+        mark = LOGICAL[kind] if logical else kind
+        return mark + inner if tree[1][0] == "name" else f"{mark}({inner})"
+    operator = LOGICAL[kind] if logical else kind
+    text = f" {operator} ".join(verilog_expression(part, nested=True, logical=logical) for part in tree[1])
     return f"({text})" if nested else text
 
 
@@ -160,8 +167,70 @@ def nominal_value(library, cell, arc, group):
     return value
 
 
+def evaluate(tree, levels):
+    kind = tree[0]
+    if kind == "name":
+        return int(tree[1][-1]) if tree[1].startswith("1'b") else levels[tree[1]]
+    if kind == "~":
+        return 1 - evaluate(tree[1], levels)
+    values = [evaluate(part, levels) for part in tree[1]]
+    if kind == "&":
+        return int(all(values))
+    if kind == "|":
+        return int(any(values))
+    return sum(values) % 2
+
+
+@dataclass(frozen=True)
+class Condition:
+    text: str  # as Liberty writes it
+    tree: tuple
+    line: int
+
+
+def condition(library, cell, pin, timing, inputs):
+    attribute = library.attribute(timing, "when", required=False)
+    if attribute is None:
+        return None
+    text = library.simple(timing, "when")
+
+    def fail(cause):
+        refuse(library, attribute.line, f"cell {cell}, pin {pin.names[0]}: when \"{text}\" {cause}")
+
+    tree = translate(text, fail)
+    for used in names_in(tree):
+        if used not in inputs:
+            fail(f"uses {used}, which is not an input pin")
+    return Condition(text, tree, attribute.line)
+
+
+def states_text(levels):
+    return " ".join(f"{name}={level}" for name, level in levels.items())
+
+
+# A simulator takes the shortest delay of the paths whose conditions hold, and no
+# delay where none holds, so exactly one condition of an arc must hold in each state.
+def check_conditions(library, cell, arc, found):
+    names = sorted({name for _, when in found for name in names_in(when.tree)})
+    states = [dict(zip(names, ((number >> bit) & 1 for bit in range(len(names)))))
+              for number in range(2 ** len(names))]
+    holding = [{index for index, levels in enumerate(states) if evaluate(when.tree, levels)} for _, when in found]
+    for position, (_, when) in enumerate(found):
+        for (_, earlier), earlier_holding in zip(found[:position], holding[:position]):
+            if holding[position] == earlier_holding:
+                refuse(library, when.line, f"cell {cell}: {arc} when {when.text} appears twice, "
+                                           f"first as when {earlier.text} at line {earlier.line}")
+            common = sorted(holding[position] & earlier_holding)
+            if common:
+                refuse(library, when.line, f"cell {cell}: {arc} when {when.text} and when {earlier.text} of line "
+                                           f"{earlier.line} both hold at {states_text(states[common[0]])}")
+    uncovered = [levels for index, levels in enumerate(states) if not any(index in held for held in holding)]
+    if uncovered:
+        refuse(library, found[0][0], f"cell {cell}: no when of {arc} holds at {states_text(uncovered[0])}")
+
+
 def arcs(library, cell, pin, inputs):
-    paths = []
+    paths, conditions = [], {}
     for timing in pin.children("timing"):
         timing_type = library.simple(timing, "timing_type", required=False) or "combinational"
         if timing_type != "combinational":
@@ -173,20 +242,30 @@ def arcs(library, cell, pin, inputs):
                                       "taken, only positive_unate and negative_unate")
 
         # Rise and fall name the output edge for both senses, as they do in a specify path.
+        when = condition(library, cell, pin, timing, inputs)
         for related in library.simple(timing, "related_pin").split():
             if related not in inputs:
                 refuse(library, timing.line, f"cell {cell}, pin {pin.names[0]}: related_pin {related} "
                                           "is not an input pin")
             arc = f"the arc {related} to {pin.names[0]}"
-            if any(path[0] == related for path in paths):
+            earlier = conditions.setdefault(related, [])
+            if earlier and (earlier[0][1] is None) != (when is None):
+                refuse(library, timing.line, f"cell {cell}: {arc} has arcs with and without when, "
+                                          f"the first at line {earlier[0][0]}")
+            if earlier and when is None:
                 refuse(library, timing.line, f"cell {cell}: {arc} appears twice")
+            earlier.append((timing.line, when))
             delays = []
             for kind in ("cell_rise", "cell_fall"):
                 groups = timing.children(kind)
                 if len(groups) != 1:
                     refuse(library, timing.line, f"cell {cell}, {arc}: expected one {kind} table, found {len(groups)}")
                 delays.append(delay_text(nominal_value(library, cell, arc, groups[0])))
-            paths.append((related, *delays))
+            paths.append((related, when, *delays))
+
+    for related, found in conditions.items():
+        if found[0][1] is not None:
+            check_conditions(library, cell, f"the arc {related} to {pin.names[0]}", found)
     return paths
 
 
@@ -230,8 +309,9 @@ def cell_module(library, group):
             if used not in inputs:
                 fail(f"uses {used}, which is not an input pin")
         assignments.append(f"  assign {name} = {verilog_expression(tree)};")
-        paths += [f"    ({related} => {name}) = ({rise}, {fall});"
-                  for related, rise, fall in arcs(library, cell, pin, inputs)]
+        for related, when, rise, fall in arcs(library, cell, pin, inputs):
+            guard = f"if ({verilog_expression(when.tree, logical=True)}) " if when else ""
+            paths.append(f"    {guard}({related} => {name}) = ({rise}, {fall});")
 
     # MODULE TEXT
     library_name = library.top.names[0] if library.top.names else "(unnamed)"

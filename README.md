@@ -17,7 +17,7 @@ The hold-fix cells are two inverting stages. A minimum inverter keeps the input 
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-pdly4 is a line of three equal stages whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan and its delay at each code. Its layout is signed off, and its Liberty by code, its trim and quiet-supply benches and its select-swap fault come next, each with a row in `signoff/pending`.
+pdly4 is a line of three equal stages whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan and its delay at each code. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row is missed and stands in `signoff/pending`.
 
 The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
@@ -71,7 +71,7 @@ The char command checks only its own arguments and then replaces itself with `py
 
 ## Characterisation
 
-`make lib` characterises every cell of `signoff/indels.toml` that `indels char` knows, the hold-fix cells and fill_s, at every corner. pdly4 waits for its arcs by code, so until then its Verilog model `cells/pdly4.v` is written by hand and has no specify block. It first runs `signoff extract signoff/indels.toml` on the cells, which writes `build/extracted/CELL.spice`. Then, for each corner and cell in turn, it runs
+`make lib` characterises every cell of `signoff/indels.toml`, the hold-fix cells, pdly4 and fill_s, at every corner. It first runs `signoff extract signoff/indels.toml` on the cells, which writes `build/extracted/CELL.spice`. Then, for each corner and cell in turn, it runs
 
 ```
 build/tool/indels char dly_hf1 --corner typ -o build/groups/typ_1p20V_25C/dly_hf1.lib
@@ -85,11 +85,16 @@ and merges each corner's cell groups into `build/lib/indels_CORNER.lib`. Last, i
 |---|---|
 | delay | 50% of the input to 50% of the output |
 | transition | 20% to 80% of the output. The input is a straight ramp whose 20% to 80% time is the table's input slew. |
-| input capacitance | charge into A over the rising or the falling edge, over the swing, at the nominal point |
-| leakage | DC power of every source, the input's included, with A low and with A high |
+| input capacitance | charge into A over the rising or the falling edge, over the swing, at the nominal point. For pdly4, the greatest over the four codes. |
+| select capacitance | pdly4 only. Charge into S0 or S1 as it rises and falls at the nominal slew, with A and the other select held at each level and X held still, the greatest over those states |
+| leakage | DC power of every source, the inputs' included, in each state of A and, for pdly4, of S0 and S1 |
 | internal energy | charge from VDD and VDDQ over the edge, times the voltage, less the supplies' leakage, and less the load's C·V² when the output rises |
 
-The hold-fix cells drive only a flop's D input, so their tables stop at loads of a few fF.
+pdly4's arcs carry a `when` for each code, `!S0 & !S1` to `S0 & S1`, each with its own delay, transition and energy tables, and its leakage has a `when` for each of its eight states. Its Verilog model has one conditional specify path for each code.
+
+Every transient of `indels char` runs with ngspice's trtol at 0.15 and steps of at most 200 ps. With the default trtol and steps of at most 10 ps, ngspice crossed a 26 ps edge in a few steps, and pdly4's fastest transition at fast came out 9% above signoff's own run of that arc. The hold-fix cells' transitions moved with the change too, dly_hf1's fastest fall transition at fast from 23.6 to 21.5 ps, where a run with 0.5 ps steps gives 21.2 ps.
+
+The hold-fix cells drive only a flop's D input, so their tables stop at loads of a few fF. pdly4 drives a hold-fix cell's input and takes the same grid.
 
 | index | values |
 |---|---|
@@ -125,11 +130,29 @@ The benches in `benches/` are plain ngspice decks. Each compares our delay cells
 |---|---|---|
 | fo4 | `fo4.sp` | sg13g2_inv_1 driving four sg13g2_inv_1, behind two shaping stages of fanout four. It gives the FO4 delay and the stage's output edge, 10 to 90%. |
 | hold_fix | `hold_fix.sp` | dly_hf1 and dly_hf2 beside sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd2_1. Delay and slew of each edge, energy per edge, leakage, delay per µm² and the delay change per 10 mV of quiet supply. |
-| noise_dly_hf1, noise_dly_hf2 | `noise_dly_hf1.sp`, `noise_dly_hf2.sp` with `kit_chains.sp` | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω. Peak supply current and supply bump of each edge, and `peak_cut_pct`. |
+| noise_dly_hf1, noise_dly_hf2, noise_pdly4 | `noise_CELL.sp` with `kit_chains.sp` | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω and driving the cell's load. Peak supply current and supply bump of each edge, and `peak_cut_pct`. pdly4 runs at code 11. |
+| trim | `trim.sp` | pdly4 at each of its four codes, once behind the driver and once with 100 ps edges (10 to 90%) straight into A. Delay at each code, both steps, their ratio, the per-tap offsets and the trim window's two ends. |
+| trim_compare | `trim_compare.sp` | pdly4 beside sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1, at codes 00 and 11, each on its own sensed supply. Delay, energy and peak supply current of each edge. |
 
-Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp as long as the FO4 edge at that corner, so each cell sees the same FO4-shaped edge. The runner therefore runs the FO4 deck first and passes its edge to the others. Each cell drives 2.5 fF, the load of a flop's D input in the slice. tgff6 is not built yet, so that figure stands in for its D input, and `signoff/pending` holds the row `plan:load:tgff6_d`. Every transient takes steps of 2 ps at most.
+Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp as long as the FO4 edge at that corner, so each cell sees the same FO4-shaped edge. The runner therefore runs the FO4 deck first and passes its edge to the others. Each hold-fix cell drives 2.5 fF, the load of a flop's D input in the slice. tgff6 is not built yet, so that figure stands in for its D input, and `signoff/pending` holds the row `plan:load:tgff6_d`. pdly4 drives the input of dly_hf2, the hold-fix cell that closes hold, with 2.5 fF behind it, and in the quiet-supply bench every chain drives the same load as the cell. Every transient takes steps of 2 ps at most.
 
-The quiet-supply bench is the one that signoff judges. `signoff/indels.toml` runs `python3 -m indels_sim bench noise_dly_hf1` and `noise_dly_hf2` as commands at every corner, on signoff's header and netlists, and the spec rows `dly_hf1_quiet_supply` and `dly_hf2_quiet_supply` hold `peak_cut_pct` to at least 30%.
+signoff judges the quiet-supply benches and the trim bench. `signoff/indels.toml` runs `python3 -m indels_sim bench BENCH` as a command at every corner, on signoff's header and netlists. The spec rows `dly_hf1_quiet_supply`, `dly_hf2_quiet_supply` and `pdly4_quiet_supply` hold `peak_cut_pct` to at least 30%.
+
+The trim bench prints each edge's figures under its own name, such as `rise_s0_step_ps`, and prints `s0_step_ps`, `s1_step_ps` and `s1_over_s0` once for each edge, so that the rows judge both.
+
+| figure | meaning | row |
+|---|---|---|
+| `s0_step_ps` | delay at code 01 less code 00 | `pdly4_step`, at least 20 ps |
+| `s1_step_ps` | delay at code 10 less code 00 | none |
+| `s1_over_s0` | the S1 step over the S0 step | `pdly4_step_ratio`, 1.8 to 2.2 |
+| `monotonic` | 1 when the delay rises with every code on both edges, else 0 | `pdly4_monotonic` |
+| `delay_min_ps` | the shorter edge at code 00 | `pdly4_hold_end`, at least 80 ps |
+| `delay_max_ps` | the longer edge at code 11 | `pdly4_setup_end`, at most 750 ps |
+| `EDGE_offset_CODE_ps` | the code's delay less code 00's less its multiple of the S0 step, for codes 10 and 11 | none |
+
+The figures under `edge100_` are the same for the 100 ps edges and judge nothing. An S0 step under 0.1 ps leaves the ratio undefined and stops the bench, as does a missing code or measurement.
+
+The last two rows are ours. They bound pdly4 from both sides of the trim window (finding 16 of the plan's design review) and hold at every corner, and fast and slow are where they bite.
 
 - **Delay.** The mean of the rising and the falling delay, 50% to 50%.
 - **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series. The bench prints each edge's peak too, for the cell and both chains.
@@ -139,7 +162,7 @@ The quiet-supply bench is the one that signoff judges. `signoff/indels.toml` run
 
 A run stops with an error when no chain is as fast as the cell or none is slower, when any delay takes more than three quarters of the time to the next edge, and on any ngspice error or missing measurement.
 
-`make study` runs the FO4, comparison and both quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. `doc/hold_fix_study.md` gives the figures and what we learned from them. A single bench runs at one corner as
+`make study` runs the FO4, hold-fix comparison, trim, trim comparison and quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. `doc/hold_fix_study.md` and `doc/trim_study.md` give the figures and what we learned from them. A single bench runs at one corner as
 
 ```
 PYTHONPATH=python python3 -m indels_sim bench noise_dly_hf1 --corner typ
@@ -147,7 +170,7 @@ PYTHONPATH=python python3 -m indels_sim bench noise_dly_hf1 --corner typ
 
 with `--step PS` for another largest time step.
 
-`tests/test_benches.py` tests the post-processing on written cases. `tests/test_bench_crosschecks.py` compares each kind of figure once with a hand calculation or a second simulation at the typical corner.
+`tests/test_benches.py` and `tests/test_trim.py` test the post-processing on written cases. `tests/test_bench_crosschecks.py` compares each kind of figure once with a hand calculation or a second simulation at the typical corner. For the trim bench that is the S0 step against the delay of one unit stage, tap 1 to tap 2, measured in place on the same extracted netlist at code 00, within 10%.
 
 ## Routed block
 
@@ -195,7 +218,12 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 
 ## Faults
 
-`tests/faults/hold_fix_short_l.patch` makes the generator draw one 0.50 µm gate of dly_hf2 10 nm short, the smallest whole number of 5 nm steps above 1% of its length, and leaves the schematic alone. Its `[[fault]]` entry expects lvs of dly_hf2 to fail.
+The specification's faults each have a `[[fault]]` entry in `signoff/indels.toml`.
+
+| patch | plants | build in the copy | expected to fail |
+|---|---|---|---|
+| `hold_fix_short_l.patch` | one 0.50 µm gate of dly_hf2 drawn 10 nm short, the smallest whole number of 5 nm steps above 1% of its length, with the schematic left alone | `make cells` | lvs of dly_hf2 |
+| `pdly4_select_swap.patch` | S0 and S1 of pdly4 trading places in the schematic and in the generator alike, so that the views still match and only the two pin labels move | `make cells` | the spec row `pdly4_step_ratio`, since codes 01 and 10 exchange and the ratio falls to about 0.5 |
 
 signoff applies a fault patch with fuzz, so a patch whose code has moved may still land, somewhere else. `tests/test_fault_patches.py` therefore requires every patch in `tests/faults` to pass `git apply --check` at the very lines its hunks name. A patch that fails it is refreshed against the current tree.
 

@@ -75,4 +75,6 @@ Extracted, code 00 at fast leaves 41.7 ps over the 80 ps that hold needs, and co
 
 The ratio sits above 2 because the taps differ a little. In the extraction, t0 to t3 carry 3.59, 3.65, 3.70 and 3.37 fF. The tap wires are equal, but they cross decodes that are not, and t3's dummy load has no wire behind its output. The trim study will measure the per-tap offset.
 
-`signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original, logic (at typ and slow, on the Verilog model) and routed for pdly4. Its Liberty by code, the trim bench, the quiet-supply bench and the select-swap fault come next, and their rows stand in `signoff/pending`.
+`signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original, logic (at typ and slow, on the Verilog model) and routed for pdly4.
+
+The trim bench now measures these delays in every sign-off run, with the same driver and load, and its figures agree with the extracted rows above to within 2 ps. `doc/trim_study.md` gives them with the steps, offsets and the comparison with the kit. pdly4's Liberty has an arc for each code, and liberty, arcs and logic pass for it at every corner. Its quiet-supply row is missed, and `signoff/pending` holds it with its figure.
