@@ -143,12 +143,38 @@ def liberty_of(short):
 
 # QUIET-SUPPLY BENCH
 
+# The chains run on feeds of their own and share only ideal sources, so the run
+# at a tenth of the step keeps just the cell and the two chains around it, which
+# costs a third of the whole deck.
+def bracketing_benches(folder, lower, upper):
+    copy = folder / "benches"
+    shutil.copytree(REPOSITORY / benches.BENCHES, copy)
+    kept = ["cell", lower, upper]
+    deck = copy / "noise_dly_hf1.sp"
+    text, count = re.subn(r"^foreach name .+$", "foreach name " + " ".join(kept), deck.read_text(),
+                          flags=re.M)
+    if count != 1:
+        pytest.fail(f"{deck}: expected one 'foreach name' line, found {count}")
+    deck.write_text(text)
+    chains = copy / "kit_chains.sp"
+    lines = chains.read_text().split("\n")
+    placed = [line for line in lines if re.match(r"[XRVC]\w*_(k\d+) ", line)]
+    dropped = [line for line in placed if re.match(r"\w+_(k\d+) ", line).group(1) not in kept]
+    if not dropped or len(placed) - len(dropped) != 5 * 2:
+        pytest.fail(f"{chains}: expected five placed parts for each of {lower} and {upper}")
+    chains.write_text("\n".join(line for line in lines if line not in dropped))
+    return copy
+
+
 @pytest.fixture(scope="module")
 def noise_runs(config, tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
     coarse = benches.noise(setup_of(config, "noise_dly_hf1", folder / "coarse"), "noise_dly_hf1")
-    fine = benches.noise(setup_of(config, "noise_dly_hf1", folder / "fine"), "noise_dly_hf1",
-                         step_ps=benches.STEP_PS / 10)
+    _, lower, upper, _ = coarse
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(benches, "BENCHES", bracketing_benches(folder, lower.name, upper.name))
+        fine = benches.noise(setup_of(config, "noise_dly_hf1", folder / "fine"), "noise_dly_hf1",
+                             step_ps=benches.STEP_PS / 10)
     return coarse, fine
 
 

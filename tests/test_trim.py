@@ -206,3 +206,17 @@ def test_a_figure_that_is_not_positive_fails(name, figure):
 
     with pytest.raises(benches.BenchError, match=rf"case: .* has {figure} 0"):
         benches.trim_compare_figures(values, VDD, TIMES, "case")
+
+
+# CELLS OF EACH BENCH
+
+def test_pdly4s_benches_bring_the_hold_fix_load_and_the_others_do_not():
+    assert benches.HOLD_FIX_LOAD in benches.bench_cells("noise_pdly4")
+    assert benches.HOLD_FIX_LOAD in benches.bench_cells("trim")
+    assert "dly_hf2" not in benches.bench_cells("noise_dly_hf1")
+    assert {"sg13g2_mux4_1", "sg13g2_dlygate4sd1_1"} <= set(benches.bench_cells("trim_compare"))
+
+
+def test_a_bench_without_a_deck_fails():
+    with pytest.raises(benches.BenchError, match=r"no bench trim_absent: benches/trim_absent\.sp does not exist"):
+        benches.bench_cells("trim_absent")

@@ -261,14 +261,19 @@ def charge_capacitance(values, vdd):
     return {"rise": -values["charge_in_rise"] / vdd * 1e12, "fall": values["charge_in_fall"] / vdd * 1e12}
 
 
+# A rising edge at 1 ns, a falling one once the output has settled, and the end.
+def edge_times(kind, ramp):
+    settle = kind.grid.settle_ns * 1e-9
+    rise = 1e-9
+    fall = rise + ramp + settle
+    return rise, fall, fall + ramp + settle
+
+
 def point_deck(cell, corner, netlist, ports, kind, slew, load, code):
     vdd = corner.vdd
     a, x = kind.input_pin.lower(), kind.output_pin.lower()
     ramp = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
-    settle = kind.grid.settle_ns * 1e-9
-    rise = 1e-9
-    fall = rise + ramp + settle
-    stop = fall + ramp + settle
+    rise, fall, stop = edge_times(kind, ramp)
 
     lines = _header(cell, corner, netlist, ports, kind, code)
     lines += [
@@ -296,10 +301,7 @@ def select_deck(cell, corner, netlist, ports, kind, select, state):
     vdd = corner.vdd
     s, x = select.lower(), kind.output_pin.lower()
     ramp = NOMINAL_SLEW_NS / (SLEW_HIGH - SLEW_LOW) * 1e-9
-    settle = kind.grid.settle_ns * 1e-9
-    rise = 1e-9
-    fall = rise + ramp + settle
-    stop = fall + ramp + settle
+    rise, fall, stop = edge_times(kind, ramp)
 
     static = {pin: level for pin, level in state.items() if pin != kind.input_pin}
     lines = _header(cell, corner, netlist, ports, kind, static)

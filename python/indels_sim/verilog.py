@@ -188,20 +188,27 @@ class Condition:
     line: int
 
 
-def condition(library, cell, pin, timing, inputs):
-    attribute = library.attribute(timing, "when", required=False)
-    if attribute is None:
-        return None
-    text = library.simple(timing, "when")
+# A function or a when, as a tree over the cell's inputs.
+def input_expression(library, cell, pin_name, group, name, inputs):
+    attribute = library.attribute(group, name)
+    text = library.simple(group, name)
 
     def fail(cause):
-        refuse(library, attribute.line, f"cell {cell}, pin {pin.names[0]}: when \"{text}\" {cause}")
+        refuse(library, attribute.line, f"cell {cell}, pin {pin_name}: {name} \"{text}\" {cause}")
 
     tree = translate(text, fail)
     for used in names_in(tree):
         if used not in inputs:
             fail(f"uses {used}, which is not an input pin")
-    return Condition(text, tree, attribute.line)
+    return tree
+
+
+def condition(library, cell, pin, timing, inputs):
+    attribute = library.attribute(timing, "when", required=False)
+    if attribute is None:
+        return None
+    tree = input_expression(library, cell, pin.names[0], timing, "when", inputs)
+    return Condition(library.simple(timing, "when"), tree, attribute.line)
 
 
 def states_text(levels):
@@ -298,16 +305,7 @@ def cell_module(library, group):
     # FUNCTIONS AND ARCS
     assignments, paths = [], []
     for name, pin in outputs:
-        function = library.attribute(pin, "function")
-        text = library.simple(pin, "function")
-
-        def fail(cause):
-            refuse(library, function.line, f"cell {cell}, pin {name}: function \"{text}\" {cause}")
-
-        tree = translate(text, fail)
-        for used in names_in(tree):
-            if used not in inputs:
-                fail(f"uses {used}, which is not an input pin")
+        tree = input_expression(library, cell, name, pin, "function", inputs)
         assignments.append(f"  assign {name} = {verilog_expression(tree)};")
         for related, when, rise, fall in arcs(library, cell, pin, inputs):
             guard = f"if ({verilog_expression(when.tree, logical=True)}) " if when else ""
