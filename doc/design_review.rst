@@ -2,17 +2,16 @@ Design review findings
 ======================
 
 This table follows the fifteen findings of the plan's design review into
-this repository, and findings 16 and 20 of its second review. For each one it
-gives the case that failed, its severity, the change the plan made, and the
-test or run that now covers it. A finding whose test is not written yet names
-its row in ``signoff/pending``. We last brought the table up to date with
-pdly4's circuit, generator and layout. By then the library held dly_hf1,
-dly_hf2, pdly4 and fill_s, the hold-fix cells and fill_s characterised at the
-three corners, and the routed soft block with all four. pdly4 has no Liberty
-yet, and no trim bench, quiet-supply bench or select-swap fault. No tgff6,
-slice, rxcap8, margin command, trim register or rxcap8 configuration exists
-yet, and the characterisation has no setup or hold search, because no
-sequential cell exists.
+this repository, and findings 16, 18 and 20 of its second review. For each
+one it gives the case that failed, its severity, the change the plan made, and
+the test or run that now covers it. A finding whose test is not written yet
+names its row in ``signoff/pending``. We last brought the table up to date
+with pdly4's trim bench, Liberty by code and select-swap fault. By then the
+library held dly_hf1, dly_hf2, pdly4 and fill_s, all characterised at the
+three corners, and the routed soft block with all four. No tgff6, slice,
+rxcap8, margin command, trim register or rxcap8 configuration exists yet, and
+the characterisation has no setup or hold search, because no sequential cell
+exists.
 
 Findings
 --------
@@ -68,15 +67,17 @@ Findings
      - The mux is symmetric, with a one-hot decode, identical pass stages,
        one shared output stage and identical wiring. The line input is
        buffered. The S0 step is at least 20 ps at every corner.
-     - Partly covered. pdly4 has one transmission gate per tap, each
-       selected by its own decode, one shared output stage, a dummy load on
-       tap 3, and tiles that start a whole number of pitches apart so that
-       every tap's wire is the same. ``tests/test_pdly4_generator.py``
-       refuses a schematic whose legs, tap drivers or stage inputs differ,
-       or whose leg is wired to another tap. By hand, the extracted cell
-       gave ratios of 2.021 to 2.046 and S0 steps of 43.6 ps at least
-       (``doc/pdly4.md``). The signed-off figures wait in pending rows
-       ``plan:bench:trim`` and ``plan:fault:pdly4_select_swap``.
+     - Covered. pdly4 has one transmission gate per tap, each selected by
+       its own decode, one shared output stage, a dummy load on tap 3, and
+       tiles that start a whole number of pitches apart so that every tap's
+       wire is the same. ``tests/test_pdly4_generator.py`` refuses a
+       schematic whose legs, tap drivers or stage inputs differ, or whose
+       leg is wired to another tap. The trim bench of
+       ``signoff/indels.toml`` judges the extracted cell at every corner, and
+       in the CI run of commit 261bfea the ratio lay between 2.025 and 2.045
+       and the S0 step was 43.5 ps at least (``doc/trim_study.md``). The
+       fault ``pdly4_select_swap`` turns that pass into a fail of
+       ``spec:pdly4_step_ratio``.
    * - 6
      - medium
      - At an FO4 load the output stage sets the peak supply current, so the
@@ -181,9 +182,8 @@ Findings of the second review
 -----------------------------
 
 The second review of the plan, held before pdly4 and tgff6, added findings 16
-to 20. We track the two that pdly4's layout issue names here. Findings 17 to
-19 come with tgff6's characterisation, tgff6's sizing and pdly4's select-swap
-fault.
+to 20. We track the three that touch pdly4 here. Findings 17 and 19 come with
+tgff6's characterisation and sizing.
 
 .. list-table::
    :header-rows: 1
@@ -203,21 +203,35 @@ fault.
      - pdly4 at code 00 takes at least 80 ps at fast, and at code 11 at most
        0.75 ns at slow, on both edges. The input buffer, not the step, takes
        up a shortfall.
-     - Partly covered. By hand, the extracted cell gave code 00 at fast
-       121.7 and 123.9 ps and code 11 at slow 674.1 and 704.3 ps
-       (``doc/pdly4.md``). The rows ``pdly4_hold_end`` and
-       ``pdly4_setup_end`` come with the trim bench, pending row
-       ``plan:bench:trim``.
+     - Covered for the cell. Our rows ``pdly4_hold_end`` and
+       ``pdly4_setup_end`` hold the trim bench's ``delay_min_ps`` to at
+       least 80 ps and ``delay_max_ps`` to at most 750 ps at every corner.
+       In the CI run of commit 261bfea code 00 at fast took 119.3 ps and
+       code 11 at slow 708.2 ps (``doc/trim_study.md``). The margin bench,
+       which checks the whole path, waits in pending row
+       ``plan:bench:margin``.
+   * - 18
+     - medium
+     - A select-swap patch that edits the schematic and the generator, with a
+       fault entry that does not rebuild, leaves the copy's layout unlike its
+       schematic, so extraction fails and the trim row errors rather than
+       fails.
+     - The fault entry rebuilds the patched views in the copy, and
+       ``fails = "spec:pdly4_step_ratio"`` runs that row alone. No lvs test.
+     - Covered. The ``[[fault]]`` entry ``pdly4_select_swap`` builds with
+       ``make cells`` in the copy. The patch trades S0 and S1 on every
+       decode gate and trades their tracks in the generator, so only the
+       two pin labels move. In the CI run of commit 261bfea the row failed
+       with ratios of 0.489 to 0.494.
    * - 20
      - low
      - pdly4 joining the library before its Liberty makes signoff's liberty
        check fail at every corner.
      - Until pdly4's Liberty lands, liberty and arcs for pdly4 stand in
        pending, and logic passes on the Verilog model.
-     - Covered. ``signoff/pending`` holds ``indels:liberty:pdly4/*/present``
-       and ``indels:arcs:pdly4/*/run``. signoff's logic check passes pdly4
-       at typ and slow on ``cells/pdly4.v``, written by hand, which the
-       rebuilt check leaves out until make lib writes it.
+     - Covered. pdly4's Liberty has an arc for each code, and liberty, arcs
+       and logic pass for it at every corner. ``make lib`` writes its
+       Verilog model, and the rebuilt check names every model again.
 
 Review of pdly4's circuit, floor plan and device layer
 ------------------------------------------------------
@@ -245,10 +259,9 @@ schematic changed while it worked, and it did not review the second version.
        Wire the schematic leaves out added 191 ps to the mux alone, and y
        carried 9.73 fF.
      - We made tap 0's driver the input buffer and doubled the line's
-       inverters and the output stage. By hand, the extracted cell now gives
-       code 11 at slow 674.1 and 704.3 ps and a step of 68.4 ps at typ
-       (``doc/pdly4.md``). The trim bench will judge it, pending row
-       ``plan:bench:trim``. y still carries 10.5 fF.
+       inverters and the output stage. The trim bench now judges it at every
+       corner. Code 11 at slow takes 676.6 and 708.2 ps and the S0 step is
+       68.4 ps at typ (``doc/trim_study.md``). y still carries 10.5 fF.
    * - 2
      - high
      - The device layer could not make a device stronger. An NMOS draws only
@@ -271,7 +284,8 @@ schematic changed while it worked, and it did not review the second version.
      - The dummy load's output sat two columns from X and coupled to it, so
        code 10 came 4.8 ps early at typ.
      - The output stage moved to the first tile, far from the dummy load.
-       The per-tap offset comes with the trim study.
+       The trim study measures the per-tap offsets, all late, at most
+       5.2 ps for code 10 and 27.9 ps for code 11 on slow's falling edge.
    * - 5
      - low
      - The tiles are equal only up to the pass leg. Legs 1 and 2 hold an

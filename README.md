@@ -103,16 +103,28 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog specify delays are the table entries there, rounded to 1 ps.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in a clean clone of commit 4d25686. That run's libraries are byte for byte equal to the committed ones in `lib/`.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit 261bfea in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
-| cell | corner | rise delay | fall delay | rise transition | fall transition |
-|---|---|---|---|---|---|
-| dly_hf1 | typ_1p20V_25C | 203.6 ps | 201.3 ps | 104.6 ps | 59.7 ps |
-| dly_hf1 | slow_1p08V_125C | 300.3 ps | 304.3 ps | 161.2 ps | 105.1 ps |
-| dly_hf1 | fast_1p32V_m40C | 147.9 ps | 143.2 ps | 73.4 ps | 39.9 ps |
-| dly_hf2 | typ_1p20V_25C | 373.4 ps | 366.1 ps | 186.2 ps | 115.1 ps |
-| dly_hf2 | slow_1p08V_125C | 556.6 ps | 585.8 ps | 280.2 ps | 207.1 ps |
-| dly_hf2 | fast_1p32V_m40C | 267.7 ps | 249.9 ps | 134.3 ps | 75.8 ps |
+| cell | code | corner | rise delay | fall delay | rise transition | fall transition |
+|---|---|---|---|---|---|---|
+| dly_hf1 | none | typ_1p20V_25C | 203.8 ps | 201.2 ps | 104.9 ps | 59.1 ps |
+| dly_hf1 | none | slow_1p08V_125C | 300.6 ps | 304.4 ps | 161.7 ps | 105.4 ps |
+| dly_hf1 | none | fast_1p32V_m40C | 147.7 ps | 142.9 ps | 73.3 ps | 38.5 ps |
+| dly_hf2 | none | typ_1p20V_25C | 373.6 ps | 366.3 ps | 186.1 ps | 115.3 ps |
+| dly_hf2 | none | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.7 ps | 207.6 ps |
+| dly_hf2 | none | fast_1p32V_m40C | 267.9 ps | 249.9 ps | 134.5 ps | 75.4 ps |
+| pdly4 | 00 | typ_1p20V_25C | 227.9 ps | 241.3 ps | 48.9 ps | 51.3 ps |
+| pdly4 | 00 | slow_1p08V_125C | 364.7 ps | 379.9 ps | 80.5 ps | 83.9 ps |
+| pdly4 | 00 | fast_1p32V_m40C | 154.2 ps | 158.4 ps | 32.2 ps | 33.0 ps |
+| pdly4 | 01 | typ_1p20V_25C | 298.0 ps | 312.3 ps | 48.9 ps | 51.3 ps |
+| pdly4 | 01 | slow_1p08V_125C | 480.2 ps | 496.0 ps | 80.7 ps | 84.1 ps |
+| pdly4 | 01 | fast_1p32V_m40C | 197.3 ps | 201.3 ps | 32.0 ps | 32.9 ps |
+| pdly4 | 10 | typ_1p20V_25C | 369.2 ps | 385.7 ps | 52.1 ps | 55.2 ps |
+| pdly4 | 10 | slow_1p08V_125C | 600.2 ps | 618.2 ps | 87.4 ps | 92.1 ps |
+| pdly4 | 10 | fast_1p32V_m40C | 242.3 ps | 247.1 ps | 33.6 ps | 34.6 ps |
+| pdly4 | 11 | typ_1p20V_25C | 440.2 ps | 469.4 ps | 52.5 ps | 57.3 ps |
+| pdly4 | 11 | slow_1p08V_125C | 719.3 ps | 755.7 ps | 88.3 ps | 94.8 ps |
+| pdly4 | 11 | fast_1p32V_m40C | 287.5 ps | 299.6 ps | 34.2 ps | 35.9 ps |
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
@@ -214,7 +226,7 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 | `signoff` | configuration, locked limits and the pending list |
 | `scripts` | the set-up of a machine |
 | `tests` | pytest and C++ tests, `cases` (written here), `faults` |
-| `doc` | design review table, notes on the hold-fix delay cells and on pdly4, the hold-fix study |
+| `doc` | design review table, notes on the hold-fix delay cells and on pdly4, the hold-fix and trim studies |
 
 ## Faults
 

@@ -77,4 +77,4 @@ The ratio sits above 2 because the taps differ a little. In the extraction, t0 t
 
 `signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original, logic (at typ and slow, on the Verilog model) and routed for pdly4.
 
-The trim bench now measures these delays in every sign-off run, with the same driver and load, and its figures agree with the extracted rows above to within 2 ps. `doc/trim_study.md` gives them with the steps, offsets and the comparison with the kit. pdly4's Liberty has an arc for each code, and liberty, arcs and logic pass for it at every corner. Its quiet-supply row is missed, and `signoff/pending` holds it with its figure.
+The trim bench now measures these delays in every sign-off run, with the same driver and load, and its figures agree with the extracted rows above to within 4 ps. `doc/trim_study.md` gives them with the steps, offsets and the comparison with the kit. pdly4's Liberty has an arc for each code, and liberty, arcs and logic pass for it at every corner. Its quiet-supply row is missed, and `signoff/pending` holds it with its figure.
