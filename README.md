@@ -150,6 +150,14 @@ Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp
 
 signoff judges the quiet-supply benches and the trim bench. `signoff/indels.toml` runs `python3 -m indels_sim bench BENCH` as a command at every corner, on signoff's header and netlists. The spec rows `dly_hf1_quiet_supply`, `dly_hf2_quiet_supply` and `pdly4_quiet_supply` hold `peak_cut_pct` to at least 30%.
 
+- **Delay.** The mean of the rising and the falling delay, 50% to 50%.
+- **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series. The bench prints each edge's peak too, for the cell and both chains.
+- **Bump.** The larger of the two edges' drops of the feed node below vdd.
+- **Reference.** The lower chain is the slowest chain whose delay is no more than the cell's, and the upper chain the fastest one whose delay is more. Of two chains with equal delay, the one with fewer cells counts. The reference peak is the lower of the two chains' peaks.
+- **Figure.** `peak_cut_pct` = 100·(1 − cell peak / reference peak).
+
+A run stops with an error when no chain is as fast as the cell or none is slower, when any delay takes more than three quarters of the time to the next edge, and on any ngspice error or missing measurement.
+
 The trim bench prints each edge's figures under its own name, such as `rise_s0_step_ps`, and prints `s0_step_ps`, `s1_step_ps` and `s1_over_s0` once for each edge, so that the rows judge both.
 
 | figure | meaning | row |
@@ -164,15 +172,7 @@ The trim bench prints each edge's figures under its own name, such as `rise_s0_s
 
 The figures under `edge100_` are the same for the 100 ps edges and judge nothing. An S0 step under 0.1 ps leaves the ratio undefined and stops the bench, as does a missing code or measurement.
 
-The last two rows are ours. They bound pdly4 from both sides of the trim window (finding 16 of the plan's design review) and hold at every corner, and fast and slow are where they bite.
-
-- **Delay.** The mean of the rising and the falling delay, 50% to 50%.
-- **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series. The bench prints each edge's peak too, for the cell and both chains.
-- **Bump.** The larger of the two edges' drops of the feed node below vdd.
-- **Reference.** The lower chain is the slowest chain whose delay is no more than the cell's, and the upper chain the fastest one whose delay is more. Of two chains with equal delay, the one with fewer cells counts. The reference peak is the lower of the two chains' peaks.
-- **Figure.** `peak_cut_pct` = 100·(1 − cell peak / reference peak).
-
-A run stops with an error when no chain is as fast as the cell or none is slower, when any delay takes more than three quarters of the time to the next edge, and on any ngspice error or missing measurement.
+`pdly4_hold_end` and `pdly4_setup_end` are rows of our own. They bound pdly4 from both sides of the trim window (finding 16 of the plan's design review) and hold at every corner, and fast and slow are where they bite.
 
 `make study` runs the FO4, hold-fix comparison, trim, trim comparison and quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. `doc/hold_fix_study.md` and `doc/trim_study.md` give the figures and what we learned from them. A single bench runs at one corner as
 
@@ -248,20 +248,20 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit 02f9651 on this project's 8-core machine, on 2026-12-20. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit fb5bb87 on this project's 8-core machine, on 2026-12-20. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 23.5 s | 64.8 s | 34.9 s | 61.9 s | 3, with the cells, slice and tile |
-| cells | `cells` | 1.4 s | 1.5 s | 1.6 s | 1.6 s | in the above |
-| extraction and characterisation | `lib` | 27.8 s | 131.1 s | 62.9 s | 112.7 s | 25 |
-| routed block | `soft` | 6.8 s | 9.8 s | 7.3 s | 9.3 s | 10, for both OpenROAD runs |
-| benches and studies | `study` | 28.2 s | 115.5 s | 64.8 s | 112.0 s | 20, with the margin, capture, noise and power-up benches |
-| C++ tests | `ctest` | 1.5 s | 1.5 s | 1.6 s | 1.6 s | 4, with pytest |
-| pytest | `pytest` | 147.0 s | 153.1 s | 157.8 s | 163.0 s | 4 |
-| sign-off with the fault | `signoff` | 113.4 s | 363.0 s | 238.7 s | 381.2 s | 38, for both sign-off runs |
-| all | | 349.7 s | 840.3 s | 569.5 s | 843.2 s | 100 |
+| tool | `tool` | 24.8 s | 72.3 s | 28.5 s | 49.5 s | 3, with the cells, slice and tile |
+| cells | `cells` | 1.6 s | 1.7 s | 1.4 s | 1.4 s | in the above |
+| extraction and characterisation | `lib` | 170.5 s | 1213.4 s | 472.9 s | 928.8 s | 25 |
+| routed block | `soft` | 7.8 s | 10.6 s | 7.5 s | 9.2 s | 10, for both OpenROAD runs |
+| benches and studies | `study` | 86.8 s | 423.7 s | 234.5 s | 445.6 s | 20, with the margin, capture, noise and power-up benches |
+| C++ tests | `ctest` | 1.8 s | 1.8 s | 1.8 s | 1.8 s | 4, with pytest |
+| pytest | `pytest` | 162.9 s | 173.8 s | 152.2 s | 162.8 s | 4 |
+| sign-off with the faults | `signoff` | 216.4 s | 800.4 s | 459.1 s | 757.6 s | 38, for both sign-off runs |
+| all | | 672.6 s | 2697.7 s | 1358.0 s | 2356.8 s | 100 |
 
-The sign-off stage took about 145 CPU-s more than at commit 61d27c5, now that pdly4 joins its drawn, logic and routed checks. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, which took 135 s alone in a run on the tree of commit 0a625ce.
+pdly4's Liberty by code takes most of the characterisation stage, about 5.5 CPU-minutes a corner for 196 table points, eight leakage states and eight select toggles. The trim benches add about 5 CPU-minutes to the studies, and the trim bench, noise_pdly4, pdly4's arcs and the select-swap fault about 7 to the sign-off stage, against commit 02f9651. The whole of CI is now 45 CPU-minutes on 8 cores. The same runs cost more CPU time with all 8 cores busy than on 2, 1213 against 929 CPU-s for `lib`, which we have not looked into. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ.
 
-The whole `.ci/run` of commit b28d8ef on 8 cores, with an empty HOME and the package installs included, took 358.6 s of wall time and 846.5 s of CPU time, which is 14.1 CPU-minutes.
+The whole `.ci/run` of commit 261bfea on 8 cores, with an empty HOME and the package installs included, took 764.4 s of wall time and 2854.0 s of CPU time, which is 47.6 CPU-minutes.
