@@ -15,12 +15,10 @@ Vss vss 0 0
 Vin in 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise+ramp_fall/0.8} 0 {t_fall} 0 {t_fall+ramp_rise/0.8} {vdd})
 
 * LOAD
-* The hold-fix cell's input, as in the slice, with a stand-in for tgff6's D
-* input behind it. Every chain drives one too, and their supplies are not fed
-* through the sensed feed.
+* The hold-fix cell's input, as in the slice. Every chain drives one too.
+.include hold_fix_load.sp
 .subckt chain_load X VDD VSS
-Xhold X h VDD VDD VSS dly_hf2
-Cload h VSS {cload}
+Xload X VDD VSS hold_fix_load
 .ends
 
 * CELL ON ITS OWN VDDQ FEED

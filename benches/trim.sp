@@ -16,43 +16,37 @@ Vss vss 0 0
 Vin in 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise+ramp_fall/0.8} 0 {t_fall} 0 {t_fall+ramp_rise/0.8} {vdd})
 Vedge e 0 PWL(0 0 {t_rise} 0 {t_rise+edge/0.8} {vdd} {t_fall} {vdd} {t_fall+edge/0.8} 0)
 
-* HOLD-FIX LOAD
-* pdly4 drives the hold-fix cell's input in the slice, and dly_hf2 is the one
-* that closes hold. Its own load stands in for tgff6's D input.
-.subckt trim_load A VDD VSS
-Xhold A h VDD VDD VSS dly_hf2
-Cload h VSS {cload}
-.ends
+.include hold_fix_load.sp
 
 * FO4-SHAPED EDGES
 Xdrive_00 a_00 in vdd vss sg13g2_inv_1
 Xcell_00 a_00 vss vss x_00 vdd vdd vss pdly4
-Xload_00 x_00 vdd vss trim_load
+Xload_00 x_00 vdd vss hold_fix_load
 
 Xdrive_01 a_01 in vdd vss sg13g2_inv_1
 Xcell_01 a_01 vdd vss x_01 vdd vdd vss pdly4
-Xload_01 x_01 vdd vss trim_load
+Xload_01 x_01 vdd vss hold_fix_load
 
 Xdrive_10 a_10 in vdd vss sg13g2_inv_1
 Xcell_10 a_10 vss vdd x_10 vdd vdd vss pdly4
-Xload_10 x_10 vdd vss trim_load
+Xload_10 x_10 vdd vss hold_fix_load
 
 Xdrive_11 a_11 in vdd vss sg13g2_inv_1
 Xcell_11 a_11 vdd vdd x_11 vdd vdd vss pdly4
-Xload_11 x_11 vdd vss trim_load
+Xload_11 x_11 vdd vss hold_fix_load
 
 * 100 PS EDGES
 Xedge_00 e vss vss y_00 vdd vdd vss pdly4
-Xedge_load_00 y_00 vdd vss trim_load
+Xedge_load_00 y_00 vdd vss hold_fix_load
 
 Xedge_01 e vdd vss y_01 vdd vdd vss pdly4
-Xedge_load_01 y_01 vdd vss trim_load
+Xedge_load_01 y_01 vdd vss hold_fix_load
 
 Xedge_10 e vss vdd y_10 vdd vdd vss pdly4
-Xedge_load_10 y_10 vdd vss trim_load
+Xedge_load_10 y_10 vdd vss hold_fix_load
 
 Xedge_11 e vdd vdd y_11 vdd vdd vss pdly4
-Xedge_load_11 y_11 vdd vss trim_load
+Xedge_load_11 y_11 vdd vss hold_fix_load
 
 .tran {step} {t_stop} 0 {step}
 

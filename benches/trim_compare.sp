@@ -15,13 +15,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin in 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise+ramp_fall/0.8} 0 {t_fall} 0 {t_fall+ramp_rise/0.8} {vdd})
 
-* LOAD
-* dly_hf2's input with a stand-in for tgff6's D input behind it, on the ideal
-* supply.
-.subckt trim_load A VDD VSS
-Xhold A h VDD VDD VSS dly_hf2
-Cload h VSS {cload}
-.ends
+.include hold_fix_load.sp
 
 * KIT COMBINATION
 * Tap 0 is A itself, and each delay cell gives the next tap.
@@ -38,25 +32,25 @@ Xdrive_p00 a_p00 in vdd vss sg13g2_inv_1
 Vsense_p00 vdd q_p00 0
 Vwell_p00 vdd w_p00 0
 Xcell_p00 a_p00 vss vss x_p00 w_p00 q_p00 vss pdly4
-Xload_p00 x_p00 vdd vss trim_load
+Xload_p00 x_p00 vdd vss hold_fix_load
 
 Xdrive_p11 a_p11 in vdd vss sg13g2_inv_1
 Vsense_p11 vdd q_p11 0
 Vwell_p11 vdd w_p11 0
 Xcell_p11 a_p11 vdd vdd x_p11 w_p11 q_p11 vss pdly4
-Xload_p11 x_p11 vdd vss trim_load
+Xload_p11 x_p11 vdd vss hold_fix_load
 
 * KIT
 * The selects sit at the ideal supply, and the well is the cells' own VDD.
 Xdrive_k00 a_k00 in vdd vss sg13g2_inv_1
 Vsense_k00 vdd q_k00 0
 Xcell_k00 a_k00 vss vss x_k00 q_k00 vss kit_trim
-Xload_k00 x_k00 vdd vss trim_load
+Xload_k00 x_k00 vdd vss hold_fix_load
 
 Xdrive_k11 a_k11 in vdd vss sg13g2_inv_1
 Vsense_k11 vdd q_k11 0
 Xcell_k11 a_k11 vdd vdd x_k11 q_k11 vss kit_trim
-Xload_k11 x_k11 vdd vss trim_load
+Xload_k11 x_k11 vdd vss hold_fix_load
 
 .tran {step} {t_stop} 0 {step}
 

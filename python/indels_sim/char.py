@@ -269,6 +269,14 @@ def edge_times(kind, ramp):
     return rise, fall, fall + ramp + settle
 
 
+def pulse_source(name, node, vdd, ramp, rise, fall):
+    return f"{name} {node} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)"
+
+
+def transient(stop):
+    return f".tran 10p {stop + 1e-11:g} 0 {LONGEST_STEP:g}"
+
+
 def point_deck(cell, corner, netlist, ports, kind, slew, load, code):
     vdd = corner.vdd
     a, x = kind.input_pin.lower(), kind.output_pin.lower()
@@ -278,8 +286,8 @@ def point_deck(cell, corner, netlist, ports, kind, slew, load, code):
     lines = _header(cell, corner, netlist, ports, kind, code)
     lines += [
         f"cload {x} 0 {load * 1e-12:g}",
-        f"vin {a} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)",
-        f".tran 10p {stop + 1e-11:g} 0 {LONGEST_STEP:g}",
+        pulse_source("vin", a, vdd, ramp, rise, fall),
+        transient(stop),
         f".meas tran delay_rise trig v({a}) val={vdd / 2:g} rise=1 targ v({x}) val={vdd / 2:g} rise=1",
         f".meas tran delay_fall trig v({a}) val={vdd / 2:g} fall=1 targ v({x}) val={vdd / 2:g} fall=1",
         f".meas tran transition_rise trig v({x}) val={vdd * SLEW_LOW:g} rise=1 targ v({x}) val={vdd * SLEW_HIGH:g} rise=1",
@@ -308,8 +316,8 @@ def select_deck(cell, corner, netlist, ports, kind, select, state):
     lines += [
         f"vin {kind.input_pin.lower()} 0 {state[kind.input_pin] * vdd:g}",
         f"cload {x} 0 {NOMINAL_LOAD_PF * 1e-12:g}",
-        f"v{s} {s} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} {fall:g} {vdd:g} {fall + ramp:g} 0)",
-        f".tran 10p {stop + 1e-11:g} 0 {LONGEST_STEP:g}",
+        pulse_source(f"v{s}", s, vdd, ramp, rise, fall),
+        transient(stop),
         f".meas tran charge_in_rise integ i(v{s}) from={rise:g} to={fall:g}",
         f".meas tran charge_in_fall integ i(v{s}) from={fall:g} to={stop:g}",
         *_output_checks(x, rise, fall, stop),

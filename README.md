@@ -142,9 +142,9 @@ The benches in `benches/` are plain ngspice decks. Each compares our delay cells
 |---|---|---|
 | fo4 | `fo4.sp` | sg13g2_inv_1 driving four sg13g2_inv_1, behind two shaping stages of fanout four. It gives the FO4 delay and the stage's output edge, 10 to 90%. |
 | hold_fix | `hold_fix.sp` | dly_hf1 and dly_hf2 beside sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd2_1. Delay and slew of each edge, energy per edge, leakage, delay per µm² and the delay change per 10 mV of quiet supply. |
-| noise_dly_hf1, noise_dly_hf2, noise_pdly4 | `noise_CELL.sp` with `kit_chains.sp` | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω and driving the cell's load. Peak supply current and supply bump of each edge, and `peak_cut_pct`. pdly4 runs at code 11. |
-| trim | `trim.sp` | pdly4 at each of its four codes, once behind the driver and once with 100 ps edges (10 to 90%) straight into A. Delay at each code, both steps, their ratio, the per-tap offsets and the trim window's two ends. |
-| trim_compare | `trim_compare.sp` | pdly4 beside sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1, at codes 00 and 11, each on its own sensed supply. Delay, energy and peak supply current of each edge. |
+| noise_dly_hf1, noise_dly_hf2, noise_pdly4 | `noise_CELL.sp` with `kit_chains.sp`, and `hold_fix_load.sp` for pdly4 | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω and driving the cell's load. Peak supply current and supply bump of each edge, and `peak_cut_pct`. pdly4 runs at code 11. |
+| trim | `trim.sp` with `hold_fix_load.sp` | pdly4 at each of its four codes, once behind the driver and once with 100 ps edges (10 to 90%) straight into A. Delay at each code, both steps, their ratio, the per-tap offsets and the trim window's two ends. |
+| trim_compare | `trim_compare.sp` with `hold_fix_load.sp` | pdly4 beside sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1, at codes 00 and 11, each on its own sensed supply. Delay, energy and peak supply current of each edge. |
 
 Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp as long as the FO4 edge at that corner, so each cell sees the same FO4-shaped edge. The runner therefore runs the FO4 deck first and passes its edge to the others. Each hold-fix cell drives 2.5 fF, the load of a flop's D input in the slice. tgff6 is not built yet, so that figure stands in for its D input, and `signoff/pending` holds the row `plan:load:tgff6_d`. pdly4 drives the input of dly_hf2, the hold-fix cell that closes hold, with 2.5 fF behind it, and in the quiet-supply bench every chain drives the same load as the cell. Every transient takes steps of 2 ps at most.
 
