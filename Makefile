@@ -33,7 +33,7 @@ ifeq ($(strip $(KIT_CELLS)),)
 $(error cannot read the kit cells of the benches from python/indels_sim/benches.py)
 endif
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py)
+CHAR_SOURCES := $(addprefix python/indels_sim/,__main__.py char.py corners.py ngspice.py liberty.py outputs.py)
 SOFT := build/soft/indels_soft
 
 .PHONY: all tool cells extracted lib soft study views test ctest pytest signoff pending clean FORCE
@@ -69,9 +69,11 @@ build/extracted/%.spice: build/%.gds cells/%.spice $(CONFIG)
 # Each char run uses every core, so make runs them one at a time.
 .SECONDEXPANSION:
 build/groups/%.lib: build/extracted/$$(notdir $$*).spice build/$$(notdir $$*).lef $(CHAR_SOURCES) $(CONFIG) | $(TOOL)
+	@mkdir -p $(dir $@)
 	$(TOOL) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $@
 
 build/lib/indels_%.lib: $(foreach cell,$(CHARACTERISED),build/groups/%/$(cell).lib) python/indels_sim/liberty.py
+	@mkdir -p build/lib
 	$(SIM) merge --corner $* -o $@ $(filter build/groups/%,$^)
 
 $(VERILOG) &: build/lib/indels_$(TYPICAL).lib python/indels_sim/verilog.py

@@ -3,20 +3,14 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, char, corners, liberty, ngspice, soft, study, verilog
+from . import benches, char, corners, liberty, ngspice, outputs, soft, study, verilog
+from .outputs import write_output
 
 CONFIG = Path("signoff/indels.toml")
 
 
-def write_output(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def char_command(arguments):
+    outputs.check_outputs([arguments.output])
     config = corners.load_config(CONFIG)
     corner = config.corner(arguments.corner)
     if char.is_filler(arguments.cell):
@@ -31,6 +25,7 @@ def char_command(arguments):
 
 
 def merge_command(arguments):
+    outputs.check_outputs([arguments.output])
     config = corners.load_config(CONFIG)
     corner = config.corner(arguments.corner)
     write_output(arguments.output, liberty.merge(arguments.groups, corner))
@@ -43,13 +38,14 @@ def verilog_command(arguments):
 
 
 def soft_command(arguments):
+    output = outputs.check_folder(arguments.output)
     config = corners.load_config(CONFIG)
     layout_plan = soft.plan(config)
     text = soft.netlist(layout_plan, CONFIG)
     soft.check_uses_every_cell(text, CONFIG, layout_plan, config.cells)
-    output = Path(arguments.output)
-    write_output(output / f"{soft.TOP}.v", text)
-    write_output(output / "settings.tcl", soft.flow_tcl(layout_plan, config, CONFIG))
+    outputs.make_folder(output)
+    outputs.write_outputs({output / f"{soft.TOP}.v": text,
+                           output / "settings.tcl": soft.flow_tcl(layout_plan, config, CONFIG)})
     print(f"wrote {output / soft.TOP}.v and {output}/settings.tcl")
 
 
@@ -117,7 +113,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (corners.ConfigError, char.CharError, ngspice.NgspiceError, liberty.LibertyError,
-            soft.SoftError, verilog.VerilogError, benches.BenchError) as error:
+            soft.SoftError, verilog.VerilogError, benches.BenchError, outputs.OutputError) as error:
         print(f"indels {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

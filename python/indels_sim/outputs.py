@@ -1,0 +1,148 @@
+import os
+import stat
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class OutputError(Exception):
+    pass
+
+
+def kind_of(mode):
+    for test, kind in ((stat.S_ISDIR, "a directory"), (stat.S_ISCHR, "a character device"),
+                       (stat.S_ISBLK, "a block device"), (stat.S_ISFIFO, "a pipe"), (stat.S_ISSOCK, "a socket")):
+        if test(mode):
+            return kind
+    return "a special file"
+
+
+def given(path):
+    if str(path) == "":
+        raise OutputError("the output is an empty path")
+    return Path(path)
+
+
+def check_parent(path):
+    folder = path.parent
+    if folder.is_dir():
+        return
+    if folder.exists():
+        raise OutputError(f"{path}: {folder} is not a folder")
+    raise OutputError(f"{path}: the folder {folder} does not exist")
+
+
+@dataclass(frozen=True)
+class Target:
+    path: Path  # as given, for messages
+    real: Path  # after links
+    previous: bytes | None  # to restore after a failed move
+
+    @property
+    def partial(self):
+        return self.real.with_name(self.real.name + ".partial")
+
+
+# An output is a missing file in a folder that exists, a regular file, or a link to
+# one, which is written through. Nothing else is touched.
+def resolve(path):
+    path = given(path)
+    try:
+        os.lstat(path)
+    except (FileNotFoundError, NotADirectoryError):
+        check_parent(path)
+        return Target(path, path, None)
+    except OSError as error:
+        raise OutputError(f"{path}: {error.strerror}") from None
+
+    try:
+        status = os.stat(path)
+    except OSError as error:
+        raise OutputError(f"{path}: is a link that leads nowhere: {error.strerror}") from None
+    if not stat.S_ISREG(status.st_mode):
+        raise OutputError(f"{path}: is {kind_of(status.st_mode)}, not a regular file")
+    real = Path(os.path.realpath(path))
+    try:
+        previous = real.read_bytes()
+    except OSError as error:
+        raise OutputError(f"{path}: cannot read the earlier file: {error.strerror}") from None
+    return Target(path, real, previous)
+
+
+def check_outputs(paths):
+    targets = []
+    for path in paths:
+        target = resolve(path)
+        for earlier in targets:
+            if os.path.realpath(earlier.real) == os.path.realpath(target.real):
+                raise OutputError(f"{target.path}: the same file as the output {earlier.path}")
+        targets.append(target)
+    return targets
+
+
+# Every file is written beside its target first and moved into place only when all
+# are written. A failed move puts back what the moves before it replaced.
+def write_outputs(files):
+    targets = check_outputs(list(files))
+    texts = [files[path] for path in files]
+
+    written = []
+    try:
+        for target, text in zip(targets, texts):
+            written.append(target)
+            with open(target.partial, "w", encoding="utf-8") as output:
+                output.write(text)
+    except OSError as error:
+        for target in written:
+            target.partial.unlink(missing_ok=True)
+        raise OutputError(f"{written[-1].path}: cannot write: {error.strerror}") from None
+
+    for position, target in enumerate(targets):
+        try:
+            os.replace(target.partial, target.real)
+        except OSError as error:
+            for waiting in targets[position:]:
+                waiting.partial.unlink(missing_ok=True)
+            raise OutputError(f"{target.path}: cannot move the finished file into place: {error.strerror}"
+                              + restore(targets[:position])) from None
+
+
+def restore(moved):
+    failures = ""
+    for target in moved:
+        try:
+            if target.previous is None:
+                target.real.unlink()
+            else:
+                target.partial.write_bytes(target.previous)
+                os.replace(target.partial, target.real)
+        except OSError as error:
+            failures += f"; not restored, {target.path}: {error.strerror}"
+    return failures
+
+
+def write_output(path, text):
+    write_outputs({path: text})
+
+
+# A folder output may be missing, and is then made, but the folder that holds it must exist.
+def check_folder(path):
+    path = given(path)
+    if path.is_dir():
+        return path
+    if path.exists() or path.is_symlink():
+        try:
+            mode = os.stat(path).st_mode
+        except OSError as error:
+            raise OutputError(f"{path}: is a link that leads nowhere: {error.strerror}") from None
+        raise OutputError(f"{path}: is {kind_of(mode)}, not a folder")
+    check_parent(path)
+    return path
+
+
+def make_folder(path):
+    path = check_folder(path)
+    try:
+        path.mkdir(exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"{path}: cannot make the folder: {error.strerror}") from None
+    return path
