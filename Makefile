@@ -5,12 +5,14 @@ TOOL := $(TOOL_BUILD)/indels
 SIM := PYTHONPATH=python $(PYTHON) -m indels_sim
 CONFIG := signoff/indels.toml signoff/indels.limits.toml
 
+LISTS := PYTHONPATH=python $(PYTHON) -m indels_sim.lists
+
 # The library's cells and corners are the ones that signoff/indels.toml lists.
-CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/indels.toml', 'rb'))['library']['cells']))")
+CELLS := $(shell $(LISTS) cells)
 ifeq ($(strip $(CELLS)),)
 $(error cannot read the cell list from signoff/indels.toml)
 endif
-CORNERS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim.corners import load_config; print(' '.join(corner.name for corner in load_config('signoff/indels.toml').corners))")
+CORNERS := $(shell $(LISTS) corners)
 ifeq ($(strip $(CORNERS)),)
 $(error cannot read the corners from signoff/indels.toml)
 endif
@@ -18,7 +20,7 @@ TYPICAL := $(firstword $(filter typ_%,$(CORNERS)))
 
 # indels char writes Liberty for the cells it knows, pdly4 with one arc for each
 # trim code.
-CHARACTERISED := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import char; print(' '.join(cell for cell in '$(CELLS)'.split() if cell in char.CELLS or cell in char.FILLERS))")
+CHARACTERISED := $(shell $(LISTS) characterised)
 ifeq ($(strip $(CHARACTERISED)),)
 $(error cannot read the characterised cells from python/indels_sim/char.py)
 endif
@@ -28,7 +30,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/indels_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 GROUPS := $(foreach corner,$(CORNERS),$(CHARACTERISED:%=build/groups/$(corner)/%.lib))
-KIT_CELLS := $(shell PYTHONPATH=python $(PYTHON) -c "from indels_sim import benches; print(' '.join(benches.KIT_CELLS))")
+KIT_CELLS := $(shell $(LISTS) kit_cells)
 ifeq ($(strip $(KIT_CELLS)),)
 $(error cannot read the kit cells of the benches from python/indels_sim/benches.py)
 endif

@@ -45,7 +45,7 @@ def test_unknown_kit_fails(in_corner_cases):
 
 @pytest.mark.parametrize("case, cause", [("bad_process.toml", "process 'xx'"),
                                          ("no_vdd.toml", "no number vdd"),
-                                         ("garbled.toml", "garbled.toml: .*line 2"),
+                                         ("garbled.toml", "garbled.toml, line 2, column 18: Illegal character"),
                                          ("missing.toml", "missing.toml: No such file")])
 def test_bad_configuration_fails(in_corner_cases, case, cause):
     with pytest.raises(corners.ConfigError, match=cause):

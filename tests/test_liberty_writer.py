@@ -1,7 +1,13 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from indels_sim import char, corners, liberty
 
+REPOSITORY = Path(__file__).resolve().parents[1]
 TYPICAL = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = corners.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
 SMALL_GRID = char.Grid("small", slews_ns=(0.01, 0.1, 0.6), loads_pf=(0.0005, 0.0025, 0.008),
@@ -156,6 +162,39 @@ def test_garbled_group_fails(tmp_path, case, cause):
     path.write_text("\n".join(garbled(lines, case)) + "\n")
     with pytest.raises(liberty.LibertyError, match=f"group.lib.*{cause}"):
         liberty.merge([path], TYPICAL)
+
+
+# OpenSTA refused a merged library whose group had lost a ')', which the merge had passed.
+@pytest.mark.parametrize("old, new, cause", [
+    ("pin (A) {", "pin (A {", "expected ',' or '\\)' in pin"),
+    ("timing () {", "timing ( {", "expected a value in timing"),
+    ("cell_rise (small_delay_3x3) {", "cell_rise (small_delay_3x3 {", "expected ',' or '\\)' in cell_rise"),
+    ("related_pin : \"A\";", "related_pin : \"A\"", "expected ';' after the value of related_pin"),
+    ('"1, 1.01, 1.02"', '"1, 1.01, x"', "which is not a number"),
+])
+def test_group_that_does_not_parse_fails_at_its_line(tmp_path, old, new, cause):
+    text = liberty.cell_group(result("dly_hf1", TYPICAL))
+    assert old in text
+    broken = text.replace(old, new, 1)
+    line = broken[:broken.index(new)].count("\n") + 1
+    path = tmp_path / "group.lib"
+    path.write_text(broken)
+    with pytest.raises(liberty.LibertyError, match=f"group.lib, line {line}: .*{cause}"):
+        liberty.merge([path], TYPICAL)
+
+
+def test_merge_command_keeps_the_earlier_library_when_a_group_does_not_parse(tmp_path):
+    path = tmp_path / "group.lib"
+    path.write_text(liberty.cell_group(result("dly_hf1", TYPICAL)).replace("pin (A) {", "pin (A {", 1))
+    output = tmp_path / "indels_typ.lib"
+    output.write_text("earlier\n")
+    run = subprocess.run([sys.executable, "-m", "indels_sim", "merge", "--corner", "typ", "-o", str(output), str(path)],
+                         cwd=REPOSITORY, env=dict(os.environ, PYTHONPATH=str(REPOSITORY / "python")),
+                         capture_output=True, text=True)
+    assert run.returncode == 1, run.stderr
+    assert run.stderr.count("\n") == 1 and "group.lib, line " in run.stderr, run.stderr
+    assert output.read_text() == "earlier\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["group.lib", "indels_typ.lib"]
 
 
 def test_missing_group_fails(tmp_path):

@@ -211,7 +211,20 @@ def read_group(path):
     cells = [block for block in blocks if block[0] == "cell"]
     if len(cells) != 1 or cells[0][1] != mark.group(1):
         raise LibertyError(f"{path}: must hold exactly the cell {mark.group(1)}")
+    check_group_syntax(path, text)
     return mark.group(1), mark.group(2), blocks
+
+
+# The merge copies each block's lines as they are, so every group must parse as
+# Liberty on its own, as the library that the merge writes will.
+def check_group_syntax(path, text):
+    top = Group("", (), 1)
+    Parser(path, text).statements(top)
+    if top.attributes:
+        raise LibertyError(f"{path}, line {top.attributes[0].line}: {top.attributes[0].name} stands outside a group")
+    library = Library(path, top, {group.names[0]: group for group in top.groups
+                                  if group.kind.endswith("_template") and len(group.names) == 1})
+    every_table(library, top)
 
 
 def library_header(corner):
