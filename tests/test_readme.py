@@ -56,9 +56,32 @@ def test_tool_commands_run_as_written(tmp_path):
     for command in commands:
         run = subprocess.run(shlex.split(command), cwd=tmp_path, capture_output=True, text=True)
         assert run.returncode == 0, f"'{command}' failed: {run.stderr}"
-        for word in shlex.split(command):
-            if word.startswith("build/") and word != "build/tool/indels":
-                assert (tmp_path / word).is_file(), f"'{command}' did not write {word}"
+        for output in example_outputs(command):
+            assert (tmp_path / output).is_file(), f"'{command}' did not write {output}"
+
+
+def example_outputs(command: str) -> list[str]:
+    words = shlex.split(command)
+    outputs = [words[i + 1] for i, word in enumerate(words[:-1]) if word in ("-o", "--dump")]
+    if words[1:2] == ["cell"]:
+        outputs += [str(Path(output).with_suffix(".lef")) for output in outputs if output.endswith(".gds")]
+    return outputs
+
+
+def make_targets() -> set[str]:
+    run = subprocess.run(["make", "-pq", "all"], cwd=REPOSITORY, capture_output=True, text=True)
+    targets = set(re.findall(r"^(build/[^\s:%]+):", run.stdout, re.MULTILINE))
+    assert "build/dly_hf2.gds" in targets and "build/template.tcl" in targets, run.stderr
+    return targets
+
+
+# An example that wrote over build/dly_hf2.gds made the next make extract and
+# characterise dly_hf2 again.
+def test_examples_write_none_of_the_views_that_make_keeps():
+    targets = make_targets()
+    outputs = [output for command in tool_commands() for output in example_outputs(command)]
+    assert "build/try/dly_hf2.lef" in outputs
+    assert [output for output in outputs if output in targets] == []
 
 
 def test_every_option_is_in_the_readme():
@@ -84,3 +107,37 @@ def test_setup_installs_the_pinned_requirements():
     assert "pip install --quiet -r requirements.txt" in setup
     for line in (REPOSITORY / "requirements.txt").read_text().splitlines():
         assert re.fullmatch(r"[A-Za-z0-9_.-]+==[0-9][0-9.]*", line), f"requirements.txt: {line} is not pinned"
+
+
+# CELL DELAYS AGAINST THE PLAN
+
+def nominal_delays(cell: str) -> dict:
+    from indels_sim import char, liberty
+
+    library = liberty.read_liberty(REPOSITORY / "lib" / "indels_typ_1p20V_25C.lib")
+    groups = [group for group in library.top.children("cell") if group.names == (cell,)]
+    assert len(groups) == 1, f"the typical library has no cell {cell}"
+    delays = {}
+    for pin in groups[0].children("pin"):
+        for timing in pin.children("timing"):
+            when = library.simple(timing, "when", required=False) or ""
+            for edge in ("rise", "fall"):
+                values = liberty.table(library, timing.children(f"cell_{edge}")[0])
+                row = values.index_1.index(char.NOMINAL_SLEW_NS)
+                column = values.index_2.index(char.NOMINAL_LOAD_PF)
+                delays[(when, edge)] = values.rows[row][column] * 1000
+    return delays
+
+
+def test_cell_delays_in_the_readme_are_the_typical_library_at_the_nominal_point():
+    rows = re.findall(r"^\| (\w+) \| (delay|S0 step) \| [^|]+ \| ([\d.]+) ps \| ([\d.]+) ps \|$",
+                      section("Cells"), re.MULTILINE)
+    assert [row[0] for row in rows] == ["dly_hf1", "dly_hf2", "pdly4"], rows
+    for cell, figure, rise, fall in rows:
+        delays = nominal_delays(cell)
+        for edge, stated in (("rise", rise), ("fall", fall)):
+            if figure == "delay":
+                expected = delays[("", edge)]
+            else:
+                expected = delays[("S0 & !S1", edge)] - delays[("!S0 & !S1", edge)]
+            assert abs(float(stated) - expected) < 0.051, f"{cell} {figure} {edge}: {stated} ps, library {expected:.2f}"

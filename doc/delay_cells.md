@@ -4,10 +4,12 @@
 
 dly_hf1 and dly_hf2 delay A to X by two inverting stages. Stage 1 is a minimum inverter, so the cell loads its driver with little more than two 0.30 µm gates. Stage 2 is a long-L inverter that sets the delay and drives the output.
 
-| cell | stage 2 NMOS | stage 2 PMOS | delay target at typ, 2 fF |
+| cell | stage 2 NMOS | stage 2 PMOS | plan's delay target at typ |
 |---|---|---|---|
 | dly_hf1 | 0.30/0.55 µm | 0.60/0.55 µm | 0.18 ns |
 | dly_hf2 | two 0.30/0.50 µm in series | two 0.75/0.50 µm in series | 0.35 ns |
+
+The README's Cells section sets each target beside the delay that the typical library gives at the nominal point. Both cells come out longer than their targets.
 
 The output stage is sized for tgff6's D input and no more. Its current sets the peak drawn from VDDQ, which the quiet-supply row compares with the kit's delay chains. The price is a slow output edge and a delay that grows quickly with load, so a hold-fix cell belongs next to the flop it feeds.
 
