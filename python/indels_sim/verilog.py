@@ -1,6 +1,7 @@
 import os
 import re
 from dataclasses import dataclass
+from decimal import ROUND_HALF_EVEN, Decimal
 from pathlib import Path
 
 from .char import NOMINAL_LOAD_PF, NOMINAL_SLEW_NS
@@ -138,9 +139,11 @@ def translate(text, fail):
 
 # CELL MODULES
 
-def delay_text(value):
-    text = f"{value:.3f}"
-    return "0.000" if text == "-0.000" else text
+# Yosys reads a fractional delay as a string and warns, so a model counts whole picoseconds.
+# Rounding the float's exact value half to even gives the picosecond that "%.3f" of its
+# nanoseconds gives.
+def picoseconds(value):
+    return int(Decimal(value).quantize(Decimal("0.001"), rounding=ROUND_HALF_EVEN).scaleb(3))
 
 
 def nominal_value(library, cell, arc, group):
@@ -267,7 +270,7 @@ def arcs(library, cell, pin, inputs):
                 groups = timing.children(kind)
                 if len(groups) != 1:
                     refuse(library, timing.line, f"cell {cell}, {arc}: expected one {kind} table, found {len(groups)}")
-                delays.append(delay_text(nominal_value(library, cell, arc, groups[0])))
+                delays.append(picoseconds(nominal_value(library, cell, arc, groups[0])))
             paths.append((related, when, *delays))
 
     for related, found in conditions.items():
@@ -313,7 +316,7 @@ def cell_module(library, group):
 
     # MODULE TEXT
     library_name = library.top.names[0] if library.top.names else "(unnamed)"
-    lines = [HEADER.format(library=library_name), "`timescale 1ns/1ps", ""]
+    lines = [HEADER.format(library=library_name), "`timescale 1ps/1ps", ""]
     lines.append(f"module {cell} ({', '.join(ports)});")
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {name};" for name, _ in outputs]

@@ -101,7 +101,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 | input slew, ns | 0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.6 |
 | load, pF | 0.0005, 0.001, 0.0015, 0.0025, 0.004, 0.006, 0.008 |
 
-Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog specify delays are the table entries there, rounded to 1 ps.
+Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog models keep time in units of 1 ps, and their specify delays are the table entries there rounded to whole picoseconds, which Yosys reads without a warning.
 
 The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit 261bfea in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
