@@ -86,7 +86,8 @@ lib: $(LIBERTY) $(VERILOG)
 
 # ROUTED BLOCK
 # The block's netlist chains the library's logic cells, and OpenROAD inserts the
-# fillers, so the block grows with the cell list of signoff/indels.toml.
+# fillers, so the block grows with the cell list of signoff/indels.toml. The flow
+# times it with the typical Liberty.
 soft: $(SOFT).gds
 
 build/template.tcl: $(TOOL)
@@ -95,8 +96,8 @@ build/template.tcl: $(TOOL)
 $(SOFT).v build/soft/settings.tcl &: $(CELLS:%=build/%.lef) python/indels_sim/soft.py $(CONFIG)
 	$(SIM) soft -o build/soft
 
-$(SOFT).odb $(SOFT).def &: $(SOFT).v build/soft/settings.tcl build/template.tcl build/indels_site.lef \
-		flow/soft/soft.tcl flow/soft/procs.tcl
+$(SOFT).odb $(SOFT).def $(SOFT).spef &: $(SOFT).v build/soft/settings.tcl build/template.tcl build/indels_site.lef \
+		build/lib/indels_$(TYPICAL).lib flow/soft/soft.tcl flow/soft/procs.tcl
 	JOBS=$(JOBS) openroad -exit -no_init flow/soft/soft.tcl > build/soft/flow.log 2>&1 || \
 		{ tail -n 20 build/soft/flow.log; echo "flow/soft failed, see build/soft/flow.log"; exit 1; }
 	@cat build/soft/report.txt

@@ -2,7 +2,9 @@ import importlib.util
 import os
 import re
 import shutil
+import stat
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as klayout_db
@@ -14,6 +16,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "soft"
 CONFIG = REPOSITORY / "signoff" / "indels.toml"
 TOOL = REPOSITORY / "build" / "tool" / "indels"
+BLOCK = REPOSITORY / "build" / "soft"
 
 
 def library_config():
@@ -141,6 +144,79 @@ def test_settings_name_every_lef_and_the_inserted_cells():
             "build/fill_s.lef}") in text
     assert "set soft_fill_cells {fill_s}" in text
     assert "set soft_tap_cells {}" in text
+    assert "set soft_liberty build/lib/indels_typ_1p20V_25C.lib" in text
+
+
+# OUTPUT FOLDER
+
+def run_soft(output):
+    library_config()
+    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY / "python"))
+    return subprocess.run([sys.executable, "-m", "indels_sim", "soft", "-o", str(output)], cwd=REPOSITORY,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def tree(folder):
+    entries = {}
+    for path in sorted(folder.rglob("*")):
+        mode = path.lstat().st_mode
+        if stat.S_ISLNK(mode):
+            entries[path] = ("link", os.readlink(path))
+        elif stat.S_ISREG(mode):
+            entries[path] = ("file", path.read_bytes())
+        else:
+            entries[path] = (stat.S_IFMT(mode), None)
+    return entries
+
+
+def regular_file(tmp_path):
+    (tmp_path / "soft").write_text("earlier\n")
+    return tmp_path / "soft"
+
+
+def link_to_a_file(tmp_path):
+    (tmp_path / "earlier.txt").write_text("earlier\n")
+    (tmp_path / "soft").symlink_to(tmp_path / "earlier.txt")
+    return tmp_path / "soft"
+
+
+def fifo(tmp_path):
+    os.mkfifo(tmp_path / "soft")
+    return tmp_path / "soft"
+
+
+def missing_parent(tmp_path):
+    return tmp_path / "absent" / "soft"
+
+
+@pytest.mark.parametrize("make_output, cause", [
+    (regular_file, "is a regular file, not a folder"),
+    (link_to_a_file, "is a regular file, not a folder"),
+    (fifo, "is a pipe, not a folder"),
+    (missing_parent, "absent does not exist"),
+])
+def test_an_output_folder_that_cannot_be_one_fails_and_writes_nothing(tmp_path, make_output, cause):
+    output = make_output(tmp_path)
+    before = tree(tmp_path)
+
+    run = run_soft(output)
+
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout == ""
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1 and str(output) in lines[0] and lines[0].endswith(cause), run.stderr
+    assert "Traceback" not in run.stderr
+    assert tree(tmp_path) == before
+
+
+def test_a_missing_output_folder_in_a_folder_that_exists_is_made(tmp_path):
+    output = tmp_path / "soft"
+
+    run = run_soft(output)
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert sorted(path.name for path in output.iterdir()) == ["indels_soft.v", "settings.tcl"]
+    assert "set soft_liberty build/lib/indels_typ_1p20V_25C.lib" in (output / "settings.tcl").read_text()
 
 
 # PINS ON TRACKS
@@ -264,3 +340,143 @@ def test_block_gds_from_a_garbled_def_fails(tmp_path):
     with pytest.raises(module.Def2GdsError, match=r"garbled\.def: "):
         module.build(str(garbled), str(tmp_path / "out.gds"), one_cell_config(tmp_path, REPOSITORY / "lef"))
     assert not (tmp_path / "out.gds").exists()
+
+
+# TIMING OF THE BLOCK
+
+def timing_check(netlist, top, spef=""):
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        pytest.fail("openroad is not on PATH")
+    environment = dict(os.environ, NETLIST=str(netlist), TOP=top, SPEF=str(spef))
+    run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(CASES / "timing_check.tcl")],
+                         cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "timing check done" in run.stdout, run.stdout
+    annotation = run.stdout[run.stdout.index("annotation: "):run.stdout.index("worst path: ")]
+    worst = run.stdout.split("worst path: ")[1].split()[:3]
+    return annotation, (float(worst[0]), worst[1], worst[2])
+
+
+def test_a_spef_that_annotates_every_net_times_the_path():
+    annotation, worst = timing_check(CASES / "hold_fix_pair.v", "hold_fix_pair", CASES / "hold_fix_pair.spef")
+    bare_annotation, bare = timing_check(CASES / "hold_fix_pair.v", "hold_fix_pair")
+
+    assert annotation.strip() == "annotation: complete"
+    assert worst[1:] == ("in", "out") and bare[1:] == ("in", "out")
+    assert worst[0] > bare[0] > 0
+    assert "Found 3 unannotated drivers." in bare_annotation
+
+
+def test_a_spef_without_one_net_fails_the_annotation_check(tmp_path):
+    text = (CASES / "hold_fix_pair.spef").read_text()
+    start = text.index("*D_NET n1 ")
+    spef = tmp_path / "without_n1.spef"
+    spef.write_text(text[:start] + text[text.index("*END", start) + len("*END"):])
+
+    annotation, _ = timing_check(CASES / "hold_fix_pair.v", "hold_fix_pair", spef)
+
+    assert "the SPEF leaves nets without parasitics" in annotation
+    assert "Found 1 unannotated drivers.\n chain_1/X" in annotation
+
+
+@pytest.mark.parametrize("top, start, end", [("longer_path_first", "a", "x"), ("longer_path_second", "b", "y")])
+def test_the_worst_path_is_the_longer_of_two_in_either_order(top, start, end):
+    _, worst = timing_check(CASES / f"{top}.v", top)
+
+    assert worst[1:] == (start, end)
+
+
+# LOG AND REPORT OF THE FLOW
+
+def test_the_flow_log_warns_of_nothing_but_the_kits_cut_layers():
+    soft.check_log(BLOCK / "flow.log")
+
+
+def test_the_finished_log_case_passes():
+    assert soft.log_faults(CASES / "finished.log") == []
+
+
+def test_a_log_with_a_cell_without_liberty_fails():
+    with pytest.raises(soft.SoftError) as error:
+        soft.check_log(CASES / "ord_2011.log")
+
+    fault = "line 9: [WARNING ORD-2011] LEF master dly_hf1 has no liberty cell."
+    assert str(error.value) == f"{CASES / 'ord_2011.log'}, {fault}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("layer Via4", "layer Metal2", r"line \d+: \[WARNING DRT-0349\] .* Skipping for layer Metal2$"),
+    ("layer Cont", "layer Contact", "Skipping for layer Contact$"),
+    ("[INFO DRT-0180] Post processing.", "[ERROR DRT-0001] Post processing.", r"\[ERROR DRT-0001\]"),
+    ("flow/soft finished\n", "Error: soft.tcl, 120 the detailed router left 2 violations\n", "soft.tcl, 120"),
+    ("flow/soft finished\n", "", "the flow did not finish"),
+])
+def test_a_log_past_the_kits_warnings_or_unfinished_fails(tmp_path, old, new, message):
+    text = (CASES / "finished.log").read_text()
+    assert old in text
+    log = tmp_path / "flow.log"
+    log.write_text(text.replace(old, new, 1))
+
+    with pytest.raises(soft.SoftError, match=message):
+        soft.check_log(log)
+
+
+def test_a_missing_or_garbled_log_fails(tmp_path):
+    with pytest.raises(soft.SoftError, match="no flow log"):
+        soft.check_log(tmp_path / "flow.log")
+    (tmp_path / "garbled.log").write_bytes(b"\xff\xfe[INFO ORD-0030]\n")
+    with pytest.raises(soft.SoftError, match="cannot read the flow log"):
+        soft.check_log(tmp_path / "garbled.log")
+    (tmp_path / "empty.log").write_text("")
+    with pytest.raises(soft.SoftError, match="the flow did not finish"):
+        soft.check_log(tmp_path / "empty.log")
+
+
+def test_the_report_gives_the_worst_path_from_in_to_out():
+    delay, start, end = soft.worst_path(BLOCK / "report.txt")
+
+    assert delay > 0
+    assert (start, end) == ("in", "out")
+
+
+def test_a_report_without_the_worst_path_fails():
+    with pytest.raises(soft.SoftError, match=r"no_worst_path\.txt: no worst_path_ns line"):
+        soft.worst_path(CASES / "no_worst_path.txt")
+
+
+def report_with(tmp_path, *lines):
+    report = tmp_path / "report.txt"
+    report.write_text("rows 10\n" + "".join(line + "\n" for line in lines))
+    return report
+
+
+def test_a_worst_path_just_above_zero_is_read(tmp_path):
+    assert soft.worst_path(report_with(tmp_path, "worst_path_ns 0.001 from in to out")) == (0.001, "in", "out")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("worst_path_ns 0.000 from in to out", "0.000 ns is not above zero"),
+    ("worst_path_ns -6.783 from in to out", "not above zero"),
+    ("worst_path_ns nan from in to out", "not above zero"),
+    ("worst_path_ns inf from in to out", "not above zero"),
+    ("worst_path_ns 6,783 from in to out", "6,783 is not a number"),
+    ("worst_path_ns 6.783 from in", "line 2: 'worst_path_ns 6.783 from in' is not"),
+    ("worst_path_ns 6.783 in out", "is not 'worst_path_ns DELAY from START to END'"),
+])
+def test_a_worst_path_line_that_is_not_a_delay_fails(tmp_path, line, message):
+    with pytest.raises(soft.SoftError, match=message):
+        soft.worst_path(report_with(tmp_path, line))
+
+
+@pytest.mark.parametrize("first, second", [("6.783", "5.1"), ("5.1", "6.783")])
+def test_two_worst_path_lines_fail_in_either_order(tmp_path, first, second):
+    report = report_with(tmp_path, f"worst_path_ns {first} from in to out", f"worst_path_ns {second} from in to out")
+
+    with pytest.raises(soft.SoftError, match="line 3: a second worst_path_ns line"):
+        soft.worst_path(report)
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(soft.SoftError, match="no report"):
+        soft.worst_path(tmp_path / "report.txt")

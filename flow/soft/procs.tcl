@@ -70,3 +70,45 @@ proc check_pins_on_tracks {} {
     error "[llength $faults] signal pins lie off the Metal2 tracks:\n  [join $faults "\n  "]"
   }
 }
+
+# Only OpenSTA's exact words for a complete annotation pass, so a change in its
+# wording stops the flow rather than passing unread.
+proc check_parasitics_annotated {} {
+  sta::redirect_string_begin
+  set failed [catch {report_parasitic_annotation -report_unannotated} message]
+  set text [sta::redirect_string_end]
+  if {$failed} {
+    error $message
+  }
+  if {$text ne "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"} {
+    error "the SPEF leaves nets without parasitics:\n$text"
+  }
+}
+
+# Returns the delay, start and end of the block's longest path, which no
+# constraint bounds.
+proc worst_path {} {
+  set ends [find_timing_paths -unconstrained -path_delay max]
+  if {[llength $ends] == 0} {
+    error "OpenSTA finds no path in the block"
+  }
+  set end [lindex $ends 0]
+  set arrival [get_property [lindex [get_property $end points] end] arrival]
+  if {![string is double -strict $arrival]} {
+    error "the worst path's arrival is '$arrival', not a number"
+  }
+  return [list $arrival [get_full_name [get_property $end startpoint]] [get_full_name [get_property $end endpoint]]]
+}
+
+# Every view is written beside its place first and moved there only when all are
+# written, so that a failed run leaves the earlier ones.
+proc move_into_place {args} {
+  foreach path $args {
+    if {[file exists $path] && [file type $path] ni {file link}} {
+      error "$path is a [file type $path], not a file"
+    }
+  }
+  foreach path $args {
+    file rename -force $path.partial $path
+  }
+}

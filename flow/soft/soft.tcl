@@ -8,16 +8,28 @@ set margin_sites 16  ;# room for the power ring and the pins beside the core
 set margin_rows 2
 set ring_width 0.8
 set ring_spacing 0.6
+set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set rcx_rules $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules  ;# nominal, as the kit's LibreLane set-up names it
+set flow_end "flow/soft finished"  ;# the last line of a finished log
 
 set_thread_count [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 1}]
 
 # LIBRARY AND NETLIST
-read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $tech_lef
 foreach lef $soft_lefs {
   read_lef $lef
 }
+if {![file isfile $soft_liberty]} {
+  error "no Liberty file $soft_liberty; build it with 'make lib'"
+}
+read_liberty $soft_liberty
 read_verilog $out/$soft_top.v
 link_design $soft_top
+foreach cell $soft_cells {
+  if {[llength [get_lib_cells -quiet $cell]] == 0} {
+    error "$soft_liberty has no cell $cell"
+  }
+}
 
 if {[llength $soft_tap_cells] > 0 || [llength $soft_endcap_cells] > 0} {
   error "the flow inserts no tap or endcap cells yet: $soft_tap_cells $soft_endcap_cells"
@@ -97,13 +109,30 @@ if {$violations != 0} {
   error "the detailed router left $violations violations, listed in $out/route_drc.rpt"
 }
 
-# VIEWS AND REPORT
-write_db $out/$soft_top.odb
-write_def $out/$soft_top.def
-report_wire_length -net * -detailed_route -file $out/wire_length.csv
+# VIEWS
+write_db $out/$soft_top.odb.partial
+write_def $out/$soft_top.def.partial
+report_wire_length -net * -detailed_route -file $out/wire_length.csv.partial
 
+# PARASITICS AND TIMING
+# OpenRCX orders the routes' wires anew, so the views above are written before it.
+# OpenSTA takes its extraction only through a SPEF, which the flow writes and reads
+# back.
+if {![file isfile $rcx_rules]} {
+  error "no OpenRCX rules $rcx_rules in the kit"
+}
+define_process_corner -ext_model_index 0 nominal
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $out/$soft_top.spef.partial
+read_spef $out/$soft_top.spef.partial
+check_parasitics_annotated
+set_cmd_units -time ns
+report_checks -unconstrained -path_delay max -fields {slew cap} -digits 3
+lassign [worst_path] worst_ns worst_start worst_end
+
+# REPORT
 set wire_length 0.0
-set file [open $out/wire_length.csv]
+set file [open $out/wire_length.csv.partial]
 gets $file
 while {[gets $file line] >= 0} {
   set wire_length [expr {$wire_length + [lindex $line 2]}]
@@ -113,7 +142,7 @@ set counts [dict create]
 foreach inst [$block getInsts] {
   dict incr counts [[$inst getMaster] getName]
 }
-set report [open $out/report.txt w]
+set report [open $out/report.txt.partial w]
 puts $report "die_um [microns $die_width] [microns $die_height]"
 puts $report "core_um [microns $core_width] [microns $core_height]"
 puts $report "rows $rows"
@@ -121,4 +150,9 @@ puts $report "signal_wire_um [format %.2f $wire_length]"
 foreach cell $soft_cells {
   puts $report "instances $cell [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]"
 }
+puts $report "worst_path_ns [format %.3f $worst_ns] from $worst_start to $worst_end"
+puts $report "parasitics OpenRCX on the detailed routes with the kit's nominal rules"
 close $report
+
+move_into_place $out/$soft_top.odb $out/$soft_top.def $out/$soft_top.spef $out/wire_length.csv $out/report.txt
+puts $flow_end

@@ -186,16 +186,34 @@ with `--step PS` for another largest time step.
 
 ## Routed block
 
-`flow/soft` is an OpenROAD Tcl script that places and routes the library's row cells in a block of their own. It proves that they abut, take power and route on IndelsSite rows, and it is signoff's `routed` check of `signoff/indels.toml`. `make soft` builds it into `build/soft/`.
+`flow/soft` is an OpenROAD Tcl script that places, routes and times the library's row cells in a block of their own. It proves that they abut, take power and route on IndelsSite rows, and it is signoff's `routed` check of `signoff/indels.toml`. `make soft` builds it into `build/soft/`, once `make lib` has written the typical Liberty.
 
-- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six each of dly_hf1, dly_hf2 and pdly4. A first input carries the chain and any further input becomes a port, so each pdly4's S0 and S1 are ports of the block. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list.
+- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six each of dly_hf1, dly_hf2 and pdly4. A first input carries the chain and any further input becomes a port, so each pdly4's S0 and S1 are ports of the block. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list. The command also writes the flow's settings, which name every cell's LEF and the typical Liberty `build/lib/indels_typ_1p20V_25C.lib`.
+- **Library.** The flow reads the kit's technology LEF, our LEF and the typical Liberty. It stops when the Liberty is missing or lacks a cell of the list.
 - **Floorplan.** Rows of IndelsSite only, in mirrored pairs, sized for 50% utilisation. The core's corner sits 16 sites and two rows from the die's, which keeps it on the site grid and on the tracks.
 - **Tracks.** `indels template` writes the numbers of `src/tech/template.h` as Tcl, and the flow makes its tracks from them. Vertical tracks lie at x = 0.24 + k·0.48 µm and horizontal ones at y = 0.21 + k·0.42 µm on Metal1 to Metal5.
 - **Power.** pdngen lays VDD and VSS on the Metal1 rails and VDDQ on the reserved Metal3 track of every row, at 3.15 µm above a row's foot or below its head in a mirrored row. All three run out to a ring on Metal4 and Metal5 whose Metal4 sides are the block's pins VDD, VSS and VDDQ.
-- **Placement and routing.** Global and detailed placement, fillers, then routing on Metal2 to Metal5. The flow stops when the detailed router leaves a violation.
-- **Views.** The database, DEF, a wire-length table and `report.txt`, and a GDS that `flow/soft/def2gds.py` builds in KLayout from the DEF and our cells' own GDS. The script refuses a missing LEF and checks that every cell stands where the DEF places it, because KLayout passes over a LEF it can't find.
+- **Placement and routing.** Global and detailed placement, fillers, then routing on Metal2 to Metal5. The flow stops when the detailed router leaves a violation. The global router sees the Liberty's timing, but no path of the block is constrained, so it finds no critical net.
+- **Parasitics and timing.** OpenRCX extracts the detailed routes with the kit's OpenRCX rules for the nominal corner, the file that the kit's LibreLane set-up names for it. The flow writes the extraction as a SPEF and OpenSTA reads it back, with coupling capacitance taken to ground. The flow stops when a net is left without parasitics. OpenSTA then finds the longest path of the block. We set no constraint, so `in` switches in zero time, `out` drives only its own wire, and every pdly4 takes its slowest arc, code 11, because S0 and S1 are free.
+- **Views.** The database, DEF, SPEF, a wire-length table and `report.txt`, and a GDS that `flow/soft/def2gds.py` builds in KLayout from the DEF and our cells' own GDS. The script refuses a missing LEF and checks that every cell stands where the DEF places it, because KLayout passes over a LEF it can't find.
+
+The flow writes the database, DEF and wire-length table before the extraction, because OpenRCX orders the wires of every route anew and a DEF written after it differs from the router's. Each view but the GDS goes to a `.partial` file beside its place, and all move into place at the end, so a run that fails leaves the earlier views as they were.
+
+`report.txt` holds one figure a line.
+
+| line | gives |
+|---|---|
+| `die_um W H` | the die, in µm |
+| `core_um W H` | the core, in µm |
+| `rows N` | rows of IndelsSite |
+| `signal_wire_um L` | signal wire after detailed routing |
+| `instances CELL N` | instances of each cell of the list |
+| `worst_path_ns D from START to END` | delay of the longest path, with its start and end |
+| `parasitics ...` | the parasitics of that path |
 
 After placement the flow checks that every signal pin of every placed cell is a Metal2 shape centred on a Metal2 track, and stops with a list of the pins that aren't. The router gives no such warning. In a trial we moved dly_hf1's pin A by 50 nm in a copy of its LEF that is not committed, and then by 240 nm, to midway between two tracks. Both times the detailed router finished with no violation, the first time reaching the pin on the track that still crosses it and the second time with a Metal2 wire off the track grid. `tests/test_soft.py` places cells with a pin 5 nm off its track in all four orientations, and a pin on Metal3.
+
+The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
 The block of commit 02f9651, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. The run time is that of the soft stage in the CI budget below.
 
@@ -208,7 +226,7 @@ The block of commit 02f9651, built by `make soft` from a clean clone on this pro
 | `make soft` | 3.6 s wall and 4.3 CPU-s on 8 cores, 4.0 s and 4.4 CPU-s on 2 cores |
 | signoff routed | DRC and LVS of the block's GDS clean, 492 devices matched |
 
-The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte.
+The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte. The flow as this section describes it writes the same DEF byte for byte as it did before it read the Liberty, with 8 threads and with 2, and times the block's worst path from `in` to `out` at 6.783 ns.
 
 ## Repository
 
