@@ -1,0 +1,3 @@
+[library]
+cells = ["made_up"
+layout = "layouts/{cell}.gds"

@@ -1,0 +1,3 @@
+[library]
+cells = ["made_up", "nocell"]
+layout = "layouts/{cell}.gds"

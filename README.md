@@ -5,6 +5,7 @@ INDELS (IN-slice DELay Slices) is a library of pitch-matched cells for the IHP S
 ## Cells
 
 Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD and VSS rails on Metal1, signal pins on Metal2 tracks and the quiet supply VDDQ on one reserved Metal3 track. The tool `indels` draws each layout from its schematic in `cells/`.
+`tests/test_cell_boundary.py` holds every shape of every built cell inside the cell's prBoundary rectangle, apart from the wells, the implants, and the rails and tap strips that the frame draws the full width of the cell across its bottom and top edges.
 
 | cell | function | supply | pins | sites | area |
 |---|---|---|---|---|---|
@@ -230,12 +231,16 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 
 ## Faults
 
-The specification's faults each have a `[[fault]]` entry in `signoff/indels.toml`.
+The specification's faults and the two layout faults that only the boundary test catches each have a `[[fault]]` entry in `signoff/indels.toml`.
 
 | patch | plants | build in the copy | expected to fail |
 |---|---|---|---|
 | `hold_fix_short_l.patch` | one 0.50 µm gate of dly_hf2 drawn 10 nm short, the smallest whole number of 5 nm steps above 1% of its length, with the schematic left alone | `make cells` | lvs of dly_hf2 |
 | `pdly4_select_swap.patch` | S0 and S1 of pdly4 trading places in the schematic and in the generator alike, so that the views still match and only the two pin labels move | `make cells` | the spec row `pdly4_step_ratio`, since codes 01 and 10 exchange and the ratio falls to about 0.5 |
+| `dly_hf1_vddq_pad_outside.patch` | the Metal2 pad of dly_hf1's first-stage VDDQ stack drawn out to x = −10 nm, 10 nm past the cell's left side, with its LEF obstruction following it | `make cells` | the own test `tests/test_cell_boundary.py`, which names the pad and its 10 nm |
+| `dly_hf2_gate_outside.patch` | the gate bar of dly_hf2's first stage, on net A, drawn out to x = −10 nm | `make cells` | the own test `tests/test_cell_boundary.py`, which names the bar and its 10 nm |
+
+A random draw of seven faults, each planted with the committed views refreshed so that rebuilt could not be what caught it, left one survivor that passed every check, the VDDQ pad above. Its nearest foreign Metal2 in signoff's abutment array is then 215 nm away against the kit's M2.b of 210 nm, so a crossing of 20 nm would likely break abutment in a row that the arrays don't try. A second draw left the gate bar above. dly_hf2's LEF gives SYMMETRY X Y, and beside a neighbour flipped about the y axis the two bars overlap by 20 by 300 nm and short the two A inputs, which no DRC can see. The boundary test catches both.
 
 signoff applies a fault patch with fuzz, so a patch whose code has moved may still land, somewhere else. `tests/test_fault_patches.py` therefore requires every patch in `tests/faults` to pass `git apply --check` at the very lines its hunks name. A patch that fails it is refreshed against the current tree.
 
