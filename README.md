@@ -271,7 +271,7 @@ The specification's faults and the two layout faults that only the boundary test
 | `dly_hf1_vddq_pad_outside.patch` | the Metal2 pad of dly_hf1's first-stage VDDQ stack drawn out to x = −10 nm, 10 nm past the cell's left side, with its LEF obstruction following it | `make cells` | the own test `tests/test_cell_boundary.py`, which names the pad and its 10 nm |
 | `dly_hf2_gate_outside.patch` | the gate bar of dly_hf2's first stage, on net A, drawn out to x = −10 nm | `make cells` | the own test `tests/test_cell_boundary.py`, which names the bar and its 10 nm |
 
-A random draw of seven faults, each planted with the committed views refreshed so that rebuilt could not be what caught it, left one survivor that passed every check, the VDDQ pad above. Its nearest foreign Metal2 in signoff's abutment array is then 215 nm away against the kit's M2.b of 210 nm, so a crossing of 20 nm would likely break abutment in a row that the arrays don't try. A second draw left the gate bar above. dly_hf2's LEF gives SYMMETRY X Y, and beside a neighbour flipped about the y axis the two bars overlap by 20 by 300 nm and short the two A inputs, which no DRC can see. The boundary test catches both.
+Two random draws of seven faults, each planted with the committed views refreshed so that rebuilt could not be what caught it, left these two survivors, and every check passed on each. The figures that follow are the draws' own, and we have not measured them again. The pad's nearest foreign Metal2 in signoff's abutment array is 215 nm away against the kit's M2.b of 210 nm, so a crossing of 20 nm would likely break abutment in a row that the arrays don't try. dly_hf2's LEF gives SYMMETRY X Y, and beside a neighbour flipped about the y axis the two gate bars overlap by 20 by 300 nm and short the two A inputs, which no DRC can see. The boundary test catches both, and `signoff run signoff/indels.toml --only faults` passed with both entries.
 
 signoff applies a fault patch with fuzz, so a patch whose code has moved may still land, somewhere else. `tests/test_fault_patches.py` therefore requires every patch in `tests/faults` to pass `git apply --check` at the very lines its hunks name. A patch that fails it is refreshed against the current tree.
 
