@@ -20,7 +20,7 @@ python3 -m pip install --quiet -r requirements.txt
 # TOOLS OF THE MACHINE
 # The sign-off, the simulators and the kit come with this kind of machine, not
 # from a registry, so a missing one stops the set-up here.
-for tool in signoff ngspice magic netgen klayout iverilog vvp openroad; do
+for tool in signoff ngspice magic netgen klayout iverilog vvp openroad yosys; do
     if ! command -v "$tool" > /dev/null; then
         echo "setup: $tool is not on PATH" >&2
         exit 1

@@ -41,8 +41,9 @@ The other cells of the plan, the slice, rxcap8 and the block rxfront are not bui
 | Python 3.11 with pytest, klayout and gdstk | characterisation, Liberty and Verilog writers, tests and the writer check |
 | ngspice 45 | `indels char`, the benches, and `signoff` |
 | Icarus Verilog | the Verilog model test, and `signoff` |
-| OpenROAD | the routed block `flow/soft` |
-| Magic, Netgen, KLayout, OpenSTA, Yosys | used by `signoff` |
+| OpenROAD | the routed block `flow/soft`, with OpenRCX and OpenSTA inside it |
+| Yosys | the test that reads every Verilog model with `read_verilog -specify`, and `signoff` |
+| Magic, Netgen, KLayout, OpenSTA | used by `signoff` |
 | git, and chattr from e2fsprogs | the fault-patch test, and the tool test whose output can't be moved into place |
 | the IHP SG13G2 kit under `PDK_ROOT` | layer names (`sg13g2.lyp`), rules, models and the kit's cells for comparison |
 
