@@ -44,7 +44,8 @@ const std::string kHelp =
     "\n"
     "  --dump FILE        also writes the geometry core's text dump of the layout\n"
     "  --corner C         typ, slow, fast or a full corner name of signoff/indels.toml\n"
-    "  --jobs N           ngspice runs at once, by default the cores this process may use\n"
+    "  --jobs N           ngspice runs at once, 1 to 1024, by default the cores this\n"
+    "                     process may use\n"
     "\n"
     "A run that fails writes nothing and leaves earlier outputs as they were.\n";
 
@@ -59,7 +60,10 @@ struct Arguments {
     bool help = false;
 };
 
-bool is_option(const std::string& word) { return word.size() > 1 && word[0] == '-'; }
+// A word such as -1 is a value, so that --jobs -1 is refused for its number.
+bool is_option(const std::string& word) {
+    return word.size() > 1 && word[0] == '-' && (word[1] < '0' || word[1] > '9');
+}
 
 Arguments parse(int argc, char** argv) {
     Arguments result;

@@ -367,15 +367,16 @@ def test_site_output_not_ending_in_lef_fails(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_output_linked_to_a_device_fails(tmp_path):
+def test_output_linked_to_a_pipe_fails(tmp_path):
     output = tmp_path / "out"
     output.mkdir()
-    (output / "OUT.gds").symlink_to("/dev/full")
+    os.mkfifo(tmp_path / "pipe")
+    (output / "OUT.gds").symlink_to(tmp_path / "pipe")
 
     run, _ = run_tool(tmp_path)
     assert run.returncode == 1, run.stderr
-    assert f"{output / 'OUT.gds'}: is a character device, not a regular file" in run.stderr
-    assert os.readlink(output / "OUT.gds") == "/dev/full"
+    assert f"{output / 'OUT.gds'}: is a pipe, not a regular file" in run.stderr
+    assert os.readlink(output / "OUT.gds") == str(tmp_path / "pipe")
     assert sorted(p.name for p in output.iterdir()) == ["OUT.gds"]
 
 
@@ -467,10 +468,22 @@ def test_stray_word_fails(tmp_path, command):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_option_without_value_fails(tmp_path):
-    run = run_raw("cell", "dly_hf1", "-o", "--dump", str(tmp_path / "OUT.dump"))
+@pytest.mark.parametrize("arguments, option", [
+    (["cell", "dly_hf1", "-o", "--dump", "{folder}/OUT.dump"], "-o"),
+    (["char", "dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "--corner", "typ"], "--jobs"),
+    (["char", "dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs"], "--jobs"),
+], ids=["-o before --dump", "--jobs before --corner", "--jobs last"])
+def test_option_without_value_fails(tmp_path, arguments, option):
+    run = run_raw(*(word.format(folder=tmp_path) for word in arguments))
     assert run.returncode == 2, run.stderr
-    assert "option -o needs a value" in run.stderr
+    assert f"option {option} needs a value" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_negative_number_is_a_value_not_an_option(tmp_path):
+    run = run_raw("char", "dly_hf1", "--corner", "typ", "-o", str(tmp_path / "OUT.lib"), "-1")
+    assert run.returncode == 2, run.stderr
+    assert "char does not take '-1'" in run.stderr
     assert list(tmp_path.iterdir()) == []
 
 
@@ -484,6 +497,8 @@ def test_option_without_value_fails(tmp_path):
      "the output '{folder}/OUT.gds' does not end in .lib"),
     (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "0"],
      "--jobs '0' is not a whole number from 1 to 1024"),
+    (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "-1"],
+     "--jobs '-1' is not a whole number from 1 to 1024"),
     (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "1025"],
      "--jobs '1025' is not a whole number from 1 to 1024"),
     (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--jobs", "abc"],
@@ -492,7 +507,7 @@ def test_option_without_value_fails(tmp_path):
      "option --jobs is given twice"),
     (["dly_hf1", "--corner", "typ", "-o", "{folder}/OUT.lib", "--lyp", "{folder}/sg13g2.lyp"],
      "unknown option --lyp"),
-], ids=["no cell", "no corner", "no output", "output not .lib", "jobs 0", "jobs 1025", "jobs abc",
+], ids=["no cell", "no corner", "no output", "output not .lib", "jobs 0", "jobs -1", "jobs 1025", "jobs abc",
         "jobs twice", "unknown option"])
 def test_bad_char_arguments_fail(tmp_path, arguments, message):
     run = run_raw("char", *(word.format(folder=tmp_path) for word in arguments))

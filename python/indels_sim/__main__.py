@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,6 +9,7 @@ from . import benches, char, corners, liberty, ngspice, outputs, soft, study, ve
 from .outputs import write_output
 
 CONFIG = Path("signoff/indels.toml")
+MOST_JOBS = 1024
 
 
 def char_command(arguments):
@@ -33,6 +36,7 @@ def merge_command(arguments):
 
 
 def verilog_command(arguments):
+    outputs.check_folder(arguments.output)
     written = verilog.write_models(arguments.library, arguments.output)
     print(f"wrote {len(written)} models to {arguments.output}")
 
@@ -64,58 +68,95 @@ def bench_command(arguments):
 
 
 def study_command(arguments):
+    folder = outputs.check_folder(arguments.output)
+    if folder.is_dir():
+        outputs.check_outputs([folder / "study.md"])
     config = corners.load_config(CONFIG)
     ngspice.check_version()
-    results = study.run(config, Path(arguments.output), arguments.jobs or char.default_jobs())
-    write_output(Path(arguments.output) / "study.md", study.tables(results, config))
-    print(f"wrote {Path(arguments.output) / 'study.md'}")
+    outputs.make_folder(folder)
+    results = study.run(config, folder, arguments.jobs or char.default_jobs())
+    write_output(folder / "study.md", study.tables(results, config))
+    print(f"wrote {folder / 'study.md'}")
+
+
+# ARGUMENTS
+
+def job_count(text):
+    if not re.fullmatch(r"[0-9]{1,4}", text) or not 1 <= int(text) <= MOST_JOBS:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number from 1 to {MOST_JOBS}")
+    return int(text)
+
+
+def step_ps(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number of ps above 0")
+    return value
+
+
+# An option is spelt out in full, as indels takes it.
+def subcommand(commands, name, text):
+    return commands.add_parser(name, help=text, allow_abbrev=False)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m indels_sim")
+    parser = argparse.ArgumentParser(prog="python3 -m indels_sim", allow_abbrev=False)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("char", help="Liberty cell group of one cell at one corner")
+    command = subcommand(commands, "char", "Liberty cell group of one cell at one corner")
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
     command.add_argument("-o", dest="output", required=True)
-    command.add_argument("--jobs", type=int)
+    command.add_argument("--jobs", type=job_count)
     command.set_defaults(run=char_command)
 
-    command = commands.add_parser("merge", help="one library of cell groups at one corner")
+    command = subcommand(commands, "merge", "one library of cell groups at one corner")
     command.add_argument("groups", nargs="+")
     command.add_argument("--corner", required=True)
     command.add_argument("-o", dest="output", required=True)
     command.set_defaults(run=merge_command)
 
-    command = commands.add_parser("verilog", help="Verilog models with specify delays from the typical Liberty")
+    command = subcommand(commands, "verilog", "Verilog models with specify delays from the typical Liberty")
     command.add_argument("library")
     command.add_argument("-o", dest="output", required=True)
     command.set_defaults(run=verilog_command)
 
-    command = commands.add_parser("soft", help="netlist and settings of the routed block flow/soft")
+    command = subcommand(commands, "soft", "netlist and settings of the routed block flow/soft")
     command.add_argument("-o", dest="output", required=True, help="folder")
     command.set_defaults(run=soft_command)
 
-    command = commands.add_parser("bench", help="one bench at one corner, as signoff runs it or on its own")
+    command = subcommand(commands, "bench", "one bench at one corner, as signoff runs it or on its own")
     command.add_argument("bench")
     command.add_argument("--corner", help="run on our own header and build/extracted, not under signoff")
     command.add_argument("--dir", dest="folder", help="run folder with --corner")
-    command.add_argument("--step", type=float, default=benches.STEP_PS, help="largest time step, ps")
+    command.add_argument("--step", type=step_ps, default=benches.STEP_PS, help="largest time step, ps")
     command.set_defaults(run=bench_command)
+    bench_parser = command
 
-    command = commands.add_parser("study", help="the hold-fix and quiet-supply studies at every corner")
+    command = subcommand(commands, "study", "the hold-fix and quiet-supply studies at every corner")
     command.add_argument("-o", dest="output", required=True, help="folder")
-    command.add_argument("--jobs", type=int)
+    command.add_argument("--jobs", type=job_count)
     command.set_defaults(run=study_command)
 
     arguments = parser.parse_args(argv)
+    if arguments.command == "bench" and arguments.folder and not arguments.corner:
+        bench_parser.error("--dir needs --corner")
     try:
         arguments.run(arguments)
     except (corners.ConfigError, char.CharError, ngspice.NgspiceError, liberty.LibertyError,
             soft.SoftError, verilog.VerilogError, benches.BenchError, outputs.OutputError) as error:
         print(f"indels {arguments.command}: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"indels {arguments.command}: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print(f"indels {arguments.command}: interrupted; no output was written", file=sys.stderr)
+        return 130
     return 0
 
 

@@ -1,11 +1,11 @@
 import os
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
+import stat
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, ngspice
+from . import corners, ngspice, outputs
 
 SLEW_LOW = 0.2  # slew thresholds, share of the swing
 SLEW_HIGH = 0.8
@@ -98,12 +98,36 @@ class FillerResult:
 
 # NETLIST AND VIEWS
 
+# Opens without blocking, so that a pipe is refused rather than waited on.
+def read_text(path, error=CharError):
+    try:
+        descriptor = os.open(path, os.O_RDONLY | os.O_NONBLOCK | os.O_CLOEXEC)
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror}") from None
+    with open(descriptor, "rb") as file:
+        mode = os.fstat(descriptor).st_mode
+        if not stat.S_ISREG(mode):
+            raise error(f"{path}: is {outputs.kind_of(mode)}, not a regular file")
+        try:
+            data = file.read()
+        except OSError as failure:
+            raise error(f"{path}: {failure.strerror}") from None
+
+    position = data.find(b"\0")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as failure:
+        if position < 0 or failure.start < position:
+            position = failure.start
+    if position >= 0:
+        line = data.count(b"\n", 0, position) + 1
+        raise error(f"{path}, line {line}: is not text, byte {position} is 0x{data[position]:02x}")
+    return text
+
+
 # Each statement with the number of its first line, continuations joined.
 def statements(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     joined = []
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+") and joined:
@@ -122,10 +146,7 @@ def subcircuit_line(path, cell):
 
 
 def lef_area(path, cell):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}", text, re.S | re.M)
     size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
     if not size:
@@ -134,6 +155,8 @@ def lef_area(path, cell):
 
 
 def check_fresh(netlist, layout):
+    if netlist.exists() and not netlist.is_file():
+        raise CharError(f"{netlist}: is {outputs.kind_of(netlist.stat().st_mode)}, not a regular file")
     if not netlist.is_file():
         raise CharError(f"{netlist}: no such file; run signoff extract signoff/indels.toml first")
     if layout.is_file() and layout.stat().st_mtime > netlist.stat().st_mtime:
@@ -399,12 +422,6 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-def _run_all(jobs, runs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(ngspice.run, *run) for run in runs]
-        return [future.result() for future in futures]
-
-
 def check_known(cell, config):
     if cell not in config.cells:
         raise CharError(f"{config.path}: {cell} is not one of the library's cells ({', '.join(config.cells)})")
@@ -437,8 +454,11 @@ def characterise(cell, corner, config, jobs, work):
     result = CellResult(cell, kind, corner, lef_area(config.lef_of(cell), cell))
 
     work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
+    try:
+        if work.exists() or work.is_symlink():
+            shutil.rmtree(work)
+    except OSError as error:
+        raise CharError(f"{work}: cannot clear the run folder: {error.strerror or error}") from None
 
     # LEAKAGE
     leakage_runs = []
@@ -447,7 +467,7 @@ def characterise(cell, corner, config, jobs, work):
         label = f"{cell} at {corner.name}, leakage with {levels_text(state)}"
         code = {pin: level for pin, level in state.items() if pin != kind.input_pin}
         folder = work / f"leakage_{state[kind.input_pin]}{code_suffix(code)}"
-        leakage_runs.append((folder, deck, names, label))
+        leakage_runs.append(ngspice.Run(folder, deck, names, label))
 
     # TABLE POINTS
     grid = kind.grid
@@ -458,7 +478,7 @@ def characterise(cell, corner, config, jobs, work):
         slew, load = grid.slews_ns[i], grid.loads_pf[j]
         deck, names, window = point_deck(cell, corner, netlist, ports, kind, slew, load, code)
         label = f"{arc_label(cell, corner, kind, code)} at {slew:g} ns and {load * 1000:g} fF"
-        point_runs.append((work / f"point_{i}_{j}{code_suffix(code)}", deck, names, label))
+        point_runs.append(ngspice.Run(work / f"point_{i}_{j}{code_suffix(code)}", deck, names, label))
         point_windows.append(window)
 
     # SELECTS
@@ -468,9 +488,9 @@ def characterise(cell, corner, config, jobs, work):
         deck, names = select_deck(cell, corner, netlist, ports, kind, select, state)
         label = f"{cell} at {corner.name}, {select} toggling with {levels_text(state)}"
         folder = work / ("_".join([f"select_{select}", *(f"{pin}{level}" for pin, level in state.items())]))
-        select_runs.append((folder, deck, names, label))
+        select_runs.append(ngspice.Run(folder, deck, names, label))
 
-    values = _run_all(jobs, leakage_runs + point_runs + select_runs)
+    values = ngspice.run_all(leakage_runs + point_runs + select_runs, jobs)
     leakage_values = values[:len(leakage_runs)]
     point_values = values[len(leakage_runs):len(leakage_runs) + len(point_runs)]
     select_values = values[len(leakage_runs) + len(point_runs):]
@@ -479,12 +499,12 @@ def characterise(cell, corner, config, jobs, work):
     for state, run, measured in zip(leakage_states(kind), leakage_runs, leakage_values):
         by_source = leakage_power(kind, corner, measured, state)
         supplies_w[when(state)] = sum(by_source[source] for source in supply_sources(kind))
-        result.leakage_pw[when(state)] = positive_leakage(run[3], sum(by_source.values())) * 1e12
+        result.leakage_pw[when(state)] = positive_leakage(run.label, sum(by_source.values())) * 1e12
 
     nominal = []
     tables = {"delay": result.delay_ns, "transition": result.transition_ns, "energy": result.energy_pj}
     for (i, j, code), run, window, measured in zip(points, point_runs, point_windows, point_values):
-        settled(run[3], measured, corner.vdd)
+        settled(run.label, measured, corner.vdd)
         leakage_w = {level: supplies_w[when(full_state(kind, {**code, kind.input_pin: level}))] for level in (0, 1)}
         figures = point_figures(kind, corner, measured, window, grid.loads_pf[j], leakage_w)
         key = (grid.slews_ns[i], grid.loads_pf[j])
@@ -497,7 +517,7 @@ def characterise(cell, corner, config, jobs, work):
 
     select_capacitance = {select: [] for select in kind.selects}
     for (select, state), run, measured in zip(toggles, select_runs, select_values):
-        held(run[3], measured, corner.vdd, state[kind.input_pin])
+        held(run.label, measured, corner.vdd, state[kind.input_pin])
         select_capacitance[select].append(charge_capacitance(measured, corner.vdd))
     for select, measured in select_capacitance.items():
         result.capacitance_pf[select] = greatest_capacitance(measured)

@@ -184,11 +184,7 @@ def filler_group(result):
 
 def read_group(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror}") from None
-    lines = text.splitlines()
+    lines = char.read_text(path, LibertyError).splitlines()
     mark = GROUP_MARK.match(lines[0]) if lines else None
     if not mark:
         raise LibertyError(f"{path}, line 1: not a cell group of indels char")

@@ -9,8 +9,9 @@ class OutputError(Exception):
 
 
 def kind_of(mode):
-    for test, kind in ((stat.S_ISDIR, "a directory"), (stat.S_ISCHR, "a character device"),
-                       (stat.S_ISBLK, "a block device"), (stat.S_ISFIFO, "a pipe"), (stat.S_ISSOCK, "a socket")):
+    for test, kind in ((stat.S_ISREG, "a regular file"), (stat.S_ISDIR, "a directory"),
+                       (stat.S_ISCHR, "a character device"), (stat.S_ISBLK, "a block device"),
+                       (stat.S_ISFIFO, "a pipe"), (stat.S_ISSOCK, "a socket")):
         if test(mode):
             return kind
     return "a special file"
@@ -45,11 +46,14 @@ class Target:
 # An output is a missing file in a folder that exists, a regular file, or a link to
 # one, which is written through. Nothing else is touched.
 def resolve(path):
+    if str(path).endswith(os.sep):
+        raise OutputError(f"{path}: ends in {os.sep}, so it names a folder, not a file")
     path = given(path)
     try:
         os.lstat(path)
     except (FileNotFoundError, NotADirectoryError):
         check_parent(path)
+        check_partial(path, path)
         return Target(path, path, None)
     except OSError as error:
         raise OutputError(f"{path}: {error.strerror}") from None
@@ -61,6 +65,7 @@ def resolve(path):
     if not stat.S_ISREG(status.st_mode):
         raise OutputError(f"{path}: is {kind_of(status.st_mode)}, not a regular file")
     real = Path(os.path.realpath(path))
+    check_partial(path, real)
     try:
         previous = real.read_bytes()
     except OSError as error:
@@ -68,42 +73,82 @@ def resolve(path):
     return Target(path, real, previous)
 
 
+# A partial file left by a killed run is replaced, and one that is a link is not followed.
+def check_partial(path, real):
+    partial = real.with_name(real.name + ".partial")
+    try:
+        mode = os.lstat(partial).st_mode
+    except FileNotFoundError:
+        return
+    except OSError as error:
+        raise OutputError(f"{path}: {partial}: {error.strerror}") from None
+    if stat.S_ISDIR(mode):
+        raise OutputError(f"{path}: {partial}, where the output is written first, is a directory")
+
+
+def same_file(first, second):
+    if os.path.realpath(first.real) == os.path.realpath(second.real):
+        return True
+    return first.previous is not None and second.previous is not None and os.path.samefile(first.real, second.real)
+
+
 def check_outputs(paths):
     targets = []
     for path in paths:
         target = resolve(path)
         for earlier in targets:
-            if os.path.realpath(earlier.real) == os.path.realpath(target.real):
+            if same_file(earlier, target):
                 raise OutputError(f"{target.path}: the same file as the output {earlier.path}")
         targets.append(target)
     return targets
+
+
+def write_partial(target, data):
+    target.partial.unlink(missing_ok=True)
+    descriptor = os.open(target.partial, os.O_WRONLY | os.O_CREAT | os.O_EXCL | os.O_CLOEXEC, 0o666)
+    with open(descriptor, "wb") as output:
+        output.write(data)
 
 
 # Every file is written beside its target first and moved into place only when all
 # are written. A failed move puts back what the moves before it replaced.
 def write_outputs(files):
     targets = check_outputs(list(files))
-    texts = [files[path] for path in files]
+    texts = [files[path].encode("utf-8") for path in files]
 
+    # WRITE
     written = []
     try:
         for target, text in zip(targets, texts):
             written.append(target)
-            with open(target.partial, "w", encoding="utf-8") as output:
-                output.write(text)
-    except OSError as error:
-        for target in written:
-            target.partial.unlink(missing_ok=True)
-        raise OutputError(f"{written[-1].path}: cannot write: {error.strerror}") from None
+            write_partial(target, text)
+    except BaseException as error:
+        remove_partials(written)
+        if isinstance(error, OSError):
+            raise OutputError(f"{written[-1].path}: cannot write: {error.strerror}") from None
+        raise
 
-    for position, target in enumerate(targets):
-        try:
+    # MOVE
+    moved = 0
+    try:
+        for target in targets:
             os.replace(target.partial, target.real)
-        except OSError as error:
-            for waiting in targets[position:]:
-                waiting.partial.unlink(missing_ok=True)
-            raise OutputError(f"{target.path}: cannot move the finished file into place: {error.strerror}"
-                              + restore(targets[:position])) from None
+            moved += 1
+    except BaseException as error:
+        remove_partials(targets[moved:])
+        failures = restore(targets[:moved])
+        if isinstance(error, OSError):
+            raise OutputError(f"{targets[moved].path}: cannot move the finished file into place: "
+                              f"{error.strerror}{failures}") from None
+        raise
+
+
+def remove_partials(targets):
+    for target in targets:
+        try:
+            target.partial.unlink(missing_ok=True)
+        except OSError:
+            pass
 
 
 def restore(moved):
@@ -113,9 +158,10 @@ def restore(moved):
             if target.previous is None:
                 target.real.unlink()
             else:
-                target.partial.write_bytes(target.previous)
+                write_partial(target, target.previous)
                 os.replace(target.partial, target.real)
         except OSError as error:
+            remove_partials([target])
             failures += f"; not restored, {target.path}: {error.strerror}"
     return failures
 

@@ -63,11 +63,13 @@ build/tool/indels --help                               # the usage
 | `--lyp FILE` | cell | the kit's layer properties, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp` by default |
 | `--dump FILE` | cell | also writes the geometry core's text dump of the layout, which the writer check compares with the GDS |
 | `--corner C` | char | typ, slow, fast or a full corner name of `signoff/indels.toml` |
-| `--jobs N` | char | ngspice runs at once, by default the cores this process may use |
+| `--jobs N` | char | ngspice runs at once, a whole number from 1 to 1024, by default the cores this process may use |
 
-A run writes every output to a `.partial` file beside it and moves them all into place only when all are written. A run that fails leaves every earlier output as it was. An output path that exists and is not a regular file is refused, and a link is followed. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2 and other errors with 1.
+Every command of `indels` and of `python3 -m indels_sim` treats the outputs named on its command line the same way. An output file may be missing, a regular file, or a link to a regular file. A link is written through, so it stays and its target takes the new text. Anything else, such as a folder, a pipe or a link that leads nowhere, is refused. The folder that holds an output file must exist, and no command makes it. The commands whose output is a folder, which are soft, verilog and study, make that folder when it is missing, but not the folders above it.
 
-The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's.
+A run writes every output to a `.partial` file beside its target and moves them all into place only when all are written. A run that fails or is interrupted leaves every earlier output as it was. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2, an interrupted run with 130 and other errors with 1.
+
+The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's. Python takes the arguments as strictly as the tool does. `--jobs` is a whole number from 1 to 1024, and an option is spelt out in full.
 
 ## Characterisation
 
@@ -79,7 +81,13 @@ build/tool/indels char dly_hf1 --corner typ -o build/groups/typ_1p20V_25C/dly_hf
 
 and merges each corner's cell groups into `build/lib/indels_CORNER.lib`. Last, it writes `build/verilog/CELL.v` from the typical library, with the specify delays taken from its tables.
 
-`indels char` simulates only the netlist that `signoff extract` wrote, and refuses one that is older than the cell's GDS. It takes the process, voltage and temperature from the locked corner table and the kit's `cornerMOSlv.lib` section of that process. VDD and VDDQ both sit at the corner's voltage. Every ngspice run has its own folder under `build/char/CELL/CORNER`, one thread and seed 1, and as many runs go at once as there are cores. A failed run, a missing or unreadable measurement, or an output that has not settled within 1% of its rail stops the cell. The error names the cell, the corner and the arc or leakage state, and no group is written.
+`indels char` simulates only the netlist that `signoff extract` wrote, and refuses one that is older than the cell's GDS. It takes the process, voltage and temperature from the locked corner table and the kit's `cornerMOSlv.lib` section of that process. VDD and VDDQ both sit at the corner's voltage. Every ngspice run has its own folder under `build/char/CELL/CORNER`, one thread and seed 1, and as many runs go at once as `--jobs` gives.
+
+Before the first simulation, char checks its output and reads the netlist and the LEF. A netlist or LEF that is not a regular file or not UTF-8 text is refused, and the error names the line of the first bad byte. The merge reads the cell groups the same way.
+
+A failed run, a missing or unreadable measurement, or an output that has not settled within 1% of its rail stops the cell. The error names the cell, the corner and the arc or leakage state, and no group is written. When ngspice exits with an error, the message quotes the first line of the run's `run.log` that starts with `Error` or holds `error:`, with its line number. A failed run cancels the runs still queued and kills the running ones that come after it in order. Those before it may still finish, so the error names the first failed run in order, whatever the timing.
+
+Ctrl-C cancels the queued runs and kills the running ones at once. char then writes nothing, prints one line and exits with 130.
 
 | figure | how it is taken |
 |---|---|
