@@ -75,6 +75,7 @@ def test_link_to_a_regular_file_is_written_through(tmp_path):
 
     run = tool(folder, "char", "fill_s", "--corner", "typ", "-o", "out.lib")
     assert run.returncode == 0, run.stderr
+    assert (folder / "out.lib").is_symlink()
     assert os.readlink(folder / "out.lib") == "kept.lib"
     assert (folder / "kept.lib").read_text() == FILLER_GROUP
     assert partials(folder) == []

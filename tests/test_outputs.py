@@ -1,4 +1,5 @@
 import os
+import resource
 from pathlib import Path
 
 import pytest
@@ -283,20 +284,19 @@ def test_restore_that_fails_is_named(tmp_path, monkeypatch):
     assert partials(tmp_path) == []
 
 
-def test_failed_write_leaves_no_partial_file(tmp_path, monkeypatch):
+# A file size limit makes the second write fail for real. Python ignores SIGXFSZ,
+# so the write returns an error instead of ending the process.
+def test_failed_write_leaves_no_partial_file(tmp_path):
     first, second = tmp_path / "first.lib", tmp_path / "second.lib"
     first.write_text(EARLIER)
-    opened = os.open
-
-    def failing(path, flags, mode=0o777):
-        if Path(path).name == "second.lib.partial":
-            raise OSError(28, "No space left on device")
-        return opened(path, flags, mode)
-    monkeypatch.setattr(outputs.os, "open", failing)
-
-    with pytest.raises(OutputError) as caught:
-        write_outputs({first: NEW, second: NEW})
-    assert str(caught.value) == f"{second}: cannot write: No space left on device"
+    limits = resource.getrlimit(resource.RLIMIT_FSIZE)
+    resource.setrlimit(resource.RLIMIT_FSIZE, (1 << 20, limits[1]))
+    try:
+        with pytest.raises(OutputError) as caught:
+            write_outputs({first: NEW, second: "x" * (2 << 20)})
+    finally:
+        resource.setrlimit(resource.RLIMIT_FSIZE, limits)
+    assert str(caught.value) == f"{second}: cannot write: File too large"
     assert first.read_text() == EARLIER
     assert not second.exists()
     assert partials(tmp_path) == []
