@@ -184,7 +184,8 @@ def filler_group(result):
 
 def read_group(path):
     path = Path(path)
-    lines = char.read_text(path, LibertyError).splitlines()
+    text = char.read_text(path, LibertyError)
+    lines = text.splitlines()
     mark = GROUP_MARK.match(lines[0]) if lines else None
     if not mark:
         raise LibertyError(f"{path}, line 1: not a cell group of indels char")
