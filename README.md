@@ -249,7 +249,7 @@ The block of commit 02f9651, built by `make soft` from a clean clone on this pro
 | `make soft` | 3.6 s wall and 4.3 CPU-s on 8 cores, 4.0 s and 4.4 CPU-s on 2 cores |
 | signoff routed | DRC and LVS of the block's GDS clean, 492 devices matched |
 
-The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte. The flow as this section describes it writes the same DEF byte for byte as it did before it read the Liberty, with 8 threads and with 2, and times the block's worst path from `in` to `out` at 6.783 ns.
+The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte. In the clean clone of commit 22228dd in which `.ci/run` passed, `make soft` wrote the same DEF byte for byte as the flow of commit 744bcfc, which read no Liberty, and timed the block's worst path from `in` to `out` at 6.783 ns with every pdly4 at code 11. The same flow with 2 threads in place of 8 wrote the same DEF.
 
 ## Repository
 
@@ -309,4 +309,4 @@ The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make t
 
 pdly4's Liberty by code takes most of the characterisation stage, about 5.5 CPU-minutes a corner for 196 table points, eight leakage states and eight select toggles. The trim benches add about 5 CPU-minutes to the studies, and the trim bench, noise_pdly4, pdly4's arcs and the select-swap fault about 7 to the sign-off stage, against commit 02f9651. The whole of CI is now 45 CPU-minutes on 8 cores. The same runs cost more CPU time with all 8 cores busy than on 2, 1213 against 929 CPU-s for `lib`, which we have not looked into. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ.
 
-The whole `.ci/run` of commit 261bfea on 8 cores, with an empty HOME and the package installs included, took 764.4 s of wall time and 2854.0 s of CPU time, which is 47.6 CPU-minutes.
+The whole `.ci/run` of commit 261bfea on 8 cores, with an empty HOME and the package installs included, took 764.4 s of wall time and 2854.0 s of CPU time, which is 47.6 CPU-minutes. The whole `.ci/run` of commit 22228dd, run the same way, took 420.6 s of wall time and 1649.4 s of CPU time, which is 27.5 CPU-minutes. We have not looked into why it cost so much less.
