@@ -277,6 +277,20 @@ def test_blocked_lef_leaves_no_gds(tmp_path):
     assert sorted(tmp_path.rglob("*.partial")) == []
 
 
+# A killed run can leave OUT.gds.partial behind, and a link there once took the new GDS.
+def test_leftover_partial_link_is_not_followed(tmp_path):
+    victim = tmp_path / "victim.txt"
+    victim.write_text("kept\n")
+    output = tmp_path / "out"
+    output.mkdir()
+    (output / "OUT.gds.partial").symlink_to(victim)
+
+    run, output = run_tool(tmp_path)
+    assert_success(run, output)
+    assert victim.read_text() == "kept\n"
+    assert (output / "OUT.gds").read_bytes()[:4] == b"\x00\x06\x00\x02"
+
+
 # EARLIER OUTPUTS
 
 EARLIER = ("OUT.gds", "OUT.lef", "OUT.dump")

@@ -71,8 +71,13 @@ Target resolve(const std::string& path) {
     return target;
 }
 
+// Removes a partial file that a killed run left, so that a link there is never followed.
 void write_partial(const Target& target, const std::string& bytes) {
-    int descriptor = ::open(target.partial.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0666);
+    if (::unlink(target.partial.c_str()) != 0 && errno != ENOENT) {
+        throw FileError(target.path + ": cannot remove the leftover " + target.partial + ": " +
+                        system_reason(errno));
+    }
+    int descriptor = ::open(target.partial.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_NOFOLLOW | O_CLOEXEC, 0666);
     if (descriptor < 0) {
         throw FileError(target.path + ": cannot open for writing: " + system_reason(errno));
     }
