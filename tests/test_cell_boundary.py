@@ -1,12 +1,12 @@
 import os
 import re
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db
 import pytest
 
+from indels_sim import corners
 from indels_sim.gds_check import GdsCheckError, read_dump, read_klayout
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -143,26 +143,20 @@ def shapes_outside(path: Path, cell: str, names: dict[str, tuple[int, int]]) -> 
             reach = reaches(box, boundary)
             if reach:
                 name = layer_names.get(layer, "unnamed")
-                corners = " ".join(f"{x},{y}" for x, y in points)
-                problems.append(f"{cell}: {name} ({layer[0]}/{layer[1]}) {corners} reaches {reach}")
+                outline = " ".join(f"{x},{y}" for x, y in points)
+                problems.append(f"{cell}: {name} ({layer[0]}/{layer[1]}) {outline} reaches {reach}")
     return problems
 
 
 # LIBRARY
 
+# The library's cells and layouts, read as make reads them.
 def library_layouts(config: Path, root: Path) -> list[tuple[str, Path]]:
     try:
-        library = tomllib.loads(config.read_text(encoding="utf-8")).get("library", {})
-    except OSError as error:
-        raise BoundaryError(f"{config}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BoundaryError(f"{config}: {error}") from None
-    cells, layout = library.get("cells"), library.get("layout")
-    if not cells or not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-        raise BoundaryError(f"{config}: [library] cells is not a list of cell names")
-    if not isinstance(layout, str) or "{cell}" not in layout:
-        raise BoundaryError(f"{config}: [library] layout is not a path with {{cell}}")
-    return [(cell, root / layout.replace("{cell}", cell)) for cell in cells]
+        library = corners.load_config(config)
+    except corners.ConfigError as error:
+        raise BoundaryError(str(error)) from None
+    return [(cell, root / library.layout_of(cell)) for cell in library.cells]
 
 
 def check_library(config: Path, root: Path, names) -> list[str]:
@@ -173,7 +167,8 @@ def check_library(config: Path, root: Path, names) -> list[str]:
     return [problem for cell, path in layouts for problem in shapes_outside(path, cell, names)]
 
 
-def test_every_cell_of_the_library_keeps_its_shapes_inside_its_boundary():
+def test_every_cell_of_the_library_keeps_its_shapes_inside_its_boundary(monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
     problems = check_library(CONFIG, REPOSITORY, read_layer_names(kit_lyp()))
     assert not problems, "shapes outside the cell boundary:\n" + "\n".join(problems)
 
@@ -294,15 +289,17 @@ def test_a_gds_of_another_cell_fails(tmp_path, names):
         shapes_outside(path, "made_up", names)
 
 
-def test_a_cell_list_naming_a_missing_gds_fails(tmp_path, names):
+def test_a_cell_list_naming_a_missing_gds_fails(tmp_path, names, monkeypatch):
+    monkeypatch.chdir(CASES)
     write_case(tmp_path / "layouts", "frame.dump")
 
     with pytest.raises(BoundaryError, match=r"no layout at .*layouts/nocell\.gds \(nocell\)$"):
         check_library(CASES / "missing_layout.toml", tmp_path, names)
 
 
-def test_a_garbled_configuration_fails(tmp_path, names):
-    with pytest.raises(BoundaryError, match=r"garbled\.toml: Unclosed array \(at line 3"):
+def test_a_garbled_configuration_fails(tmp_path, names, monkeypatch):
+    monkeypatch.chdir(CASES)
+    with pytest.raises(BoundaryError, match=r"garbled\.toml, line 5, column \d+: Unclosed array"):
         check_library(CASES / "garbled.toml", tmp_path, names)
 
 

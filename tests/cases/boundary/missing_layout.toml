@@ -1,3 +1,6 @@
+include = "limits.toml"
+
 [library]
 cells = ["made_up", "nocell"]
 layout = "layouts/{cell}.gds"
+lef = ["layouts/{cell}.lef"]
