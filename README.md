@@ -238,7 +238,7 @@ After placement the flow checks that every signal pin of every placed cell is a 
 
 The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
-The block of commit 02f9651, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. The run time is that of the soft stage in the CI budget below.
+The block of commit 02f9651, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
 
 | figure | value |
 |---|---|
@@ -246,7 +246,6 @@ The block of commit 02f9651, built by `make soft` from a clean clone on this pro
 | core | 47.52 µm by 50.40 µm, 10 rows of 99 sites |
 | instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 498 fill_s |
 | signal wire after detailed routing | 585.06 µm |
-| `make soft` | 3.6 s wall and 4.3 CPU-s on 8 cores, 4.0 s and 4.4 CPU-s on 2 cores |
 | signoff routed | DRC and LVS of the block's GDS clean, 492 devices matched |
 
 The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte. In the clean clone of commit 22228dd in which `.ci/run` passed, `make soft` wrote the same DEF byte for byte as the flow of commit 744bcfc, which read no Liberty, and timed the block's worst path from `in` to `out` at 6.783 ns with every pdly4 at code 11. The same flow with 2 threads in place of 8 wrote the same DEF.
