@@ -15,5 +15,7 @@ module pdly4 (A, S0, S1, X);
     if (S0 && !S1) (A => X) = (298, 312);
     if (!S0 && S1) (A => X) = (369, 386);
     if (S0 && S1) (A => X) = (440, 469);
+    // greatest delays, for a select at x or z
+    (A => X) = (440, 469);
   endspecify
 endmodule

@@ -307,11 +307,13 @@ def edited_trim(tmp_path: Path, *replacements) -> Path:
 def test_one_conditional_path_a_code():
     lines = models(TRIM)["trim"].splitlines()
     start = lines.index("  specify")
-    assert lines[start + 1:start + 7] == ["    // input slew 0.1 ns, load 0.0025 pF",
+    assert lines[start + 1:start + 9] == ["    // input slew 0.1 ns, load 0.0025 pF",
                                           "    if (!S0 && !S1) (A => X) = (190, 200);",
                                           "    if (S0 && !S1) (A => X) = (260, 270);",
                                           "    if (!S0 && S1) (A => X) = (330, 340);",
                                           "    if (S0 && S1) (A => X) = (400, 430);",
+                                          "    // greatest delays, for a select at x or z",
+                                          "    (A => X) = (400, 430);",
                                           "  endspecify"]
     assert "  assign X = A;" in lines and "  input S1;" in lines
 

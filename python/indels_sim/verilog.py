@@ -218,8 +218,8 @@ def states_text(levels):
     return " ".join(f"{name}={level}" for name, level in levels.items())
 
 
-# A simulator takes the shortest delay of the paths whose conditions hold, and no
-# delay where none holds, so exactly one condition of an arc must hold in each state.
+# Icarus takes the shortest delay of the paths whose conditions hold, so exactly one
+# condition of an arc must hold in each state of its inputs.
 def check_conditions(library, cell, arc, found):
     names = sorted({name for _, when in found for name in names_in(when.tree)})
     states = [dict(zip(names, ((number >> bit) & 1 for bit in range(len(names)))))
@@ -279,6 +279,19 @@ def arcs(library, cell, pin, inputs):
     return paths
 
 
+# Icarus takes a condition at x or z as false and passes an edge with no delay where no
+# path holds. Add an unconditional path with the greatest delays of the arc, which holds
+# in every state and never undercuts a conditional path. Yosys refuses ifnone.
+def unknown_condition_paths(output, found):
+    lines = []
+    for related in dict.fromkeys(related for related, when, _, _ in found if when):
+        delays = [(rise, fall) for other, _, rise, fall in found if other == related]
+        rise, fall = (max(edge) for edge in zip(*delays))
+        lines += ["    // greatest delays, for a select at x or z",
+                  f"    ({related} => {output}) = ({rise}, {fall});"]
+    return lines
+
+
 def port_name(library, cell, pin):
     if len(pin.names) != 1 or not VERILOG_NAME.match(pin.names[0]):
         refuse(library, pin.line, f"cell {cell}: {pin.label} is not one plain Verilog name")
@@ -310,9 +323,11 @@ def cell_module(library, group):
     for name, pin in outputs:
         tree = input_expression(library, cell, name, pin, "function", inputs)
         assignments.append(f"  assign {name} = {verilog_expression(tree)};")
-        for related, when, rise, fall in arcs(library, cell, pin, inputs):
+        found = arcs(library, cell, pin, inputs)
+        for related, when, rise, fall in found:
             guard = f"if ({verilog_expression(when.tree, logical=True)}) " if when else ""
             paths.append(f"    {guard}({related} => {name}) = ({rise}, {fall});")
+        paths += unknown_condition_paths(name, found)
 
     # MODULE TEXT
     library_name = library.top.names[0] if library.top.names else "(unnamed)"

@@ -113,7 +113,7 @@ Ctrl-C cancels the queued runs and kills the running ones at once. char then wri
 | leakage | DC power of every source, the inputs' included, in each state of A and, for pdly4, of S0 and S1 |
 | internal energy | charge from VDD and VDDQ over the edge, times the voltage, less the supplies' leakage, and less the load's C·V² when the output rises |
 
-pdly4's arcs carry a `when` for each code, `!S0 & !S1` to `S0 & S1`, each with its own delay, transition and energy tables, and its leakage has a `when` for each of its eight states. Its Verilog model has one conditional specify path for each code.
+pdly4's arcs carry a `when` for each code, `!S0 & !S1` to `S0 & S1`, each with its own delay, transition and energy tables, and its leakage has a `when` for each of its eight states. Its Verilog model has one conditional specify path for each code, and one unconditional path with the greatest rise and the greatest fall delay of the four, which are code 11's. Icarus takes a condition at x or z as false and, where no path holds, passes the edge with no delay. With S0 or S1 at x or z only the unconditional path holds, so X follows A after code 11's delay. Where the code is known, Icarus takes the shorter of the code's path and the unconditional one, which is the code's own. An `ifnone` path would say the same, but Yosys refuses it.
 
 Every transient of `indels char` runs with ngspice's trtol at 0.15 and steps of at most 200 ps. With the default trtol and steps of at most 10 ps, ngspice crossed a 26 ps edge in a few steps, and pdly4's fastest transition at fast came out 9% above signoff's own run of that arc. The hold-fix cells' transitions moved with the change too, dly_hf1's fastest fall transition at fast from 23.6 to 21.5 ps, where a run with 0.5 ps steps gives 21.2 ps.
 
