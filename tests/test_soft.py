@@ -113,6 +113,112 @@ def test_an_instance_split_over_lines_fails():
         soft.instantiated(text, "split")
 
 
+# CONNECTIONS OF THE NETLIST
+
+def committed_macros():
+    cells = ("dly_hf1", "dly_hf2", "pdly4")
+    return {cell: soft.read_macro(REPOSITORY / "lef" / f"{cell}.lef", cell) for cell in cells}
+
+
+def check_case(path, **ends):
+    return soft.check_connections(Path(path).read_text(), path, committed_macros(), **ends)
+
+
+def test_the_full_size_netlist_joins_every_cell_from_in_to_out():
+    config = library_config()
+    layout_plan = soft.plan(config)
+    text = soft.netlist(layout_plan, "signoff/indels.toml")
+
+    block = soft.check_connections(text, "generated", {macro.name: macro for macro in layout_plan.logic})
+
+    assert len(block.instances) == soft.COPIES * len(layout_plan.logic)
+    nets = {net for instance in block.instances for net in instance.pins.values()}
+    assert "" not in nets
+    assert len(nets) == len(block.inputs) + len(block.instances)
+
+
+def test_a_connected_netlist_with_a_fan_out_passes():
+    block = check_case(CASES / "connected.v")
+
+    assert [instance.name for instance in block.instances] == ["first", "second", "trim"]
+    assert block.instances[2].pins == {"A": "n2", "S0": "n1", "S1": "sel", "X": "out"}
+
+
+@pytest.mark.parametrize("case, faults", [
+    ("undriven_input.v", ["line 9: trim/S1 is driven by nothing"]),
+    ("driven_twice.v", ["line 8: net n1 has 2 drivers, first/X, second/X"]),
+    ("off_path.v", ["line 8: spur lies on no path from in to out"]),
+    ("off_path_from_sel.v", ["line 8: select lies on no path from in to out"]),
+    ("dangling_output.v", ["line 4: output port tap is driven by nothing"]),
+    ("garbled.v", ["line 8: cannot read the connection '.A(n1) .X(n2)'"]),
+])
+def test_a_netlist_case_with_a_fault_fails_naming_file_and_line(case, faults):
+    with pytest.raises(soft.SoftError) as error:
+        check_case(CASES / case)
+
+    assert str(error.value).splitlines() == [f"{CASES / case}, {fault}" for fault in faults]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (", .S1(sel)", "", r"line 9: trim/S1 is driven by nothing$"),
+    (".A(n1), .X(n2)", ".A(n1), .X()", r"line 9: trim/A is driven by nothing on net n2$"),
+    (".X(n2)", ".X(sel)", r"line 8: net sel has 2 drivers, input port sel, second/X$"),
+    (".X(out)", ".X(n2)", r"line 9: net n2 has 2 drivers, second/X, trim/X$"),
+    ("dly_hf2 second", "sg13g2_inv_1 second", "line 8: no LEF of the block gives the pins of sg13g2_inv_1$"),
+    (".S1(sel)", ".S2(sel)", "line 9: pdly4 has no input or output signal pin S2$"),
+    (".S1(sel)", ".S1(sel), .VDD(sel)", "line 9: pdly4 has no input or output signal pin VDD$"),
+    (".S1(sel)", ".S1(sel), .S1(sel)", "line 9: trim connects S1 a second time$"),
+    (".S1(sel)", ".S1(stray)", "line 9: net stray of trim/S1 is not declared$"),
+    ("dly_hf2 second", "dly_hf2 first", "line 8: a second instance named first$"),
+    ("(.A(in), .X(n1))", "(in, n1)", "line 7: cannot read the connection 'in'$"),
+    ("  wire n1, n2;", "  wire n1, n2;\n  assign out = n2;", "line 6: cannot read 'assign out = n2;'$"),
+    ("  wire n1, n2;", "  wire n1, n2", "line 5: cannot read 'wire n1, n2'$"),
+    ("wire n1, n2;", "wire n1, n2, sel;", "line 5: sel is declared a second time$"),
+    ("input in, sel;", "input in;", "line 2: port sel is declared neither input nor output$"),
+    ("wire n1, n2;", "wire n1, n2;\n  input extra;", "line 6: extra is not a port of connected$"),
+    ("(in, sel, out)", "(in, sel, sel, out)", "line 2: port sel is listed twice$"),
+    ("  wire n1, n2;", "  wire n1, n2;\nmodule other (a);", "line 6: a second module$"),
+    ("module connected", "wire early;\nmodule connected", "line 2: 'wire early;' comes before the module$"),
+    ("endmodule\n", "endmodule\n  wire late;\n", "line 11: 'wire late;' follows endmodule$"),
+    ("endmodule\n", "", "connected.v: module connected has no endmodule$"),
+])
+def test_a_netlist_that_cannot_be_checked_or_has_a_fault_fails(tmp_path, old, new, message):
+    text = (CASES / "connected.v").read_text()
+    assert old in text
+    netlist = tmp_path / "connected.v"
+    netlist.write_text(text.replace(old, new, 1))
+
+    with pytest.raises(soft.SoftError, match="(?m)" + message):
+        check_case(netlist)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no module"),
+    ("// no module\n", "no module"),
+    ("module connected (in, out);\n  input in;\n", "module connected has no endmodule"),
+])
+def test_an_empty_or_truncated_netlist_fails(text, message):
+    with pytest.raises(soft.SoftError, match=f"^truncated: {message}$"):
+        soft.check_connections(text, "truncated", committed_macros())
+
+
+@pytest.mark.parametrize("ends, message", [
+    ({"start": "begin"}, "line 2: connected has no input port begin$"),
+    ({"end": "sel"}, "line 2: connected has no output port sel$"),
+])
+def test_a_netlist_without_the_ports_of_the_path_fails(ends, message):
+    with pytest.raises(soft.SoftError, match=message):
+        check_case(CASES / "connected.v", **ends)
+
+
+def test_a_cell_whose_input_and_output_share_a_name_gives_no_netlist():
+    looped = soft.Macro("looped", Path("looped.lef"), "CORE", [("A", "INPUT", "SIGNAL"), ("A", "OUTPUT", "SIGNAL")])
+
+    message = r"^the generated indels_soft\.v, line 6: chain_1 connects A a second time$"
+    with pytest.raises(soft.SoftError, match=message):
+        soft.netlist(soft.Plan([looped], {}), "case.toml", copies=1)
+
+
 # LEF OF THE CELLS
 
 def test_each_cell_gets_its_role_from_its_lef_class():

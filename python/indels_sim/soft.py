@@ -11,6 +11,10 @@ COPIES = 6  # instances of each logic cell in the chain
 INSERTED = {"CORE SPACER": "fill", "CORE WELLTAP": "tap", "ENDCAP PRE": "endcap", "ENDCAP POST": "endcap"}
 INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "endmodule", "assign"}
+MODULE = re.compile(r"^\s*module\s+(\w+)\s*\(\s*(\w+(?:\s*,\s*\w+)*)\s*\)\s*;\s*$")
+DECLARATION = re.compile(r"^\s*(input|output|wire)\s+(\w+(?:\s*,\s*\w+)*)\s*;\s*$")
+CONNECTIONS = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*;\s*$")
+CONNECTION = re.compile(r"\s*\.(\w+)\(\s*(\w*)\s*\)\s*")
 
 # The kit's technology LEF gives LEF58_ENCLOSURE rules that the detailed router
 # passes over, one warning for each on its via and contact layers.
@@ -41,6 +45,25 @@ class Macro:
 class Plan:
     logic: list  # Macro, in the configuration's order
     inserted: dict  # role -> cell names
+
+
+@dataclass
+class Instance:
+    cell: str
+    name: str
+    line: int
+    pins: dict  # pin -> net, '' where the pin is left open
+
+
+@dataclass
+class Block:
+    name: str
+    line: int
+    ports: list  # in the header's order
+    inputs: dict = field(default_factory=dict)  # name -> line of its declaration
+    outputs: dict = field(default_factory=dict)
+    wires: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
 
 
 # LEF
@@ -146,7 +169,9 @@ def netlist(layout_plan, source, copies=COPIES):
     if wires:
         lines.append("  wire " + ", ".join(wires) + ";")
     lines += [""] + instances + ["endmodule"]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    check_connections(text, f"the generated {TOP}.v", {macro.name: macro for macro in layout_plan.logic})
+    return text
 
 
 def instantiated(text, source):
@@ -171,6 +196,145 @@ def check_uses_every_cell(text, source, layout_plan, config_cells):
     unknown = sorted(used - set(config_cells))
     if unknown:
         raise SoftError(f"{source}: {', '.join(unknown)} is not a cell of the library")
+
+
+# CONNECTIONS
+
+def read_block(text, source):
+    """The one module of a netlist that has one statement a line and named connections only."""
+    block, ended = None, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        statement = line.strip()
+        if not statement or statement.startswith("//"):
+            continue
+        where = f"{source}, line {number}"
+        if ended:
+            raise SoftError(f"{where}: '{statement}' follows endmodule")
+
+        module = MODULE.match(line)
+        if module:
+            if block is not None:
+                raise SoftError(f"{where}: a second module")
+            block = Block(module.group(1), number, re.split(r"\s*,\s*", module.group(2)))
+            continue
+        if block is None:
+            raise SoftError(f"{where}: '{statement}' comes before the module")
+        if statement == "endmodule":
+            ended = True
+            continue
+
+        declaration = DECLARATION.match(line)
+        if declaration:
+            for name in re.split(r"\s*,\s*", declaration.group(2)):
+                if name in block.inputs or name in block.outputs or name in block.wires:
+                    raise SoftError(f"{where}: {name} is declared a second time")
+                getattr(block, declaration.group(1) + "s")[name] = number
+            continue
+
+        instance = CONNECTIONS.match(line)
+        if instance and instance.group(1) not in KEYWORDS:
+            pins = {}
+            for connection in instance.group(3).split(","):
+                pin = CONNECTION.fullmatch(connection)
+                if not pin:
+                    raise SoftError(f"{where}: cannot read the connection '{connection.strip()}'")
+                if pin.group(1) in pins:
+                    raise SoftError(f"{where}: {instance.group(2)} connects {pin.group(1)} a second time")
+                pins[pin.group(1)] = pin.group(2)
+            block.instances.append(Instance(instance.group(1), instance.group(2), number, pins))
+            continue
+        raise SoftError(f"{where}: cannot read '{statement}'")
+
+    if block is None:
+        raise SoftError(f"{source}: no module")
+    if not ended:
+        raise SoftError(f"{source}: module {block.name} has no endmodule")
+    header = f"{source}, line {block.line}"
+    for port in block.ports:
+        if block.ports.count(port) > 1:
+            raise SoftError(f"{header}: port {port} is listed twice")
+        if port not in block.inputs and port not in block.outputs:
+            raise SoftError(f"{header}: port {port} is declared neither input nor output")
+    for name, number in {**block.inputs, **block.outputs}.items():
+        if name not in block.ports:
+            raise SoftError(f"{source}, line {number}: {name} is not a port of {block.name}")
+    return block
+
+
+def check_connections(text, source, macros, start="in", end="out"):
+    """Every cell input and output port has one driver, and every cell lies on a path
+    from the port start to the port end. The pin directions come from macros, by cell."""
+    block = read_block(text, source)
+    if start not in block.inputs:
+        raise SoftError(f"{source}, line {block.line}: {block.name} has no input port {start}")
+    if end not in block.outputs:
+        raise SoftError(f"{source}, line {block.line}: {block.name} has no output port {end}")
+
+    # Pins of each instance
+    declared = {**block.inputs, **block.outputs, **block.wires}
+    drivers = {port: [(f"input port {port}", number)] for port, number in block.inputs.items()}
+    inputs, outputs, names = {}, {}, set()
+    for instance in block.instances:
+        where = f"{source}, line {instance.line}"
+        if instance.name in names:
+            raise SoftError(f"{where}: a second instance named {instance.name}")
+        names.add(instance.name)
+        macro = macros.get(instance.cell)
+        if macro is None:
+            raise SoftError(f"{where}: no LEF of the block gives the pins of {instance.cell}")
+        inputs[instance.name] = macro.signals("INPUT")
+        outputs[instance.name] = macro.signals("OUTPUT")
+        for pin, net in instance.pins.items():
+            if pin not in inputs[instance.name] + outputs[instance.name]:
+                raise SoftError(f"{where}: {instance.cell} has no input or output signal pin {pin}")
+            if net and net not in declared:
+                raise SoftError(f"{where}: net {net} of {instance.name}/{pin} is not declared")
+        for pin in outputs[instance.name]:
+            if instance.pins.get(pin):
+                drivers.setdefault(instance.pins[pin], []).append((f"{instance.name}/{pin}", instance.line))
+
+    # Drivers
+    faults = []
+    for instance in block.instances:
+        for pin in inputs[instance.name]:
+            net = instance.pins.get(pin, "")
+            if not net:
+                faults.append((instance.line, f"{instance.name}/{pin} is driven by nothing"))
+            elif net not in drivers:
+                faults.append((instance.line, f"{instance.name}/{pin} is driven by nothing on net {net}"))
+    for net, sources in drivers.items():
+        if len(sources) > 1:
+            faults.append((sources[1][1], f"net {net} has {len(sources)} drivers, "
+                                          f"{', '.join(name for name, _ in sources)}"))
+    for port, number in block.outputs.items():
+        if port not in drivers:
+            faults.append((number, f"output port {port} is driven by nothing"))
+
+    # Path from start to end
+    def walk(first, ahead):
+        nets, reached = {first}, set()
+        grown = True
+        while grown:
+            grown = False
+            for instance in block.instances:
+                near = inputs[instance.name] if ahead else outputs[instance.name]
+                far = outputs[instance.name] if ahead else inputs[instance.name]
+                if instance.name in reached or not any(instance.pins.get(pin) in nets for pin in near):
+                    continue
+                reached.add(instance.name)
+                nets.update(instance.pins[pin] for pin in far if instance.pins.get(pin))
+                grown = True
+        return reached
+
+    on_path = walk(start, True) & walk(end, False)
+    for instance in block.instances:
+        if instance.name not in on_path:
+            faults.append((instance.line, f"{instance.name} lies on no path from {start} to {end}"))
+
+    if faults:
+        faults.sort(key=lambda fault: fault[0])
+        raise SoftError("\n".join(f"{source}, line {number}: {fault}" for number, fault in faults))
+    return block
 
 
 # FLOW SETTINGS
