@@ -271,7 +271,7 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 
 ## Faults
 
-The specification's faults and the two layout faults that only the boundary test catches each have a `[[fault]]` entry in `signoff/indels.toml`.
+The specification's faults, the two layout faults that only the boundary test catches and the routed block's dropped net each have a `[[fault]]` entry in `signoff/indels.toml`.
 
 | patch | plants | build in the copy | expected to fail |
 |---|---|---|---|
@@ -279,8 +279,17 @@ The specification's faults and the two layout faults that only the boundary test
 | `pdly4_select_swap.patch` | S0 and S1 of pdly4 trading places in the schematic and in the generator alike, so that the views still match and only the two pin labels move | `make cells` | the spec row `pdly4_step_ratio`, since codes 01 and 10 exchange and the ratio falls to about 0.5 |
 | `dly_hf1_vddq_pad_outside.patch` | the Metal2 pad of dly_hf1's first-stage VDDQ stack drawn out to x = −10 nm, 10 nm past the cell's left side, with its LEF obstruction following it | `make cells` | the own test `tests/test_cell_boundary.py`, which names the pad and its 10 nm |
 | `dly_hf2_gate_outside.patch` | the gate bar of dly_hf2's first stage, on net A, drawn out to x = −10 nm | `make cells` | the own test `tests/test_cell_boundary.py`, which names the bar and its 10 nm |
+| `soft_dropped_net.patch` | net n6 left out of the routed block's netlist by its generator, so that chain_6's X and chain_7's A are open and chain_7 to chain_18 are cut off from `in` | none | the own test `tests/test_soft.py`, which names chain_7's open input A |
 
 Two random draws of seven faults, each planted with the committed views refreshed so that rebuilt could not be what caught it, left these two survivors, and every check passed on each. The figures that follow are the draws' own, and we have not measured them again. The pad's nearest foreign Metal2 in signoff's abutment array is 215 nm away against the kit's M2.b of 210 nm, so a crossing of 20 nm would likely break abutment in a row that the arrays don't try. dly_hf2's LEF gives SYMMETRY X Y, and beside a neighbour flipped about the y axis the two gate bars overlap by 20 by 300 nm and short the two A inputs, which no DRC can see. The boundary test catches both, and `signoff run signoff/indels.toml --only faults` passed with both entries.
+
+Another random draw of seven faults, with seed 1369845515, left one survivor in the routed block. Its generator dropped net n6, so chain_7's A floated and chain_7 to chain_18 were cut off from `in`. By the draw's account OpenROAD gave no warning, and routed passed because it compares the block's GDS with the same database. The generator now checks its netlist before it returns it.
+
+- Every cell input has exactly one driver, a cell output or an input port of the block.
+- No net has two drivers, and every output port of the block has one.
+- Every cell lies on a path from `in` to `out`.
+
+The pin directions come from the LEFs that the chain is built from. `python3 -m indels_sim soft` refuses a netlist that fails and gives the line and cause of each fault. It also refuses a line it cannot read, such as a positional connection or an `assign`. `tests/test_soft.py` checks the netlist of the whole configuration, 18 cells on 31 signal nets, and a small netlist in `tests/cases/soft` for each kind of fault. `soft_dropped_net.patch` drops the same net in the generator. On commit 40d64a4, `signoff run signoff/indels.toml --only faults` caught all five entries in 323 s. It caught `soft_dropped_net` by the message `indels_soft.v, line 13: chain_7/A is driven by nothing` and `dly_hf2_gate_outside` by the bar's corners and its 10 nm.
 
 signoff applies a fault patch with fuzz, so a patch whose code has moved may still land, somewhere else. `tests/test_fault_patches.py` therefore requires every patch in `tests/faults` to pass `git apply --check` at the very lines its hunks name. A patch that fails it is refreshed against the current tree.
 
