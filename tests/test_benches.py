@@ -136,9 +136,13 @@ def fixed_run(values, names):
     return {name: values[name] for name in names}
 
 
+def setup_in(folder, cells=(), netlist=None):
+    return benches.Setup("typ_1p20V_25C", VDD, "* header", {cell: netlist for cell in cells}, folder)
+
+
 # Cell peak 40 µA. The chains around it peak at 150 and 120 µA, so the
 # reference is 120 µA and the cut is 100 × (1 − 40/120).
-def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(monkeypatch, tmp_path):
+def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(tmp_path):
     edge = {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0}
     values = {**noise_values("cell", {"rise": 165.0, "fall": 175.0}, {"rise": 40.0, "fall": 30.0}),
               **noise_values("k1", {"rise": 125.0, "fall": 135.0}, {"rise": 150.0, "fall": 100.0}),
@@ -146,11 +150,10 @@ def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(monkeypatch,
     for number, name in enumerate(("k3", "k11", "k12", "k13", "k22", "k23", "k33")):
         values.update(noise_values(name, {"rise": 300.0 + 50 * number, "fall": 320.0 + 50 * number},
                                    {"rise": 140.0, "fall": 110.0}))
-    monkeypatch.setattr(benches, "fo4", lambda setup, step_ps=benches.STEP_PS: dict(edge))
-    monkeypatch.setattr(benches, "run_deck", lambda setup, name, params, names: fixed_run(values, names))
-    setup = benches.Setup("typ_1p20V_25C", VDD, "", tmp_path / "cells.spice", tmp_path)
+    plan = benches.bench_plan("noise_dly_hf1", None)
 
-    report = benches.run_bench(setup, "noise_dly_hf1", None)
+    results = benches.bench_results(plan, setup_in(tmp_path), edge, fixed_run(values, plan.names))
+    report = benches.report("noise_dly_hf1", results)
 
     lines = dict(line.split(" = ") for line in report.splitlines() if " = " in line)
     assert "lower chain k1: sg13g2_dlygate4sd1_1" in report
@@ -200,10 +203,11 @@ def environment(tmp_path):
 
 
 def test_a_full_signoff_environment_gives_the_setup(environment):
-    setup = benches.signoff_setup(environment)
+    setup = benches.signoff_setup(environment, ["pdly4", "sg13g2_inv_1"])
 
     assert (setup.corner, setup.vdd) == ("typ_1p20V_25C", 1.2)
     assert setup.header == ".temp 25\n.param vdd=1.2\n"
+    assert setup.includes(["pdly4", "sg13g2_inv_1"]) == [Path(environment["SIGNOFF_NETLIST"])]
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
@@ -212,21 +216,21 @@ def test_a_missing_signoff_variable_is_named(environment, name):
     del environment[name]
 
     with pytest.raises(benches.BenchError, match=rf"\b{name}\b"):
-        benches.signoff_setup(environment)
+        benches.signoff_setup(environment, ["pdly4"])
 
 
 def test_a_garbled_signoff_vdd_is_named(environment):
     environment["SIGNOFF_VDD"] = "1.2V"
 
     with pytest.raises(benches.BenchError, match=r"SIGNOFF_VDD\b.*'1\.2V'"):
-        benches.signoff_setup(environment)
+        benches.signoff_setup(environment, ["pdly4"])
 
 
 def test_a_missing_signoff_header_is_named(environment, tmp_path):
     environment["SIGNOFF_HEADER"] = str(tmp_path / "absent.sp")
 
     with pytest.raises(benches.BenchError, match=r"absent\.sp: No such file"):
-        benches.signoff_setup(environment)
+        benches.signoff_setup(environment, ["pdly4"])
 
 
 # NGSPICE OUTPUT
@@ -295,12 +299,11 @@ def test_a_zero_slew_fails():
 
 # RUNNER PARAMETERS
 
-def deck_sent(monkeypatch, tmp_path, bench, params):
-    decks = []
-    monkeypatch.setattr(ngspice, "run", lambda folder, deck, names, label: decks.append(deck) or {})
-    setup = benches.Setup("typ_1p20V_25C", VDD, "* header", tmp_path / "cells.spice", tmp_path)
-    benches.run_deck(setup, bench, params, [])
-    return decks[0]
+def deck_sent(tmp_path, bench, params):
+    path, body = benches.deck_body(bench)
+    setup = setup_in(tmp_path, benches.bench_cells(bench), tmp_path / "cells.spice")
+    run, _ = benches.bench_run(setup, benches.Plan(bench, path, body, ()), params, "case")
+    return run.deck
 
 
 # ngspice keeps the last .param of a name, so a default in the deck body would
@@ -308,10 +311,10 @@ def deck_sent(monkeypatch, tmp_path, bench, params):
 @pytest.mark.parametrize("bench", [
     "fo4", "hold_fix", "trim", "noise_dly_hf1", "noise_dly_hf2", "noise_pdly4",
 ])
-def test_the_runner_has_the_last_word_on_its_parameters(monkeypatch, tmp_path, bench):
+def test_the_runner_has_the_last_word_on_its_parameters(tmp_path, bench):
     params = {"step": "0.2p"} if bench == "fo4" else benches.edge_params({"ramp_rise_ps": 103.0,
                                                                           "ramp_fall_ps": 88.0}, 0.2)
-    deck = deck_sent(monkeypatch, tmp_path, bench, params)
+    deck = deck_sent(tmp_path, bench, params)
 
     for name, value in params.items():
         settings = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", deck, re.M | re.I)
@@ -338,3 +341,115 @@ def test_a_deck_without_its_droop_fails(monkeypatch):
 
     with pytest.raises(benches.BenchError, match=r"fall_first.sp: no .param droop=NUMBERm"):
         benches.deck_param(path, body, "droop", "m")
+
+
+# INCLUDED FILES
+
+def copied_benches(tmp_path, monkeypatch, load):
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    for name in ("trim.sp", "kit_chains.sp"):
+        (copy / name).write_bytes((REPOSITORY / "benches" / name).read_bytes())
+    (copy / "hold_fix_load.sp").write_text(load)
+    monkeypatch.setattr(benches, "BENCHES", copy)
+    return copy
+
+
+def test_an_include_of_an_included_file_is_taken_from_beside_it(tmp_path, monkeypatch):
+    copy = copied_benches(tmp_path, monkeypatch, "* HOLD-FIX LOAD\n.include kit_chains.sp\n")
+
+    _, body = benches.deck_body("trim")
+
+    assert f".include {(copy / 'hold_fix_load.sp').resolve()}" in body.split("\n")
+
+
+def test_a_missing_include_of_an_included_file_names_its_line(tmp_path, monkeypatch):
+    copy = copied_benches(tmp_path, monkeypatch, "* HOLD-FIX LOAD\n.inc absent.sp\n")
+
+    with pytest.raises(benches.BenchError, match=rf"^{copy}/hold_fix_load\.sp, line 2: absent\.sp is not in {copy}$"):
+        benches.deck_body("trim")
+
+
+def test_a_file_that_includes_itself_fails(tmp_path, monkeypatch):
+    copy = copied_benches(tmp_path, monkeypatch, "* HOLD-FIX LOAD\n\n.include hold_fix_load.sp\n")
+
+    with pytest.raises(benches.BenchError, match=rf"^{copy}/hold_fix_load\.sp, line 3: hold_fix_load\.sp includes "
+                                                 "itself$"):
+        benches.deck_body("trim")
+
+
+# NETLISTS
+
+def test_each_closed_subcircuit_is_found_with_its_line():
+    assert benches.subcircuits(CASES / "signoff_without_pdly4.spice") == {"sg13g2_inv_1": 2, "dly_hf2": 7}
+
+
+def test_a_cell_named_in_capitals_is_the_same_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT PDLY4 A S0 S1 X VDD VDDQ VSS\n.ENDS PDLY4\n")
+
+    benches.check_netlists(setup_in(tmp_path, ["pdly4"], netlist), ["pdly4"], "trim", {})
+
+
+def test_each_cell_of_a_shared_netlist_is_looked_for(tmp_path):
+    netlist = CASES / "signoff_without_pdly4.spice"
+    setup = setup_in(tmp_path, ["pdly4", "dly_hf2", "sg13g2_inv_1"], netlist)
+
+    benches.check_netlists(setup, ["dly_hf2", "sg13g2_inv_1"], "fo4", {})
+    with pytest.raises(benches.BenchError, match=r"signoff_without_pdly4\.spice: no \.subckt pdly4, which bench trim "
+                                                 r"needs$"):
+        benches.check_netlists(setup, ["dly_hf2", "pdly4", "sg13g2_inv_1"], "trim", {})
+
+
+# RUN FOLDERS
+
+def test_a_missing_run_folder_in_a_folder_passes(tmp_path):
+    benches.check_run_folder(tmp_path / "run" / "fo4")
+
+
+def test_a_run_folder_through_a_dangling_link_fails(tmp_path):
+    (tmp_path / "run").symlink_to("absent")
+
+    with pytest.raises(benches.BenchError, match=rf"^{tmp_path}/run/fo4: {tmp_path}/run is a link that leads nowhere$"):
+        benches.check_run_folder(tmp_path / "run" / "fo4")
+
+
+# FAILED RUNS
+
+def failing_runner(message):
+    def run_all(runs, jobs):
+        raise ngspice.NgspiceError(message)
+    return run_all
+
+
+def bench_runs(tmp_path):
+    setup = setup_in(tmp_path, benches.bench_cells("trim"), tmp_path / "cells.spice")
+    plans = {"fo4": benches.Plan("fo4", Path("fo4.sp"), "", ()), "trim": benches.Plan("trim", Path("trim.sp"), "", ())}
+    return [benches.fo4_run(setup, plans, 2),
+            benches.bench_run(setup, plans["trim"], {}, "bench trim at typ_1p20V_25C")]
+
+
+def test_a_failed_run_names_the_netlists_of_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run_all", failing_runner("bench trim at typ_1p20V_25C: ngspice exited with 1; "
+                                                           "run.log, line 3: Error: unknown subckt"))
+    read = rf"the deck read {tmp_path}/cells\.spice"
+
+    with pytest.raises(benches.BenchError, match=rf"^bench trim at typ_1p20V_25C: ngspice exited with 1; run\.log, "
+                                                 rf"line 3: Error: unknown subckt; {read}$"):
+        benches.run_decks(bench_runs(tmp_path), 1)
+
+
+def test_an_error_of_no_run_is_passed_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run_all", failing_runner("bench trim at typ_1p20V_25C, stage: ngspice exited with 1"))
+
+    with pytest.raises(ngspice.NgspiceError, match=r"^bench trim at typ_1p20V_25C, stage: ngspice exited with 1$"):
+        benches.run_decks(bench_runs(tmp_path), 1)
+
+
+@pytest.mark.parametrize("figure", benches.FO4_FIGURES)
+def test_an_fo4_figure_that_is_not_positive_fails(figure):
+    values = {name: 50.0 for name in benches.FO4_FIGURES}
+    values[figure] = 0.0
+
+    with pytest.raises(benches.BenchError, match=rf"^case: {figure} is 0$"):
+        benches.fo4_edge(values, "case")

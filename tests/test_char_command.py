@@ -394,5 +394,5 @@ def test_bench_folder_that_is_a_file_is_an_error_of_one_line(tmp_path):
     (tmp_path / "fo4").write_text(EARLIER)
 
     run = python_command(REPOSITORY, "bench", "fo4", "--corner", "typ", "--dir", str(tmp_path / "fo4"))
-    assert_clean_error(run, f"indels bench: {tmp_path / 'fo4'}: File exists")
+    assert_clean_error(run, f"indels bench: {tmp_path / 'fo4'}: is a regular file, not a folder")
     assert (tmp_path / "fo4").read_text() == EARLIER

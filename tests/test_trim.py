@@ -102,26 +102,27 @@ FASTER = DELAYS
 SLOWER = {"00": 110.0, "01": 175.0, "10": 242.0, "11": 320.0}
 
 
-def report_lines(monkeypatch, tmp_path, values):
+def report_lines(tmp_path, values):
     edge = {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0}
-    monkeypatch.setattr(benches, "fo4", lambda setup, step_ps=benches.STEP_PS: dict(edge))
-    monkeypatch.setattr(benches, "run_deck", lambda setup, name, params, names: {name: values[name] for name in names if name in values})
-    setup = benches.Setup("typ_1p20V_25C", VDD, "", tmp_path / "cells.spice", tmp_path)
-    lines = [line.split(" = ") for line in benches.run_bench(setup, "trim", None).splitlines()]
+    plan = benches.bench_plan("trim", None)
+    setup = benches.Setup("typ_1p20V_25C", VDD, "", {}, tmp_path)
+    measured = {name: values[name] for name in plan.names if name in values}
+    lines = [line.split(" = ") for line in benches.report("trim", benches.bench_results(plan, setup, edge, measured))
+             .splitlines()]
     return [(name, float(value)) for name, value in lines]
 
 
 @pytest.mark.parametrize("rise, fall", [(FASTER, SLOWER), (SLOWER, FASTER)], ids=["rise faster", "fall faster"])
-def test_the_bounds_take_the_shorter_edge_at_00_and_the_longer_at_11(monkeypatch, tmp_path, rise, fall):
-    lines = dict(report_lines(monkeypatch, tmp_path, trim_values(rise, fall)))
+def test_the_bounds_take_the_shorter_edge_at_00_and_the_longer_at_11(tmp_path, rise, fall):
+    lines = dict(report_lines(tmp_path, trim_values(rise, fall)))
 
     assert lines["delay_min_ps"] == pytest.approx(100.0)
     assert lines["delay_max_ps"] == pytest.approx(320.0)
 
 
 @pytest.mark.parametrize("rise, fall", [(FASTER, SLOWER), (SLOWER, FASTER)], ids=["rise first", "fall first"])
-def test_each_edge_is_printed_under_the_rows_names(monkeypatch, tmp_path, rise, fall):
-    lines = report_lines(monkeypatch, tmp_path, trim_values(rise, fall))
+def test_each_edge_is_printed_under_the_rows_names(tmp_path, rise, fall):
+    lines = report_lines(tmp_path, trim_values(rise, fall))
 
     for name, expected in (("s0_step_ps", (rise["01"] - rise["00"], fall["01"] - fall["00"])),
                            ("s1_over_s0", ((rise["10"] - rise["00"]) / (rise["01"] - rise["00"]),
@@ -134,34 +135,34 @@ NOT_MONOTONIC = {"00": 100.0, "01": 222.0, "10": 160.0, "11": 290.0}
 
 @pytest.mark.parametrize("rise, fall", [(NOT_MONOTONIC, SLOWER), (SLOWER, NOT_MONOTONIC)],
                          ids=["rise out of order", "fall out of order"])
-def test_one_edge_out_of_order_makes_the_cell_not_monotonic(monkeypatch, tmp_path, rise, fall):
-    lines = dict(report_lines(monkeypatch, tmp_path, trim_values(rise, fall)))
+def test_one_edge_out_of_order_makes_the_cell_not_monotonic(tmp_path, rise, fall):
+    lines = dict(report_lines(tmp_path, trim_values(rise, fall)))
 
     assert lines["monotonic"] == 0
     assert lines["rise_monotonic" if rise is NOT_MONOTONIC else "fall_monotonic"] == 0
 
 
-def test_the_100_ps_edges_are_reported_apart_and_judge_nothing(monkeypatch, tmp_path):
-    lines = dict(report_lines(monkeypatch, tmp_path, trim_values(FASTER, SLOWER, NOT_MONOTONIC, NOT_MONOTONIC)))
+def test_the_100_ps_edges_are_reported_apart_and_judge_nothing(tmp_path):
+    lines = dict(report_lines(tmp_path, trim_values(FASTER, SLOWER, NOT_MONOTONIC, NOT_MONOTONIC)))
 
     assert lines["monotonic"] == 1
     assert lines["edge100_rise_monotonic"] == 0
     assert lines["edge100_fall_s0_step_ps"] == pytest.approx(122.0)
 
 
-def test_a_missing_measurement_fails(monkeypatch, tmp_path):
+def test_a_missing_measurement_fails(tmp_path):
     values = trim_values(FASTER, SLOWER)
     del values["edge_delay_fall_10"]
 
     with pytest.raises(benches.BenchError, match=r"bench trim at typ_1p20V_25C: no value for edge_delay_fall_10$"):
-        report_lines(monkeypatch, tmp_path, values)
+        report_lines(tmp_path, values)
 
 
-def test_a_delay_past_the_room_after_its_edge_fails(monkeypatch, tmp_path):
+def test_a_delay_past_the_room_after_its_edge_fails(tmp_path):
     slow = {**SLOWER, "11": 1500.1}
 
     with pytest.raises(benches.BenchError, match=r"edge_delay_fall_11 takes 1500\.1 ps, more than the 1500 ps"):
-        report_lines(monkeypatch, tmp_path, trim_values(FASTER, SLOWER, FASTER, slow))
+        report_lines(tmp_path, trim_values(FASTER, SLOWER, FASTER, slow))
 
 
 def test_the_deck_measures_every_code_on_both_sources():

@@ -62,19 +62,23 @@ def bench_command(arguments):
         folder = Path(arguments.folder or Path("build/benches") / arguments.bench / corner.name)
         setup = benches.own_setup(config, corner, cells, folder)
     else:
-        setup = benches.signoff_setup(os.environ)
+        setup = benches.signoff_setup(os.environ, cells)
+    plans = benches.gather([("fo4", setup), (arguments.bench, setup)], config)
     ngspice.check_version()
-    print(benches.run_bench(setup, arguments.bench, config, arguments.step))
+    results = benches.measure(setup, arguments.bench, config, arguments.step, plans)
+    print(benches.report(arguments.bench, results))
 
 
 def study_command(arguments):
     folder = outputs.check_folder(arguments.output)
     if folder.is_dir():
         outputs.check_outputs([folder / "study.md"])
+    study.check_writable(folder)
     config = corners.load_config(CONFIG)
+    prepared = study.prepare(config, folder)
     ngspice.check_version()
     outputs.make_folder(folder)
-    results = study.run(config, folder, arguments.jobs or char.default_jobs())
+    results = study.run(prepared, arguments.jobs or char.default_jobs())
     write_output(folder / "study.md", study.tables(results, config))
     print(f"wrote {folder / 'study.md'}")
 

@@ -1,9 +1,11 @@
 import math
+import os
 import re
-from dataclasses import dataclass
+import stat
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, corners, ngspice
+from . import char, corners, ngspice, outputs
 
 BENCHES = Path("benches")
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -37,8 +39,11 @@ class Setup:
     corner: str
     vdd: float
     header: str  # models, temperature, options and vdd
-    netlist: Path  # every cell the decks instantiate
+    netlists: dict  # cell to the netlist that defines it
     folder: Path
+
+    def includes(self, cells):
+        return list(dict.fromkeys(Path(self.netlists[cell]) for cell in cells))
 
 
 @dataclass(frozen=True)
@@ -52,27 +57,28 @@ class Chain:
         return " + ".join(self.cells)
 
 
+@dataclass(frozen=True)
+class Plan:
+    bench: str
+    path: Path
+    body: str
+    names: tuple  # of the measurements
+    times: dict = None  # edges and end of the deck, ps
+    facts: dict = field(default_factory=dict)  # what the figures take besides the measurements
+
+
 # SETUPS
 
 # Our own runs load only the kit's MOS models, since the extracted netlists hold
 # MOS devices and capacitors alone. signoff's header loads every model section.
 def own_setup(config, corner, cells, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    parts = []
-    for cell in cells:
-        path = Path(EXTRACTED.format(cell=cell))
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file; run signoff extract signoff/indels.toml {cell}")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
+    netlists = {cell: Path(EXTRACTED.format(cell=cell)) for cell in cells}
     header = "\n".join([*corners.model_lines(corner), ".option seed=1", f".temp {corner.temp:g}",
                         f".param vdd={corner.vdd:g}"])
-    return Setup(corner.name, corner.vdd, header, netlist.resolve(), folder)
+    return Setup(corner.name, corner.vdd, header, netlists, Path(folder))
 
 
-def signoff_setup(environment):
+def signoff_setup(environment, cells):
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not environment.get(name)]
     if missing:
@@ -81,34 +87,109 @@ def signoff_setup(environment):
         vdd = float(environment["SIGNOFF_VDD"])
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is '{environment['SIGNOFF_VDD']}', not a number") from None
-    header = Path(environment["SIGNOFF_HEADER"])
-    try:
-        text = header.read_text()
-    except OSError as error:
-        raise BenchError(f"{header}: {error.strerror}") from None
-    return Setup(environment["SIGNOFF_CORNER"], vdd, text, Path(environment["SIGNOFF_NETLIST"]).resolve(),
-                 Path(environment["SIGNOFF_DIR"]))
+    folder = Path(environment["SIGNOFF_DIR"])
+    check_run_folder(folder, "SIGNOFF_DIR ")
+    header = char.read_text(environment["SIGNOFF_HEADER"], BenchError)
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    return Setup(environment["SIGNOFF_CORNER"], vdd, header, {cell: netlist for cell in cells}, folder)
+
+
+# A run folder may be missing, and ngspice's runner makes it, but nothing on its
+# path may be other than a folder.
+def check_run_folder(path, what=""):
+    path = Path(path)
+    for place in (path, *path.parents):
+        try:
+            mode = os.stat(place).st_mode
+        except (FileNotFoundError, NotADirectoryError):
+            if os.path.islink(place):
+                raise BenchError(f"{what}{path}: {'' if place == path else f'{place} '}is a link that leads nowhere") \
+                    from None
+            continue
+        except OSError as error:
+            raise BenchError(f"{what}{path}: {place}: {error.strerror}") from None
+        if stat.S_ISDIR(mode):
+            return
+        if place == path:
+            raise BenchError(f"{what}{path}: is {outputs.kind_of(mode)}, not a folder")
+        raise BenchError(f"{what}{path}: {place} is {outputs.kind_of(mode)}, not a folder")
+
+
+# NETLISTS
+
+def subcircuits(path):
+    """The subcircuits that a netlist defines, by lower-case name, each with the line of its .subckt."""
+    text = char.read_text(path, BenchError)
+    if not text.strip():
+        raise BenchError(f"{path}: is empty")
+    found = {}
+    opened = None  # name and line of the .subckt whose .ends is still to come
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{path}, line {number}: .subckt without a name")
+            if opened:
+                raise BenchError(f"{path}, line {number}: .subckt {words[1]} begins inside .subckt {opened[0]} "
+                                 f"of line {opened[1]}, which has no .ends")
+            opened = (words[1], number)
+        elif keyword == ".ends":
+            if not opened:
+                raise BenchError(f"{path}, line {number}: .ends without a .subckt")
+            if len(words) > 1 and words[1].lower() != opened[0].lower():
+                raise BenchError(f"{path}, line {number}: .ends {words[1]} closes .subckt {opened[0]} "
+                                 f"of line {opened[1]}")
+            found[opened[0].lower()] = opened[1]
+            opened = None
+    if opened:
+        raise BenchError(f"{path}, line {opened[1]}: .subckt {opened[0]} has no .ends")
+    return found
+
+
+def check_netlists(setup, cells, bench, read):
+    for cell in cells:
+        path = Path(setup.netlists[cell])
+        own = path == Path(EXTRACTED.format(cell=cell))
+        if own and not os.path.lexists(path):
+            raise BenchError(f"{path}: no such file; run signoff extract signoff/indels.toml {cell}")
+        if path not in read:
+            read[path] = subcircuits(path)
+        if cell.lower() not in read[path]:
+            raise BenchError(f"{path}: no .subckt {cell}, which bench {bench} needs")
 
 
 # DECKS
 
+INCLUDE = re.compile(r"\.inc(?:lude)?\s+(\S+)\s*$", re.I)
+
+
+# A deck's first line is its title, which the runner writes anew.
 def deck_body(name):
     path = BENCHES / f"{name}.sp"
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-
+    lines = char.read_text(path, BenchError).split("\n")
     body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+    for number, line in enumerate(lines[1:], start=2):
+        match = INCLUDE.match(line)
         if match:
-            included = BENCHES / match.group(1)
-            if not included.is_file():
-                raise BenchError(f"{path}: {match.group(1)} is not in {BENCHES}")
-            line = f".include {included.resolve()}"
+            line = f".include {check_included(path, number, match.group(1), {path.resolve()}).resolve()}"
         body.append(line)
     return path, "\n".join(body)
+
+
+# ngspice takes an included file's own includes from beside it.
+def check_included(path, number, name, seen):
+    included = path.parent / name
+    if not os.path.lexists(included):
+        raise BenchError(f"{path}, line {number}: {name} is not in {path.parent}")
+    if included.resolve() in seen:
+        raise BenchError(f"{path}, line {number}: {name} includes itself")
+    text = char.read_text(included, BenchError)
+    for inner, line in enumerate(text.split("\n"), start=1):
+        match = INCLUDE.match(line)
+        if match:
+            check_included(included, inner, match.group(1), seen | {included.resolve()})
+    return included
 
 
 def foreach_names(path, body):
@@ -118,10 +199,16 @@ def foreach_names(path, body):
     return lists[0].split()
 
 
+def deck_text(setup, name, body, params, netlists):
+    settings = [".param " + " ".join(f"{key}={value}" for key, value in params.items())] if params else []
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join([f"{name} at {setup.corner}", setup.header, *includes, *settings, body])
+
+
+# A deck of its own, such as a cross-check's, reads every netlist of the setup.
 def run_deck(setup, name, params, names):
     _, body = deck_body(name)
-    settings = [".param " + " ".join(f"{key}={value}" for key, value in params.items())] if params else []
-    deck = "\n".join([f"{name} at {setup.corner}", setup.header, f".include {setup.netlist}", *settings, body])
+    deck = deck_text(setup, name, body, params, setup.includes(setup.netlists))
     return ngspice.run(setup.folder / name, deck, names, f"bench {name} at {setup.corner}")
 
 
@@ -130,12 +217,15 @@ def run_deck(setup, name, params, names):
 FO4_FIGURES = ("fo4_rise_ps", "fo4_fall_ps", "fo4_ps", "ramp_rise_ps", "ramp_fall_ps")
 
 
-def fo4(setup, step_ps=STEP_PS):
-    values = run_deck(setup, "fo4", {"step": f"{step_ps}p"}, FO4_FIGURES)
+def fo4_edge(values, label):
     for figure in FO4_FIGURES:
         if values[figure] <= 0:
-            raise BenchError(f"bench fo4 at {setup.corner}: {figure} is {values[figure]:g}")
+            raise BenchError(f"{label}: {figure} is {values[figure]:g}")
     return values
+
+
+def fo4(setup, step_ps=STEP_PS):
+    return measure(setup, "fo4", None, step_ps)
 
 
 def edge_params(edge, step_ps):
@@ -225,19 +315,20 @@ def noise_figures(values, duts, vdd, times, label):
     return figures
 
 
-def noise(setup, bench, step_ps=STEP_PS):
-    path, body = deck_body(bench)
+def noise_plan(bench, path, body):
     duts = foreach_names(path, body)
     if duts[0] != "cell" or len(duts) < 3:
         raise BenchError(f"{path}: the foreach list must start with cell and name two chains or more")
     chain_parts = {name: chain_cells(name) for name in duts[1:]}
     times = deck_times(path, body)
     feed_ohms = deck_param(path, body, "rfeed", "")
+    return Plan(bench, path, body, tuple(noise_names(duts)), times,
+                {"duts": duts, "chains": chain_parts, "feed_ohms": feed_ohms})
 
-    edge = fo4(setup, step_ps)
-    values = run_deck(setup, bench, edge_params(edge, step_ps), noise_names(duts))
-    label = f"bench {bench} at {setup.corner}"
-    figures = noise_figures(values, duts, setup.vdd, times, label)
+
+def noise_result(plan, values, vdd, edge, label):
+    duts, chain_parts, feed_ohms = plan.facts["duts"], plan.facts["chains"], plan.facts["feed_ohms"]
+    figures = noise_figures(values, duts, vdd, plan.times, label)
 
     chains = [Chain(name, chain_parts[name], figures[name]["delay_ps"]) for name in duts[1:]]
     try:
@@ -259,6 +350,10 @@ def noise(setup, bench, step_ps=STEP_PS):
         "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference),
     }
     return result, lower, upper, figures
+
+
+def noise(setup, bench, step_ps=STEP_PS):
+    return measure(setup, bench, None, step_ps)
 
 
 # TRIM
@@ -326,11 +421,7 @@ def trim_figures(values, times, label):
 
 
 def trim(setup, step_ps=STEP_PS):
-    path, body = deck_body("trim")
-    times = deck_times(path, body)
-    edge = fo4(setup, step_ps)
-    values = run_deck(setup, "trim", edge_params(edge, step_ps), trim_names())
-    return edge, trim_figures(values, times, f"bench trim at {setup.corner}")
+    return measure(setup, "trim", None, step_ps)
 
 
 # TRIM AGAINST THE KIT
@@ -373,12 +464,7 @@ def trim_compare_figures(values, vdd, times, label):
 
 
 def trim_compare(setup, config, step_ps=STEP_PS):
-    path, body = deck_body("trim_compare")
-    times = deck_times(path, body)
-    areas = trim_areas(config)
-    edge = fo4(setup, step_ps)
-    values = run_deck(setup, "trim_compare", edge_params(edge, step_ps), trim_compare_names())
-    return areas, trim_compare_figures(values, setup.vdd, times, f"bench trim_compare at {setup.corner}")
+    return measure(setup, "trim_compare", config, step_ps)
 
 
 # COMPARISON WITH THE KIT
@@ -437,26 +523,14 @@ def hold_fix_figures(values, areas, vdd, times, droop_mv, label):
 
 
 def hold_fix(setup, config, step_ps=STEP_PS):
-    path, body = deck_body("hold_fix")
-    if foreach_names(path, body) != list(COMPARED):
-        raise BenchError(f"{path}: the foreach list must be {' '.join(COMPARED)}")
-    times = deck_times(path, body)
-    droop_mv = deck_param(path, body, "droop", "m")
-    areas = lef_areas(config)
-    edge = fo4(setup, step_ps)
-    values = run_deck(setup, "hold_fix", edge_params(edge, step_ps), hold_fix_names())
-    return edge, hold_fix_figures(values, areas, setup.vdd, times, droop_mv, f"bench hold_fix at {setup.corner}")
+    return measure(setup, "hold_fix", config, step_ps)
 
 
-# REPORTS
-
-def format_figures(figures, prefix=""):
-    return "\n".join(f"{prefix}{name} = {value:.6g}" for name, value in figures.items())
-
+# PLANS AND RUNS
 
 def bench_cells(bench):
     path = BENCHES / f"{bench}.sp"
-    if not path.is_file():
+    if not os.path.lexists(path):
         raise BenchError(f"no bench {bench}: {path} does not exist")
     if bench == "fo4":
         return [DRIVER]
@@ -474,23 +548,102 @@ def bench_cells(bench):
     return [cell, *KIT_DELAY_CELLS.values(), DRIVER, *loads]
 
 
-def measure(setup, bench, config, step_ps=STEP_PS):
-    """The raw results of one bench at one corner, which run_bench prints and the study tabulates."""
+def bench_plan(bench, config):
+    """One bench's deck, and what its figures take from the deck and the LEFs."""
     bench_cells(bench)
+    path, body = deck_body(bench)
     if bench == "fo4":
-        return fo4(setup, step_ps)
-    if bench == "hold_fix":
-        return hold_fix(setup, config, step_ps)
+        return Plan(bench, path, body, FO4_FIGURES)
+    if bench.startswith("noise_"):
+        return noise_plan(bench, path, body)
+    times = deck_times(path, body)
     if bench == "trim":
-        return trim(setup, step_ps)
+        return Plan(bench, path, body, tuple(trim_names()), times)
     if bench == "trim_compare":
-        return trim_compare(setup, config, step_ps)
-    return noise(setup, bench, step_ps)
+        return Plan(bench, path, body, tuple(trim_compare_names()), times, {"areas": trim_areas(config)})
+    if foreach_names(path, body) != list(COMPARED):
+        raise BenchError(f"{path}: the foreach list must be {' '.join(COMPARED)}")
+    return Plan(bench, path, body, tuple(hold_fix_names()), times,
+                {"droop_mv": deck_param(path, body, "droop", "m"), "areas": lef_areas(config)})
 
 
-def run_bench(setup, bench, config, step_ps=STEP_PS):
+def gather(runs, config):
+    """Each bench's plan, once every input of the (bench, setup) pairs has been read.
+
+    The inputs are each deck and the files it includes, each netlist that a deck needs, the LEFs that give
+    the areas, the kit's .spiceinit and the paths of the run folders."""
+    corners.spiceinit_text()
+    plans, read = {}, {}
+    for bench, setup in runs:
+        if bench not in plans:
+            plans[bench] = bench_plan(bench, config)
+        check_netlists(setup, bench_cells(bench), bench, read)
+        check_run_folder(setup.folder)
+        check_run_folder(setup.folder / bench)
+    return plans
+
+
+def bench_run(setup, plan, params, label):
+    netlists = setup.includes(bench_cells(plan.bench))
+    deck = deck_text(setup, plan.bench, plan.body, params, netlists)
+    return ngspice.Run(setup.folder / plan.bench, deck, list(plan.names), label), netlists
+
+
+def fo4_label(setup, bench):
+    label = f"bench fo4 at {setup.corner}"
+    return label if bench == "fo4" else f"{label} for bench {bench}"
+
+
+def fo4_run(setup, plans, step_ps, bench="fo4"):
+    return bench_run(setup, plans["fo4"], {"step": f"{step_ps}p"}, fo4_label(setup, bench))
+
+
+def edge_run(setup, plan, edge, step_ps):
+    return bench_run(setup, plan, edge_params(edge, step_ps), f"bench {plan.bench} at {setup.corner}")
+
+
+# The runner's errors begin with the run's label, which names the bench and corner.
+def run_decks(runs, jobs):
+    try:
+        return ngspice.run_all([run for run, _ in runs], jobs)
+    except ngspice.NgspiceError as error:
+        for run, netlists in runs:
+            if str(error).startswith(f"{run.label}: "):
+                raise BenchError(f"{error}; the deck read {', '.join(map(str, netlists))}") from None
+        raise
+
+
+def bench_results(plan, setup, edge, values):
+    label = f"bench {plan.bench} at {setup.corner}"
+    if plan.bench == "hold_fix":
+        return edge, hold_fix_figures(values, plan.facts["areas"], setup.vdd, plan.times, plan.facts["droop_mv"],
+                                      label)
+    if plan.bench == "trim":
+        return edge, trim_figures(values, plan.times, label)
+    if plan.bench == "trim_compare":
+        return plan.facts["areas"], trim_compare_figures(values, setup.vdd, plan.times, label)
+    return noise_result(plan, values, setup.vdd, edge, label)
+
+
+def measure(setup, bench, config, step_ps=STEP_PS, plans=None):
+    """The raw results of one bench at one corner, which report prints and the study tabulates."""
+    plans = plans or gather([("fo4", setup), (bench, setup)], config)
+    [values] = run_decks([fo4_run(setup, plans, step_ps, bench)], 1)
+    edge = fo4_edge(values, fo4_label(setup, bench))
+    if bench == "fo4":
+        return edge
+    [values] = run_decks([edge_run(setup, plans[bench], edge, step_ps)], 1)
+    return bench_results(plans[bench], setup, edge, values)
+
+
+# REPORTS
+
+def format_figures(figures, prefix=""):
+    return "\n".join(f"{prefix}{name} = {value:.6g}" for name, value in figures.items())
+
+
+def report(bench, results):
     """The figures of one bench at one corner, as 'name = value' lines."""
-    results = measure(setup, bench, config, step_ps)
     if bench == "fo4":
         return format_figures(results)
     if bench == "hold_fix":

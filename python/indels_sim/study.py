@@ -1,23 +1,61 @@
-from concurrent.futures import ThreadPoolExecutor
+import os
+import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches
+from . import benches, outputs
 
 NOISE_CELLS = ("dly_hf1", "dly_hf2", "pdly4")
+BENCHES = ("fo4", "hold_fix", "trim", "trim_compare", *(f"noise_{cell}" for cell in NOISE_CELLS))
 
 
-def _one(config, corner, bench, folder):
-    setup = benches.own_setup(config, corner, benches.bench_cells(bench), folder / bench / corner.name)
-    return benches.measure(setup, bench, config)
+@dataclass(frozen=True)
+class Study:
+    corners: tuple
+    setups: dict  # corner name and bench to the bench's setup
+    plans: dict  # bench to its plan
 
 
-def run(config, folder, jobs):
-    """Every bench of the studies at every corner, each in its own folder."""
-    names = ["fo4", "hold_fix", "trim", "trim_compare", *(f"noise_{cell}" for cell in NOISE_CELLS)]
-    runs = [(corner, bench) for corner in config.corners for bench in names]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run: pool.submit(_one, config, *run, Path(folder)) for run in runs}
-        return {(corner.name, bench): future.result() for (corner, bench), future in futures.items()}
+# A file made and removed shows whether the folder takes files, which its mode
+# does not tell when the study runs as root.
+def check_writable(folder):
+    folder = Path(folder)
+    place = folder if folder.is_dir() else folder.parent
+    try:
+        descriptor, probe = tempfile.mkstemp(prefix=".study-probe-", dir=place)
+        os.close(descriptor)
+        os.unlink(probe)
+    except OSError as error:
+        where = "the folder" if place == folder else place
+        raise outputs.OutputError(f"{folder}: cannot write in {where}: {error.strerror}") from None
+
+
+def prepare(config, folder):
+    """Every bench of the studies at every corner, each in a folder of its own, with its inputs read."""
+    setups = {(corner.name, bench): benches.own_setup(config, corner, benches.bench_cells(bench),
+                                                      Path(folder) / bench / corner.name)
+              for corner in config.corners for bench in BENCHES}
+    plans = benches.gather([(bench, setup) for (_, bench), setup in setups.items()], config)
+    return Study(tuple(corner.name for corner in config.corners), setups, plans)
+
+
+# Every deck takes the FO4 edge of its corner, so the FO4 runs go first.
+def run(study, jobs, step_ps=benches.STEP_PS):
+    results = {}
+
+    # FO4 EDGES
+    runs = [benches.fo4_run(study.setups[corner, "fo4"], study.plans, step_ps) for corner in study.corners]
+    for corner, values in zip(study.corners, benches.run_decks(runs, jobs)):
+        results[corner, "fo4"] = benches.fo4_edge(values, benches.fo4_label(study.setups[corner, "fo4"], "fo4"))
+
+    # OTHER BENCHES
+    others = [(corner, bench) for corner in study.corners for bench in BENCHES if bench != "fo4"]
+    runs = [benches.edge_run(study.setups[corner, bench], study.plans[bench], results[corner, "fo4"], step_ps)
+            for corner, bench in others]
+    for (corner, bench), values in zip(others, benches.run_decks(runs, jobs)):
+        results[corner, bench] = benches.bench_results(study.plans[bench], study.setups[corner, bench],
+                                                       results[corner, "fo4"], values)
+    return results
 
 
 # TABLES

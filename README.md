@@ -203,9 +203,17 @@ The figures under `edge100_` are the same for the 100 ps edges and judge nothing
 PYTHONPATH=python python3 -m indels_sim bench noise_dly_hf1 --corner typ
 ```
 
-with `--step PS` for another largest time step.
+with `--step PS` for another largest time step, a number above 0. Its run folder is `build/benches/BENCH/CORNER` unless `--dir` names another, and the command makes it with the folders above it. The FO4 deck runs in `fo4/` and the bench's own deck in `BENCH/` under it. Under signoff the run folder is SIGNOFF_DIR.
 
-`tests/test_benches.py` and `tests/test_trim.py` test the post-processing on written cases. `tests/test_bench_crosschecks.py` compares each kind of figure once with a hand calculation or a second simulation at the typical corner. For the trim bench that is the S0 step against the delay of one unit stage, tap 1 to tap 2, measured in place on the same extracted netlist at code 00, within 10%.
+The study runs the FO4 deck at every corner first, since every other deck takes its edge, and then every other deck at every corner. Up to `--jobs` ngspice runs go at once, each in its own folder `build/study/BENCH/CORNER/BENCH`.
+
+Before the first simulation, bench and study read every input of their decks. These are each deck and the files it includes, the netlist of each cell that a deck places, the LEFs that give the areas and the kit's `.spiceinit`. A file that is missing, not a regular file or not UTF-8 text stops the command, and so does a netlist that lacks the `.subckt` of a cell that the bench needs or leaves a `.subckt` without its `.ends`. The error names the file, the line where there is one, and the cause. Each deck includes only the netlists of the cells that it places, so a bad pdly4 netlist stops the trim bench and not the FO4 run before it. Under signoff one netlist holds every cell of the bench.
+
+The study also checks its output first. It refuses an output that is neither a folder nor missing, a folder in which it can't make a file and a `study.md` that is not a regular file. Both commands refuse a run folder, SIGNOFF_DIR included, that is a file or lies under one.
+
+When ngspice fails, the error names the bench and the corner, quotes the first line of the run's `run.log` that starts with `Error` or holds `error:`, with its line number, and lists the netlists that the deck read. Ctrl-C cancels the queued runs and kills the running ones at once. The command then prints one line and exits with 130, and an earlier `study.md` stays as it was.
+
+`tests/test_benches.py` and `tests/test_trim.py` test the post-processing on written cases. `tests/test_bench_command.py` and `tests/test_study_command.py` run both commands on bad inputs and outputs and under Ctrl-C, mostly with a stand-in for ngspice that notes each call. `tests/test_bench_crosschecks.py` compares each kind of figure once with a hand calculation or a second simulation at the typical corner. For the trim bench that is the S0 step against the delay of one unit stage, tap 1 to tap 2, measured in place on the same extracted netlist at code 00, within 10%.
 
 ## Routed block
 
