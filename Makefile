@@ -109,7 +109,7 @@ $(SOFT).gds: $(SOFT).def $(GDS) flow/soft/def2gds.py
 
 # STUDIES
 # The benches compare our cells with the kit's, which signoff extracts too.
-STUDY_SOURCES := $(wildcard benches/*.sp) $(addprefix python/indels_sim/,benches.py study.py ngspice.py corners.py)
+STUDY_SOURCES := $(wildcard benches/*.sp) $(addprefix python/indels_sim/,__main__.py benches.py study.py char.py ngspice.py corners.py outputs.py)
 
 build/extracted/sg13g2_%.spice: $(CONFIG)
 	signoff extract signoff/indels.toml sg13g2_$*
