@@ -29,7 +29,8 @@ constexpr const char* kUsage =
 
 const std::string kHelp =
     std::string("\n"
-                "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef\n"
+                "  cell NAME          draws the leaf cell NAME into OUT.gds, and its LEF into OUT.lef,\n"
+                "                     beside the link's target when OUT.gds is a link\n"
                 "  site               writes the LEF of the row site IndelsSite\n"
                 "  template           writes the slice template's site, rails and tracks as\n"
                 "                     Tcl variables for the OpenROAD flows\n"
@@ -127,13 +128,23 @@ int cell_command(Arguments arguments) {
     std::string dump = take(arguments, "--dump", false);
     no_leftovers(arguments, 2);
 
+    // OUTPUTS
+    // The LEF goes beside the file that the GDS output leads to, so that a link
+    // written through leaves no stale LEF beside its target.
+    std::string lef = std::filesystem::path(indels::geom::link_target(output)).replace_extension(".lef").string();
+    std::vector<std::string> outputs = {output, lef};
+    if (!dump.empty()) {
+        outputs.push_back(dump);
+    }
+    indels::geom::check_outputs(outputs);
+
+    // DRAWING
     auto layer_map = indels::tech::LayerMap::read(lyp.empty() ? indels::tech::LayerMap::kit_path() : lyp);
     indels::cells::CellViews views = indels::cells::build_cell(name, sources, layer_map);
 
     std::vector<indels::geom::OutputFile> files = {
         {output, indels::geom::gds_bytes(name, {views.layout.get()})},
-        {std::filesystem::path(output).replace_extension(".lef").string(),
-         indels::geom::lef_macro(views.abstract, "indels cell " + name + " from its schematic")},
+        {lef, indels::geom::lef_macro(views.abstract, "indels cell " + name + " from its schematic")},
     };
     if (!dump.empty()) {
         files.push_back({dump, indels::geom::dump(*views.layout)});
@@ -145,6 +156,7 @@ int cell_command(Arguments arguments) {
 int site_command(Arguments arguments) {
     std::string output = output_path(arguments, ".lef");
     no_leftovers(arguments, 1);
+    indels::geom::check_outputs({output});
     namespace slice = indels::tech::slice;
     indels::geom::write_file(output,
                              indels::geom::lef_site(slice::kSiteName, slice::kSiteWidth, slice::kHeight,
@@ -155,6 +167,7 @@ int site_command(Arguments arguments) {
 int template_command(Arguments arguments) {
     std::string output = output_path(arguments, ".tcl");
     no_leftovers(arguments, 1);
+    indels::geom::check_outputs({output});
     indels::geom::write_file(output, indels::tech::slice::flow_tcl("indels template"));
     return 0;
 }

@@ -264,7 +264,7 @@ def test_unwritable_dump_leaves_no_output(tmp_path):
     dump = tmp_path / "absent" / "OUT.dump"
 
     run, output = run_tool(tmp_path, dump=dump)
-    assert_clean_failure(run, output, f"{dump}: cannot open for writing: No such file or directory")
+    assert_clean_failure(run, output, f"{dump}: the folder {dump.parent} does not exist")
 
 
 def test_blocked_lef_leaves_no_gds(tmp_path):
@@ -289,6 +289,18 @@ def test_leftover_partial_link_is_not_followed(tmp_path):
     assert_success(run, output)
     assert victim.read_text() == "kept\n"
     assert (output / "OUT.gds").read_bytes()[:4] == b"\x00\x06\x00\x02"
+
+
+def test_partial_folder_beside_the_output_is_refused_before_drawing(tmp_path):
+    output = tmp_path / "out"
+    (output / "OUT.lef.partial").mkdir(parents=True)
+    copy, _ = schematic_copy(tmp_path, lambda lines, index: [line for line in lines if not line.startswith(".ends")])
+
+    run, _ = run_tool(tmp_path, "--schematic", str(copy))
+    assert run.returncode == 1, run.stderr
+    assert run.stderr == (f"indels: {output / 'OUT.lef'}: {output / 'OUT.lef.partial'}, where the output is "
+                          "written first, is a directory\n")
+    assert sorted(p.name for p in output.iterdir()) == ["OUT.lef.partial"]
 
 
 # EARLIER OUTPUTS
@@ -319,7 +331,7 @@ def test_failed_dump_keeps_earlier_outputs(tmp_path, earlier):
     run, output = run_tool(tmp_path, dump=dump)
     assert run.returncode == 1, run.stderr
     assert_unchanged(output, earlier)
-    assert f"{dump}: cannot open for writing: No such file or directory" in run.stderr
+    assert f"{dump}: the folder {dump.parent} does not exist" in run.stderr
 
 
 def test_lef_path_that_is_a_directory_keeps_earlier_gds(tmp_path, earlier):
@@ -417,6 +429,171 @@ def test_output_link_to_a_file_writes_through(tmp_path, earlier):
     assert (output / "OUT.gds").is_symlink()
     assert target.read_bytes() != earlier["OUT.gds"]
     assert target.read_bytes()[:4] == bytes.fromhex("00060002")
+
+
+# OUTPUT LINKS
+
+GDS_HEADER = bytes.fromhex("00060002")
+
+
+@pytest.fixture
+def store(tmp_path) -> Path:
+    """A folder holding an earlier GDS and a stale LEF beside it, and an empty output folder."""
+    folder = tmp_path / "store"
+    folder.mkdir()
+    (folder / "target.gds").write_bytes(b"earlier gds\n")
+    (folder / "target.lef").write_text("stale lef\n")
+    (tmp_path / "out").mkdir()
+    return folder
+
+
+def link_in_the_same_folder(tmp_path, store):
+    (store / "link.gds").symlink_to("target.gds")
+    return store / "link.gds"
+
+
+def link_into_another_folder(tmp_path, store):
+    (tmp_path / "out" / "link.gds").symlink_to(Path("..") / "store" / "target.gds")
+    return tmp_path / "out" / "link.gds"
+
+
+def link_to_a_link(tmp_path, store):
+    (store / "middle.gds").symlink_to("target.gds")
+    (tmp_path / "out" / "link.gds").symlink_to(store / "middle.gds")
+    return tmp_path / "out" / "link.gds"
+
+
+def outputs_left(tmp_path):
+    return sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+
+
+# A link is written through, so both views go to the file it leads to.
+@pytest.mark.parametrize("make_link", [link_in_the_same_folder, link_into_another_folder, link_to_a_link])
+def test_cell_output_link_puts_both_views_beside_its_target(tmp_path, store, make_link):
+    link = make_link(tmp_path, store)
+    before = outputs_left(tmp_path)
+
+    run = run_raw("cell", "pdly4", "-o", str(link))
+    assert run.returncode == 0, run.stderr
+    assert link.is_symlink()
+    assert (store / "target.gds").read_bytes()[:4] == GDS_HEADER
+    assert "MACRO pdly4\n" in (store / "target.lef").read_text()
+    assert outputs_left(tmp_path) == before
+
+
+def test_cell_output_link_that_leads_nowhere_is_refused(tmp_path, store):
+    link = tmp_path / "out" / "link.gds"
+    link.symlink_to(store / "missing.gds")
+    before = outputs_left(tmp_path)
+
+    run = run_raw("cell", "pdly4", "-o", str(link))
+    assert run.returncode == 1, run.stderr
+    assert f"{link}: is a link that leads nowhere" in run.stderr
+    assert outputs_left(tmp_path) == before
+    assert (store / "target.lef").read_text() == "stale lef\n"
+
+
+def test_lef_beside_the_target_that_is_a_link_is_written_through(tmp_path, store):
+    link = link_into_another_folder(tmp_path, store)
+    (store / "target.lef").rename(store / "kept.lef")
+    (store / "target.lef").symlink_to("kept.lef")
+
+    run = run_raw("cell", "pdly4", "-o", str(link))
+    assert run.returncode == 0, run.stderr
+    assert os.readlink(store / "target.lef") == "kept.lef"
+    assert "MACRO pdly4\n" in (store / "kept.lef").read_text()
+    assert (store / "target.gds").read_bytes()[:4] == GDS_HEADER
+
+
+def lef_pipe(store):
+    (store / "target.lef").unlink()
+    os.mkfifo(store / "target.lef")
+
+
+def lef_link_to_a_pipe(store):
+    (store / "target.lef").unlink()
+    os.mkfifo(store / "pipe")
+    (store / "target.lef").symlink_to("pipe")
+
+
+@pytest.mark.parametrize("make_lef", [lef_pipe, lef_link_to_a_pipe], ids=["pipe", "link to a pipe"])
+def test_lef_beside_the_target_that_is_a_pipe_keeps_the_earlier_gds(tmp_path, store, make_lef):
+    link = tmp_path / "out" / "link.gds"
+    link.symlink_to(store / "target.gds")
+    make_lef(store)
+    before = outputs_left(tmp_path)
+
+    run = run_raw("cell", "pdly4", "-o", str(link))
+    assert run.returncode == 1, run.stderr
+    assert f"{store / 'target.lef'}: is a pipe, not a regular file" in run.stderr
+    assert (store / "target.gds").read_bytes() == b"earlier gds\n"
+    assert outputs_left(tmp_path) == before
+
+
+# ORDER OF CHECKS
+
+def bad_schematic(folder: Path) -> tuple[list[str], str]:
+    def drop_ends(lines, index):
+        return [line for line in lines if not line.startswith(".ends")]
+
+    copy, _ = schematic_copy(folder, drop_ends)
+    return ["--schematic", str(copy)], f"{copy}: .subckt dly_hf1 has no .ends"
+
+
+def missing_layer_file(folder: Path) -> tuple[list[str], str]:
+    return ["--lyp", str(folder / "absent.lyp")], f"{folder / 'absent.lyp'}: cannot read the layer properties"
+
+
+def missing_folder(folder: Path) -> tuple[list[str], str]:
+    output = folder / "absent" / "OUT.gds"
+    return ["-o", str(output)], f"indels: {output}: the folder {folder / 'absent'} does not exist\n"
+
+
+def folder_that_is_a_file(folder: Path) -> tuple[list[str], str]:
+    (folder / "file").write_text("kept\n")
+    output = folder / "file" / "OUT.gds"
+    return ["-o", str(output)], f"indels: {output}: {folder / 'file'} is not a folder\n"
+
+
+def dump_in_a_missing_folder(folder: Path) -> tuple[list[str], str]:
+    dump = folder / "absent" / "OUT.dump"
+    return (["-o", str(folder / "OUT.gds"), "--dump", str(dump)],
+            f"indels: {dump}: the folder {folder / 'absent'} does not exist\n")
+
+
+def lef_that_is_a_pipe(folder: Path) -> tuple[list[str], str]:
+    os.mkfifo(folder / "OUT.lef")
+    return ["-o", str(folder / "OUT.gds")], f"indels: {folder / 'OUT.lef'}: is a pipe, not a regular file\n"
+
+
+# Each bad input fails on its own, so that the outputs' error alone shows that the
+# outputs were checked first.
+@pytest.mark.parametrize("bad_input", [bad_schematic, missing_layer_file])
+@pytest.mark.parametrize("bad_output", [missing_folder, folder_that_is_a_file, dump_in_a_missing_folder,
+                                        lef_that_is_a_pipe])
+def test_cell_checks_its_outputs_before_it_draws(tmp_path, bad_input, bad_output):
+    inputs = tmp_path / "inputs"
+    inputs.mkdir()
+    input_options, input_message = bad_input(inputs)
+    alone = run_raw("cell", "dly_hf1", "-o", str(tmp_path / "OUT.gds"), *input_options)
+    assert alone.returncode == 1 and input_message in alone.stderr, alone.stderr
+
+    output_options, message = bad_output(tmp_path)
+    before = outputs_left(tmp_path)
+    run = run_raw("cell", "dly_hf1", *input_options, *output_options)
+    assert run.returncode == 1, run.stderr
+    assert run.stderr == message
+    assert outputs_left(tmp_path) == before
+
+
+@pytest.mark.parametrize("command, name", [("site", "site.lef"), ("template", "template.tcl")])
+def test_site_and_template_name_the_missing_folder(tmp_path, command, name):
+    output = tmp_path / "absent" / name
+
+    run = run_raw(command, "-o", str(output))
+    assert run.returncode == 1, run.stderr
+    assert run.stderr == f"indels: {output}: the folder {tmp_path / 'absent'} does not exist\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 # FILLER

@@ -45,13 +45,39 @@ struct Target {
     std::optional<std::string> previous;  // to restore after a failed move
 };
 
+void check_folder(const std::string& path) {
+    fs::path folder = fs::path(path).parent_path();
+    if (folder.empty()) {
+        folder = ".";
+    }
+    struct stat status {};
+    if (::stat(folder.c_str(), &status) != 0) {
+        if (errno == ENOENT || errno == ENOTDIR) {
+            throw FileError(path + ": the folder " + folder.string() + " does not exist");
+        }
+        throw FileError(path + ": " + folder.string() + ": " + system_reason(errno));
+    }
+    if (!S_ISDIR(status.st_mode)) {
+        throw FileError(path + ": " + folder.string() + " is not a folder");
+    }
+}
+
+// A partial file that a killed run left is removed before writing, unless it is a folder.
+void check_partial(const Target& target) {
+    struct stat status {};
+    if (::lstat(target.partial.c_str(), &status) == 0 && S_ISDIR(status.st_mode)) {
+        throw FileError(target.path + ": " + target.partial + ", where the output is written first, is a directory");
+    }
+}
+
 Target resolve(const std::string& path) {
     Target target{path, path, "", std::nullopt};
     struct stat link {};
     if (::lstat(path.c_str(), &link) != 0) {
-        if (errno != ENOENT) {
+        if (errno != ENOENT && errno != ENOTDIR) {
             throw FileError(path + ": " + system_reason(errno));
         }
+        check_folder(path);
     } else {
         struct stat status {};
         if (::stat(path.c_str(), &status) != 0) {
@@ -68,7 +94,21 @@ Target resolve(const std::string& path) {
         }
     }
     target.partial = target.real + ".partial";
+    check_partial(target);
     return target;
+}
+
+std::vector<Target> resolve_all(const std::vector<std::string>& paths) {
+    std::vector<Target> targets;
+    for (const std::string& path : paths) {
+        targets.push_back(resolve(path));
+        for (std::size_t i = 0; i + 1 < targets.size(); ++i) {
+            if (normal_form(targets[i].real) == normal_form(targets.back().real)) {
+                throw FileError(path + ": the same file as the output " + targets[i].path);
+            }
+        }
+    }
+    return targets;
 }
 
 // Removes a partial file that a killed run left, so that a link there is never followed.
@@ -131,16 +171,28 @@ std::string restore(const std::vector<Target>& moved) {
 
 }  // namespace
 
-void write_files(const std::vector<OutputFile>& files) {
-    std::vector<Target> targets;
-    for (const OutputFile& file : files) {
-        targets.push_back(resolve(file.path));
-        for (std::size_t i = 0; i + 1 < targets.size(); ++i) {
-            if (normal_form(targets[i].real) == normal_form(targets.back().real)) {
-                throw FileError(file.path + ": the same file as the output " + targets[i].path);
-            }
+void check_outputs(const std::vector<std::string>& paths) { resolve_all(paths); }
+
+std::string link_target(const std::string& path) {
+    fs::path target = path;
+    std::error_code error;
+    // Stops after as many links as the kernel follows, where stat gives ELOOP.
+    for (int links = 0; links < 40 && fs::is_symlink(target, error); ++links) {
+        fs::path next = fs::read_symlink(target, error);
+        if (error) {
+            break;
         }
+        target = next.is_absolute() ? next : target.parent_path() / next;
     }
+    return target.string();
+}
+
+void write_files(const std::vector<OutputFile>& files) {
+    std::vector<std::string> paths;
+    for (const OutputFile& file : files) {
+        paths.push_back(file.path);
+    }
+    std::vector<Target> targets = resolve_all(paths);
 
     // WRITE
     std::size_t written = 0;
