@@ -126,6 +126,31 @@ def test_output_that_is_not_a_regular_file_is_refused_before_any_simulation(tmp_
     assert partials(folder) == []
 
 
+# The same refusal from Python's char called straight, and from indels for a filler,
+# which char writes without ngspice.
+@pytest.mark.parametrize("runner, cell", [("python", "fill_s"), ("python", "dly_hf1"), ("tool", "fill_s")])
+@pytest.mark.parametrize("make", [make_pipe, make_link_to_a_pipe], ids=["pipe", "link to a pipe"])
+def test_pipe_output_is_refused_by_each_way_into_char(tmp_path, runner, cell, make):
+    folder = project(tmp_path, None, cell=cell)
+    netlist = CASES / "filler.spice" if cell == "fill_s" else REPOSITORY / "cells" / "dly_hf1.spice"
+    shutil.copy(netlist, folder / "build" / "extracted" / f"{cell}.spice")
+    make(folder)
+    environment, calls = recording_ngspice(tmp_path)
+    before = {path.name: (path.is_symlink(), os.lstat(path).st_mode) for path in folder.iterdir()}
+
+    arguments = ["char", cell, "--corner", "typ", "-o", "out.lib"]
+    if runner == "python":
+        run = python_command(folder, *arguments, environment=environment)
+    else:
+        run = tool(folder, *arguments, environment=environment)
+    assert_clean_error(run, "indels char: out.lib: is a pipe, not a regular file")
+    assert run.stdout == ""
+    assert not calls.exists(), calls.read_text()
+    assert not (folder / "build" / "char").exists()
+    assert {path.name: (path.is_symlink(), os.lstat(path).st_mode) for path in folder.iterdir()} == before
+    assert partials(folder) == []
+
+
 def test_directory_output_keeps_what_it_holds(tmp_path):
     folder = project(tmp_path, "stuck_output.spice")
     make_directory(folder)
@@ -238,9 +263,9 @@ def test_binary_group_is_named_as_not_text_by_the_merge(tmp_path):
 
 # With one job, the failed run is the only one that was started.
 @pytest.mark.parametrize("netlist, message", [
-    ("unknown_model.spice", "leakage_0/run.log, line 1: Error: unknown subckt: xdut.xmn1 x a vss vss "
+    ("unknown_model.spice", "leakage_0.failed/run.log, line 1: Error: unknown subckt: xdut.xmn1 x a vss vss "
                             "xdut.sg13_lv_nmos_unknown"),
-    ("truncated.spice", "leakage_0/run.log, line 2: Error: Mismatch of .subckt ... .ends statements!"),
+    ("truncated.spice", "leakage_0.failed/run.log, line 2: Error: Mismatch of .subckt ... .ends statements!"),
 ])
 def test_failed_ngspice_run_quotes_its_log_and_stops_the_cell(tmp_path, netlist, message):
     folder = project(tmp_path, netlist)
@@ -248,18 +273,19 @@ def test_failed_ngspice_run_quotes_its_log_and_stops_the_cell(tmp_path, netlist,
     run = tool(folder, "char", "dly_hf1", "--corner", "typ", "-o", "out.lib", "--jobs", "1")
     assert_clean_error(run, "indels char: dly_hf1 at typ_1p20V_25C, leakage with A=0: ngspice exited with 1; "
                        f"{RUNS}/{message}")
-    assert run_folders(folder) == ["leakage_0"]
+    assert run_folders(folder) == ["leakage_0.failed"]
     assert (folder / "out.lib").read_text() == EARLIER
     assert partials(folder) == []
 
 
 # Both leakage runs start together, and the first in order is named whichever ends first.
+# leakage_1 keeps its failed folder only when it ended before leakage_0's failure killed it.
 def test_failed_run_with_two_jobs_names_the_first_run_in_order(tmp_path):
     folder = project(tmp_path, "unknown_model.spice")
 
     run = tool(folder, "char", "dly_hf1", "--corner", "typ", "-o", "out.lib", "--jobs", "2")
     assert_clean_error(run, "dly_hf1 at typ_1p20V_25C, leakage with A=0: ngspice exited with 1")
-    assert run_folders(folder) == ["leakage_0", "leakage_1"]
+    assert run_folders(folder) in (["leakage_0.failed"], ["leakage_0.failed", "leakage_1.failed"])
 
 
 def test_missing_measurement_stops_the_cell(tmp_path):
@@ -267,7 +293,7 @@ def test_missing_measurement_stops_the_cell(tmp_path):
 
     run = tool(folder, "char", "dly_hf1", "--corner", "typ", "-o", "out.lib", "--jobs", "1")
     assert_clean_error(run, "dly_hf1 at typ_1p20V_25C, arc A to X at 0.01 ns and 0.5 fF")
-    assert run_folders(folder) == ["leakage_0", "leakage_1", "point_0_0"]
+    assert run_folders(folder) == ["leakage_0", "leakage_1", "point_0_0.failed"]
 
 
 def test_run_folder_that_is_a_file_is_named(tmp_path):
@@ -276,7 +302,7 @@ def test_run_folder_that_is_a_file_is_named(tmp_path):
     (folder / RUNS).write_text(EARLIER)
 
     run = tool(folder, "char", "dly_hf1", "--corner", "typ", "-o", "out.lib")
-    assert_clean_error(run, f"indels char: {RUNS}: cannot clear the run folder: Not a directory")
+    assert_clean_error(run, f"indels char: {RUNS}: is a regular file, not a folder")
     assert (folder / "out.lib").read_text() == EARLIER
 
 

@@ -54,7 +54,7 @@ def test_missing_measurement_names_cell_corner_and_arc(tmp_path):
     folder = project(tmp_path, "stuck_output.spice")
     run = char(folder, "--corner", "typ", "--jobs", "2")
     assert_failed(run, folder, "dly_hf1 at typ_1p20V_25C, arc A to X at 0.01 ns and 0.5 fF",
-                  "point_0_0/run.log", "measure  delay_rise")
+                  "point_0_0.failed/run.log", "measure  delay_rise")
 
 
 def test_failing_ngspice_run_names_cell_and_corner(tmp_path):
@@ -95,7 +95,7 @@ def test_unknown_corner_fails(tmp_path, corner):
 def test_another_ngspice_version_fails(tmp_path):
     folder = project(tmp_path, "stuck_output.spice")
     run = char(folder, "--corner", "typ", path=old_ngspice(tmp_path))
-    assert_failed(run, folder, "indels char needs ngspice-45, and ngspice -v says ngspice-44")
+    assert_failed(run, folder, "indels char: ngspice-45 is needed, and ngspice -v says ngspice-44")
 
 
 # FILLERS
@@ -186,4 +186,4 @@ def test_stuck_code_names_its_run_and_condition(pdly4_project):
         pdly4_project("pdly4_stuck_code11.spice")
     message = str(caught.value)
     assert message.startswith("pdly4 at typ_1p20V_25C, arc A to X when S0 & S1 at 0.1 ns and 2.5 fF: "), message
-    assert "point_0_0_code11/run.log" in message and "measure  delay_rise" in message
+    assert "point_0_0_code11.failed/run.log" in message and "measure  delay_rise" in message

@@ -97,9 +97,21 @@ def step_ps(text):
     return value
 
 
+# An option is given once, as indels takes it, so that no value silently wins over another.
+class Once(argparse.Action):
+    def __call__(self, parser, namespace, values, option_string=None):
+        given = namespace.__dict__.setdefault("given_options", set())
+        if self.dest in given:
+            raise argparse.ArgumentError(self, "is given twice")
+        given.add(self.dest)
+        setattr(namespace, self.dest, values)
+
+
 # An option is spelt out in full, as indels takes it.
 def subcommand(commands, name, text):
-    return commands.add_parser(name, help=text, allow_abbrev=False)
+    command = commands.add_parser(name, help=text, allow_abbrev=False)
+    command.register("action", None, Once)
+    return command
 
 
 def main(argv=None):

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import stat
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -454,11 +453,6 @@ def characterise(cell, corner, config, jobs, work):
     result = CellResult(cell, kind, corner, lef_area(config.lef_of(cell), cell))
 
     work = Path(work)
-    try:
-        if work.exists() or work.is_symlink():
-            shutil.rmtree(work)
-    except OSError as error:
-        raise CharError(f"{work}: cannot clear the run folder: {error.strerror or error}") from None
 
     # LEAKAGE
     leakage_runs = []

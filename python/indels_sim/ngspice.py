@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import shutil
 import signal
+import stat
 import subprocess
 import threading
 import time
@@ -9,7 +11,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners
+from . import corners, outputs
 
 VERSION = "ngspice-45"
 POLL_S = 0.01  # how often the runner looks at its ngspice processes
@@ -55,6 +57,7 @@ def read_log(path):
         return log.read()
 
 
+# The caller's error line names the command, so the message names none.
 def check_version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -62,7 +65,7 @@ def check_version():
         raise NgspiceError(f"cannot start ngspice: {error.strerror}") from None
     if VERSION not in result.stdout:
         found = re.search(r"ngspice-\S+", result.stdout)
-        raise NgspiceError(f"indels char needs {VERSION}, and ngspice -v says {found.group(0) if found else 'nothing'}")
+        raise NgspiceError(f"{VERSION} is needed, and ngspice -v says {found.group(0) if found else 'nothing'}")
 
 
 # RUNS
@@ -74,28 +77,86 @@ class Run:
     names: list
     label: str  # cell, corner and run, for messages
 
+    def beside(self, suffix):
+        folder = Path(self.folder)
+        return folder.with_name(folder.name + suffix)
+
+    @property
+    def working(self):
+        return self.beside(".running")
+
+    @property
+    def failed(self):
+        return self.beside(".failed")
+
     @property
     def log(self):
         return Path(self.folder) / "run.log"
 
 
-def start(run):
-    folder = Path(run.folder)
+# A link or a file is unlinked, never followed, and a folder goes with all it holds.
+def remove(path):
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(run.deck)
-        (folder / ".spiceinit").write_text(corners.spiceinit_text())
-        output = open(run.log, "w")
+        mode = os.lstat(path).st_mode
+    except FileNotFoundError:
+        return
+    if stat.S_ISDIR(mode):
+        shutil.rmtree(path)
+    else:
+        os.unlink(path)
+
+
+# The folders that hold the run folders are made before the first run starts, so that
+# one that can't be made stops the runs before any simulation.
+def make_places(runs):
+    for place in dict.fromkeys(Path(run.folder).parent for run in runs):
+        if os.path.lexists(place) and not place.is_dir():
+            try:
+                kind = outputs.kind_of(os.stat(place).st_mode)
+            except OSError:
+                kind = "a link that leads nowhere"
+            raise NgspiceError(f"{place}: is {kind}, not a folder")
+        try:
+            place.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise NgspiceError(f"{place}: cannot make the folder: {error.strerror}") from None
+
+
+def write_new(path, text):
+    descriptor = os.open(path, os.O_WRONLY | os.O_CREAT | os.O_EXCL | os.O_NOFOLLOW | os.O_CLOEXEC, 0o666)
+    with open(descriptor, "w") as file:
+        file.write(text)
+
+
+# Each run works in a fresh folder beside its own, which keeps the last good run.
+def start(run):
+    working = run.working
+    try:
+        remove(working)
+        working.mkdir()
+        write_new(working / "run.sp", run.deck)
+        write_new(working / ".spiceinit", corners.spiceinit_text())
+        output = open(os.open(working / "run.log", os.O_WRONLY | os.O_CREAT | os.O_EXCL | os.O_NOFOLLOW
+                              | os.O_CLOEXEC, 0o666), "w")
     except OSError as error:
-        raise NgspiceError(f"{run.label}: cannot set up {folder}: {error.strerror}") from None
+        discard(run)
+        raise NgspiceError(f"{run.label}: cannot set up {working}: {error.strerror or error}") from None
 
     environment = dict(os.environ, PDK=corners.KIT, OMP_NUM_THREADS="1")
     with output:
         try:
-            return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
+            return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=working, stdout=output,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
         except OSError as error:
+            discard(run)
             raise NgspiceError(f"{run.label}: cannot start ngspice: {error.strerror}") from None
+
+
+def discard(run):
+    try:
+        remove(run.working)
+    except OSError:
+        pass
 
 
 def ending(returncode):
@@ -112,37 +173,62 @@ def first_error(text, log):
     return f"{log} names no error"
 
 
+# A good run replaces the earlier folder and its failed one. A failed run's files go
+# where its message points, and the earlier good folder stays.
 def finish(run, returncode):
     # ngspice dies of the terminal's Ctrl-C before Python sees it.
     if returncode == -signal.SIGINT:
+        discard(run)
         raise KeyboardInterrupt
     try:
-        text = read_log(run.log)
+        text = read_log(run.working / "run.log")
+        if returncode != 0:
+            raise NgspiceError(f"ngspice {ending(returncode)}; {first_error(text, run.failed / 'run.log')}")
+        values = parse_measurements(text, run.names, run.failed / "run.log")
     except OSError as error:
-        raise NgspiceError(f"{run.label}: cannot read {run.log}: {error.strerror}") from None
-    if returncode != 0:
-        raise NgspiceError(f"{run.label}: ngspice {ending(returncode)}; {first_error(text, run.log)}")
-    try:
-        return parse_measurements(text, run.names, run.log)
+        raise NgspiceError(f"{run.label}: cannot read its log: {error.strerror}{keep_failed(run)}") from None
     except NgspiceError as error:
-        raise NgspiceError(f"{run.label}: {error}") from None
+        raise NgspiceError(f"{run.label}: {error}{keep_failed(run)}") from None
+
+    try:
+        remove(run.failed)
+        remove(run.folder)
+        os.rename(run.working, run.folder)
+    except OSError as error:
+        raise NgspiceError(f"{run.label}: cannot move {run.working} to {run.folder}: {error.strerror}") from None
+    return values
 
 
-def stop(processes):
-    for process in processes:
+# Says where the log stays when the failed run's folder can't be moved.
+def keep_failed(run):
+    try:
+        remove(run.failed)
+        os.rename(run.working, run.failed)
+    except OSError as error:
+        return f"; {run.failed} cannot be made ({error.strerror}), so the log stays in {run.working}"
+    return ""
+
+
+def stop(running, runs):
+    for process in running.values():
         process.kill()
-    for process in processes:
+    for index, process in running.items():
         process.wait()
+        discard(runs[index])
+    running.clear()
 
 
 # Runs up to jobs ngspice processes at once and gives their measurements in the order
 # of runs. A failed run cancels the queued runs and kills the running ones after it in
 # that order. The ones before it finish, so that the error names the first failed run
-# in order, whatever the timing.
+# in order, whatever the timing. A run that is killed or interrupted leaves its
+# earlier folder as it was.
 #
 # While the runner holds processes, Ctrl-C only sets a flag, so that it never breaks
-# into the start of one, which would leave that one running untracked.
+# into the start of one, which would leave that one running untracked, or into the
+# move of a finished folder.
 def run_all(runs, jobs):
+    make_places(runs)
     interrupted = []
     takes_over = (threading.current_thread() is threading.main_thread()
                   and signal.getsignal(signal.SIGINT) is signal.default_int_handler)
@@ -174,14 +260,14 @@ def run_all(runs, jobs):
                         failed = (index, error)
             if failed is not None:
                 queued.clear()
-                stop([running.pop(index) for index in sorted(running) if index > failed[0]])
+                stop({index: running.pop(index) for index in sorted(running) if index > failed[0]}, runs)
 
         if interrupted:
             raise KeyboardInterrupt
         if failed is not None:
             raise failed[1]
     finally:
-        stop(list(running.values()))
+        stop(running, runs)
         if takes_over:
             signal.signal(signal.SIGINT, signal.default_int_handler)
     return results

@@ -80,11 +80,21 @@ The examples write into `build/try`, apart from the views that make keeps. A new
 | `--corner C` | char | typ, slow, fast or a full corner name of `signoff/indels.toml` |
 | `--jobs N` | char | ngspice runs at once, a whole number from 1 to 1024, by default the cores this process may use |
 
-Every command of `indels` and of `python3 -m indels_sim` treats the outputs named on its command line the same way. An output file may be missing, a regular file, or a link to a regular file. A link is written through, so it stays and its target takes the new text. Anything else, such as a folder, a pipe or a link that leads nowhere, is refused. The folder that holds an output file must exist, and no command makes it. The commands whose output is a folder, which are soft, verilog and study, make that folder when it is missing, but not the folders above it.
+Every command of `indels` and of `python3 -m indels_sim` treats the outputs named on its command line the same way. An output file may be missing, a regular file, or a link to a regular file. A link is written through, so it stays and its target takes the new text. When the GDS output of `indels cell` is a link, the LEF goes beside the link's target and takes the target's name with `.lef`, so that the two views stay together. Anything else, such as a folder, a pipe or a link that leads nowhere, is refused. The folder that holds an output file must exist, and no command makes it. The commands whose output is a folder, which are soft, verilog and study, make that folder when it is missing, but not the folders above it. Each command checks all of its outputs before it draws or simulates anything.
 
 A run writes every output to a `.partial` file beside its target and moves them all into place only when all are written. A run that fails or is interrupted leaves every earlier output as it was. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2, an interrupted run with 130 and other errors with 1.
 
-The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's. Python takes the arguments as strictly as the tool does. `--jobs` is a whole number from 1 to 1024, and an option is spelt out in full.
+Both command lines take their arguments by the same rules. An option is spelt out in full and given once. A repeated option, such as `--corner typ --corner slow`, `-o a -o b` or `--jobs 2 --jobs 3`, is a wrong argument even when the two values are equal, so no value silently wins over another. `--jobs`, which char and study take, is a whole number from 1 to 1024, and `--jobs 0` is a wrong argument too.
+
+The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's.
+
+Each ngspice run of char, bench and study has a run folder of its own, such as `build/char/dly_hf1/typ_1p20V_25C/point_0_0` or `build/benches/trim/typ_1p20V_25C/trim`. The run works in a fresh folder beside it, whose name ends in `.running`.
+
+- A run that succeeds takes the run folder's place and removes the folder of an earlier failed run.
+- A run that fails leaves its folder under the name ending in `.failed`, in place of an older one, and its error names the `run.log` there. The run folder keeps the last good run.
+- A run that is interrupted, or stopped because another failed, removes its working folder and leaves the run folder as it was.
+
+A link or a file found under one of these names is removed, never followed. Before its first run, a command makes the folders that hold the run folders, and one that is not a folder stops it.
 
 ## Characterisation
 
