@@ -102,6 +102,28 @@ def test_tool_command_refuses_a_repeated_option(tmp_path, command, option, order
     assert list(tmp_path.iterdir()) == []
 
 
+# EMPTY PATHS
+
+PATHS = ("-o", "--dir", "--schematic", "--lyp", "--dump")
+
+
+@pytest.mark.parametrize("command, option", [case for case in cases(PYTHON) if case[1] in PATHS])
+def test_python_command_refuses_an_empty_path(tmp_path, command, option):
+    others = [] if option == "-o" or command != "bench" else ["--corner", "typ"]
+
+    run = python_command(tmp_path, command, *WORDS[command], *others, option, "")
+    assert run.returncode == 2, run.stderr
+    assert f"error: argument {option}: is an empty path" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command, option", [case for case in cases(TOOL_COMMANDS) if case[1] in PATHS])
+def test_tool_command_refuses_an_empty_path(tmp_path, command, option):
+    run = tool(tmp_path, command, *WORDS[command], option, "")
+    assert run.returncode == 2, run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
 # JOBS
 
 JOBS = {

@@ -43,7 +43,9 @@ def test_empty_output_is_refused(tmp_path):
     before = entries(folder)
 
     run = indels_sim(folder, "study", "-o", "", environment=environment)
-    assert_refused(run, calls, "indels study: the output is an empty path")
+    assert run.returncode == 2, run.stderr
+    assert "error: argument -o: is an empty path" in run.stderr
+    assert simulations(calls) == []
     assert entries(folder) == before
 
 

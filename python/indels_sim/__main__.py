@@ -101,6 +101,12 @@ def step_ps(text):
     return value
 
 
+def path_text(text):
+    if text == "":
+        raise argparse.ArgumentTypeError("is an empty path")
+    return text
+
+
 # An option is given once, as indels takes it, so that no value silently wins over another.
 class Once(argparse.Action):
     def __call__(self, parser, namespace, values, option_string=None):
@@ -125,35 +131,35 @@ def main(argv=None):
     command = subcommand(commands, "char", "Liberty cell group of one cell at one corner")
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
-    command.add_argument("-o", dest="output", required=True)
+    command.add_argument("-o", dest="output", required=True, type=path_text)
     command.add_argument("--jobs", type=job_count)
     command.set_defaults(run=char_command)
 
     command = subcommand(commands, "merge", "one library of cell groups at one corner")
     command.add_argument("groups", nargs="+")
     command.add_argument("--corner", required=True)
-    command.add_argument("-o", dest="output", required=True)
+    command.add_argument("-o", dest="output", required=True, type=path_text)
     command.set_defaults(run=merge_command)
 
     command = subcommand(commands, "verilog", "Verilog models with specify delays from the typical Liberty")
     command.add_argument("library")
-    command.add_argument("-o", dest="output", required=True)
+    command.add_argument("-o", dest="output", required=True, type=path_text)
     command.set_defaults(run=verilog_command)
 
     command = subcommand(commands, "soft", "netlist and settings of the routed block flow/soft")
-    command.add_argument("-o", dest="output", required=True, help="folder")
+    command.add_argument("-o", dest="output", required=True, help="folder", type=path_text)
     command.set_defaults(run=soft_command)
 
     command = subcommand(commands, "bench", "one bench at one corner, as signoff runs it or on its own")
     command.add_argument("bench")
     command.add_argument("--corner", help="run on our own header and build/extracted, not under signoff")
-    command.add_argument("--dir", dest="folder", help="run folder with --corner")
+    command.add_argument("--dir", dest="folder", help="run folder with --corner", type=path_text)
     command.add_argument("--step", type=step_ps, default=benches.STEP_PS, help="largest time step, ps")
     command.set_defaults(run=bench_command)
     bench_parser = command
 
     command = subcommand(commands, "study", "the hold-fix and quiet-supply studies at every corner")
-    command.add_argument("-o", dest="output", required=True, help="folder")
+    command.add_argument("-o", dest="output", required=True, help="folder", type=path_text)
     command.add_argument("--jobs", type=job_count)
     command.set_defaults(run=study_command)
 

@@ -84,7 +84,7 @@ Every command of `indels` and of `python3 -m indels_sim` treats the outputs name
 
 A run writes every output to a `.partial` file beside its target and moves them all into place only when all are written. A run that fails or is interrupted leaves every earlier output as it was. A coordinate off the 5 nm grid, an unknown layer name, a schematic the reader or the generator can't take, or an argument the command line doesn't know is an error that names the file, the line where there is one, and the cause. Wrong arguments exit with 2, an interrupted run with 130 and other errors with 1.
 
-Both command lines take their arguments by the same rules. An option is spelt out in full and given once. A repeated option, such as `--corner typ --corner slow`, `-o a -o b` or `--jobs 2 --jobs 3`, is a wrong argument even when the two values are equal, so no value silently wins over another. `--jobs`, which char and study take, is a whole number from 1 to 1024, and `--jobs 0` is a wrong argument too.
+Both command lines take their arguments by the same rules. An option is spelt out in full and given once. A repeated option, such as `--corner typ --corner slow`, `-o a -o b` or `--jobs 2 --jobs 3`, is a wrong argument even when the two values are equal, so no value silently wins over another. An empty path given to an option, such as `-o ""`, is a wrong argument as well. `--jobs`, which char and study take, is a whole number from 1 to 1024, and `--jobs 0` is a wrong argument too.
 
 The char command checks only its own arguments and then replaces itself with `python3 -m indels_sim char`, given the same arguments and `python/` first on PYTHONPATH. From then on the exit code and the messages are Python's.
 
