@@ -1,4 +1,5 @@
 import bisect
+import functools
 import re
 import shutil
 from pathlib import Path
@@ -45,30 +46,21 @@ def setup_of(config, bench, folder):
 
 # LIBERTY TABLES
 
-# The kit's Liberty holds multi-line strings that our reader does not take, so
-# only the cell's own group is parsed. Blank lines in front keep the line numbers.
-def liberty_cell(path, cell):
-    path = Path(path)
+# Each library is read whole once, the kit's 1.7 MB ones too.
+@functools.cache
+def read_library(path):
     try:
-        text = path.read_text()
-    except OSError as error:
-        pytest.fail(f"{path}: {error.strerror}")
-    opening = re.search(rf"^[ \t]*cell \({re.escape(cell)}\) \{{", text, re.M)
-    if not opening:
-        pytest.fail(f"{path} has no cell {cell}")
-    # matching brace
-    depth = 0
-    for position in range(opening.end() - 1, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            break
-    else:
-        pytest.fail(f"{path}: cell {cell} is not closed")
+        return liberty.read_liberty(path)
+    except liberty.LibertyError as error:
+        pytest.fail(str(error))
 
-    line = text.count("\n", 0, opening.start()) + 1
-    wrapped = "\n" * (line - 2) + "library (cell) {\n" + text[opening.start():position + 1] + "\n}\n"
-    library = liberty.Library(path, liberty.Parser(path, wrapped).top(), {})
-    return library, library.top.children("cell")[0]
+
+def liberty_cell(path, cell):
+    library = read_library(Path(path))
+    cells = [group for group in library.top.children("cell") if group.names == (cell,)]
+    if len(cells) != 1:
+        pytest.fail(f"{path} has {len(cells)} cells {cell}, expected one")
+    return library, cells[0]
 
 
 def leakage_unit_watts(path):
@@ -135,6 +127,14 @@ def test_lookup_interpolates_between_index_points():
 
 def kit_liberty():
     return corners.kit_root() / KIT_LIBERTY
+
+
+def test_kit_cell_comes_from_the_whole_library():
+    library, cell = liberty_cell(kit_liberty(), benches.DRIVER)
+    assert library.top.names == ("sg13g2_stdcell_typ_1p20V_25C",)
+    assert cell.line == 16393  # of the kit's typical library
+    with pytest.raises(pytest.fail.Exception, match=f"{KIT_LIBERTY} has 0 cells sg13g2_nocell, expected one"):
+        liberty_cell(kit_liberty(), "sg13g2_nocell")
 
 
 def liberty_of(short):

@@ -287,14 +287,16 @@ def merge(paths, corner):
 # READING
 
 # A known group kind found under any other parent means a brace is missing above it.
+# A test_cell repeats its cell's pins and storage for scan insertion.
 PARENTS = {
-    "cell": "library", "lu_table_template": "library", "power_lut_template": "library",
-    "operating_conditions": "library", "pin": "cell", "pg_pin": "cell", "leakage_power": "cell",
-    "timing": "pin", "internal_power": "pin", "cell_rise": "timing", "cell_fall": "timing",
-    "rise_transition": "timing", "fall_transition": "timing", "rise_power": "internal_power",
-    "fall_power": "internal_power",
+    "cell": {"library"}, "lu_table_template": {"library"}, "power_lut_template": {"library"},
+    "operating_conditions": {"library"}, "wire_load": {"library"}, "wire_load_selection": {"library"},
+    "pin": {"cell", "test_cell"}, "pg_pin": {"cell"}, "leakage_power": {"cell"}, "test_cell": {"cell"},
+    "ff": {"cell", "test_cell"}, "latch": {"cell", "test_cell"}, "statetable": {"cell", "test_cell"},
+    "timing": {"pin"}, "internal_power": {"pin"}, "cell_rise": {"timing"}, "cell_fall": {"timing"},
+    "rise_transition": {"timing"}, "fall_transition": {"timing"}, "rise_constraint": {"timing"},
+    "fall_constraint": {"timing"}, "rise_power": {"internal_power"}, "fall_power": {"internal_power"},
 }
-
 
 
 @dataclass(frozen=True)
@@ -366,12 +368,16 @@ class Library:
 
 # LIBERTY TOKENS
 
+# A string may go on over lines that end in a backslash, as the kit's statetables do.
+OPEN_STRING = re.compile(r'"(?:[^"\\\n]|\\[ \t\r]*\n|\\)*')
+CONTINUATION = re.compile(r"\\[ \t\r]*\n")
+
 LEXEME = re.compile(r"""
     (?P<space>[ \t\r\f]+)
   | (?P<newline>\n)
   | (?P<continuation>\\[ \t\r]*\n)
   | (?P<comment>/\*.*?\*/)
-  | (?P<string>"[^"\n]*")
+  | (?P<string>""" + OPEN_STRING.pattern + r"""")
   | (?P<word>[A-Za-z0-9_.+\-]+)
   | (?P<symbol>[(){}:;,])
 """, re.VERBOSE | re.DOTALL)
@@ -385,13 +391,18 @@ def tokenise(path, text):
             if text.startswith("/*", position):
                 cause = "comment is not closed"
             elif text[position] == '"':
-                cause = "string is not closed on its line"
+                opened = OPEN_STRING.match(text, position)
+                if opened.end() == len(text):
+                    cause = "string is not closed by the end of the file"
+                else:
+                    line += opened.group().count("\n")
+                    cause = "string is not closed on its line, nor continued with a backslash"
             else:
                 cause = f"unexpected character '{text[position]}'"
             raise LibertyError(f"{path}, line {line}: {cause}")
         kind = match.lastgroup
         if kind == "string":
-            tokens.append(Token(kind, match.group()[1:-1], line))
+            tokens.append(Token(kind, CONTINUATION.sub("", match.group()[1:-1]), line))
         elif kind in ("word", "symbol"):
             tokens.append(Token(kind, match.group(), line))
         line += match.group().count("\n")
@@ -459,12 +470,12 @@ class Parser:
             group.attributes.append(Attribute(name.text, values, name.line))
         elif after.text == "{":
             child = Group(name.text, tuple(value.text for value in values), name.line)
-            parent = PARENTS.get(child.kind)
-            if group.kind and parent and parent != group.kind:
-                if PARENTS.get(group.kind) == parent:
+            parents = PARENTS.get(child.kind)
+            if group.kind and parents and group.kind not in parents:
+                if PARENTS.get(group.kind, set()) & parents:
                     self.fail(group.line, f"{group.label} is not closed before {child.label} at line {name.line}")
-                self.fail(name.line, f"{child.label} belongs in a {parent} group, not in {group.label} "
-                                     f"of line {group.line}")
+                self.fail(name.line, f"{child.label} belongs in a {' or '.join(sorted(parents))} group, "
+                                     f"not in {group.label} of line {group.line}")
             group.groups.append(child)
             self.statements(child)
         else:

@@ -157,6 +157,12 @@ fill_s holds no device, so `indels char` writes its group without ngspice. `char
 
 signoff's arcs and logic checks find nothing to simulate in fill_s, so the zero leakage rests on the extraction showing no device.
 
+### Liberty reader
+
+Our own Liberty reader in `python/indels_sim/liberty.py` reads a whole library, ours or the kit's. The Verilog models, the merge's syntax check and the tests that hold the benches to the tables all use it. It reads the kit's libraries of our three corners, `sg13g2_stdcell_typ_1p20V_25C`, `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C`, in under a second each.
+
+The reader takes every group and attribute of the Liberty syntax. A quoted string may go on over lines that end in a backslash, as the kit's statetables do, and a cell may hold a test_cell group that repeats its pins and flop for scan insertion. The reader knows where the usual groups belong, so a missing brace is reported at the group that it leaves open. It also checks that each table's rows and entries match its index. Any fault is an error that names the file, the line and the cause, for example a string that is neither closed nor continued with a backslash at the end of its line.
+
 ## Benches and studies
 
 The benches in `benches/` are plain ngspice decks. Each compares our delay cells with the kit's on the extracted netlists of both, which `signoff extract` writes for the kit's cells too.
