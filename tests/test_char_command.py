@@ -332,6 +332,21 @@ def wait_for(condition, what):
         time.sleep(0.02)
 
 
+# Sends Ctrl-C to the process group once ready() holds, and kills the group if it
+# outlives the wait, so that no test leaves ngspice behind.
+def interrupt_session(process, ready):
+    try:
+        ready()
+        os.killpg(process.pid, signal.SIGINT)
+        interrupted = time.monotonic()
+        stdout, stderr = process.communicate(timeout=LONGEST_WAIT_S)
+        return stdout, stderr, time.monotonic() - interrupted
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
+
 # The runs are the schematic's, which settle, so nothing but the Ctrl-C stops them.
 def test_ctrl_c_stops_every_run_and_writes_nothing(tmp_path):
     folder = project(tmp_path, None)
@@ -342,25 +357,21 @@ def test_ctrl_c_stops_every_run_and_writes_nothing(tmp_path):
     process = subprocess.Popen([str(TOOL), "char", "dly_hf1", "--corner", "typ", "-o", "out.lib", "--jobs", "2"],
                                cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)
-    try:
+    started = []
+
+    def ready():
         wait_for(lambda: len(run_folders(folder)) >= 4, "four run folders")
         wait_for(lambda: any(name == "ngspice" for _, name in session_processes(process.pid)), "an ngspice")
-        started = len(run_folders(folder))
-        os.killpg(process.pid, signal.SIGINT)
-        interrupted = time.monotonic()
-        stdout, stderr = process.communicate(timeout=LONGEST_WAIT_S)
-        stopped_s = time.monotonic() - interrupted
-    finally:
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+        started.append(len(run_folders(folder)))
+
+    stdout, stderr, stopped_s = interrupt_session(process, ready)
 
     assert process.returncode == 130, stderr
     assert stopped_s < 1, f"char took {stopped_s:.1f} s to stop"
     assert stderr == "indels char: interrupted; no output was written\n"
     assert stdout == ""
     assert session_processes(process.pid) == []
-    assert len(run_folders(folder)) <= started + 2
+    assert len(run_folders(folder)) <= started[0] + 2
     assert (folder / "out.lib").read_text() == EARLIER
     assert partials(folder) == []
 

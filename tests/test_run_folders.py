@@ -1,6 +1,5 @@
 import os
 import shutil
-import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from indels_sim import ngspice
-from test_char_command import LONGEST_WAIT_S, RUNS, TOOL, python_command, session_processes, wait_for
+from test_char_command import LONGEST_WAIT_S, RUNS, TOOL, interrupt_session, python_command, session_processes, wait_for
 from test_char_runs import REPOSITORY, project
 
 EARLIER_LOG = "earlier log\n"
@@ -248,14 +247,8 @@ def interrupt(command, stand_in, cwd):
     environment = dict(stand_in.environment, PYTHONPATH=str(REPOSITORY / "python"))
     process = subprocess.Popen(command, cwd=cwd, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True, start_new_session=True)
-    try:
-        wait_for(lambda: stand_in.started or process.poll() is not None, "the stand-in to start")
-        os.killpg(process.pid, signal.SIGINT)
-        stdout, stderr = process.communicate(timeout=LONGEST_WAIT_S)
-    finally:
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+    stdout, stderr, _ = interrupt_session(
+        process, lambda: wait_for(lambda: stand_in.started or process.poll() is not None, "the stand-in to start"))
     assert session_processes(process.pid) == []
     return process.returncode, stdout, stderr
 

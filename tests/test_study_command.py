@@ -1,14 +1,12 @@
 import os
-import signal
 import subprocess
 import sys
-import time
 
 import pytest
 
 from test_bench_command import (EARLIER, NOT_TEXT, PDLY4, REPOSITORY, indels_sim, project, simulations,
                                 stand_in)
-from test_char_command import LONGEST_WAIT_S, assert_clean_error, session_processes, wait_for
+from test_char_command import assert_clean_error, interrupt_session, session_processes, wait_for
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 FO4 = ("printf 'fo4_rise_ps = 60\\nfo4_fall_ps = 70\\nfo4_ps = 65\\nramp_rise_ps = 100\\nramp_fall_ps = 90\\n'\n"
@@ -211,18 +209,13 @@ def test_ctrl_c_stops_every_run_and_keeps_the_earlier_study(tmp_path):
     process = subprocess.Popen([sys.executable, "-m", "indels_sim", "study", "-o", "study", "--jobs", "2"],
                                cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True, start_new_session=True)
-    try:
+
+    def ready():
         wait_for(lambda: len(simulations(calls)) == 2, "two ngspice runs")
         wait_for(lambda: sum(name == "ngspice" for _, name in session_processes(process.pid)) == 2,
                  "two ngspice processes")
-        os.killpg(process.pid, signal.SIGINT)
-        interrupted = time.monotonic()
-        stdout, stderr = process.communicate(timeout=LONGEST_WAIT_S)
-        stopped_s = time.monotonic() - interrupted
-    finally:
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+
+    stdout, stderr, stopped_s = interrupt_session(process, ready)
 
     assert process.returncode == 130, stderr
     assert stopped_s < 1, f"the study took {stopped_s:.1f} s to stop"
