@@ -188,7 +188,7 @@ def test_failed_ngspice_run_names_its_bench_netlists_and_log_line(tmp_path):
 
     run = indels_sim(folder, "bench", "trim", "--corner", "typ")
     assert_clean_error(run, "indels bench: bench trim at typ_1p20V_25C: ngspice exited with 1; "
-                            "build/benches/trim/typ_1p20V_25C/trim/run.log, line 1: Error: unknown subckt: "
+                            "build/benches/trim/typ_1p20V_25C/trim.failed/run.log, line 1: Error: unknown subckt: "
                             "xcell_00.xmn1 ",
                        "; the deck read build/extracted/pdly4.spice, build/extracted/dly_hf2.spice, "
                        "build/extracted/sg13g2_inv_1.spice\n")
@@ -247,5 +247,5 @@ def test_failed_ngspice_run_under_signoff_names_the_netlist(tmp_path):
 
     run = indels_sim(folder, "bench", "trim", environment=signoff_environment(folder, os.environ, netlist))
     assert_clean_error(run, "indels bench: bench trim at typ_1p20V_25C: ngspice exited with 1; "
-                            f"{folder / 'run' / 'trim' / 'run.log'}, line 1: Error: unknown subckt: xcell_00.xmn1 ",
+                            f"{folder / 'run' / 'trim.failed' / 'run.log'}, line 1: Error: unknown subckt: xcell_00.xmn1 ",
                        f"; the deck read {netlist}\n")

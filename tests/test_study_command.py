@@ -185,12 +185,12 @@ def test_fo4_runs_at_every_corner_before_the_other_decks(tmp_path):
 
     run = indels_sim(folder, "study", "-o", "study", "--jobs", "1", environment=environment)
     assert_clean_error(run, "indels study: bench hold_fix at typ_1p20V_25C: ngspice exited with 1; "
-                            "study/hold_fix/typ_1p20V_25C/hold_fix/run.log, line 1: "
+                            "study/hold_fix/typ_1p20V_25C/hold_fix.failed/run.log, line 1: "
                             "Error: the stand-in simulates FO4 alone; the deck read build/extracted/dly_hf1.spice, "
                             "build/extracted/dly_hf2.spice, build/extracted/sg13g2_dlygate4sd1_1.spice, "
                             "build/extracted/sg13g2_dlygate4sd2_1.spice, build/extracted/sg13g2_inv_1.spice\n")
-    assert simulations(calls) == [*(study.resolve() / "fo4" / corner / "fo4" for corner in CORNERS),
-                                  study.resolve() / "hold_fix" / CORNERS[0] / "hold_fix"]
+    assert simulations(calls) == [*(study.resolve() / "fo4" / corner / "fo4.running" for corner in CORNERS),
+                                  study.resolve() / "hold_fix" / CORNERS[0] / "hold_fix.running"]
     assert (study / "study.md").read_text() == EARLIER
 
 
