@@ -235,7 +235,7 @@ When ngspice fails, the error names the bench and the corner, quotes the first l
 
 `flow/soft` is an OpenROAD Tcl script that places, routes and times the library's row cells in a block of their own. It proves that they abut, take power and route on IndelsSite rows, and it is signoff's `routed` check of `signoff/indels.toml`. `make soft` builds it into `build/soft/`, once `make lib` has written the typical Liberty.
 
-- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six each of dly_hf1, dly_hf2 and pdly4. A first input carries the chain and any further input becomes a port, so each pdly4's S0 and S1 are ports of the block. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list. The command also writes the flow's settings, which name every cell's LEF and the typical Liberty `build/lib/indels_typ_1p20V_25C.lib`.
+- **Netlist.** `python3 -m indels_sim soft -o build/soft` reads each cell of `signoff/indels.toml` from its LEF. Cells of CLASS CORE with an input and one output form one chain from the port `in` to the port `out`, each in turn and six times over, so today the chain holds six each of dly_hf1, dly_hf2 and pdly4. A first input carries the chain and any further input becomes a port, so each pdly4's S0 and S1 are ports of the block. Cells of CLASS CORE SPACER are left to the flow, which places them in every gap. The chain grows as cells join the list. The command also writes the flow's settings, which name every cell's LEF and the typical Liberty `build/lib/indels_typ_1p20V_25C.lib`. It refuses a netlist in which a cell input is undriven or driven twice, or a cell lies off the path from `in` to `out`, as the section Faults tells.
 - **Library.** The flow reads the kit's technology LEF, our LEF and the typical Liberty. It stops when the Liberty is missing or lacks a cell of the list.
 - **Floorplan.** Rows of IndelsSite only, in mirrored pairs, sized for 50% utilisation. The core's corner sits 16 sites and two rows from the die's, which keeps it on the site grid and on the tracks.
 - **Tracks.** `indels template` writes the numbers of `src/tech/template.h` as Tcl, and the flow makes its tracks from them. Vertical tracks lie at x = 0.24 + k·0.48 µm and horizontal ones at y = 0.21 + k·0.42 µm on Metal1 to Metal5.
