@@ -68,11 +68,12 @@ extracted: $(EXTRACTED)
 build/extracted/%.spice: build/%.gds cells/%.spice $(CONFIG)
 	signoff extract signoff/indels.toml $*
 
-# Each char run uses every core, so make runs them one at a time.
+# Each char run takes JOBS ngspice runs at once, every core by default, so the
+# Liberty needs no -j of make's own.
 .SECONDEXPANSION:
 build/groups/%.lib: build/extracted/$$(notdir $$*).spice build/$$(notdir $$*).lef $(CHAR_SOURCES) $(CONFIG) | $(TOOL)
 	@mkdir -p $(dir $@)
-	$(TOOL) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $@
+	$(TOOL) char $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -o $@ --jobs $(JOBS)
 
 build/lib/indels_%.lib: $(foreach cell,$(CHARACTERISED),build/groups/%/$(cell).lib) python/indels_sim/liberty.py
 	@mkdir -p build/lib

@@ -57,6 +57,8 @@ On a fresh machine, run these from the repository root, in this order. `.ci/run`
 | `make` | builds the tool into `build/tool/indels`, every cell's GDS and LEF into `build/`, the Liberty and Verilog models (see Characterisation), the study tables (see Benches and studies) and the routed block (see Routed block) |
 | `make test` | runs the C++ and Python tests, then `signoff run signoff/indels.toml` whole, then prints `signoff/pending` |
 
+`make JOBS=N` sets how many compiler jobs, ngspice runs and router threads go at once, every core by default. Each step takes them in turn, so make needs no `-j`.
+
 `make views` copies the rebuilt LEF into `lef/`, the Liberty into `lib/` and the Verilog models into `cells/`. signoff's rebuilt check compares these committed views with each new build.
 
 The tool is not put on PATH. From the repository root it runs as follows.
