@@ -9,7 +9,6 @@ COPIES = 6  # instances of each logic cell in the chain
 
 # LEF classes of the cells that OpenROAD inserts rather than the netlist.
 INSERTED = {"CORE SPACER": "fill", "CORE WELLTAP": "tap", "ENDCAP PRE": "endcap", "ENDCAP POST": "endcap"}
-INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "endmodule", "assign"}
 MODULE = re.compile(r"^\s*module\s+(\w+)\s*\(\s*(\w+(?:\s*,\s*\w+)*)\s*\)\s*;\s*$")
 DECLARATION = re.compile(r"^\s*(input|output|wire)\s+(\w+(?:\s*,\s*\w+)*)\s*;\s*$")
@@ -175,15 +174,7 @@ def netlist(layout_plan, source, copies=COPIES):
 
 
 def instantiated(text, source):
-    cells = set()
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = INSTANCE.match(line)
-        if not match or match.group(1) in KEYWORDS:
-            continue
-        if not line.rstrip().endswith(";"):
-            raise SoftError(f"{source}, line {number}: an instance must end on its own line with ';'")
-        cells.add(match.group(1))
-    return cells
+    return {instance.cell for instance in read_block(text, source).instances}
 
 
 def check_uses_every_cell(text, source, layout_plan, config_cells):
