@@ -368,3 +368,37 @@ def test_checked_outputs_name_their_earlier_text(tmp_path):
     (target,) = check_outputs([path])
     assert target.previous == EARLIER.encode()
     assert target.partial == tmp_path / "out.lib.partial"
+
+
+# FOLDER PATHS
+
+@pytest.mark.parametrize("made", ["nothing", "the folder", "its parent only"])
+def test_folder_path_of_folders_or_nothing_passes(tmp_path, made):
+    path = tmp_path / "runs" / "one"
+    if made == "the folder":
+        path.mkdir(parents=True)
+    elif made == "its parent only":
+        path.parent.mkdir()
+
+    outputs.check_folder_path(path)
+    assert not os.path.lexists(path) or path.is_dir()
+
+
+@pytest.mark.parametrize("kind", ["a regular file", "a pipe", "a link that leads nowhere"])
+@pytest.mark.parametrize("depth", [0, 1, 2])
+def test_folder_path_through_anything_else_names_it(tmp_path, kind, depth):
+    blocked = tmp_path / "runs"
+    path = blocked / "one" / "two" if depth == 2 else blocked / "one" if depth == 1 else blocked
+    if kind == "a regular file":
+        blocked.write_text(EARLIER)
+    elif kind == "a pipe":
+        os.mkfifo(blocked)
+    else:
+        blocked.symlink_to(tmp_path / "absent")
+    where = "" if depth == 0 else f"{blocked} "
+    ending = "is a link that leads nowhere" if kind.startswith("a link") else f"is {kind}, not a folder"
+
+    with pytest.raises(OutputError) as caught:
+        outputs.check_folder_path(path)
+    assert str(caught.value) == f"{path}: {where}{ending}"
+    assert sorted(entry.name for entry in tmp_path.iterdir()) == ["runs"]

@@ -179,7 +179,7 @@ def test_run_under_a_link_that_leads_nowhere_stops_before_any_run(tmp_path, stan
 
     with pytest.raises(ngspice.NgspiceError) as caught:
         ngspice.run(tmp_path / "runs" / "one", "* deck\n", ["value"], "one")
-    assert str(caught.value) == f"{tmp_path / 'runs'}: is a link that leads nowhere, not a folder"
+    assert str(caught.value) == f"{tmp_path / 'runs'}: is a link that leads nowhere"
     assert not (tmp_path / "absent").exists()
 
 
@@ -188,7 +188,7 @@ def test_run_below_a_file_stops_before_any_run(tmp_path, stand_in):
 
     with pytest.raises(ngspice.NgspiceError) as caught:
         ngspice.run(tmp_path / "file" / "runs" / "one", "* deck\n", ["value"], "one")
-    assert str(caught.value) == f"{tmp_path / 'file' / 'runs'}: cannot make the folder: Not a directory"
+    assert str(caught.value) == f"{tmp_path / 'file' / 'runs'}: {tmp_path / 'file'} is a regular file, not a folder"
     assert (tmp_path / "file").read_text() == EARLIER_LOG
 
 

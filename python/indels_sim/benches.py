@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import stat
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -94,25 +93,11 @@ def signoff_setup(environment, cells):
     return Setup(environment["SIGNOFF_CORNER"], vdd, header, {cell: netlist for cell in cells}, folder)
 
 
-# A run folder may be missing, and ngspice's runner makes it, but nothing on its
-# path may be other than a folder.
 def check_run_folder(path, what=""):
-    path = Path(path)
-    for place in (path, *path.parents):
-        try:
-            mode = os.stat(place).st_mode
-        except (FileNotFoundError, NotADirectoryError):
-            if os.path.islink(place):
-                raise BenchError(f"{what}{path}: {'' if place == path else f'{place} '}is a link that leads nowhere") \
-                    from None
-            continue
-        except OSError as error:
-            raise BenchError(f"{what}{path}: {place}: {error.strerror}") from None
-        if stat.S_ISDIR(mode):
-            return
-        if place == path:
-            raise BenchError(f"{what}{path}: is {outputs.kind_of(mode)}, not a folder")
-        raise BenchError(f"{what}{path}: {place} is {outputs.kind_of(mode)}, not a folder")
+    try:
+        outputs.check_folder_path(path)
+    except outputs.OutputError as error:
+        raise BenchError(f"{what}{error}") from None
 
 
 # NETLISTS

@@ -110,14 +110,11 @@ def remove(path):
 # one that can't be made stops the runs before any simulation.
 def make_places(runs):
     for place in dict.fromkeys(Path(run.folder).parent for run in runs):
-        if os.path.lexists(place) and not place.is_dir():
-            try:
-                kind = outputs.kind_of(os.stat(place).st_mode)
-            except OSError:
-                kind = "a link that leads nowhere"
-            raise NgspiceError(f"{place}: is {kind}, not a folder")
         try:
+            outputs.check_folder_path(place)
             place.mkdir(parents=True, exist_ok=True)
+        except outputs.OutputError as error:
+            raise NgspiceError(str(error)) from None
         except OSError as error:
             raise NgspiceError(f"{place}: cannot make the folder: {error.strerror}") from None
 

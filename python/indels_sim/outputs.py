@@ -192,3 +192,22 @@ def make_folder(path):
     except OSError as error:
         raise OutputError(f"{path}: cannot make the folder: {error.strerror}") from None
     return path
+
+
+# A folder that is made later with the folders above it may be missing, but nothing
+# on its path may be other than a folder.
+def check_folder_path(path):
+    path = Path(path)
+    for place in (path, *path.parents):
+        where = "" if place == path else f"{place} "
+        try:
+            mode = os.stat(place).st_mode
+        except (FileNotFoundError, NotADirectoryError):
+            if os.path.islink(place):
+                raise OutputError(f"{path}: {where}is a link that leads nowhere") from None
+            continue
+        except OSError as error:
+            raise OutputError(f"{path}: {place}: {error.strerror}") from None
+        if stat.S_ISDIR(mode):
+            return
+        raise OutputError(f"{path}: {where}is {kind_of(mode)}, not a folder")
