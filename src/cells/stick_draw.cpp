@@ -1,0 +1,305 @@
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <sstream>
+
+#include "cells/stick_layer.h"
+#include "devices/devices.h"
+
+namespace indels::cells::stick {
+
+namespace {
+
+using namespace layer;
+
+class Painter {
+public:
+    Painter(const Diagram& diagram, const tech::Layers& layers, const Placement& placement, const Routing& routing)
+        : schematic_(diagram.schematic()), layers_(layers), placement_(placement), routing_(routing) {}
+
+    CellViews build();
+
+private:
+    const Subcircuit& schematic_;
+    const tech::Layers& layers_;
+    const Placement& placement_;
+    const Routing& routing_;
+    std::vector<Shape> shapes_;
+
+    void draw_devices();
+    void draw_gate_pads();
+    void draw_contacts();
+    void draw_jumper(const Link& link);
+    void draw_pins();
+    void draw_wires();
+    void check_spacing() const;
+
+    void add(const geom::Layer& layer, const Rect& rect, const std::string& net) {
+        shapes_.push_back({layer, rect, net});
+    }
+};
+
+// DEVICES
+void Painter::draw_devices() {
+    constexpr Coord kHalfActive = kContactHalf + r::Cnt_c;
+    for (const PlacedRun& run : placement_.runs) {
+        for (bool nmos : {true, false}) {
+            Coord bottom = nmos ? kNmosBottom : kPmosBottom;
+            Coord start = -1;
+            Coord width = 0;
+            auto close = [&](Coord right, const std::string& net) {
+                if (width == 0) {
+                    throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name +
+                                         " has a contact of " + net + " with no device beside it");
+                }
+                add(layers_.activ, Rect(start, bottom, right, bottom + width), "");
+                start = -1;
+                width = 0;
+            };
+            for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+                const Position& position = run.contacts[i];
+                const RowContact& row = nmos ? position.nmos : position.pmos;
+                if (row.nets.empty()) {
+                    continue;
+                }
+                if (start < 0) {
+                    start = position.x.front() - kHalfActive;
+                }
+                if (row.nets.size() == 2) {
+                    close(position.x[0] + kHalfActive, row.nets[0]);
+                    start = position.x[1] - kHalfActive;
+                }
+                const Device* d = nullptr;
+                if (i < run.gates.size()) {
+                    d = nmos ? run.gates[i].nmos : run.gates[i].pmos;
+                }
+                if (d) {
+                    width = d->width;
+                } else {
+                    close(position.x.back() + kHalfActive, row.nets.back());
+                }
+            }
+        }
+
+        // Gate poly over each row, joined through the band where the column shares its gate
+        for (const Gate& gate : run.gates) {
+            Coord n_top = 0, p_bottom = 0;
+            if (gate.nmos) {
+                add(layers_.gatpoly,
+                    Rect(gate.left, kNmosBottom - r::Gat_c, gate.left + gate.nmos->length,
+                         kNmosBottom + gate.nmos->width + r::Gat_c),
+                    gate.nmos->gate);
+                n_top = kNmosBottom + gate.nmos->width + r::Gat_c;
+            }
+            if (gate.pmos) {
+                add(layers_.gatpoly,
+                    Rect(gate.left, kPmosBottom - r::Gat_c, gate.left + gate.pmos->length,
+                         kPmosBottom + gate.pmos->width + r::Gat_c),
+                    gate.pmos->gate);
+                p_bottom = kPmosBottom - r::Gat_c;
+            }
+            if (gate.nmos && gate.pmos && gate.nmos->gate == gate.pmos->gate) {
+                add(layers_.gatpoly, Rect(gate.left, n_top, gate.left + gate.length, p_bottom),
+                    gate.nmos->gate);
+            }
+        }
+    }
+}
+
+// GATE CONTACTS
+void Painter::draw_gate_pads() {
+    for (const GatePad& pad : routing_.pads) {
+        const std::string& net = pad.device->gate;
+        add(layers_.gatpoly, pad.pad, net);
+        add(layers_.gatpoly, pad.poly, net);
+        add(layers_.cont, pad.contact, net);
+    }
+}
+
+// CONTACT COLUMNS
+// Rails leave their rows for the rails and the VDDQ track, and every other contact
+// column meets its jumper.
+void Painter::draw_contacts() {
+    for (std::size_t k = 0; k < placement_.runs.size(); ++k) {
+        const PlacedRun& run = placement_.runs[k];
+        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+            const Position& position = run.contacts[i];
+            for (std::size_t part = 0; part < position.x.size(); ++part) {
+                Coord x = position.x[part];
+                auto found = routing_.links.find({k, i, part});
+                const Link* link = found == routing_.links.end() ? nullptr : &found->second;
+                for (bool nmos : {true, false}) {
+                    const RowContact& row = nmos ? position.nmos : position.pmos;
+                    Hold h = hold(row, part);
+                    if (h != Hold::rail && h != Hold::joined) continue;
+                    const std::string& net = net_at(row, part);
+
+                    Coord width = device_beside(run, i, part, nmos)->width;
+                    Coord bottom = nmos ? kNmosBottom : kPmosBottom;
+                    Coord top_edge = bottom + width;
+                    Coord strip_bottom = bottom + r::Cnt_c - r::M1_c1;
+                    Coord strip_top = top_edge - r::Cnt_c + r::M1_c1;
+                    for (const Rect& contact : devices::contact_rects(x, bottom, top_edge)) {
+                        add(layers_.cont, contact, net);
+                    }
+
+                    if (net == "VSS") {
+                        add(layers_.metal1, Rect(x - kContactHalf, 0, x + kContactHalf, strip_top), "VSS");
+                    } else if (net == "VDDQ") {
+                        Coord via_low = slice::kVddqY - kViaHalf - r::V1_c1;
+                        Coord via_high = slice::kVddqY + kViaHalf + r::V1_c1;
+                        add(layers_.metal1,
+                            Rect(x - kViaPadAcross, std::min(strip_bottom, via_low), x + kViaPadAcross,
+                                 std::max(strip_top, via_high)),
+                            "VDDQ");
+                        for (const frame::Shape& shape : frame::vddq_stack(layers_, x)) {
+                            add(shape.layer, shape.rect, "VDDQ");
+                        }
+                    } else if (nmos) {
+                        add(layers_.metal1,
+                            Rect(position.piece_left[part], kPieceBottom, position.piece_right[part], kPieceTop), net);
+                    } else if (link->climbs) {
+                        Coord jumper = link->x;
+                        add(layers_.metal1, Rect(x - kContactHalf, kPmosStripBottom, x + kContactHalf, strip_top), net);
+                        add(layers_.metal1,
+                            Rect(std::min(x - kContactHalf, jumper - kViaPadAcross), strip_bottom,
+                                 std::max(x + kContactHalf, jumper + kViaPadAcross), kPmosViaY + kViaPadAlong),
+                            net);
+                    } else {
+                        Coord jumper = link->x;
+                        add(layers_.metal1, Rect(x - kContactHalf, kStubY - kViaPadAcross, x + kContactHalf, strip_top),
+                            net);
+                        add(layers_.metal1,
+                            Rect(std::min(x - kContactHalf, jumper - kViaPadAlong), kStubY - kViaPadAcross,
+                                 std::max(x + kContactHalf, jumper + kViaPadAlong), kStubY + kViaPadAcross),
+                            net);
+                    }
+                }
+                if (link && link->drawn) {
+                    draw_jumper(*link);
+                }
+            }
+        }
+    }
+}
+
+void Painter::draw_jumper(const Link& link) {
+    Coord x = link.x;
+    for (Coord y : link.vias) {
+        add(layers_.via1, Rect(x - kViaHalf, y - kViaHalf, x + kViaHalf, y + kViaHalf), link.net);
+    }
+    add(layers_.metal2, link.metal2, link.net);
+}
+
+// PINS
+void Painter::draw_pins() {
+    for (const InputPin& pin : routing_.inputs) {
+        add(layers_.metal2, pin.rect, pin.port);
+        Coord via = via_y(pin.track);
+        add(layers_.via1, Rect(pin.x - kViaHalf, via - kViaHalf, pin.x + kViaHalf, via + kViaHalf), pin.port);
+        add(layers_.metal1, via_pad(pin.x, pin.track), pin.port);
+    }
+}
+
+// TRACK WIRES
+void Painter::draw_wires() {
+    for (const Wire& wire : routing_.wires) {
+        Coord y = track_y(wire.track);
+        add(layers_.metal1, Rect(wire.left, y - kWireHalf, wire.right, y + kWireHalf), wire.net);
+        for (Coord x : wire.jumpers) {
+            add(layers_.metal1, via_pad(x, wire.track), wire.net);
+        }
+    }
+}
+
+void Painter::check_spacing() const {
+    stick::check_spacing(shapes_,
+                         {{layers_.metal1, r::M1_b, "Metal1"},
+                          {layers_.metal2, r::M2_b, "Metal2"},
+                          {layers_.gatpoly, r::Gat_b, "GatPoly"},
+                          {layers_.via1, r::V1_b, "Via1"},
+                          {layers_.cont, r::Cnt_b, "Cont"}},
+                         schematic_.name);
+}
+
+CellViews Painter::build() {
+    draw_devices();
+    draw_gate_pads();
+    draw_contacts();
+    draw_pins();
+    draw_wires();
+    check_spacing();
+
+    Coord needed = routing_.right_edge + kEdgeMargin;
+    for (const Shape& t : shapes_) {
+        needed = std::max(needed, t.rect.x1 + r::M2_b / 2 + geom::kGrid);
+    }
+    Coord width = (needed + slice::kSiteWidth - 1) / slice::kSiteWidth * slice::kSiteWidth;
+
+    CellViews views;
+    views.layout = std::make_unique<geom::Cell>(schematic_.name);
+    geom::Cell& cell = *views.layout;
+    for (const Shape& t : shapes_) {
+        cell.add(t.layer, t.rect);
+    }
+    frame::Rails rails = frame::draw(cell, layers_, width, true);
+    views.abstract = frame::abstract(cell, layers_, schematic_, rails, routing_.pins, width, "CORE");
+    return views;
+}
+
+}  // namespace
+
+void check_spacing(const std::vector<Shape>& shapes, const std::vector<Space>& rules, const std::string& cell) {
+    auto gaps = [](const Rect& a, const Rect& b) {
+        return std::make_pair(std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1}),
+                              std::max<Coord>({0, a.y0 - b.y1, b.y0 - a.y1}));
+    };
+    for (const Space& rule : rules) {
+        std::vector<const Shape*> on_layer;
+        for (const Shape& shape : shapes) {
+            if (shape.layer == rule.layer) on_layer.push_back(&shape);
+        }
+
+        // Pieces of one net that touch form one polygon
+        std::vector<std::size_t> group(on_layer.size());
+        for (std::size_t i = 0; i < group.size(); ++i) group[i] = i;
+        std::function<std::size_t(std::size_t)> root = [&](std::size_t i) {
+            return group[i] == i ? i : group[i] = root(group[i]);
+        };
+        for (std::size_t a = 0; a < on_layer.size(); ++a) {
+            for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
+                auto [dx, dy] = gaps(on_layer[a]->rect, on_layer[b]->rect);
+                bool same = on_layer[a]->net == on_layer[b]->net || on_layer[a]->net.empty() ||
+                            on_layer[b]->net.empty();
+                if (dx == 0 && dy == 0 && same) group[root(a)] = root(b);
+            }
+        }
+
+        for (std::size_t a = 0; a < on_layer.size(); ++a) {
+            for (std::size_t b = a + 1; b < on_layer.size(); ++b) {
+                if (root(a) == root(b)) continue;
+                const Shape& s = *on_layer[a];
+                const Shape& t = *on_layer[b];
+                auto [dx, dy] = gaps(s.rect, t.rect);
+                double distance = std::sqrt(static_cast<double>(dx * dx + dy * dy));
+                if ((dx == 0 && dy == 0) || distance < rule.space) {
+                    std::ostringstream message;
+                    message << "the floor plan of " << cell << " brings " << rule.name << " of " << s.net << " at ("
+                            << s.rect.x0 << ", " << s.rect.y0 << ") within " << static_cast<Coord>(distance)
+                            << " nm of " << t.net << " at (" << t.rect.x0 << ", " << t.rect.y0 << "), under the "
+                            << rule.space << " nm it needs";
+                    throw geom::GeometryError(message.str());
+                }
+            }
+        }
+    }
+}
+
+CellViews draw(const Diagram& diagram, const tech::LayerMap& layer_map) {
+    tech::Layers layers(layer_map);
+    Placement placement = place(diagram);
+    Routing routing = assign_tracks(diagram, placement);
+    return Painter(diagram, layers, placement, routing).build();
+}
+
+}  // namespace indels::cells::stick

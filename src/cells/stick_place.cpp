@@ -1,0 +1,438 @@
+#include <algorithm>
+
+#include "cells/stick_layer.h"
+
+namespace indels::cells::stick::layer {
+
+namespace {
+
+std::vector<std::string> split_contact(const std::string& token) {
+    std::vector<std::string> parts;
+    std::size_t bar = token.find('|');
+    if (bar == std::string::npos) {
+        parts.push_back(token);
+    } else {
+        parts.push_back(token.substr(0, bar));
+        parts.push_back(token.substr(bar + 1));
+    }
+    return parts;
+}
+
+class Placer {
+public:
+    explicit Placer(const Diagram& diagram) : diagram_(diagram), schematic_(diagram.schematic()) {}
+
+    Placement run() {
+        resolve();
+        place();
+        return {runs_, right_edge_};
+    }
+
+private:
+    const Diagram& diagram_;
+    const Subcircuit& schematic_;
+    std::vector<PlacedRun> runs_;
+    std::map<std::string, int> uses_;  // device name -> times placed
+    Coord right_edge_ = 0;
+    Coord pitch_ = 0;  // of the tiles, once measured
+    std::vector<Coord> tile_starts_, tile_ends_;
+
+    std::string where(const Device& device) const { return cells::where(schematic_, device); }
+    const Device& device(const std::string& name, bool nmos) const;
+    bool internal(const std::string& net) const;
+
+    void resolve();
+    void check_rails() const;
+    void place();
+    void place_pass();
+};
+
+const Device& Placer::device(const std::string& name, bool nmos) const {
+    const Device* found = find_device(schematic_, name);
+    if (!found) {
+        throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name + " places " +
+                             name + ", which the schematic does not hold");
+    }
+    const char* model = nmos ? "sg13_lv_nmos" : "sg13_lv_pmos";
+    if (found->model != model) {
+        throw SchematicError(where(*found) + " is a " + found->model + ", and the floor plan puts it in the " +
+                             (nmos ? "NMOS" : "PMOS") + " row");
+    }
+    return *found;
+}
+
+// A net that joins the drain and source of two devices and nothing else sits in
+// shared diffusion with no contact.
+bool Placer::internal(const std::string& net) const {
+    if (std::find(schematic_.ports.begin(), schematic_.ports.end(), net) != schematic_.ports.end()) {
+        return false;
+    }
+    int touching = 0;
+    std::set<std::string> models;
+    for (const Device& d : schematic_.devices) {
+        if (d.gate == net) {
+            return false;
+        }
+        int here = (d.drain == net) + (d.source == net);
+        touching += here;
+        if (here) models.insert(d.model);
+    }
+    return touching == 2 && models.size() == 1;
+}
+
+// RESOLVE
+// Each device must sit between contacts of its own source and drain, with the
+// bulk, size and form that the rows draw.
+void Placer::resolve() {
+    for (const Run& run : diagram_.runs()) {
+        PlacedRun placed;
+        std::size_t count = run.nmos.size();
+        if (count != run.pmos.size() || count % 2 == 0) {
+            throw geom::GeometryError("the floor plan of " + schematic_.name +
+                                      " has a run whose rows are not contact, gate, ..., contact");
+        }
+        for (std::size_t i = 0; i < count; i += 2) {
+            Position position;
+            for (bool nmos : {true, false}) {
+                const std::string& token = nmos ? run.nmos[i] : run.pmos[i];
+                RowContact& row = nmos ? position.nmos : position.pmos;
+                if (!token.empty()) {
+                    row.nets = split_contact(token);
+                    for (const std::string& net : row.nets) {
+                        row.contacted.push_back(!internal(net));
+                    }
+                }
+            }
+            placed.contacts.push_back(position);
+        }
+        for (std::size_t i = 1; i < count; i += 2) {
+            Gate gate;
+            for (bool nmos : {true, false}) {
+                const std::string& name = nmos ? run.nmos[i] : run.pmos[i];
+                if (name.empty()) {
+                    continue;
+                }
+                const Device& d = device(name, nmos);
+                uses_[d.name] += 1;
+                if (uses_[d.name] > 1) {
+                    throw SchematicError(where(d) + " is placed twice in the floor plan");
+                }
+                const RowContact& left = nmos ? placed.contacts[i / 2].nmos : placed.contacts[i / 2].pmos;
+                const RowContact& right =
+                    nmos ? placed.contacts[i / 2 + 1].nmos : placed.contacts[i / 2 + 1].pmos;
+                if (left.nets.empty() || right.nets.empty()) {
+                    throw SchematicError(where(d) + " has no diffusion on one side in the floor plan");
+                }
+                std::string a = left.nets.back();
+                std::string b = right.nets.front();
+                bool fits = (d.source == a && d.drain == b) || (d.source == b && d.drain == a);
+                if (!fits) {
+                    throw SchematicError(where(d) + " joins " + d.source + " and " + d.drain +
+                                         ", and the floor plan puts it between " + a + " and " + b);
+                }
+                if (d.bulk != (nmos ? "VSS" : "VDD")) {
+                    throw SchematicError(where(d) + " bulk must be " + (nmos ? "VSS" : "VDD"));
+                }
+                if (d.fingers != 1 || d.multiplier != 1) {
+                    throw SchematicError(where(d) +
+                                         " has fingers or a multiplier, which the floor plan does not draw");
+                }
+                if (d.length < r::Gat_a) {
+                    throw SchematicError(where(d) + " length " + std::to_string(d.length) +
+                                         " nm is below Gat.a, " + std::to_string(r::Gat_a) + " nm");
+                }
+                Coord widest = nmos ? kMaxNmosWidth : kMaxPmosWidth;
+                std::string written = width_as_written(schematic_, d);
+                if (d.width < r::Cnt_a + 2 * r::Cnt_c) {
+                    throw SchematicError(written + ", narrower than the " +
+                                         std::to_string(r::Cnt_a + 2 * r::Cnt_c) +
+                                         " nm that one contact needs");
+                }
+                if (d.width > widest) {
+                    throw SchematicError(written + ", wider than the " + std::to_string(widest) + " nm that " +
+                                         (nmos ? "the lowest band track leaves for an NMOS"
+                                               : "the lowest top track leaves for a PMOS"));
+                }
+                (nmos ? gate.nmos : gate.pmos) = &d;
+            }
+            if (!gate.nmos && !gate.pmos) {
+                throw geom::GeometryError("the floor plan of " + schematic_.name + " has an empty gate column");
+            }
+            if (gate.nmos && gate.pmos && gate.nmos->gate == gate.pmos->gate &&
+                gate.nmos->length != gate.pmos->length) {
+                throw SchematicError(where(*gate.pmos) + " differs in length from " + gate.nmos->name +
+                                     ", whose gate it shares");
+            }
+            gate.length = std::max(gate.nmos ? gate.nmos->length : 0, gate.pmos ? gate.pmos->length : 0);
+            placed.gates.push_back(gate);
+        }
+
+        // One width a row in each piece of diffusion
+        for (bool nmos : {true, false}) {
+            const Device* first = nullptr;
+            for (std::size_t g = 0; g < placed.gates.size(); ++g) {
+                const RowContact& left = nmos ? placed.contacts[g].nmos : placed.contacts[g].pmos;
+                if (left.nets.size() == 2) {
+                    first = nullptr;
+                }
+                const Device* d = nmos ? placed.gates[g].nmos : placed.gates[g].pmos;
+                if (!d) {
+                    first = nullptr;
+                    continue;
+                }
+                if (first && d->width != first->width) {
+                    throw SchematicError(where(*d) + " differs in width from " + first->name +
+                                         " in the same diffusion");
+                }
+                if (!first) {
+                    first = d;
+                }
+            }
+        }
+        runs_.push_back(placed);
+    }
+    for (const Device& d : schematic_.devices) {
+        if (!uses_.count(d.name)) {
+            throw SchematicError(where(d) + " has no place in the floor plan of " + schematic_.name);
+        }
+    }
+    check_rails();
+}
+
+// Rails leave the NMOS row for VSS and the PMOS row for VDDQ, and every contact
+// stands beside a device of its row.
+void Placer::check_rails() const {
+    for (const PlacedRun& run : runs_) {
+        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+            const Position& position = run.contacts[i];
+            std::size_t parts = std::max(position.nmos.nets.size(), position.pmos.nets.size());
+            for (std::size_t part = 0; part < parts; ++part) {
+                for (bool nmos : {true, false}) {
+                    const RowContact& row = nmos ? position.nmos : position.pmos;
+                    Hold h = hold(row, part);
+                    if (h != Hold::rail && h != Hold::joined) continue;
+                    const std::string& net = net_at(row, part);
+                    if (!device_beside(run, i, part, nmos)) {
+                        throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name +
+                                             " has a contact of " + net + " with no device beside it");
+                    }
+                    if (net == "VSS" && !nmos) {
+                        throw SchematicError(schematic_.path + ": the floor plan puts VSS in the PMOS row");
+                    }
+                    if (net == "VDDQ" && nmos) {
+                        throw SchematicError(schematic_.path + ": the floor plan puts VDDQ in the NMOS row");
+                    }
+                    if (net == "VDD") {
+                        throw SchematicError(schematic_.path + ": the floor plan takes a source from VDD, "
+                                             "and the delay cells' sources sit on VDDQ");
+                    }
+                }
+            }
+        }
+    }
+}
+
+// PLACE
+// Columns stand as close as the rules allow. Each contact column that a jumper joins
+// takes the nearest Metal2 track within reach, and moves right until its Metal1
+// pieces keep M1.b from the columns before it and its jumper keeps M2.b from the
+// VDDQ stacks. A first pass lets each tile start where the last one ended and
+// measures the longest, and the second starts every tile a whole number of that
+// pitch after the first, on a Metal2 track, so that all tiles are equal.
+void Placer::place() {
+    pitch_ = 0;
+    place_pass();
+    Coord longest = 0;
+    for (std::size_t i = 0; i + 1 < tile_starts_.size(); ++i) {
+        longest = std::max(longest, tile_ends_[i] - tile_starts_[i]);
+    }
+    if (longest > 0) {
+        pitch_ = ceil_to(longest, slice::kMetal2Pitch, 0);
+        place_pass();
+    }
+}
+
+void Placer::place_pass() {
+    Coord cursor = kEdgeMargin + r::Cnt_c + kContactHalf;
+    tile_starts_.clear();
+    tile_ends_.clear();
+    right_edge_ = 0;
+    Coord nmos_edge = -r::M1_b, pmos_edge = -r::M1_b, stub_edge = -r::M1_b, zone_edge = -r::M2_b;
+    const std::vector<Run>& runs = diagram_.runs();
+    for (std::size_t k = 0; k < runs_.size(); ++k) {
+        PlacedRun& run = runs_[k];
+        if (runs[k].tile) {
+            Coord start = ceil_to(cursor, slice::kMetal2Pitch, slice::kMetal2Offset);
+            if (!tile_starts_.empty()) {
+                tile_ends_.push_back(cursor);
+                if (pitch_ > 0) {
+                    start = tile_starts_.front() + static_cast<Coord>(tile_starts_.size()) * pitch_;
+                    if (start < cursor) {
+                        throw geom::GeometryError("tile " + std::to_string(tile_starts_.size()) + " of " +
+                                                  schematic_.name + " overruns the pitch of " +
+                                                  std::to_string(pitch_) + " nm");
+                    }
+                }
+            }
+            tile_starts_.push_back(start);
+            cursor = start;
+        }
+        Coord gate_end = 0;
+        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+            Position& position = run.contacts[i];
+            bool split = position.nmos.nets.size() == 2 || position.pmos.nets.size() == 2;
+            bool any_contact = false;
+            for (std::size_t part = 0; part < (split ? 2u : 1u); ++part) {
+                for (const RowContact* row : {&position.nmos, &position.pmos}) {
+                    Hold h = hold(*row, part);
+                    any_contact = any_contact || h == Hold::rail || h == Hold::joined;
+                }
+            }
+            Coord x;
+            if (i == 0) {
+                x = cursor;
+            } else if (any_contact) {
+                x = gate_end + kContactToGate;
+            } else {
+                x = gate_end + r::Gat_b / 2;
+            }
+            x = ceil_to_grid(x);
+            position.x.clear();
+            position.jumper.clear();
+            position.piece_left.clear();
+            position.piece_right.clear();
+            for (std::size_t part = 0; part < (split ? 2u : 1u); ++part) {
+                if (part == 1) {
+                    x = position.x[0] + kBreakPitch;
+                }
+                Hold n = hold(position.nmos, part);
+                Hold p = hold(position.pmos, part);
+                bool top = false;
+                if (n == Hold::joined || p == Hold::joined) {
+                    const std::string& net =
+                        n == Hold::joined ? net_at(position.nmos, part) : net_at(position.pmos, part);
+                    auto track = diagram_.tracks().find(net);
+                    top = track != diagram_.tracks().end() && track->second >= kFirstTopTrack;
+                }
+                bool joined = n == Hold::joined || p == Hold::joined;
+                Coord chosen = -1, chosen_jumper = -1, chosen_piece_left = 0;
+                Coord n_right = 0, p_right = 0, s_right = 0, z_right = 0;
+                for (Coord candidate = x; candidate < x + 2 * slice::kMetal2Pitch; candidate += geom::kGrid) {
+                    std::vector<Coord> tracks;
+                    if (joined) {
+                        Coord below = ceil_to(candidate - kReach, slice::kMetal2Pitch, slice::kMetal2Offset);
+                        for (Coord t = below; t <= candidate + kReach; t += slice::kMetal2Pitch) tracks.push_back(t);
+                    } else {
+                        tracks.push_back(-1);
+                    }
+                    for (Coord jumper : tracks) {
+                        Coord nl = 0, nr = nmos_edge, pl = 0, pr = pmos_edge, sl = 0, sr = stub_edge, zl = 0,
+                              zr = zone_edge;
+                        bool fits = true;
+                        if (n == Hold::rail) {
+                            nl = candidate - kContactHalf;
+                            nr = candidate + kContactHalf;
+                        } else if (n == Hold::joined) {
+                            nl = std::min(candidate - kContactHalf, jumper - kViaPadAlong);
+                            nr = std::max(candidate + kContactHalf, jumper + kViaPadAlong);
+                            // A short piece grows left first, where the columns before it leave room.
+                            Coord missing = kPieceLength - (nr - nl);
+                            if (missing > 0) {
+                                Coord room = std::max<Coord>(0, nl - (nmos_edge + r::M1_b));
+                                nl -= std::min(missing, room);
+                                nr = std::max(nr, nl + kPieceLength);
+                            }
+                        }
+                        if (n == Hold::rail || n == Hold::joined) fits = fits && nl >= nmos_edge + r::M1_b;
+                        if (p == Hold::rail) {
+                            pl = candidate - kViaPadAcross;
+                            pr = candidate + kViaPadAcross;
+                            zl = candidate - frame::kStackPadHalfX;
+                            zr = candidate + frame::kStackPadHalfX;
+                            fits = fits && pl >= pmos_edge + r::M1_b && zl >= zone_edge + r::M2_b;
+                        } else if (p == Hold::joined && top) {
+                            pl = std::min(candidate - kContactHalf, jumper - kViaPadAcross);
+                            pr = std::max(candidate + kContactHalf, jumper + kViaPadAcross);
+                            fits = fits && pl >= pmos_edge + r::M1_b;
+                        } else if (p == Hold::joined) {
+                            pl = candidate - kContactHalf;
+                            pr = candidate + kContactHalf;
+                            sl = std::min(candidate - kContactHalf, jumper - kViaPadAlong);
+                            sr = std::max(candidate + kContactHalf, jumper + kViaPadAlong);
+                            fits = fits && pl >= pmos_edge + r::M1_b && sl >= stub_edge + r::M1_b;
+                        }
+                        if (joined && top) {
+                            zl = jumper - kJumperHalf;
+                            zr = jumper + kJumperHalf;
+                            fits = fits && zl >= zone_edge + r::M2_b;
+                        }
+                        if (fits) {
+                            chosen = candidate;
+                            chosen_jumper = jumper;
+                            chosen_piece_left = nl;
+                            n_right = (n == Hold::rail || n == Hold::joined) ? nr : nmos_edge;
+                            p_right = (p == Hold::rail || p == Hold::joined) ? pr : pmos_edge;
+                            s_right = (p == Hold::joined && !top) ? sr : stub_edge;
+                            z_right = (p == Hold::rail || (joined && top)) ? zr : zone_edge;
+                            break;
+                        }
+                    }
+                    if (chosen >= 0) break;
+                }
+                if (chosen < 0) {
+                    throw geom::GeometryError("the floor plan of " + schematic_.name +
+                                              " finds no place for a contact column near x = " +
+                                              std::to_string(x) + " nm");
+                }
+                nmos_edge = n_right;
+                pmos_edge = p_right;
+                stub_edge = s_right;
+                zone_edge = z_right;
+                position.x.push_back(chosen);
+                position.jumper.push_back(chosen_jumper);
+                position.piece_left.push_back(n == Hold::joined ? chosen_piece_left : 0);
+                position.piece_right.push_back(n == Hold::joined ? n_right : 0);
+            }
+            Coord right = position.x.back();
+            if (i < run.gates.size()) {
+                Gate& gate = run.gates[i];
+                gate.left = ceil_to_grid(any_contact ? right + kContactToGate : right + r::Gat_b / 2);
+                gate_end = gate.left + gate.length;
+            }
+        }
+        cursor = run.contacts.back().x.back() + kBreakPitch;
+        right_edge_ = std::max(right_edge_, run.contacts.back().x.back() + kContactHalf + r::Cnt_c);
+    }
+}
+
+}  // namespace
+
+const Device* device_beside(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos) {
+    const Position& position = run.contacts[contact];
+    bool split = (nmos ? position.nmos : position.pmos).nets.size() == 2;
+    if (contact < run.gates.size() && !(split && part == 0)) {
+        const Device* d = nmos ? run.gates[contact].nmos : run.gates[contact].pmos;
+        if (d) return d;
+    }
+    if (contact > 0 && !(split && part == 1)) {
+        return nmos ? run.gates[contact - 1].nmos : run.gates[contact - 1].pmos;
+    }
+    return nullptr;
+}
+
+Placement place(const Diagram& diagram) { return Placer(diagram).run(); }
+
+}  // namespace indels::cells::stick::layer
+
+namespace indels::cells::stick {
+
+Diagram::Diagram(const Subcircuit& schematic) : schematic_(schematic) {}
+
+void Diagram::run(std::vector<std::string> nmos, std::vector<std::string> pmos) {
+    runs_.push_back({std::move(nmos), std::move(pmos), next_tile_});
+    next_tile_ = false;
+}
+
+void Diagram::tile() { next_tile_ = true; }
+
+}  // namespace indels::cells::stick
