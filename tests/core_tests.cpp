@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -577,6 +578,28 @@ void spacing_cases() {
     check({});
 }
 
+// STICK LAYER
+
+// The kit's layer map, read once.
+const LayerMap& kit_layers() {
+    static const LayerMap kit = LayerMap::read(LayerMap::kit_path());
+    return kit;
+}
+
+// Heights of the Activ pieces that a drawn cell holds, lowest first.
+std::vector<Coord> activ_heights(const cells::CellViews& views) {
+    tech::Layers layers(kit_layers());
+    std::vector<Coord> heights;
+    auto found = views.layout->shapes().find(layers.activ);
+    if (found == views.layout->shapes().end()) return heights;
+    for (const Polygon& polygon : found->second) {
+        Rect bounds = polygon.bounds();
+        if (bounds.y0 > 0 && bounds.y1 < 5040 - 150) heights.push_back(bounds.height());
+    }
+    std::sort(heights.begin(), heights.end());
+    return heights;
+}
+
 // A clocked inverter behind an inverter. Its second column has CK on the NMOS and
 // CKB on the PMOS, and neither of its stacks' inner nodes has a contact.
 void clocked_inverter_case() {
@@ -595,8 +618,175 @@ void clocked_inverter_case() {
     plan.route("A", 3);
     plan.route("CK", 2);
     plan.route("CKB", 9);
-    LayerMap kit = LayerMap::read(LayerMap::kit_path());
-    expect_miss("miss:stick_clocked_inverter", [&] { cells::stick::draw(plan, kit); });
+    cells::CellViews views = cells::stick::draw(plan, kit_layers());
+    CHECK(views.abstract.pins.size() == 7);
+}
+
+// A tristate leg drives X from A when EN is high, its enable devices next to X.
+void tristate_leg_case() {
+    cells::Subcircuit leg = read_text("leg",
+                                      ".subckt leg A EN ENB X VDD VDDQ VSS\n"
+                                      "XMN1 X EN n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                      "XMN2 n1 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                      "XMP1 X ENB p1 VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                      "XMP2 p1 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                      ".ends leg\n");
+    cells::stick::Diagram plan(leg);
+    plan.run({"X", "XMN1", "n1", "XMN2", "VSS"}, {"X", "XMP1", "p1", "XMP2", "VDDQ"});
+    plan.route("EN", 2);
+    plan.route("ENB", 9);
+    plan.route("A", 3);
+    cells::stick::draw(plan, kit_layers());
+}
+
+// A keeper holds Q through a clocked feedback inverter of long gates.
+void keeper_case() {
+    cells::Subcircuit keeper = read_text("keeper",
+                                         ".subckt keeper Q CK CKB VDD VDDQ VSS\n"
+                                         "XMN0 QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                         "XMP0 QB Q VDDQ VDD sg13_lv_pmos w=0.30u l=0.13u\n"
+                                         "XMN1 n1 QB VSS VSS sg13_lv_nmos w=0.30u l=0.50u\n"
+                                         "XMN2 Q CKB n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                         "XMP1 p1 QB VDDQ VDD sg13_lv_pmos w=0.30u l=0.50u\n"
+                                         "XMP2 Q CK p1 VDD sg13_lv_pmos w=0.30u l=0.13u\n"
+                                         ".ends keeper\n");
+    cells::stick::Diagram plan(keeper);
+    plan.run({"QB", "XMN0", "VSS", "XMN1", "n1", "XMN2", "Q"}, {"QB", "XMP0", "VDDQ", "XMP1", "p1", "XMP2", "Q"});
+    plan.route("Q", 3);
+    plan.route("QB", 4);
+    plan.route("CKB", 2);
+    plan.route("CK", 9);
+    cells::stick::draw(plan, kit_layers());
+}
+
+// The core of a three-input C-element: three gates in series in both rows, with no
+// contact at the four inner nodes.
+void stack_of_three_case() {
+    cells::Subcircuit stack = read_text("stack3",
+                                        ".subckt stack3 A B C X VDD VDDQ VSS\n"
+                                        "XMN1 X A n1 VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMN2 n1 B n2 VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMN3 n2 C VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP1 X A p1 VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMP2 p1 B p2 VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMP3 p2 C VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        ".ends stack3\n");
+    cells::stick::Diagram plan(stack);
+    plan.run({"X", "XMN1", "n1", "XMN2", "n2", "XMN3", "VSS"}, {"X", "XMP1", "p1", "XMP2", "p2", "XMP3", "VDDQ"});
+    plan.route("A", 2);
+    plan.route("B", 3);
+    plan.route("C", 4);
+    cells::stick::draw(plan, kit_layers());
+}
+
+// An inverter of the given device lines, A on the gate track and X on no track.
+cells::CellViews inverter(const std::string& name, const std::string& nmos, const std::string& pmos,
+                          bool two_fingers = false) {
+    cells::Subcircuit schematic = read_text(name, ".subckt " + name + " A X VDD VDDQ VSS\n" + nmos + pmos +
+                                                      ".ends " + name + "\n");
+    cells::stick::Diagram plan(schematic);
+    if (two_fingers) {
+        plan.run({"VSS", "XMN", "X", "XMN", "VSS"}, {"VDDQ", "XMP", "X", "XMP", "VDDQ"});
+    } else {
+        plan.run({"VSS", "XMN", "X"}, {"VDDQ", "XMP", "X"});
+    }
+    plan.route("A", cells::stick::kGateTrack);
+    return cells::stick::draw(plan, kit_layers());
+}
+
+const std::string kNmos = "XMN X A VSS VSS sg13_lv_nmos l=0.13u ";
+const std::string kPmos = "XMP X A VDDQ VDD sg13_lv_pmos l=0.13u ";
+
+// Each finger of ng=2 stands in its own column at half the width.
+void two_finger_case() {
+    cells::CellViews views = inverter("fingers", kNmos + "w=1.2u ng=2\n", kPmos + "w=2.0u ng=2\n", true);
+    CHECK(activ_heights(views) == std::vector<Coord>{600, 1000});
+
+    std::string path = (scratch / "fingers_once.spice").string();
+    CHECK_THROWS_WITH(SchematicError, path + ":2: XMN is placed once in the floor plan, and its ng=2 asks for 2 fingers",
+                      inverter("fingers_once", kNmos + "w=1.2u ng=2\n", kPmos + "w=1.0u\n"));
+    path = (scratch / "fingers_thrice.spice").string();
+    CHECK_THROWS_WITH(SchematicError, path + ":3: XMP is placed twice in the floor plan, more than its ng=1 allows",
+                      inverter("fingers_thrice", kNmos + "w=0.6u ng=2\n", kPmos + "w=1.0u\n", true));
+    path = (scratch / "fingers_m.spice").string();
+    CHECK_THROWS_WITH(SchematicError, path + ":2: XMN has m=2, a multiplier",
+                      inverter("fingers_m", kNmos + "w=0.6u m=2\n", kPmos + "w=1.0u\n"));
+
+    // 1.205 um splits into 602.5 nm, off the grid, and 1.21 um into 605 nm
+    path = (scratch / "fingers_odd.spice").string();
+    CHECK_THROWS_WITH(SchematicError,
+                      path + ":2: XMN w=1.205u is 1205 nm, which ng=2 does not split into fingers on the 5 nm grid",
+                      inverter("fingers_odd", kNmos + "w=1.205u ng=2\n", kPmos + "w=2.0u ng=2\n", true));
+    inverter("fingers_even", kNmos + "w=1.21u ng=2\n", kPmos + "w=2.0u ng=2\n", true);
+}
+
+// The widest fingers draw, and 5 nm past either is refused.
+void widest_case() {
+    cells::CellViews views = inverter("widest", kNmos + "w=1.145u\n", kPmos + "w=1.73u\n");
+    CHECK(activ_heights(views) == std::vector<Coord>{cells::stick::kMaxNmosWidth, cells::stick::kMaxPmosWidth});
+    CHECK(cells::stick::kMaxNmosWidth >= 600 && cells::stick::kMaxPmosWidth >= 1000);
+
+    std::string path = (scratch / "nmos_past.spice").string();
+    CHECK_THROWS_WITH(SchematicError,
+                      path + ":2: XMN w=1.15u is 1150 nm, wider than the 1145 nm that M1.b to the Via1 pads on "
+                             "track 4 leaves an NMOS finger",
+                      inverter("nmos_past", kNmos + "w=1.15u\n", kPmos + "w=1.73u\n"));
+    path = (scratch / "pmos_past.spice").string();
+    CHECK_THROWS_WITH(SchematicError,
+                      path + ":3: XMP w=1.735u is 1735 nm, wider than the 1730 nm that pSD.i under the ntap1 "
+                             "implant leaves a PMOS finger",
+                      inverter("pmos_past", kNmos + "w=1.145u\n", kPmos + "w=1.735u\n"));
+    path = (scratch / "finger_past.spice").string();
+    CHECK_THROWS_WITH(SchematicError, path + ":3: XMP w=3.47u is 3470 nm, 1735 nm in each of 2 fingers, wider than the 1730 nm",
+                      inverter("finger_past", kNmos + "w=0.6u ng=2\n", kPmos + "w=3.47u ng=2\n", true));
+    path = (scratch / "narrowest.spice").string();
+    CHECK_THROWS_WITH(SchematicError, path + ":2: XMN w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm",
+                      inverter("narrowest", kNmos + "w=0.59u ng=2\n", kPmos + "w=1.0u ng=2\n", true));
+    inverter("narrowest_fits", kNmos + "w=0.6u ng=2\n", kPmos + "w=0.6u ng=2\n", true);
+}
+
+// A wide row that covers a track: a gate contact over its diffusion, or a wire of
+// another net over its contacts, is refused with the net, the track and the device.
+void covered_track_case() {
+    cells::Subcircuit schematic = read_text("covered",
+                                            ".subckt covered A X VDD VDDQ VSS\n"
+                                            "XMN X A VSS VSS sg13_lv_nmos w=0.60u l=0.13u\n"
+                                            "XMP X A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                            ".ends covered\n");
+    std::string path = (scratch / "covered.spice").string();
+    cells::stick::Diagram low(schematic);
+    low.run({"VSS", "XMN", "X"}, {"VDDQ", "XMP", "X"});
+    low.route("A", 2);
+    CHECK_THROWS_WITH(SchematicError,
+                      path + ":2: XMN brings its 600 nm finger within 0 nm of the gate contact of net "
+                             "A on track 2, under Cnt.e of 140 nm",
+                      cells::stick::draw(low, kit_layers()));
+    cells::stick::Diagram above(schematic);
+    above.run({"VSS", "XMN", "X"}, {"VDDQ", "XMP", "X"});
+    above.route("A", 3);
+    cells::stick::draw(above, kit_layers());
+
+    // X's wire on track 2 passes over the middle inverter's VSS column
+    cells::Subcircuit chain = read_text("crossing",
+                                        ".subckt crossing A B Y Z VDD VDDQ VSS\n"
+                                        "XMN0 X A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP0 X A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMN1 Y B VSS VSS sg13_lv_nmos w=0.60u l=0.13u\n"
+                                        "XMP1 Y B VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMN2 Z X VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP2 Z X VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        ".ends crossing\n");
+    path = (scratch / "crossing.spice").string();
+    cells::stick::Diagram crossing(chain);
+    crossing.run({"X", "XMN0", "VSS"}, {"X", "XMP0", "VDDQ"});
+    crossing.run({"VSS", "XMN1", "Y"}, {"VDDQ", "XMP1", "Y"});
+    crossing.run({"VSS", "XMN2", "Z"}, {"VDDQ", "XMP2", "Z"});
+    crossing.route("A", 4);
+    crossing.route("B", 3);
+    crossing.route("X", 2);
+    CHECK_THROWS_WITH(SchematicError, path + ":4: XMN1 brings the contacts of VSS in its 600 nm finger within "
+                                             "0 nm of net X on track 2, under M1.b of 180 nm",
+                      cells::stick::draw(crossing, kit_layers()));
 }
 
 int main() {
@@ -611,6 +801,12 @@ int main() {
         {"stages", stage_cases},        {"strip plan", strip_cases},
         {"gds", gds_cases},             {"stick spacing", spacing_cases},
         {"clocked inverter", clocked_inverter_case},
+        {"tristate leg", tristate_leg_case},
+        {"keeper", keeper_case},
+        {"stack of three", stack_of_three_case},
+        {"two fingers", two_finger_case},
+        {"widest fingers", widest_case},
+        {"covered track", covered_track_case},
     };
 
     std::string folder = (std::filesystem::temp_directory_path() / "indels_core_tests.XXXXXX").string();

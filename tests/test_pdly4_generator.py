@@ -74,19 +74,21 @@ def every(model: str, key: str, value: str):
 # Every device of a row changes at once, since the equal groups and the shared
 # diffusion would refuse one changed alone. The first in the floor plan's order is
 # the output stage's, at the start of tile 0.
-@pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "0.30u"), ("sg13_lv_pmos", "0.30u"),
-                                          ("sg13_lv_pmos", "0.50u")])
+@pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "0.30u"), ("sg13_lv_nmos", "0.305u"),
+                                          ("sg13_lv_pmos", "0.30u"), ("sg13_lv_pmos", "0.50u")])
 def test_width_at_row_limits_builds(tmp_path, model, width):
     run, output = run_tool(tmp_path, schematic_copy(tmp_path, every(model, "w", width)))
     assert_success(run, output)
 
 
+# pdly4 keeps band track 2 and top track 8, so its rows stop well short of the
+# layer's widest fingers, and the first contact to reach a wire is refused.
 @pytest.mark.parametrize("model, device, width, message", [
-    ("sg13_lv_nmos", "XMNOA", "0.305u",
-     "w=0.305u is 305 nm, wider than the 300 nm that the lowest band track leaves for an NMOS"),
+    ("sg13_lv_nmos", "XMNG0A", "0.31u",
+     "brings the contacts of VSS in its 310 nm finger within 175 nm of net A on track 2, under M1.b of 180 nm"),
     ("sg13_lv_nmos", "XMNOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
     ("sg13_lv_pmos", "XMPOA", "0.505u",
-     "w=0.505u is 505 nm, wider than the 500 nm that the lowest top track leaves for a PMOS"),
+     "brings the contacts of VDDQ in its 505 nm finger within 176 nm of net y on track 8, under M1.b of 180 nm"),
     ("sg13_lv_pmos", "XMPOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
 ])
 def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
@@ -156,7 +158,9 @@ def test_removed_device_fails(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (edit_line("XMNE0H ", lambda line: line.replace(" VSS VSS ", " VSS VDD ", 1)), "bulk must be VSS"),
-    (device_parameter("XMNE0H", "ng", "2"), "has fingers or a multiplier, which the floor plan does not draw"),
-], ids=["bulk VDD", "ng=2"])
+    (device_parameter("XMNE0H", "ng", "2"),
+     "w=0.30u is 300 nm, 150 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
+    (device_parameter("XMNE0H", "m", "2"), "has m=2, a multiplier, which the floor plan does not draw"),
+], ids=["bulk VDD", "ng=2", "m=2"])
 def test_device_form_the_rows_cannot_draw_fails(tmp_path, edit, message):
     fails_at(tmp_path, edit, "XMNE0H", message)

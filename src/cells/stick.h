@@ -21,8 +21,6 @@ using geom::Coord;
 // top tracks, all on the template's Metal1 pitch.
 constexpr Coord kNmosBottom = 480;
 constexpr Coord kPmosBottom = 2830;
-constexpr Coord kMaxNmosWidth = 300;  // keeps M1.b from the lowest band track
-constexpr Coord kMaxPmosWidth = 500;  // keeps M1.b from the lowest top track
 constexpr int kFirstBandTrack = 2;
 constexpr int kLastBandTrack = 5;
 constexpr int kFirstTopTrack = 8;
@@ -32,9 +30,19 @@ constexpr int kLastTopTrack = 10;
 // it straight down, so no gate contact of another net may sit beside it there.
 constexpr int kStubTrack = kLastBandTrack;
 
+// WIDEST FINGERS
+// An NMOS finger keeps M1.b from its contact strip to a Via1 pad on track 4, so that
+// gate contacts keep a band track below the stub track. A PMOS finger keeps pSD.i,
+// 300 nm of pSD around its gate, below the ntap1 implant. A narrower finger may still
+// cover a track, and the layer refuses a net whose wire would pass over its contacts.
+constexpr int kGateTrack = kStubTrack - 1;
+constexpr Coord kMaxNmosWidth = 1145;
+constexpr Coord kMaxPmosWidth = 1730;
+
 // A run of diffusion. Both rows list contact, gate, contact, ..., contact. A contact
 // is a net, "a|b" for two contacts with a diffusion break between them, or "" where
-// the row has no diffusion. A gate is a device of the schematic, or "".
+// the row has no diffusion. A gate is a device of the schematic, or "". A device of
+// ng fingers stands ng times, each finger w/ng wide between its own source and drain.
 struct Run {
     std::vector<std::string> nmos;
     std::vector<std::string> pmos;

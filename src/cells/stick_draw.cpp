@@ -41,66 +41,13 @@ private:
 
 // DEVICES
 void Painter::draw_devices() {
-    constexpr Coord kHalfActive = kContactHalf + r::Cnt_c;
     for (const PlacedRun& run : placement_.runs) {
-        for (bool nmos : {true, false}) {
-            Coord bottom = nmos ? kNmosBottom : kPmosBottom;
-            Coord start = -1;
-            Coord width = 0;
-            auto close = [&](Coord right, const std::string& net) {
-                if (width == 0) {
-                    throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name +
-                                         " has a contact of " + net + " with no device beside it");
-                }
-                add(layers_.activ, Rect(start, bottom, right, bottom + width), "");
-                start = -1;
-                width = 0;
-            };
-            for (std::size_t i = 0; i < run.contacts.size(); ++i) {
-                const Position& position = run.contacts[i];
-                const RowContact& row = nmos ? position.nmos : position.pmos;
-                if (row.nets.empty()) {
-                    continue;
-                }
-                if (start < 0) {
-                    start = position.x.front() - kHalfActive;
-                }
-                if (row.nets.size() == 2) {
-                    close(position.x[0] + kHalfActive, row.nets[0]);
-                    start = position.x[1] - kHalfActive;
-                }
-                const Device* d = nullptr;
-                if (i < run.gates.size()) {
-                    d = nmos ? run.gates[i].nmos : run.gates[i].pmos;
-                }
-                if (d) {
-                    width = d->width;
-                } else {
-                    close(position.x.back() + kHalfActive, row.nets.back());
-                }
-            }
+        for (const Diffusion& diffusion : run.diffusions) {
+            add(layers_.activ, diffusion.rect, "");
         }
-
-        // Gate poly over each row, joined through the band where the column shares its gate
         for (const Gate& gate : run.gates) {
-            Coord n_top = 0, p_bottom = 0;
-            if (gate.nmos) {
-                add(layers_.gatpoly,
-                    Rect(gate.left, kNmosBottom - r::Gat_c, gate.left + gate.nmos->length,
-                         kNmosBottom + gate.nmos->width + r::Gat_c),
-                    gate.nmos->gate);
-                n_top = kNmosBottom + gate.nmos->width + r::Gat_c;
-            }
-            if (gate.pmos) {
-                add(layers_.gatpoly,
-                    Rect(gate.left, kPmosBottom - r::Gat_c, gate.left + gate.pmos->length,
-                         kPmosBottom + gate.pmos->width + r::Gat_c),
-                    gate.pmos->gate);
-                p_bottom = kPmosBottom - r::Gat_c;
-            }
-            if (gate.nmos && gate.pmos && gate.nmos->gate == gate.pmos->gate) {
-                add(layers_.gatpoly, Rect(gate.left, n_top, gate.left + gate.length, p_bottom),
-                    gate.nmos->gate);
+            for (const Poly& poly : gate_poly(gate)) {
+                add(layers_.gatpoly, poly.rect, poly.net);
             }
         }
     }
@@ -117,8 +64,6 @@ void Painter::draw_gate_pads() {
 }
 
 // CONTACT COLUMNS
-// Rails leave their rows for the rails and the VDDQ track, and every other contact
-// column meets its jumper.
 void Painter::draw_contacts() {
     for (std::size_t k = 0; k < placement_.runs.size(); ++k) {
         const PlacedRun& run = placement_.runs[k];
@@ -126,57 +71,25 @@ void Painter::draw_contacts() {
             const Position& position = run.contacts[i];
             for (std::size_t part = 0; part < position.x.size(); ++part) {
                 Coord x = position.x[part];
-                auto found = routing_.links.find({k, i, part});
-                const Link* link = found == routing_.links.end() ? nullptr : &found->second;
                 for (bool nmos : {true, false}) {
-                    const RowContact& row = nmos ? position.nmos : position.pmos;
-                    Hold h = hold(row, part);
-                    if (h != Hold::rail && h != Hold::joined) continue;
-                    const std::string& net = net_at(row, part);
-
-                    Coord width = device_beside(run, i, part, nmos)->width;
-                    Coord bottom = nmos ? kNmosBottom : kPmosBottom;
-                    Coord top_edge = bottom + width;
-                    Coord strip_bottom = bottom + r::Cnt_c - r::M1_c1;
-                    Coord strip_top = top_edge - r::Cnt_c + r::M1_c1;
-                    for (const Rect& contact : devices::contact_rects(x, bottom, top_edge)) {
-                        add(layers_.cont, contact, net);
+                    auto found = routing_.strips.find({k, i, part, nmos});
+                    if (found == routing_.strips.end()) continue;
+                    const Strip& strip = found->second;
+                    for (const Rect& contact : devices::contact_rects(x, strip.bottom, strip.top)) {
+                        add(layers_.cont, contact, strip.net);
                     }
-
-                    if (net == "VSS") {
-                        add(layers_.metal1, Rect(x - kContactHalf, 0, x + kContactHalf, strip_top), "VSS");
-                    } else if (net == "VDDQ") {
-                        Coord via_low = slice::kVddqY - kViaHalf - r::V1_c1;
-                        Coord via_high = slice::kVddqY + kViaHalf + r::V1_c1;
-                        add(layers_.metal1,
-                            Rect(x - kViaPadAcross, std::min(strip_bottom, via_low), x + kViaPadAcross,
-                                 std::max(strip_top, via_high)),
-                            "VDDQ");
+                    for (const Rect& metal : strip.metal1) {
+                        add(layers_.metal1, metal, strip.net);
+                    }
+                    if (strip.net == "VDDQ") {
                         for (const frame::Shape& shape : frame::vddq_stack(layers_, x)) {
                             add(shape.layer, shape.rect, "VDDQ");
                         }
-                    } else if (nmos) {
-                        add(layers_.metal1,
-                            Rect(position.piece_left[part], kPieceBottom, position.piece_right[part], kPieceTop), net);
-                    } else if (link->climbs) {
-                        Coord jumper = link->x;
-                        add(layers_.metal1, Rect(x - kContactHalf, kPmosStripBottom, x + kContactHalf, strip_top), net);
-                        add(layers_.metal1,
-                            Rect(std::min(x - kContactHalf, jumper - kViaPadAcross), strip_bottom,
-                                 std::max(x + kContactHalf, jumper + kViaPadAcross), kPmosViaY + kViaPadAlong),
-                            net);
-                    } else {
-                        Coord jumper = link->x;
-                        add(layers_.metal1, Rect(x - kContactHalf, kStubY - kViaPadAcross, x + kContactHalf, strip_top),
-                            net);
-                        add(layers_.metal1,
-                            Rect(std::min(x - kContactHalf, jumper - kViaPadAlong), kStubY - kViaPadAcross,
-                                 std::max(x + kContactHalf, jumper + kViaPadAlong), kStubY + kViaPadAcross),
-                            net);
                     }
                 }
-                if (link && link->drawn) {
-                    draw_jumper(*link);
+                auto link = routing_.links.find({k, i, part});
+                if (link != routing_.links.end() && link->second.drawn) {
+                    draw_jumper(link->second);
                 }
             }
         }

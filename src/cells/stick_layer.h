@@ -38,7 +38,8 @@ constexpr Coord kPieceBottom = frame::kRailHalf + r::M1_b;
 constexpr Coord kPieceTop =
     slice::kMetal1Offset + kFirstBandTrack * slice::kMetal1Pitch - kViaPadAcross - r::M1_b;
 constexpr Coord kPieceLength = 320;
-constexpr Coord kNmosViaY = kNmosBottom + kMaxNmosWidth / 2;
+constexpr Coord kNarrowest = r::Cnt_a + 2 * r::Cnt_c;  // one contact's Activ
+constexpr Coord kNmosViaY = kNmosBottom + kNarrowest / 2;
 constexpr Coord kPmosViaY = kPmosBottom + r::Cnt_c - r::M1_c1 + kViaPadAlong;
 constexpr Coord kReach = 240;  // a jumper's Metal2 track from its column, at most
 constexpr Coord kStubY = slice::kMetal1Offset + kStubTrack * slice::kMetal1Pitch;
@@ -46,6 +47,16 @@ constexpr Coord kStubY = slice::kMetal1Offset + kStubTrack * slice::kMetal1Pitch
 // stub track's wire, for M1.d.
 constexpr Coord kPmosStripBottom = kStubY + kWireHalf + r::M1_b;
 static_assert(kPieceLength * (kPieceTop - kPieceBottom) >= r::M1_d, "the piece keeps M1.d");
+
+// WIDEST FINGERS
+// A contact strip ends M1.c1 past the last contact, which sits Cnt.c inside the Activ.
+constexpr Coord kStripOverhang = r::M1_c1 - r::Cnt_c;
+static_assert(kNmosBottom + kMaxNmosWidth + kStripOverhang + r::M1_b ==
+                  slice::kMetal1Offset + kGateTrack * slice::kMetal1Pitch - kViaPadAcross,
+              "the widest NMOS keeps M1.b to a Via1 pad on the gate track");
+static_assert(kPmosBottom + kMaxPmosWidth + r::pSD_i == frame::kPsdTop, "the widest PMOS keeps pSD.i");
+static_assert(kPmosBottom + kMaxPmosWidth + kStripOverhang + r::M1_b <= tech::slice::kHeight - frame::kRailHalf,
+              "the widest PMOS keeps M1.b to the VDD rail");
 
 // A Via1 on a top track sits 25 nm above the track's centre, so that its Metal1 pad
 // stands no lower than the wire and keeps M1.b from the PMOS strips below.
@@ -72,6 +83,10 @@ inline Coord ceil_to(Coord value, Coord step, Coord phase) {
     Coord k = offset >= 0 ? (offset + step - 1) / step : -((-offset) / step);
     return phase + k * step;
 }
+
+// The kit's model card takes w as the total width of all fingers and sizes each
+// finger's diffusion from w/ng, so each finger is drawn w/ng wide.
+inline Coord finger_width(const Device& device) { return device.width / device.fingers; }
 
 inline bool is_rail(const std::string& net) { return net == "VSS" || net == "VDDQ" || net == "VDD"; }
 
@@ -114,9 +129,15 @@ inline const std::string& net_at(const RowContact& row, std::size_t part) {
     return row.nets[row.nets.size() == 2 ? part : 0];
 }
 
+struct Diffusion {
+    Rect rect;
+    const Device* device = nullptr;  // one that stands in it
+};
+
 struct PlacedRun {
     std::vector<Position> contacts;  // contacts[i] before gates[i]
     std::vector<Gate> gates;
+    std::vector<Diffusion> diffusions;  // NMOS first
 };
 
 struct Placement {
@@ -128,6 +149,14 @@ Placement place(const Diagram& diagram);
 
 // The device whose diffusion a contact of one row stands in, or nullptr.
 const Device* device_beside(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos);
+
+// Gate poly over each row of a column, joined through the band where the column
+// shares its gate, and the gate contacts on their tracks.
+struct Poly {
+    Rect rect;
+    std::string net;
+};
+std::vector<Poly> gate_poly(const Gate& gate);
 
 // TRACKS
 // A gate's contact on its net's track, with the poly from its row to the pad.
@@ -149,6 +178,16 @@ struct Link {
 
 using ColumnKey = std::tuple<std::size_t, std::size_t, std::size_t>;  // run, contact, part
 
+// The Metal1 of a contact column in one row, from its contacts to its rail or jumper.
+struct Strip {
+    std::string net;
+    const Device* device = nullptr;
+    Coord bottom = 0, top = 0;  // of the Activ
+    std::vector<Rect> metal1;
+};
+
+using RowKey = std::tuple<std::size_t, std::size_t, std::size_t, bool>;  // run, contact, part, NMOS
+
 struct Wire {
     std::string net;
     int track = 0;
@@ -166,6 +205,7 @@ struct InputPin {
 struct Routing {
     std::vector<GatePad> pads;            // run by run, gate by gate
     std::map<ColumnKey, Link> links;
+    std::map<RowKey, Strip> strips;
     std::vector<frame::SignalPin> pins;   // in port order
     std::vector<InputPin> inputs;
     std::vector<Wire> wires;              // by net

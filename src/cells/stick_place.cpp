@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 
 #include "cells/stick_layer.h"
 
@@ -25,6 +26,7 @@ public:
     Placement run() {
         resolve();
         place();
+        lay_diffusion();
         return {runs_, right_edge_};
     }
 
@@ -38,6 +40,12 @@ private:
     std::vector<Coord> tile_starts_, tile_ends_;
 
     std::string where(const Device& device) const { return cells::where(schematic_, device); }
+    static std::string fingers(const Device& device) { return "ng=" + std::to_string(device.fingers); }
+    static std::string times(int count) {
+        return count == 1 ? "once" : count == 2 ? "twice" : std::to_string(count) + " times";
+    }
+    void check_width(const Device& device, bool nmos) const;
+    Coord stack_offset(const Gate& left, const Gate& right) const;
     const Device& device(const std::string& name, bool nmos) const;
     bool internal(const std::string& net) const;
 
@@ -45,6 +53,7 @@ private:
     void check_rails() const;
     void place();
     void place_pass();
+    void lay_diffusion();
 };
 
 const Device& Placer::device(const std::string& name, bool nmos) const {
@@ -114,8 +123,9 @@ void Placer::resolve() {
                 }
                 const Device& d = device(name, nmos);
                 uses_[d.name] += 1;
-                if (uses_[d.name] > 1) {
-                    throw SchematicError(where(d) + " is placed twice in the floor plan");
+                if (uses_[d.name] > d.fingers) {
+                    throw SchematicError(where(d) + " is placed " + times(uses_[d.name]) +
+                                         " in the floor plan, more than its " + fingers(d) + " allows");
                 }
                 const RowContact& left = nmos ? placed.contacts[i / 2].nmos : placed.contacts[i / 2].pmos;
                 const RowContact& right =
@@ -133,26 +143,15 @@ void Placer::resolve() {
                 if (d.bulk != (nmos ? "VSS" : "VDD")) {
                     throw SchematicError(where(d) + " bulk must be " + (nmos ? "VSS" : "VDD"));
                 }
-                if (d.fingers != 1 || d.multiplier != 1) {
-                    throw SchematicError(where(d) +
-                                         " has fingers or a multiplier, which the floor plan does not draw");
+                if (d.multiplier != 1) {
+                    throw SchematicError(where(d) + " has m=" + std::to_string(d.multiplier) +
+                                         ", a multiplier, which the floor plan does not draw");
                 }
                 if (d.length < r::Gat_a) {
                     throw SchematicError(where(d) + " length " + std::to_string(d.length) +
                                          " nm is below Gat.a, " + std::to_string(r::Gat_a) + " nm");
                 }
-                Coord widest = nmos ? kMaxNmosWidth : kMaxPmosWidth;
-                std::string written = width_as_written(schematic_, d);
-                if (d.width < r::Cnt_a + 2 * r::Cnt_c) {
-                    throw SchematicError(written + ", narrower than the " +
-                                         std::to_string(r::Cnt_a + 2 * r::Cnt_c) +
-                                         " nm that one contact needs");
-                }
-                if (d.width > widest) {
-                    throw SchematicError(written + ", wider than the " + std::to_string(widest) + " nm that " +
-                                         (nmos ? "the lowest band track leaves for an NMOS"
-                                               : "the lowest top track leaves for a PMOS"));
-                }
+                check_width(d, nmos);
                 (nmos ? gate.nmos : gate.pmos) = &d;
             }
             if (!gate.nmos && !gate.pmos) {
@@ -180,7 +179,7 @@ void Placer::resolve() {
                     first = nullptr;
                     continue;
                 }
-                if (first && d->width != first->width) {
+                if (first && finger_width(*d) != finger_width(*first)) {
                     throw SchematicError(where(*d) + " differs in width from " + first->name +
                                          " in the same diffusion");
                 }
@@ -195,8 +194,36 @@ void Placer::resolve() {
         if (!uses_.count(d.name)) {
             throw SchematicError(where(d) + " has no place in the floor plan of " + schematic_.name);
         }
+        if (uses_[d.name] != d.fingers) {
+            throw SchematicError(where(d) + " is placed " + times(uses_[d.name]) + " in the floor plan, and its " +
+                                 fingers(d) + " asks for " + std::to_string(d.fingers) + " fingers");
+        }
     }
     check_rails();
+}
+
+// Each finger is w/ng wide on the 5 nm grid, from one contact's Activ up to what its
+// row holds.
+void Placer::check_width(const Device& d, bool nmos) const {
+    std::string written = width_as_written(schematic_, d);
+    if (d.width % (static_cast<Coord>(d.fingers) * geom::kGrid) != 0) {
+        throw SchematicError(written + ", which " + fingers(d) + " does not split into fingers on the " +
+                             std::to_string(geom::kGrid) + " nm grid");
+    }
+    Coord width = finger_width(d);
+    std::string each =
+        d.fingers == 1 ? "" : ", " + std::to_string(width) + " nm in each of " + std::to_string(d.fingers) + " fingers";
+    if (width < kNarrowest) {
+        throw SchematicError(written + each + ", narrower than the " + std::to_string(kNarrowest) +
+                             " nm that one contact needs");
+    }
+    Coord widest = nmos ? kMaxNmosWidth : kMaxPmosWidth;
+    if (width > widest) {
+        throw SchematicError(written + each + ", wider than the " + std::to_string(widest) + " nm that " +
+                             (nmos ? "M1.b to the Via1 pads on track " + std::to_string(kGateTrack) +
+                                         " leaves an NMOS finger"
+                                   : std::string("pSD.i under the ntap1 implant leaves a PMOS finger")));
+    }
 }
 
 // Rails leave the NMOS row for VSS and the PMOS row for VDDQ, and every contact
@@ -289,12 +316,14 @@ void Placer::place_pass() {
                 }
             }
             Coord x;
+            Coord stack_gap = 0;
             if (i == 0) {
                 x = cursor;
             } else if (any_contact) {
                 x = gate_end + kContactToGate;
             } else {
-                x = gate_end + r::Gat_b / 2;
+                stack_gap = stack_offset(run.gates[i - 1], run.gates[i]) - run.gates[i - 1].length;
+                x = gate_end + stack_gap / 2;
             }
             x = ceil_to_grid(x);
             position.x.clear();
@@ -396,7 +425,7 @@ void Placer::place_pass() {
             Coord right = position.x.back();
             if (i < run.gates.size()) {
                 Gate& gate = run.gates[i];
-                gate.left = ceil_to_grid(any_contact ? right + kContactToGate : right + r::Gat_b / 2);
+                gate.left = ceil_to_grid(any_contact ? right + kContactToGate : right + stack_gap - stack_gap / 2);
                 gate_end = gate.left + gate.length;
             }
         }
@@ -405,7 +434,118 @@ void Placer::place_pass() {
     }
 }
 
+// STACKS
+// Two gates with no contact between them stand as close as their poly, gate
+// contacts and contact Metal1 allow, Gat.b apart at least. A gate contact is wider
+// than its gate, so a pad beside a neighbour's poly, or two pads on neighbouring
+// tracks, push the gates further apart. Returns the least distance from the left
+// gate's left edge to the right one's.
+Coord Placer::stack_offset(const Gate& left, const Gate& right) const {
+    struct Piece {
+        int layer;  // 0 poly, 1 contact, 2 Metal1
+        Rect rect;
+        std::string net;
+    };
+    const Coord spaces[] = {r::Gat_b, r::Cnt_b, r::M1_b};
+    auto footprint = [&](Gate gate) {
+        gate.left = 0;
+        std::vector<Piece> pieces;
+        for (const Poly& poly : gate_poly(gate)) pieces.push_back({0, poly.rect, poly.net});
+        for (const GatePad& pad : gate_pads(diagram_, gate)) {
+            const std::string& net = pad.device->gate;
+            pieces.push_back({0, pad.pad, net});
+            pieces.push_back({0, pad.poly, net});
+            pieces.push_back({1, pad.contact, net});
+            pieces.push_back({2,
+                              Rect(pad.contact.x0 - r::M1_c1, pad.contact.y0, pad.contact.x1 + r::M1_c1,
+                                   pad.contact.y1),
+                              net});
+        }
+        return pieces;
+    };
+
+    Coord offset = left.length + r::Gat_b;
+    for (const Piece& a : footprint(left)) {
+        for (const Piece& b : footprint(right)) {
+            if (a.layer != b.layer || a.net == b.net) continue;
+            Coord space = spaces[a.layer];
+            Coord dy = std::max<Coord>({0, a.rect.y0 - b.rect.y1, b.rect.y0 - a.rect.y1});
+            if (dy >= space) continue;
+            Coord dx = static_cast<Coord>(std::ceil(std::sqrt(static_cast<double>(space * space - dy * dy))));
+            while (dx * dx + dy * dy < space * space) ++dx;
+            offset = std::max(offset, a.rect.x1 - b.rect.x0 + dx);
+        }
+    }
+    return ceil_to_grid(offset);
+}
+
+// DIFFUSION
+// Activ runs from a run's first contact to its last, broken where a row's contact
+// splits, at the finger width of the devices in each piece.
+void Placer::lay_diffusion() {
+    constexpr Coord kHalfActive = kContactHalf + r::Cnt_c;
+    for (PlacedRun& run : runs_) {
+        for (bool nmos : {true, false}) {
+            Coord bottom = nmos ? kNmosBottom : kPmosBottom;
+            Coord start = -1;
+            const Device* device = nullptr;
+            auto close = [&](Coord right, const std::string& net) {
+                if (!device) {
+                    throw SchematicError(schematic_.path + ": the floor plan of " + schematic_.name +
+                                         " has a contact of " + net + " with no device beside it");
+                }
+                run.diffusions.push_back({Rect(start, bottom, right, bottom + finger_width(*device)), device});
+                start = -1;
+                device = nullptr;
+            };
+            for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+                const Position& position = run.contacts[i];
+                const RowContact& row = nmos ? position.nmos : position.pmos;
+                if (row.nets.empty()) {
+                    continue;
+                }
+                if (start < 0) {
+                    start = position.x.front() - kHalfActive;
+                }
+                if (row.nets.size() == 2) {
+                    close(position.x[0] + kHalfActive, row.nets[0]);
+                    start = position.x[1] - kHalfActive;
+                }
+                const Device* d = nullptr;
+                if (i < run.gates.size()) {
+                    d = nmos ? run.gates[i].nmos : run.gates[i].pmos;
+                }
+                if (d) {
+                    device = d;
+                } else {
+                    close(position.x.back() + kHalfActive, row.nets.back());
+                }
+            }
+        }
+    }
+}
+
 }  // namespace
+
+std::vector<Poly> gate_poly(const Gate& gate) {
+    std::vector<Poly> poly;
+    Coord n_top = 0, p_bottom = 0;
+    if (gate.nmos) {
+        n_top = kNmosBottom + finger_width(*gate.nmos) + r::Gat_c;
+        poly.push_back({Rect(gate.left, kNmosBottom - r::Gat_c, gate.left + gate.nmos->length, n_top),
+                        gate.nmos->gate});
+    }
+    if (gate.pmos) {
+        p_bottom = kPmosBottom - r::Gat_c;
+        poly.push_back({Rect(gate.left, p_bottom, gate.left + gate.pmos->length,
+                             kPmosBottom + finger_width(*gate.pmos) + r::Gat_c),
+                        gate.pmos->gate});
+    }
+    if (gate.nmos && gate.pmos && gate.nmos->gate == gate.pmos->gate) {
+        poly.push_back({Rect(gate.left, n_top, gate.left + gate.length, p_bottom), gate.nmos->gate});
+    }
+    return poly;
+}
 
 const Device* device_beside(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos) {
     const Position& position = run.contacts[contact];

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 
 #include "cells/stick_layer.h"
 
@@ -21,6 +22,7 @@ public:
         link_columns();
         place_pins();
         lay_wires();
+        check_covered_tracks();
         return routing_;
     }
 
@@ -37,6 +39,8 @@ private:
     void link_columns();
     void place_pins();
     void lay_wires();
+    void check_covered_tracks();
+    Strip strip(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos, const Link& link) const;
 };
 
 // GATE CONTACTS
@@ -79,6 +83,12 @@ void Router::link_columns() {
                     link.net = net;
                     link.climbs = climbs(diagram_, net);
                 }
+                for (bool nmos : {true, false}) {
+                    Hold h = hold(nmos ? position.nmos : position.pmos, part);
+                    if (h == Hold::rail || h == Hold::joined) {
+                        routing_.strips[{k, i, part, nmos}] = strip(run, i, part, nmos, link);
+                    }
+                }
                 if (link.net.empty()) {
                     continue;
                 }
@@ -112,6 +122,43 @@ void Router::link_columns() {
             }
         }
     }
+}
+
+// Rails leave their rows for the rails and the VDDQ track. A signal's NMOS reaches
+// its jumper through a piece in the row, and its PMOS through a stub down to the
+// stub track, or through a piece in the row when the jumper climbs to the top tracks.
+Strip Router::strip(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos,
+                    const Link& link) const {
+    const Position& position = run.contacts[contact];
+    Strip strip;
+    strip.net = net_at(nmos ? position.nmos : position.pmos, part);
+    strip.device = device_beside(run, contact, part, nmos);
+    strip.bottom = nmos ? kNmosBottom : kPmosBottom;
+    strip.top = strip.bottom + finger_width(*strip.device);
+    Coord x = position.x[part];
+    Coord jumper = link.x;
+    Coord strip_bottom = strip.bottom - kStripOverhang;
+    Coord strip_top = strip.top + kStripOverhang;
+    if (strip.net == "VSS") {
+        strip.metal1 = {Rect(x - kContactHalf, 0, x + kContactHalf, strip_top)};
+    } else if (strip.net == "VDDQ") {
+        Coord via_low = slice::kVddqY - kViaHalf - r::V1_c1;
+        Coord via_high = slice::kVddqY + kViaHalf + r::V1_c1;
+        strip.metal1 = {Rect(x - kViaPadAcross, std::min(strip_bottom, via_low), x + kViaPadAcross,
+                             std::max(strip_top, via_high))};
+    } else if (nmos) {
+        strip.metal1 = {Rect(position.piece_left[part], kPieceBottom, position.piece_right[part],
+                             std::max(kPieceTop, strip_top))};
+    } else if (link.climbs) {
+        strip.metal1 = {Rect(x - kContactHalf, kPmosStripBottom, x + kContactHalf, strip_top),
+                        Rect(std::min(x - kContactHalf, jumper - kViaPadAcross), strip_bottom,
+                             std::max(x + kContactHalf, jumper + kViaPadAcross), kPmosViaY + kViaPadAlong)};
+    } else {
+        strip.metal1 = {Rect(x - kContactHalf, kStubY - kViaPadAcross, x + kContactHalf, strip_top),
+                        Rect(std::min(x - kContactHalf, jumper - kViaPadAlong), kStubY - kViaPadAcross,
+                             std::max(x + kContactHalf, jumper + kViaPadAlong), kStubY + kViaPadAcross)};
+    }
+    return strip;
 }
 
 // PINS
@@ -209,6 +256,69 @@ void Router::lay_wires() {
     }
 }
 
+// COVERED TRACKS
+// A wide finger's contacts reach over the lowest band tracks or the top tracks.
+// A wire of another net there, or a gate contact over its diffusion, is refused
+// before the drawing could short it. A strip that ends just short of its own net's
+// wire would leave a notch, so it is drawn on to meet the wire.
+void Router::check_covered_tracks() {
+    struct TrackMetal {
+        std::string net;
+        int track;
+        Rect rect;
+    };
+    std::vector<TrackMetal> on_tracks;
+    for (const Wire& wire : routing_.wires) {
+        Coord y = track_y(wire.track);
+        on_tracks.push_back({wire.net, wire.track, Rect(wire.left, y - kWireHalf, wire.right, y + kWireHalf)});
+        for (Coord x : wire.jumpers) on_tracks.push_back({wire.net, wire.track, via_pad(x, wire.track)});
+    }
+    for (const InputPin& pin : routing_.inputs) {
+        on_tracks.push_back({pin.port, pin.track, via_pad(pin.x, pin.track)});
+    }
+    auto gaps = [](const Rect& a, const Rect& b) {
+        return std::make_pair(std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1}),
+                              std::max<Coord>({0, a.y0 - b.y1, b.y0 - a.y1}));
+    };
+
+    for (const GatePad& pad : routing_.pads) {
+        for (const PlacedRun& run : placement_.runs) {
+            for (const Diffusion& diffusion : run.diffusions) {
+                auto [dx, dy] = gaps(pad.contact, diffusion.rect);
+                if (dx * dx + dy * dy >= r::Cnt_e * r::Cnt_e) continue;
+                Coord distance = static_cast<Coord>(std::sqrt(static_cast<double>(dx * dx + dy * dy)));
+                const Device& d = *diffusion.device;
+                throw SchematicError(where(schematic_, d) + " brings its " + std::to_string(finger_width(d)) +
+                                     " nm finger within " + std::to_string(distance) +
+                                     " nm of the gate contact of net " +
+                                     pad.device->gate + " on track " + std::to_string(pad.track) +
+                                     ", under Cnt.e of " + std::to_string(r::Cnt_e) + " nm");
+            }
+        }
+    }
+
+    for (auto& [key, strip] : routing_.strips) {
+        for (Rect& metal : strip.metal1) {
+            for (const TrackMetal& wire : on_tracks) {
+                auto [dx, dy] = gaps(metal, wire.rect);
+                if (dx * dx + dy * dy >= r::M1_b * r::M1_b) continue;
+                if (wire.net != strip.net) {
+                    Coord distance = static_cast<Coord>(std::sqrt(static_cast<double>(dx * dx + dy * dy)));
+                    const Device& d = *strip.device;
+                    throw SchematicError(where(schematic_, d) + " brings the contacts of " + strip.net + " in its " +
+                                         std::to_string(finger_width(d)) + " nm finger within " +
+                                         std::to_string(distance) + " nm of net " + wire.net +
+                                         " on track " + std::to_string(wire.track) + ", under M1.b of " +
+                                         std::to_string(r::M1_b) + " nm");
+                }
+                if (dx == 0 && dy > 0 && metal.y1 < wire.rect.y0) {
+                    metal.y1 = wire.rect.y0;
+                }
+            }
+        }
+    }
+}
+
 }  // namespace
 
 // A gate takes its contact on its net's track. Poly runs from the row to the pad,
@@ -240,11 +350,11 @@ std::vector<GatePad> gate_pads(const Diagram& diagram, const Gate& gate) {
 
         // Poly from the row to the pad
         Coord row_bottom = nmos ? kNmosBottom : kPmosBottom;
-        Coord row_top = row_bottom + d->width;
+        Coord row_top = row_bottom + finger_width(*d);
         Coord from, to;
         if (shared) {
             from = std::min(pad.pad.y0, kNmosBottom - r::Gat_c);
-            to = std::max(pad.pad.y1, kPmosBottom + gate.pmos->width + r::Gat_c);
+            to = std::max(pad.pad.y1, kPmosBottom + finger_width(*gate.pmos) + r::Gat_c);
         } else if (pad.pad.y0 >= row_top) {
             from = row_bottom - r::Gat_c;
             to = pad.pad.y1;
