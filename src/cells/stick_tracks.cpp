@@ -147,8 +147,12 @@ Strip Router::strip(const PlacedRun& run, std::size_t contact, std::size_t part,
         strip.metal1 = {Rect(x - kViaPadAcross, std::min(strip_bottom, via_low), x + kViaPadAcross,
                              std::max(strip_top, via_high))};
     } else if (nmos) {
-        strip.metal1 = {Rect(position.piece_left[part], kPieceBottom, position.piece_right[part],
-                             std::max(kPieceTop, strip_top))};
+        // Carry a tall finger's contacts up on a plain strip. A piece that long would be a
+        // wide line beside the next column and need M1.e's 220 nm.
+        strip.metal1 = {Rect(position.piece_left[part], kPieceBottom, position.piece_right[part], kPieceTop)};
+        if (strip_top > kPieceTop) {
+            strip.metal1.push_back(Rect(x - kContactHalf, kPieceBottom, x + kContactHalf, strip_top));
+        }
     } else if (link.climbs) {
         strip.metal1 = {Rect(x - kContactHalf, kPmosStripBottom, x + kContactHalf, strip_top),
                         Rect(std::min(x - kContactHalf, jumper - kViaPadAcross), strip_bottom,
