@@ -283,7 +283,7 @@ The same commit's flow, run again with 2 threads in place of 8, wrote the same D
 | `src/geom` | integer-nanometre geometry, GDSII and LEF writers |
 | `src/tech` | the kit's layers by name, rule values, the slice template |
 | `src/devices` | transistor strips (fingers and series stacks), taps, contacts and vias |
-| `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators, the stick-diagram device layer and pdly4's generator |
+| `src/cells` | schematic reader, the row frame that every cell shares, the delay-line and filler generators, the stick-diagram device layer in three parts (placing the columns, assigning tracks, drawing the shapes) and pdly4's generator |
 | `cells` | schematics, and Verilog models generated from the typical Liberty |
 | `lef`, `lib` | committed LEF and Liberty, equal to the rebuilt ones |
 | `python/indels_sim` | characterisation, Liberty writer, reader and merge, Verilog models, the routed block's netlist, the GDS writer check, the bench runner and the studies |

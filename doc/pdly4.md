@@ -36,7 +36,7 @@ We chose pass gates with a one-hot decode over selects in series inside each leg
 
 ## Layout
 
-The generator draws pdly4 from a stick diagram in `src/cells/pdly4.cpp`, on the device layer of `src/cells/stick.cpp`.
+The generator draws pdly4 from a stick diagram in `src/cells/pdly4.cpp`, on the device layer of `src/cells/stick.h`. The layer places the columns (`stick_place.cpp`), assigns the tracks (`stick_tracks.cpp`) and draws the shapes (`stick_draw.cpp`).
 
 - The cell is four equal tiles and a last part. Tile k holds tap k's driver, its pass leg and the leg's decode, and the first inverter of stage k where k is 1 to 3. Tile 0 holds the output stage where a stage's first inverter would stand, and the last part holds the dummy load where tile 4's first inverter would stand.
 - Tiles start a whole number of pitches apart, the pitch being the longest tile rounded up to the Metal2 pitch. So each tap's wire to its leg and to the next stage is the same to the nanometre. The tiles of legs 1 and 2 set the pitch, 16 sites, because their decodes hold an extra inverter and a diffusion break.
@@ -49,14 +49,33 @@ The schematic stays the one source of sizes. The generator refuses a schematic t
 
 - a device missing from the floor plan, or one that it doesn't place;
 - a device whose source and drain are not the nets beside it in the diagram;
-- a bulk other than VSS or VDD, fingers, or a gate under 130 nm;
-- an NMOS other than 300 nm wide, or a PMOS under 300 nm or over 500 nm;
-- unequal widths in one diffusion;
+- a bulk other than VSS or VDD, a multiplier other than 1, or a gate under 130 nm;
+- a device that stands in the diagram a different number of times than its ng, or whose width ng does not split into fingers on the 5 nm grid;
+- a finger narrower or wider than the layer's limits below;
+- unequal finger widths in one diffusion;
+- a wide finger whose contacts would come within M1.b of another net's wire or Via1 pad on a track, or whose diffusion would come within Cnt.e of a gate contact;
 - any difference in width or length among the four pass legs, the tap drivers, the line's first inverters with the dummy load, the legs' select inverters, the gates of the four decodes, or the decodes' select inverters.
 
 Before it writes, it checks the spacing of every Metal1, Metal2, poly, contact and Via1 shape it drew, so that a floor plan that can't be drawn stops with the two nets that clash.
 
+pdly4 runs wires on band track 2 and top track 8 over its rows, so its rows must keep both tracks free (see the limits below). A wider row is refused where its first contact column meets one of those wires.
+
 The tiles cost area. pdly4 is 69 sites, 166.92 µm², against 81.65 µm² for the kit's nearest combination, sg13g2_mux4_1 (38.10 µm²) and three sg13g2_dlygate4sd1_1 (43.55 µm²). The rows are thin and the cell has only seven Metal1 tracks to route on, so the decodes stand inside the tiles, and two of them hold a column that the others leave empty.
+
+### The device layer's limits
+
+Each device stands in its row once for every finger, and each finger is drawn w/ng wide. The kit's model card takes w as the total width of all fingers. NMOS rows stand on 480 nm, the lowest edge that keeps pSD.j from the ptap1 implant, and PMOS rows on 2830 nm, NW.c above the well line. A wide finger grows up from there.
+
+| limit | value | set by |
+|---|---|---|
+| widest NMOS finger | 1145 nm | M1.b from its contact strip to a Via1 pad on band track 4, the highest band track under the stub track, so that gate contacts keep a band track |
+| widest PMOS finger | 1730 nm | pSD.i, 300 nm of pSD around the gate, below the ntap1 implant at the top edge |
+| narrowest finger | 300 nm | one contact's Activ, Cnt.a with Cnt.c on either side |
+| shortest gate | 130 nm | Gat.a |
+| fingers | w/ng in whole 5 nm steps, m = 1 | the manufacturing grid |
+| gates with no contact between them | Gat.b apart at least | Gat.b, and further where a gate contact's pad, which is wider than its gate, would come within Gat.b of the neighbouring gate's poly or pad, or its contact within Cnt.b or its Metal1 within M1.b of the neighbour's |
+
+A finger below these limits can still cover tracks. An NMOS finger over 305 nm reaches within M1.b of track 2, and a PMOS finger over 500 nm of track 8. The layer refuses a wire of another net over such contacts, and a gate contact within Cnt.e of any diffusion, and names the net, its track and the device. A strip that ends within M1.b of its own net's wire is drawn on to meet it.
 
 ## What was run
 
