@@ -317,10 +317,9 @@ def noise_result(plan, values, vdd, edge, label):
 
     chains = [Chain(name, chain_parts[name], figures[name]["delay_ps"]) for name in duts[1:]]
     try:
-        lower, upper = bracket(figures["cell"]["delay_ps"], chains)
+        lower, upper, reference = reference_peak(figures["cell"]["delay_ps"], chains, figures)
     except BenchError as error:
         raise BenchError(f"{label}: {error}") from None
-    reference = min(figures[lower.name]["peak_ua"], figures[upper.name]["peak_ua"])
     cell = figures["cell"]
     result = {
         "ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"], "feed_ohms": feed_ohms,
@@ -335,6 +334,35 @@ def noise_result(plan, values, vdd, edge, label):
         "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference),
     }
     return result, lower, upper, figures
+
+
+def reference_peak(delay_ps, chains, figures):
+    """The bracketing chains of a delay and the lower of their two peaks."""
+    lower, upper = bracket(delay_ps, chains)
+    return lower, upper, min(figures[lower.name]["peak_ua"], figures[upper.name]["peak_ua"])
+
+
+# The plan asks the quiet-supply row to hold with the cell's delay moved 5% either
+# way, because the reference falls by about 30% where one kit cell alone brackets it.
+MOVES = (0.95, 1.05)
+
+
+def moved_cuts(figures, label):
+    """peak_cut_pct with the cell's delay moved by each of MOVES, from the same chain figures."""
+    cell = figures.get("cell")
+    if cell is None:
+        raise BenchError(f"{label}: no figures of the cell to move")
+    chains = [Chain(name, chain_cells(name), values["delay_ps"]) for name, values in figures.items() if name != "cell"]
+    moved = {}
+    for factor in MOVES:
+        delay = factor * cell["delay_ps"]
+        try:
+            lower, upper, reference = reference_peak(delay, chains, figures)
+        except BenchError as error:
+            raise BenchError(f"{label}: with the delay moved to {delay:.1f} ps, {error}") from None
+        moved[factor] = {"delay_ps": delay, "lower": lower, "upper": upper, "reference_ua": reference,
+                         "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference)}
+    return moved
 
 
 def noise(setup, bench, step_ps=STEP_PS):

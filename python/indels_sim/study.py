@@ -128,4 +128,18 @@ def tables(results, config):
                          f"{result['upper_bump_mv']:.3f}", f"{result['peak_cut_pct']:.1f}"])
     parts.append(_table(["cell", "corner", "delay, ps", "peak, µA", "bump, mV", "lower chain", "peak, µA", "bump, mV",
                          "upper chain", "peak, µA", "bump, mV", "peak_cut_pct"], rows))
+
+    parts += ["", "## Quiet supply with pdly4's delay moved", "",
+              "pdly4's code-11 delay moved 5% either way against the same chains' delays and peaks. The reference "
+              "is the lower peak of the two chains that bracket the moved delay.", ""]
+    rows = []
+    for name in corners:
+        result, _, _, figures = results[name, "noise_pdly4"]
+        for factor, moved in benches.moved_cuts(figures, f"noise_pdly4 at {name}").items():
+            rows.append([name, f"{100 * (factor - 1):+.0f}%", f"{moved['delay_ps']:.1f}",
+                         f"{moved['lower'].text} ({moved['lower'].delay_ps:.1f} ps)",
+                         f"{moved['upper'].text} ({moved['upper'].delay_ps:.1f} ps)",
+                         f"{moved['reference_ua']:.1f}", f"{result['peak_ua']:.1f}", f"{moved['peak_cut_pct']:.1f}"])
+    parts.append(_table(["corner", "moved", "delay, ps", "lower chain", "upper chain", "reference peak, µA",
+                         "pdly4 peak, µA", "peak_cut_pct"], rows))
     return "\n".join(parts) + "\n"
