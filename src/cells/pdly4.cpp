@@ -50,10 +50,8 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     for (const std::string row : {"XMN", "XMP"}) {
         std::vector<std::string> first, second, legs;
         for (int k = 0; k < 4; ++k) {
-            first.push_back(row + indexed("F", k + 1, "A"));
-            first.push_back(row + indexed("F", k + 1, "B"));
-            second.push_back(row + indexed("G", k, "A"));
-            second.push_back(row + indexed("G", k, "B"));
+            first.push_back(row + indexed("F", k + 1));
+            second.push_back(row + indexed("G", k));
             legs.push_back(row + indexed("T", k));
         }
         check_equal(schematic, first, "the first inverters of the stages and the dummy load");
@@ -84,22 +82,19 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     };
 
     // TILES
-    // Tile k holds stage k, tap k's pass leg and the leg's decode. Tile 0 holds the
-    // output stage where a stage's first inverter would stand, and tile 4 the dummy
-    // load on tap 3 where tile 4's first inverter would stand.
+    // Tile k holds stage k, whose tap contact G_k's drain shares with pass leg k, and
+    // then the leg's decode. Tile 0 holds the output stage where a stage's first
+    // inverter would stand, and tile 4 the dummy load on tap 3 alone.
     for (int k = 0; k <= 4; ++k) {
         std::string first = k == 0 ? "O" : indexed("F", k);
         std::string middle = k == 0 ? "X" : indexed("m", k);
-        std::vector<std::string> nmos = {"VSS", "XMN" + first + "A", middle, "XMN" + first + "B", "VSS"};
-        std::vector<std::string> pmos = {"VDDQ", "XMP" + first + "A", middle, "XMP" + first + "B", "VDDQ"};
+        std::vector<std::string> nmos = {middle, "XMN" + first, "VSS"};
+        std::vector<std::string> pmos = {middle, "XMP" + first, "VDDQ"};
         if (k < 4) {
             std::string tap = indexed("t", k);
-            std::string second = indexed("G", k);
-            for (const char* side : {"A", "B"}) {
-                nmos.push_back("XMN" + second + side);
-                pmos.push_back("XMP" + second + side);
-                nmos.push_back(side == std::string("A") ? tap : "VSS");
-                pmos.push_back(side == std::string("A") ? tap : "VDDQ");
+            for (auto* row : {&nmos, &pmos}) {
+                std::string side = row == &nmos ? "XMN" : "XMP";
+                row->insert(row->end(), {side + indexed("G", k), tap, side + indexed("T", k), "y"});
             }
         }
         plan.tile();
@@ -107,13 +102,11 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
         if (k == 4) {
             break;
         }
-        std::string tap = indexed("t", k);
-        plan.run({tap, indexed("XMNT", k), "y"}, {tap, indexed("XMPT", k), "y"});
         plan.run(decode[k].nmos, decode[k].pmos);
         if (k > 0) {
             plan.route(middle, kStageTrack);
         }
-        plan.route(tap, kTapTrack);
+        plan.route(indexed("t", k), kTapTrack);
         plan.route(indexed("sel", k), kStageTrack);
         plan.route(indexed("selb", k), kLegTrack);
     }
