@@ -84,12 +84,12 @@ def test_width_at_row_limits_builds(tmp_path, model, width):
 # pdly4 keeps band track 2 and top track 8, so its rows stop well short of the
 # layer's widest fingers, and the first contact to reach a wire is refused.
 @pytest.mark.parametrize("model, device, width, message", [
-    ("sg13_lv_nmos", "XMNG0A", "0.31u",
+    ("sg13_lv_nmos", "XMNG0", "0.31u",
      "brings the contacts of VSS in its 310 nm finger within 175 nm of net A on track 2, under M1.b of 180 nm"),
-    ("sg13_lv_nmos", "XMNOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
-    ("sg13_lv_pmos", "XMPOA", "0.505u",
-     "brings the contacts of VDDQ in its 505 nm finger within 176 nm of net y on track 8, under M1.b of 180 nm"),
-    ("sg13_lv_pmos", "XMPOA", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_nmos", "XMNO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_pmos", "XMPG0", "0.505u",
+     "brings the contacts of VDDQ in its 505 nm finger within 175 nm of net y on track 8, under M1.b of 180 nm"),
+    ("sg13_lv_pmos", "XMPO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
 ])
 def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
     fails_at(tmp_path, every(model, "w", width), device, message)
@@ -98,7 +98,7 @@ def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
 # The tiles' pitch follows the longest tile, so a line of longer gates still draws.
 def test_longer_line_gates_build(tmp_path):
     def longer(lines, _):
-        return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP][FG]\d[AB] ", line) else line
+        return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP][FG]\d ", line) else line
                 for line in lines]
 
     run, output = run_tool(tmp_path, schematic_copy(tmp_path, longer))
@@ -106,12 +106,12 @@ def test_longer_line_gates_build(tmp_path):
 
 
 def test_gate_below_gat_a_fails(tmp_path):
-    fails_at(tmp_path, every("sg13_lv_nmos", "l", "0.125u"), "XMNOA", "length 125 nm is below Gat.a, 130 nm")
+    fails_at(tmp_path, every("sg13_lv_nmos", "l", "0.125u"), "XMNO", "length 125 nm is below Gat.a, 130 nm")
 
 
 def test_width_differing_in_shared_diffusion_fails(tmp_path):
-    fails_at(tmp_path, device_parameter("XMPOB", "w", "0.45u"), "XMPOB",
-             "differs in width from XMPOA in the same diffusion")
+    fails_at(tmp_path, device_parameter("XMPO", "w", "0.45u"), "XMPG0",
+             "differs in width from XMPO in the same diffusion")
 
 
 # SYMMETRY
@@ -123,15 +123,15 @@ def test_width_differing_in_shared_diffusion_fails(tmp_path):
      "(w 450 nm, l 130 nm) differs from XMPT0 (w 500 nm, l 130 nm), and the four pass legs must be equal"),
     ("XMPT0", "w", "0.45u", "XMPT1",
      "(w 500 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
-    ("XMNG2A", "l", "0.15u", "XMNG2A",
-     "(w 300 nm, l 150 nm) differs from XMNG0A (w 300 nm, l 130 nm), "
+    ("XMNG2", "l", "0.15u", "XMNG2",
+     "(w 300 nm, l 150 nm) differs from XMNG0 (w 300 nm, l 135 nm), "
      "and the inverters that drive the taps must be equal"),
-    ("XMPF4B", "w", "0.45u", "XMPF4B",
-     "(w 450 nm, l 130 nm) differs from XMPF1A (w 500 nm, l 130 nm), "
+    ("XMPF4", "w", "0.45u", "XMPF4",
+     "(w 450 nm, l 135 nm) differs from XMPF1 (w 500 nm, l 135 nm), "
      "and the first inverters of the stages and the dummy load must be equal"),
     ("XMPE2H", "w", "0.40u", "XMPE2H",
      "(w 400 nm, l 130 nm) differs from XMPE0H (w 500 nm, l 130 nm), and the gates of the four decodes must be equal"),
-], ids=["XMPT2", "XMPT0", "XMNG2A", "XMPF4B", "XMPE2H"])
+], ids=["XMPT2", "XMPT0", "XMNG2", "XMPF4", "XMPE2H"])
 def test_unequal_group_fails(tmp_path, device, key, value, cited, message):
     fails_at(tmp_path, device_parameter(device, key, value), cited, message)
 
