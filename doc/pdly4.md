@@ -14,36 +14,74 @@ pdly4 delays A to X by S0 + 2·S1 unit steps. S0 and S1 are static while A moves
 
 The cell is a delay line with four taps and a 4:1 mux whose legs are all equal.
 
-- **Tap 0's driver.** The input buffer is one inverter equal to every tap's driver, so tap 0 sees the same regenerated edge as the other taps. The taps carry A inverted.
-- **Line.** Three equal non-inverting stages, each two inverters, give taps 1 to 3. A fourth first inverter hangs on tap 3 as a dummy load, so every tap drives one stage input and one pass leg.
-- **Pass legs.** One transmission gate per tap joins it to the shared node y. Only the selected gate is on, so every other tap sees the diffusion of an open gate and nothing behind it.
-- **Output stage.** One inverter turns y back to the polarity of A and drives X.
-- **Decode.** Each leg decodes its own code into sel and its complement, which drive the gate's NMOS and PMOS. Leg 0 is a NOR of S1 and S0, legs 1 and 2 each invert one select first, and leg 3 is a NAND of S1 and S0 whose inverter gives sel3. So only S0 and S1 run the length of the cell.
+- **Tap 0's driver.** The input buffer G0 is one inverter equal to every tap's driver, so tap 0 sees the same regenerated edge as the other taps. The taps carry A inverted.
+- **Line.** Three equal non-inverting stages give taps 1 to 3. Stage k is the inverter F_k from tap k−1 to its middle node m_k, then the inverter G_k from m_k to tap k. A fourth first inverter F4 hangs on tap 3 as a dummy load, so every tap drives one stage input and one pass leg.
+- **Pass legs.** One transmission gate T_k per tap joins it to the shared node y. Only the selected gate is on, so every other tap sees the diffusion of an open gate and nothing behind it.
+- **Output stage.** One inverter O turns y back to the polarity of A and drives X.
+- **Decode.** Each leg decodes its own code into sel and its complement, which drive the gate's NMOS and PMOS. Leg 0 is a NOR of S1 and S0, legs 1 and 2 each invert one select first (r1 and r2), and leg 3 is a NAND of S1 and S0 whose inverter gives sel3. So only S0 and S1 run the length of the cell.
 
-Every device is 0.13 µm long, NMOS 0.30 µm wide and PMOS 0.50 µm. Each inverter of the line, tap 0's driver and the output stage is two such devices in parallel on each side. The decode and the pass legs use one.
+Every device is one 0.30 µm NMOS or one 0.50 µm PMOS. The line's inverters, tap 0's driver and the dummy load are 0.135 µm long, and every other device 0.13 µm.
+
+We kept the one-hot transmission-gate mux. Each leg shares its tap's contact with the tap's driver, so it adds one open diffusion to its tap and nothing to the line. On the extracted cell the S1 step is 2.04 to 2.06 times the S0 step at every corner on both edges, and the delay rises with every code. Selects in series inside each leg would put two or three devices between a tap and y, which carries the drains of all four legs. In the first schematic of this cell such a leg drove y in about 125 ps at typ, and code 11 at slow came to 870 ps before any wiring. A two-level tree is ruled out by the plan, because at code 10 tap 0 drives the unselected branch and the ratio rises to about 2.4.
 
 Every source, the decode's included, sits on VDDQ, and the n-well on VDD, as in dly_hf1 and dly_hf2. The plan lets a delay cell touch VDD only through its n-well tap. A select gate whose high level is VDDQ also holds a pass leg's PMOS fully off. The decode draws no current while the code stands still. The price is static current while VDDQ leads VDD during power-up, because S0, S1 and A arrive at VDD's level and leave some PMOS partly on.
 
 ## Sizing
 
-We sized the cell on the extracted netlist, because its wiring nearly doubled the delays of the schematic. The first drawing used a three-inverter input buffer and single devices throughout. Extracted, it took 949 and 986 ps at slow code 11 against the 750 ps that setup allows, with an S0 step of 84 ps at typ. Three changes brought it inside the window.
+We sized the cell on its extracted netlist, with the trim and quiet-supply benches run by hand at each corner. The widths stay at one 0.30 µm NMOS and one 0.50 µm PMOS, since the line's PMOS width sets the peak. The gate length of the line, equal in every stage, is the knob for the delay. It moves the peak too, by 3 to 4% for each 5 nm step.
 
-- Tap 0's driver became the input buffer, which took two inverters out of every code.
-- The line's inverters and the output stage doubled, which brought the step to about 60 ps at typ and shortened the climb of the heavily loaded y.
-- The output stage moved to the far end of the cell from the dummy load, which had coupled to X and made code 10 early by 5 ps at typ.
+| line L | code 00 at fast, shorter edge | code 11 at slow, longer edge | code-11 mean, typ / slow / fast | peak_cut_pct at typ (delay 5% shorter, longer) | at slow | at fast | smallest S0 step | S1/S0 |
+|---|---|---|---|---|---|---|---|---|
+| 0.14 µm | 145.4 ps | 912.7 ps | 530.4 / 885.3 / 333.3 ps | 42.0 (42.0, 36.9) % | 33.5 (40.3, 33.5) % | 43.8 (44.9, 43.8) % | 58.9 ps | 2.005 to 2.013 |
+| 0.13 µm | 138.2 ps | 851.0 ps | 496.1 / 833.0 / 309.6 ps | 37.8 (40.9, 37.8) % | 36.3 (36.3, 29.0) % | 40.5 (40.5, 39.3) % | 52.9 ps | 2.041 to 2.056 |
+| 0.135 µm | 139.2 ps | 876.7 ps | 510.4 / 853.7 / 319.7 ps | 39.9 (42.9, 39.9) % | 38.5 (38.5, 31.5) % | 42.6 (42.6, 41.5) % | 55.2 ps | 2.041 to 2.057 |
+| 0.135 µm, output stage of two fingers | 138.8 ps | 867.1 ps | 504.9 / 843.7 / 316.8 ps | 40.4 (43.3, 40.4) % | 39.2 (39.2, 32.3) % | 43.1 (43.1, 42.0) % | 53.5 ps | 2.049 to 2.085 |
 
-We chose pass gates with a one-hot decode over selects in series inside each leg. In the first schematic, a leg of three devices in series drove y, which carries the drains of all four legs, in about 125 ps at typ, and code 11 at slow then came to 870 ps before any wiring.
+We chose 0.135 µm. It is the shortest length at which the quiet-supply row holds at every corner with the code-11 delay moved 5% either way. At 0.13 µm the delay moved 5% longer at slow passes k23, two sg13g2_dlygate4sd3_1 become the upper chain, and the cut falls to 29.0%. A wider output stage leaves code 00 where it was, so that delay sits in y and the tap driver that charges it through the pass gate.
+
+The setup end is missed at every length we drew. Code 11 at slow takes 876.7 ps on its longer edge, 126.7 ps over the 750 ps that setup allows, and meeting it would take about 15% off every code. The whole range from 0.13 to 0.14 µm moves the delay by 7%. The cell is slower than the plan expected because its wires are long (see Layout). Each tap carries 2.35 to 2.67 fF and y carries 8.81 fF, of which 2.21 fF couple to S0 alongside it. The hold end, the steps, the ratio and the quiet-supply row all hold with room.
+
+The code-11 delay sits far above the delays where sg13g2_dlygate4sd3_1 alone brackets it (typ 311.6 to 366.6 ps, slow 502.5 to 585.5 ps, fast 203.2 to 241.9 ps), so that chain never sets the reference. The bracketing chains of code 11 below come from the noise_pdly4 bench run by hand on the extracted cell of commit 8222449, with the 2 ps step. Each chain's peak is the larger of its two edges.
+
+| corner | code-11 mean | lower chain | its delay and peak | upper chain | its delay and peak | cell peak | peak_cut_pct |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 510.4 ps | k13, sd1 + sd3 | 488.8 ps, 130.8 µA | k23, sd2 + sd3 | 543.8 ps, 124.1 µA | 74.6 µA | 39.9% |
+| slow_1p08V_125C | 853.7 ps | k13, sd1 + sd3 | 789.2 ps, 72.9 µA | k23, sd2 + sd3 | 872.1 ps, 67.1 µA | 41.3 µA | 38.5% |
+| fast_1p32V_m40C | 319.7 ps | k22, sd2 + sd2 | 241.9 ps, 221.2 µA | k13, sd1 + sd3 | 324.1 ps, 225.2 µA | 126.9 µA | 42.6% |
+
+Moved 5% longer, code 11 passes k23 at slow (896.4 ps), k33 (1167.4 ps, 60.2 µA) becomes the upper chain, and the cut is 31.5%, the least of the six moved figures.
 
 ## Layout
 
 The generator draws pdly4 from a stick diagram in `src/cells/pdly4.cpp`, on the device layer of `src/cells/stick.h`. The layer places the columns (`stick_place.cpp`), assigns the tracks (`stick_tracks.cpp`) and draws the shapes (`stick_draw.cpp`).
 
-- The cell is four equal tiles and a last part. Tile k holds tap k's driver, its pass leg and the leg's decode, and the first inverter of stage k where k is 1 to 3. Tile 0 holds the output stage where a stage's first inverter would stand, and the last part holds the dummy load where tile 4's first inverter would stand.
-- Tiles start a whole number of pitches apart, the pitch being the longest tile rounded up to the Metal2 pitch. So each tap's wire to its leg and to the next stage is the same to the nanometre. The tiles of legs 1 and 2 set the pitch, 16 sites, because their decodes hold an extra inverter and a diffusion break.
-- NMOS stand on the row's lowest edge and PMOS on the well line's upper edge, leaving band tracks 2 to 5 between them and top tracks 8 to 10 above the PMOS. Each net runs on one Metal1 track. A stage's middle node, A and each leg's select use track 2, the taps track 3, each leg's complement and the decode's own inversions track 4, y track 8, S0 track 9 and S1 track 10.
+- The cell is four equal tiles and a last one. Tile k holds one run of diffusion for stage k and pass leg k, then a run for the leg's decode. Its NMOS row reads m_k, F_k, VSS, G_k, t_k, T_k, y, and its PMOS row the same with VDDQ for VSS. So the contact of tap k is G_k's drain and T_k's source at once.
+- Tile 0 holds the output stage, with X for the middle node, where a stage's first inverter would stand. The last tile holds only the dummy load, m4, F4 and VSS.
+- Tiles start a whole number of pitches apart, the pitch being the longest tile rounded up to the Metal2 pitch. So each tap's wire, from its contact across its pass leg, y's contact and its decode to the next stage's first gate, is the same to the nanometre.
+- NMOS stand on the row's lowest edge and PMOS on the well line's upper edge, leaving band tracks 2 to 5 between them and top tracks 8 to 10 above the PMOS. Each net runs on one Metal1 track.
 - A gate takes its contact on its net's track. The pass gate's NMOS and PMOS take theirs on tracks 2 and 4, which keeps their two pieces of poly apart.
 - Each contact column of a signal joins its net through a Metal2 jumper on the nearest Metal2 track. The NMOS reaches it through a Metal1 piece in the row, the PMOS through a stub down to track 5, or through a piece in the row when the jumper climbs to the top tracks.
 - X's pin is its jumper. A, S0 and S1 have Metal2 pins on free Metal2 tracks, A over the band and the selects above the VDDQ track.
+
+| Metal1 track | nets |
+|---|---|
+| 2 | each stage's middle node m_k, A, and each leg's sel |
+| 3 | the taps t0 to t3 |
+| 4 | each leg's inverted select, and r1 and r2 |
+| 5 | PMOS stubs to the jumpers |
+| 8 | y |
+| 9 | S0 |
+| 10 | S1 |
+
+pdly4 is 52 sites, 24.96 µm by 5.04 µm, 125.80 µm², against 81.65 µm² for the kit's nearest combination, sg13g2_mux4_1 (38.10 µm²) and three sg13g2_dlygate4sd1_1 (43.55 µm²). The tiles of legs 1 and 2 set the pitch. Each holds seven gate columns and three diffusion breaks, one between its two runs, one for the PMOS of r1 or r2, and one before the next tile, at about 0.51 µm each. The Metal2 jumpers of y and of the decode's first contact must stand on Metal2 tracks with their Metal1 pieces M1.b apart, and that pushes the decode 245 nm further. Those tiles come to 5.355 µm, 75 nm over 11 sites, so the pitch is 12 sites (5.76 µm). Four pitches make 48 sites, and the margin before tile 0 and the last tile take the other 4.
+
+The wires are long for the same reason. Each tap's wire crosses its whole decode, and y runs from the output stage in tile 0 to pass leg 3 beside S0. The extraction of commit 8222449 gives these capacitances of wiring, without the devices' own.
+
+| net | t0 | t1 | t2 | t3 | m1 | m2 | m3 | y |
+|---|---|---|---|---|---|---|---|---|
+| capacitance | 2.55 fF | 2.62 fF | 2.67 fF | 2.35 fF | 1.17 fF | 1.25 fF | 1.25 fF | 8.81 fF |
+
+Equal wires do not give equal loads. Each tap couples 0.23 to 0.46 fF to each select net of its own leg, and the decodes differ. t0 also couples 0.26 fF to A, and t3 crosses the shortest decode. Each tap couples 0.54 to 0.59 fF to y, because y's jumper stands on the Metal2 track next to the tap's own. With the line at 0.14 µm, y's contact in tiles 1 to 3 moves one Metal2 pitch further right, and t1 to t3 couple only 0.25 to 0.28 fF to y. The coupling makes code 11 late, since at every other code the taps after the selected one switch with y and help it along. At slow, code 11's offset on the falling edge is 30.1 ps with the line at 0.135 µm and 3.3 ps at 0.14 µm.
 
 The schematic stays the one source of sizes. The generator refuses a schematic that the stick diagram can't draw, and names the file, the line and the device:
 
@@ -59,8 +97,6 @@ The schematic stays the one source of sizes. The generator refuses a schematic t
 Before it writes, it checks the spacing of every Metal1, Metal2, poly, contact and Via1 shape it drew, so that a floor plan that can't be drawn stops with the two nets that clash.
 
 pdly4 runs wires on band track 2 and top track 8 over its rows, so its rows must keep both tracks free (see the limits below). A wider row is refused where its first contact column meets one of those wires.
-
-The tiles cost area. pdly4 is 69 sites, 166.92 µm², against 81.65 µm² for the kit's nearest combination, sg13g2_mux4_1 (38.10 µm²) and three sg13g2_dlygate4sd1_1 (43.55 µm²). The rows are thin and the cell has only seven Metal1 tracks to route on, so the decodes stand inside the tiles, and two of them hold a column that the others leave empty.
 
 ### The device layer's limits
 
