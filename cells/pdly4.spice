@@ -3,31 +3,28 @@
 * TAP 0 DRIVER
 * Tap 0's driver is the input buffer. It equals every other tap's driver, so
 * tap 0 sees the edge that the others see.
-XMNG0 t0 A VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPG0 t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
+XMNG0 t0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG0 t0 A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * LINE
-* The line's gates are one 5 nm step longer than the rest. That lowers its peak
-* current enough to hold the quiet-supply cut where two sg13g2_dlygate4sd3_1
-* bracket the code-11 delay at slow, whose peak is the lowest of the chains.
-XMNF1 m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPF1 m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
-XMNG1 t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPG1 t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
+XMNF1 m1 t0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF1 m1 t0 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG1 t1 m1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG1 t1 m1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
-XMNF2 m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPF2 m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
-XMNG2 t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPG2 t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
+XMNF2 m2 t1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF2 m2 t1 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG2 t2 m2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG2 t2 m2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
-XMNF3 m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPF3 m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
-XMNG3 t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPG3 t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
+XMNF3 m3 t2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF3 m3 t2 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XMNG3 t3 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPG3 t3 m3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * DUMMY LOAD ON TAP 3
-XMNF4 m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.135u ng=1 m=1
-XMPF4 m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.135u ng=1 m=1
+XMNF4 m4 t3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPF4 m4 t3 VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * DECODE
 * Each leg decodes its own code and inverts a select where it needs to, so that
@@ -77,7 +74,9 @@ XMNT3 t3 sel3 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMPT3 t3 selb3 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * OUTPUT STAGE
-XMNO X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMPO X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+* Two fingers a side speed X without touching the line's PMOS, which sets the
+* quiet-supply peak.
+XMNO X y VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+XMPO X y VDDQ VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
 
 .ends pdly4

@@ -62,10 +62,17 @@ def test_unchanged_schematic_builds(tmp_path):
     assert_success(run, output)
 
 
+# A width is given for each finger and written as the device's whole width.
 def every(model: str, key: str, value: str):
+    def written(line):
+        if key != "w":
+            return value
+        fingers = int(re.search(r" ng=(\d+)", line)[1])
+        return f"{float(value.rstrip('u')) * fingers:.3f}".rstrip("0") + "u"
+
     def edit(lines, _):
-        changed = [re.sub(rf" {key}=\S+", f" {key}={value}", line, count=1) if f" {model} " in line else line
-                   for line in lines]
+        changed = [re.sub(rf" {key}=\S+", f" {key}={written(line)}", line, count=1) if f" {model} " in line
+                   else line for line in lines]
         assert any(f" {model} " in line for line in lines), f"no {model} line"
         return changed
     return edit
@@ -73,7 +80,7 @@ def every(model: str, key: str, value: str):
 
 # Every device of a row changes at once, since the equal groups and the shared
 # diffusion would refuse one changed alone. The first in the floor plan's order is
-# the output stage's, at the start of tile 0.
+# the output stage's, whose two fingers open tile 0.
 @pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "0.30u"), ("sg13_lv_nmos", "0.305u"),
                                           ("sg13_lv_pmos", "0.30u"), ("sg13_lv_pmos", "0.50u")])
 def test_width_at_row_limits_builds(tmp_path, model, width):
@@ -84,12 +91,14 @@ def test_width_at_row_limits_builds(tmp_path, model, width):
 # pdly4 keeps band track 2 and top track 8, so its rows stop well short of the
 # layer's widest fingers, and the first contact to reach a wire is refused.
 @pytest.mark.parametrize("model, device, width, message", [
-    ("sg13_lv_nmos", "XMNG0", "0.31u",
-     "brings the contacts of VSS in its 310 nm finger within 175 nm of net A on track 2, under M1.b of 180 nm"),
-    ("sg13_lv_nmos", "XMNO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
-    ("sg13_lv_pmos", "XMPG0", "0.505u",
-     "brings the contacts of VDDQ in its 505 nm finger within 175 nm of net y on track 8, under M1.b of 180 nm"),
-    ("sg13_lv_pmos", "XMPO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_nmos", "XMNE0L", "0.31u",
+     "brings the contacts of VSS in its 310 nm finger within 175 nm of net sel0 on track 2, under M1.b of 180 nm"),
+    ("sg13_lv_nmos", "XMNO", "0.295u",
+     "w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_pmos", "XMPO", "0.505u",
+     "brings the contacts of VDDQ in its 505 nm finger within 176 nm of net y on track 8, under M1.b of 180 nm"),
+    ("sg13_lv_pmos", "XMPO", "0.295u",
+     "w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
 ])
 def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
     fails_at(tmp_path, every(model, "w", width), device, message)
@@ -109,9 +118,10 @@ def test_gate_below_gat_a_fails(tmp_path):
     fails_at(tmp_path, every("sg13_lv_nmos", "l", "0.125u"), "XMNO", "length 125 nm is below Gat.a, 130 nm")
 
 
+# The output stage's NMOS shares its VSS contact with tap 0's driver.
 def test_width_differing_in_shared_diffusion_fails(tmp_path):
-    fails_at(tmp_path, device_parameter("XMPO", "w", "0.45u"), "XMPG0",
-             "differs in width from XMPO in the same diffusion")
+    fails_at(tmp_path, device_parameter("XMNO", "w", "0.70u"), "XMNG0",
+             "differs in width from XMNO in the same diffusion")
 
 
 # SYMMETRY
@@ -124,10 +134,10 @@ def test_width_differing_in_shared_diffusion_fails(tmp_path):
     ("XMPT0", "w", "0.45u", "XMPT1",
      "(w 500 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
     ("XMNG2", "l", "0.15u", "XMNG2",
-     "(w 300 nm, l 150 nm) differs from XMNG0 (w 300 nm, l 135 nm), "
+     "(w 300 nm, l 150 nm) differs from XMNG0 (w 300 nm, l 130 nm), "
      "and the inverters that drive the taps must be equal"),
     ("XMPF4", "w", "0.45u", "XMPF4",
-     "(w 450 nm, l 135 nm) differs from XMPF1 (w 500 nm, l 135 nm), "
+     "(w 450 nm, l 130 nm) differs from XMPF1 (w 500 nm, l 130 nm), "
      "and the first inverters of the stages and the dummy load must be equal"),
     ("XMPE2H", "w", "0.40u", "XMPE2H",
      "(w 400 nm, l 130 nm) differs from XMPE0H (w 500 nm, l 130 nm), and the gates of the four decodes must be equal"),

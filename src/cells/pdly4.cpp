@@ -70,13 +70,16 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     // DECODE
     // Legs 1 and 2 invert one select each. Leg 3 decodes with a NAND, so its inverter
     // drives sel3 where the others drive their inverted select.
+    // The decodes of legs 1 and 2 open on a rail column and break after their
+    // inverted select. Their signal jumpers then find tracks beside y's without a
+    // push, and those tiles keep to 12 sites.
     const std::vector<stick::Run> decode = {
         {{"selb0", "XMNI0", "VSS", "XMNE0H", "sel0", "XMNE0L", "VSS"},
          {"selb0", "XMPI0", "VDDQ", "XMPE0H", "e0", "XMPE0L", "sel0"}},
-        {{"selb1", "XMNI1", "VSS", "XMNE1H", "sel1", "XMNE1L", "VSS", "XMNR1", "r1"},
-         {"selb1", "XMPI1", "VDDQ", "XMPE1H", "e1", "XMPE1L", "sel1|VDDQ", "XMPR1", "r1"}},
-        {{"selb2", "XMNI2", "VSS", "XMNE2H", "sel2", "XMNE2L", "VSS", "XMNR2", "r2"},
-         {"selb2", "XMPI2", "VDDQ", "XMPE2H", "e2", "XMPE2L", "sel2|VDDQ", "XMPR2", "r2"}},
+        {{"VSS", "XMNI1", "selb1|r1", "XMNR1", "VSS", "XMNE1H", "sel1", "XMNE1L", "VSS"},
+         {"VDDQ", "XMPI1", "selb1|r1", "XMPR1", "VDDQ", "XMPE1H", "e1", "XMPE1L", "sel1"}},
+        {{"VSS", "XMNI2", "selb2|r2", "XMNR2", "VSS", "XMNE2H", "sel2", "XMNE2L", "VSS"},
+         {"VDDQ", "XMPI2", "selb2|r2", "XMPR2", "VDDQ", "XMPE2H", "e2", "XMPE2L", "sel2"}},
         {{"sel3", "XMNI3", "VSS", "XMNE3H", "f3", "XMNE3L", "selb3"},
          {"sel3", "XMPI3", "VDDQ", "XMPE3H", "selb3", "XMPE3L", "VDDQ"}},
     };
@@ -85,11 +88,17 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     // Tile k holds stage k, whose tap contact G_k's drain shares with pass leg k, and
     // then the leg's decode. Tile 0 holds the output stage where a stage's first
     // inverter would stand, and tile 4 the dummy load on tap 3 alone.
+    // The output stage has two fingers a side. Its PMOS diffusion breaks before tap
+    // 0's driver, whose finger is wider.
     for (int k = 0; k <= 4; ++k) {
         std::string first = k == 0 ? "O" : indexed("F", k);
         std::string middle = k == 0 ? "X" : indexed("m", k);
         std::vector<std::string> nmos = {middle, "XMN" + first, "VSS"};
         std::vector<std::string> pmos = {middle, "XMP" + first, "VDDQ"};
+        if (k == 0) {
+            nmos = {"VSS", "XMNO", "X", "XMNO", "VSS"};
+            pmos = {"VDDQ", "XMPO", "X", "XMPO", "VDDQ|VDDQ"};
+        }
         if (k < 4) {
             std::string tap = indexed("t", k);
             for (auto* row : {&nmos, &pmos}) {

@@ -37,6 +37,7 @@ private:
     std::map<std::string, int> uses_;  // device name -> times placed
     Coord right_edge_ = 0;
     Coord pitch_ = 0;  // of the tiles, once measured
+    Coord phase_ = 0;  // of the first tile's start past a Metal2 track
     std::vector<Coord> tile_starts_, tile_ends_;
 
     std::string where(const Device& device) const { return cells::where(schematic_, device); }
@@ -263,20 +264,48 @@ void Placer::check_rails() const {
 // Columns stand as close as the rules allow. Each contact column that a jumper joins
 // takes the nearest Metal2 track within reach, and moves right until its Metal1
 // pieces keep M1.b from the columns before it and its jumper keeps M2.b from the
-// VDDQ stacks. A first pass lets each tile start where the last one ended and
-// measures the longest, and the second starts every tile a whole number of that
-// pitch after the first, on a Metal2 track, so that all tiles are equal.
+// VDDQ stacks. A jumper that climbs to the top tracks keeps a free Metal2 track on
+// either side, since it runs the band's height beside its neighbours.
+//
+// A first pass lets each tile start where the last one ended and measures the
+// longest, and the second starts every tile a whole number of that pitch after the
+// first, so that all tiles are equal. Where a tile's columns find their tracks
+// depends on where it starts between two Metal2 tracks, so the first pass is run
+// at every start on the grid and the shortest longest tile sets the start.
 void Placer::place() {
+    auto longest_tile = [&] {
+        Coord longest = 0;
+        for (std::size_t i = 0; i + 1 < tile_starts_.size(); ++i) {
+            longest = std::max(longest, tile_ends_[i] - tile_starts_[i]);
+        }
+        return longest;
+    };
+
     pitch_ = 0;
+    phase_ = 0;
     place_pass();
-    Coord longest = 0;
-    for (std::size_t i = 0; i + 1 < tile_starts_.size(); ++i) {
-        longest = std::max(longest, tile_ends_[i] - tile_starts_[i]);
+    if (tile_starts_.size() < 2) {
+        return;
     }
-    if (longest > 0) {
-        pitch_ = ceil_to(longest, slice::kMetal2Pitch, 0);
-        place_pass();
+
+    // Tile phase
+    Coord best_phase = 0, best = longest_tile();
+    for (Coord phase = geom::kGrid; phase < slice::kMetal2Pitch; phase += geom::kGrid) {
+        phase_ = phase;
+        try {
+            place_pass();
+        } catch (const geom::GeometryError&) {
+            continue;  // a start where a column finds no place
+        }
+        if (longest_tile() < best) {
+            best = longest_tile();
+            best_phase = phase;
+        }
     }
+
+    phase_ = best_phase;
+    pitch_ = ceil_to(best, slice::kMetal2Pitch, 0);
+    place_pass();
 }
 
 void Placer::place_pass() {
@@ -285,11 +314,13 @@ void Placer::place_pass() {
     tile_ends_.clear();
     right_edge_ = 0;
     Coord nmos_edge = -r::M1_b, pmos_edge = -r::M1_b, stub_edge = -r::M1_b, zone_edge = -r::M2_b;
+    Coord previous_jumper = -10 * slice::kMetal2Pitch;
+    bool previous_climbs = false;
     const std::vector<Run>& runs = diagram_.runs();
     for (std::size_t k = 0; k < runs_.size(); ++k) {
         PlacedRun& run = runs_[k];
         if (runs[k].tile) {
-            Coord start = ceil_to(cursor, slice::kMetal2Pitch, slice::kMetal2Offset);
+            Coord start = ceil_to(cursor, slice::kMetal2Pitch, slice::kMetal2Offset + phase_);
             if (!tile_starts_.empty()) {
                 tile_ends_.push_back(cursor);
                 if (pitch_ > 0) {
@@ -390,6 +421,9 @@ void Placer::place_pass() {
                             sr = std::max(candidate + kContactHalf, jumper + kViaPadAlong);
                             fits = fits && pl >= pmos_edge + r::M1_b && sl >= stub_edge + r::M1_b;
                         }
+                        if (joined && (top || previous_climbs)) {
+                            fits = fits && jumper >= previous_jumper + 2 * slice::kMetal2Pitch;
+                        }
                         if (joined && top) {
                             zl = jumper - kJumperHalf;
                             zr = jumper + kJumperHalf;
@@ -412,6 +446,10 @@ void Placer::place_pass() {
                     throw geom::GeometryError("the floor plan of " + schematic_.name +
                                               " finds no place for a contact column near x = " +
                                               std::to_string(x) + " nm");
+                }
+                if (joined) {
+                    previous_jumper = chosen_jumper;
+                    previous_climbs = top;
                 }
                 nmos_edge = n_right;
                 pmos_edge = p_right;
