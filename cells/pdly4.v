@@ -11,11 +11,11 @@ module pdly4 (A, S0, S1, X);
 
   specify
     // input slew 0.1 ns, load 0.0025 pF
-    if (!S0 && !S1) (A => X) = (270, 297);
-    if (S0 && !S1) (A => X) = (357, 386);
-    if (!S0 && S1) (A => X) = (448, 480);
-    if (S0 && S1) (A => X) = (541, 583);
+    if (!S0 && !S1) (A => X) = (273, 274);
+    if (S0 && !S1) (A => X) = (366, 364);
+    if (!S0 && S1) (A => X) = (453, 453);
+    if (S0 && S1) (A => X) = (539, 545);
     // greatest delays, for a select at x or z
-    (A => X) = (541, 583);
+    (A => X) = (539, 545);
   endspecify
 endmodule
