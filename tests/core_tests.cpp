@@ -15,6 +15,7 @@
 #include "geom/gds_writer.h"
 #include "geom/geometry.h"
 #include "tech/layers.h"
+#include "tech/template.h"
 
 using namespace indels;
 using cells::SchematicError;
@@ -789,6 +790,46 @@ void covered_track_case() {
                       cells::stick::draw(crossing, kit_layers()));
 }
 
+// B, C and X join their columns through jumpers, and C's climbs to a top track. Its
+// jumper keeps a free Metal2 track on either side, so it stands two pitches at
+// least from B's before it and from X's after it.
+void climbing_jumper_case() {
+    cells::Subcircuit chain = read_text("climbing",
+                                        ".subckt climbing A X VDD VDDQ VSS\n"
+                                        "XMN0 B A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP0 B A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMN1 C B VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP1 C B VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        "XMN2 X C VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                        "XMP2 X C VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                        ".ends climbing\n");
+    cells::stick::Diagram plan(chain);
+    plan.run({"B", "XMN0", "VSS", "XMN1", "C"}, {"B", "XMP0", "VDDQ", "XMP1", "C"});
+    plan.run({"X", "XMN2", "VSS"}, {"X", "XMP2", "VDDQ"});
+    plan.route("A", 2);
+    plan.route("B", 3);
+    plan.route("C", 9);
+    cells::CellViews views = cells::stick::draw(plan, kit_layers());
+
+    // Jumpers rise from the NMOS row, and A's pin starts below it
+    tech::Layers layers(kit_layers());
+    std::vector<Rect> jumpers;
+    for (const Polygon& polygon : views.layout->shapes().at(layers.metal2)) {
+        Rect bounds = polygon.bounds();
+        if (bounds.y0 >= cells::stick::kNmosBottom && bounds.y0 < cells::stick::kNmosBottom + 100) {
+            jumpers.push_back(bounds);
+        }
+    }
+    std::sort(jumpers.begin(), jumpers.end(), [](const Rect& a, const Rect& b) { return a.x0 < b.x0; });
+    CHECK(jumpers.size() == 3);
+    if (jumpers.size() != 3) return;
+
+    Coord top = cells::stick::track_y(cells::stick::kFirstTopTrack);
+    CHECK(jumpers[0].y1 < top && jumpers[1].y1 > top && jumpers[2].y1 < top);
+    CHECK(jumpers[1].x0 - jumpers[0].x0 >= 2 * tech::slice::kMetal2Pitch);
+    CHECK(jumpers[2].x0 - jumpers[1].x0 >= 2 * tech::slice::kMetal2Pitch);
+}
+
 int main() {
     struct Case {
         const char* name;
@@ -807,6 +848,7 @@ int main() {
         {"two fingers", two_finger_case},
         {"widest fingers", widest_case},
         {"covered track", covered_track_case},
+        {"climbing jumper", climbing_jumper_case},
     };
 
     std::string folder = (std::filesystem::temp_directory_path() / "indels_core_tests.XXXXXX").string();
