@@ -11,7 +11,7 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 |---|---|---|---|---|---|
 | dly_hf1 | X = A, hold-fix delay | VDDQ, n-well on VDD | A, X | 6 | 14.515 µm² |
 | dly_hf2 | X = A, hold-fix delay of about twice dly_hf1 | VDDQ, n-well on VDD | A, X | 7 | 16.934 µm² |
-| pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 69 | 166.92 µm² |
+| pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 51 | 123.38 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
 The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit 261bfea in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
@@ -20,15 +20,15 @@ The plan sets each delay cell a target at typ. The table gives it beside the del
 |---|---|---|---|---|
 | dly_hf1 | delay | 180 ps | 203.8 ps | 201.2 ps |
 | dly_hf2 | delay | 350 ps | 373.6 ps | 366.3 ps |
-| pdly4 | S0 step | about 60 ps | 70.0 ps | 71.0 ps |
+| pdly4 | S0 step | about 60 ps | 93.2 ps | 90.2 ps |
 
-Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 17% and 18%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
+Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 55% and 50%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
 
 The hold-fix cells are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-pdly4 is a line of three equal stages whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan and its delay at each code. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row is missed and stands in `signoff/pending`.
+pdly4 is a line of three equal stages of single inverters whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan, how it was sized and what its device layer can draw. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row passes at every corner. Its setup end is missed, because the wiring of its taps and of y is still too heavy, and `signoff/pending` holds that row and the area of our own stretch row `pdly4_area` with their figures.
 
 The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
@@ -148,18 +148,18 @@ The delays below are the library's at the nominal point, taken from `build/lib/i
 | dly_hf2 | none | typ_1p20V_25C | 373.6 ps | 366.3 ps | 186.1 ps | 115.3 ps |
 | dly_hf2 | none | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.7 ps | 207.6 ps |
 | dly_hf2 | none | fast_1p32V_m40C | 267.9 ps | 249.9 ps | 134.5 ps | 75.4 ps |
-| pdly4 | 00 | typ_1p20V_25C | 227.9 ps | 241.3 ps | 48.9 ps | 51.3 ps |
-| pdly4 | 00 | slow_1p08V_125C | 364.7 ps | 379.9 ps | 80.5 ps | 83.9 ps |
-| pdly4 | 00 | fast_1p32V_m40C | 154.2 ps | 158.4 ps | 32.2 ps | 33.0 ps |
-| pdly4 | 01 | typ_1p20V_25C | 298.0 ps | 312.3 ps | 48.9 ps | 51.3 ps |
-| pdly4 | 01 | slow_1p08V_125C | 480.2 ps | 496.0 ps | 80.7 ps | 84.1 ps |
-| pdly4 | 01 | fast_1p32V_m40C | 197.3 ps | 201.3 ps | 32.0 ps | 32.9 ps |
-| pdly4 | 10 | typ_1p20V_25C | 369.2 ps | 385.7 ps | 52.1 ps | 55.2 ps |
-| pdly4 | 10 | slow_1p08V_125C | 600.2 ps | 618.2 ps | 87.4 ps | 92.1 ps |
-| pdly4 | 10 | fast_1p32V_m40C | 242.3 ps | 247.1 ps | 33.6 ps | 34.6 ps |
-| pdly4 | 11 | typ_1p20V_25C | 440.2 ps | 469.4 ps | 52.5 ps | 57.3 ps |
-| pdly4 | 11 | slow_1p08V_125C | 719.3 ps | 755.7 ps | 88.3 ps | 94.8 ps |
-| pdly4 | 11 | fast_1p32V_m40C | 287.5 ps | 299.6 ps | 34.2 ps | 35.9 ps |
+| pdly4 | 00 | typ_1p20V_25C | 273.1 ps | 273.6 ps | 62.5 ps | 57.9 ps |
+| pdly4 | 00 | slow_1p08V_125C | 445.3 ps | 433.1 ps | 104.3 ps | 95.7 ps |
+| pdly4 | 00 | fast_1p32V_m40C | 183.9 ps | 177.9 ps | 40.5 ps | 36.6 ps |
+| pdly4 | 01 | typ_1p20V_25C | 366.2 ps | 363.9 ps | 62.8 ps | 58.0 ps |
+| pdly4 | 01 | slow_1p08V_125C | 600.0 ps | 582.2 ps | 104.6 ps | 95.8 ps |
+| pdly4 | 01 | fast_1p32V_m40C | 241.3 ps | 233.1 ps | 40.7 ps | 36.6 ps |
+| pdly4 | 10 | typ_1p20V_25C | 453.4 ps | 452.8 ps | 63.4 ps | 57.8 ps |
+| pdly4 | 10 | slow_1p08V_125C | 746.1 ps | 729.3 ps | 106.7 ps | 95.8 ps |
+| pdly4 | 10 | fast_1p32V_m40C | 296.4 ps | 288.9 ps | 41.0 ps | 36.5 ps |
+| pdly4 | 11 | typ_1p20V_25C | 539.2 ps | 545.3 ps | 64.8 ps | 59.6 ps |
+| pdly4 | 11 | slow_1p08V_125C | 889.9 ps | 882.4 ps | 108.0 ps | 98.8 ps |
+| pdly4 | 11 | fast_1p32V_m40C | 350.7 ps | 346.8 ps | 41.5 ps | 37.5 ps |
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
