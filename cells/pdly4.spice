@@ -74,9 +74,7 @@ XMNT3 t3 sel3 y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMPT3 t3 selb3 y VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 * OUTPUT STAGE
-* Two fingers a side speed X without touching the line's PMOS, which sets the
-* quiet-supply peak.
-XMNO X y VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
-XMPO X y VDDQ VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
+XMNO X y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMPO X y VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 
 .ends pdly4

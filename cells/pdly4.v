@@ -11,11 +11,11 @@ module pdly4 (A, S0, S1, X);
 
   specify
     // input slew 0.1 ns, load 0.0025 pF
-    if (!S0 && !S1) (A => X) = (273, 274);
-    if (S0 && !S1) (A => X) = (366, 364);
-    if (!S0 && S1) (A => X) = (453, 453);
-    if (S0 && S1) (A => X) = (539, 545);
+    if (!S0 && !S1) (A => X) = (274, 296);
+    if (S0 && !S1) (A => X) = (360, 383);
+    if (!S0 && S1) (A => X) = (447, 472);
+    if (S0 && S1) (A => X) = (532, 565);
     // greatest delays, for a select at x or z
-    (A => X) = (539, 545);
+    (A => X) = (532, 565);
   endspecify
 endmodule

@@ -80,7 +80,7 @@ def every(model: str, key: str, value: str):
 
 # Every device of a row changes at once, since the equal groups and the shared
 # diffusion would refuse one changed alone. The first in the floor plan's order is
-# the output stage's, whose two fingers open tile 0.
+# the output stage's, which opens tile 0.
 @pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "0.30u"), ("sg13_lv_nmos", "0.305u"),
                                           ("sg13_lv_pmos", "0.30u"), ("sg13_lv_pmos", "0.50u")])
 def test_width_at_row_limits_builds(tmp_path, model, width):
@@ -91,14 +91,12 @@ def test_width_at_row_limits_builds(tmp_path, model, width):
 # pdly4 keeps band track 2 and top track 8, so its rows stop well short of the
 # layer's widest fingers, and the first contact to reach a wire is refused.
 @pytest.mark.parametrize("model, device, width, message", [
-    ("sg13_lv_nmos", "XMNE0L", "0.31u",
-     "brings the contacts of VSS in its 310 nm finger within 175 nm of net sel0 on track 2, under M1.b of 180 nm"),
-    ("sg13_lv_nmos", "XMNO", "0.295u",
-     "w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
-    ("sg13_lv_pmos", "XMPO", "0.505u",
-     "brings the contacts of VDDQ in its 505 nm finger within 176 nm of net y on track 8, under M1.b of 180 nm"),
-    ("sg13_lv_pmos", "XMPO", "0.295u",
-     "w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_nmos", "XMNG0", "0.31u",
+     "brings the contacts of VSS in its 310 nm finger within 175 nm of net A on track 2, under M1.b of 180 nm"),
+    ("sg13_lv_nmos", "XMNO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_pmos", "XMPG0", "0.505u",
+     "brings the contacts of VDDQ in its 505 nm finger within 175 nm of net y on track 8, under M1.b of 180 nm"),
+    ("sg13_lv_pmos", "XMPO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
 ])
 def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
     fails_at(tmp_path, every(model, "w", width), device, message)

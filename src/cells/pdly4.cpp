@@ -88,17 +88,11 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
     // Tile k holds stage k, whose tap contact G_k's drain shares with pass leg k, and
     // then the leg's decode. Tile 0 holds the output stage where a stage's first
     // inverter would stand, and tile 4 the dummy load on tap 3 alone.
-    // The output stage has two fingers a side. Its PMOS diffusion breaks before tap
-    // 0's driver, whose finger is wider.
     for (int k = 0; k <= 4; ++k) {
         std::string first = k == 0 ? "O" : indexed("F", k);
         std::string middle = k == 0 ? "X" : indexed("m", k);
         std::vector<std::string> nmos = {middle, "XMN" + first, "VSS"};
         std::vector<std::string> pmos = {middle, "XMP" + first, "VDDQ"};
-        if (k == 0) {
-            nmos = {"VSS", "XMNO", "X", "XMNO", "VSS"};
-            pmos = {"VDDQ", "XMPO", "X", "XMPO", "VDDQ|VDDQ"};
-        }
         if (k < 4) {
             std::string tap = indexed("t", k);
             for (auto* row : {&nmos, &pmos}) {
