@@ -14,15 +14,15 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 | pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 51 | 123.38 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
-The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit 261bfea in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
+The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit ce09dd3 in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
 
 | cell | figure | plan's target at typ | library, rising | library, falling |
 |---|---|---|---|---|
 | dly_hf1 | delay | 180 ps | 203.8 ps | 201.2 ps |
 | dly_hf2 | delay | 350 ps | 373.6 ps | 366.3 ps |
-| pdly4 | S0 step | about 60 ps | 93.2 ps | 90.2 ps |
+| pdly4 | S0 step | about 60 ps | 85.8 ps | 87.3 ps |
 
-Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 55% and 50%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
+Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 43% and 45%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
 
 The hold-fix cells are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
 
@@ -138,7 +138,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog models keep time in units of 1 ps, and their specify delays are the table entries there rounded to whole picoseconds, which Yosys reads without a warning.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit 261bfea in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit ce09dd3 in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
 | cell | code | corner | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|---|
@@ -148,18 +148,18 @@ The delays below are the library's at the nominal point, taken from `build/lib/i
 | dly_hf2 | none | typ_1p20V_25C | 373.6 ps | 366.3 ps | 186.1 ps | 115.3 ps |
 | dly_hf2 | none | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.7 ps | 207.6 ps |
 | dly_hf2 | none | fast_1p32V_m40C | 267.9 ps | 249.9 ps | 134.5 ps | 75.4 ps |
-| pdly4 | 00 | typ_1p20V_25C | 273.1 ps | 273.6 ps | 62.5 ps | 57.9 ps |
-| pdly4 | 00 | slow_1p08V_125C | 445.3 ps | 433.1 ps | 104.3 ps | 95.7 ps |
-| pdly4 | 00 | fast_1p32V_m40C | 183.9 ps | 177.9 ps | 40.5 ps | 36.6 ps |
-| pdly4 | 01 | typ_1p20V_25C | 366.2 ps | 363.9 ps | 62.8 ps | 58.0 ps |
-| pdly4 | 01 | slow_1p08V_125C | 600.0 ps | 582.2 ps | 104.6 ps | 95.8 ps |
-| pdly4 | 01 | fast_1p32V_m40C | 241.3 ps | 233.1 ps | 40.7 ps | 36.6 ps |
-| pdly4 | 10 | typ_1p20V_25C | 453.4 ps | 452.8 ps | 63.4 ps | 57.8 ps |
-| pdly4 | 10 | slow_1p08V_125C | 746.1 ps | 729.3 ps | 106.7 ps | 95.8 ps |
-| pdly4 | 10 | fast_1p32V_m40C | 296.4 ps | 288.9 ps | 41.0 ps | 36.5 ps |
-| pdly4 | 11 | typ_1p20V_25C | 539.2 ps | 545.3 ps | 64.8 ps | 59.6 ps |
-| pdly4 | 11 | slow_1p08V_125C | 889.9 ps | 882.4 ps | 108.0 ps | 98.8 ps |
-| pdly4 | 11 | fast_1p32V_m40C | 350.7 ps | 346.8 ps | 41.5 ps | 37.5 ps |
+| pdly4 | 00 | typ_1p20V_25C | 273.7 ps | 295.6 ps | 67.1 ps | 71.0 ps |
+| pdly4 | 00 | slow_1p08V_125C | 444.1 ps | 469.6 ps | 110.1 ps | 116.7 ps |
+| pdly4 | 00 | fast_1p32V_m40C | 184.4 ps | 191.9 ps | 44.2 ps | 45.7 ps |
+| pdly4 | 01 | typ_1p20V_25C | 359.5 ps | 382.9 ps | 67.0 ps | 71.0 ps |
+| pdly4 | 01 | slow_1p08V_125C | 586.7 ps | 613.4 ps | 110.3 ps | 116.9 ps |
+| pdly4 | 01 | fast_1p32V_m40C | 237.6 ps | 245.3 ps | 44.1 ps | 45.7 ps |
+| pdly4 | 10 | typ_1p20V_25C | 446.7 ps | 471.9 ps | 67.6 ps | 72.2 ps |
+| pdly4 | 10 | slow_1p08V_125C | 732.6 ps | 761.0 ps | 112.1 ps | 119.6 ps |
+| pdly4 | 10 | fast_1p32V_m40C | 292.7 ps | 301.0 ps | 44.5 ps | 46.0 ps |
+| pdly4 | 11 | typ_1p20V_25C | 532.4 ps | 564.8 ps | 69.0 ps | 74.1 ps |
+| pdly4 | 11 | slow_1p08V_125C | 876.2 ps | 914.8 ps | 114.1 ps | 122.5 ps |
+| pdly4 | 11 | fast_1p32V_m40C | 346.8 ps | 359.2 ps | 45.3 ps | 47.0 ps |
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
@@ -264,17 +264,18 @@ After placement the flow checks that every signal pin of every placed cell is a 
 
 The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
-The block of commit 02f9651, built by `make soft` from a clean clone on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
+The block that `make soft` built in the clean clone of commit ce09dd3 in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
 
 | figure | value |
 |---|---|
-| die | 62.88 µm by 70.56 µm |
-| core | 47.52 µm by 50.40 µm, 10 rows of 99 sites |
-| instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 498 fill_s |
-| signal wire after detailed routing | 585.06 µm |
-| signoff routed | DRC and LVS of the block's GDS clean, 492 devices matched |
+| die | 52.32 µm by 70.56 µm |
+| core | 36.96 µm by 50.40 µm, 10 rows of 77 sites |
+| instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 386 fill_s |
+| signal wire after detailed routing | 567.16 µm |
+| worst path, `in` to `out`, every pdly4 at code 11 | 6.877 ns |
+| signoff routed | DRC and LVS of the block's GDS clean, 384 devices matched |
 
-The same commit's flow, run again with 2 threads in place of 8, wrote the same DEF byte for byte. In the clean clone of commit 22228dd in which `.ci/run` passed, `make soft` wrote the same DEF byte for byte as the flow of commit 744bcfc, which read no Liberty, and timed the block's worst path from `in` to `out` at 6.783 ns with every pdly4 at code 11. The same flow with 2 threads in place of 8 wrote the same DEF.
+The block shrank with pdly4, whose 51 sites replaced 69. Before the redraw, the flow of commit 02f9651 wrote the same DEF byte for byte with 2 threads as with 8, and so did the flow in the clean clone of commit 22228dd. We have not run the redrawn block with 2 threads.
 
 ## Repository
 
