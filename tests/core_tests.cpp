@@ -15,6 +15,7 @@
 #include "geom/gds_writer.h"
 #include "geom/geometry.h"
 #include "tech/layers.h"
+#include "tech/rules.h"
 #include "tech/template.h"
 
 using namespace indels;
@@ -830,6 +831,34 @@ void climbing_jumper_case() {
     CHECK(jumpers[2].x0 - jumpers[1].x0 >= 2 * tech::slice::kMetal2Pitch);
 }
 
+// X's column opens the run, so its Metal1 piece would grow to the cell's left side,
+// where the cell flipped beside it brings the same piece.
+void edge_case() {
+    cells::Subcircuit inverter = read_text("edge",
+                                           ".subckt edge A X VDD VDDQ VSS\n"
+                                           "XMN0 X A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                                           "XMP0 X A VDDQ VDD sg13_lv_pmos w=0.50u l=0.13u\n"
+                                           ".ends edge\n");
+    cells::stick::Diagram plan(inverter);
+    plan.run({"X", "XMN0", "VSS"}, {"X", "XMP0", "VDDQ"});
+    plan.route("A", 2);
+    cells::CellViews views = cells::stick::draw(plan, kit_layers());
+
+    tech::Layers layers(kit_layers());
+    Coord width = views.abstract.width;
+    const std::vector<std::pair<geom::Layer, Coord>> spaces = {{layers.metal1, tech::rules::M1_b},
+                                                               {layers.metal2, tech::rules::M2_b}};
+    for (const auto& [layer, space] : spaces) {
+        for (const Polygon& polygon : views.layout->shapes().at(layer)) {
+            Rect bounds = polygon.bounds();
+            bool rail = bounds.x0 == 0 && bounds.x1 == width;
+            if (rail) continue;
+            CHECK(2 * bounds.x0 >= space);
+            CHECK(2 * (width - bounds.x1) >= space);
+        }
+    }
+}
+
 int main() {
     struct Case {
         const char* name;
@@ -849,6 +878,7 @@ int main() {
         {"widest fingers", widest_case},
         {"covered track", covered_track_case},
         {"climbing jumper", climbing_jumper_case},
+        {"cell sides", edge_case},
     };
 
     std::string folder = (std::filesystem::temp_directory_path() / "indels_core_tests.XXXXXX").string();

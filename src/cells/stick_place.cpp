@@ -313,7 +313,10 @@ void Placer::place_pass() {
     tile_starts_.clear();
     tile_ends_.clear();
     right_edge_ = 0;
-    Coord nmos_edge = -r::M1_b, pmos_edge = -r::M1_b, stub_edge = -r::M1_b, zone_edge = -r::M2_b;
+    // A flipped neighbour brings its own shapes to the shared side, so the first
+    // columns keep half of each space from it.
+    Coord nmos_edge = -ceil_to_grid(r::M1_b / 2), pmos_edge = nmos_edge, stub_edge = nmos_edge;
+    Coord zone_edge = -ceil_to_grid(r::M2_b / 2);
     Coord previous_jumper = -10 * slice::kMetal2Pitch;
     bool previous_climbs = false;
     const std::vector<Run>& runs = diagram_.runs();

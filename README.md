@@ -14,7 +14,7 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 | pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 51 | 123.38 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
-The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit ce09dd3 in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
+The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit dd59991 in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
 
 | cell | figure | plan's target at typ | library, rising | library, falling |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog models keep time in units of 1 ps, and their specify delays are the table entries there rounded to whole picoseconds, which Yosys reads without a warning.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit ce09dd3 in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit dd59991 in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
 | cell | code | corner | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|---|
@@ -148,18 +148,18 @@ The delays below are the library's at the nominal point, taken from `build/lib/i
 | dly_hf2 | none | typ_1p20V_25C | 373.6 ps | 366.3 ps | 186.1 ps | 115.3 ps |
 | dly_hf2 | none | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.7 ps | 207.6 ps |
 | dly_hf2 | none | fast_1p32V_m40C | 267.9 ps | 249.9 ps | 134.5 ps | 75.4 ps |
-| pdly4 | 00 | typ_1p20V_25C | 273.7 ps | 295.6 ps | 67.1 ps | 71.0 ps |
-| pdly4 | 00 | slow_1p08V_125C | 444.1 ps | 469.6 ps | 110.1 ps | 116.7 ps |
-| pdly4 | 00 | fast_1p32V_m40C | 184.4 ps | 191.9 ps | 44.2 ps | 45.7 ps |
-| pdly4 | 01 | typ_1p20V_25C | 359.5 ps | 382.9 ps | 67.0 ps | 71.0 ps |
-| pdly4 | 01 | slow_1p08V_125C | 586.7 ps | 613.4 ps | 110.3 ps | 116.9 ps |
-| pdly4 | 01 | fast_1p32V_m40C | 237.6 ps | 245.3 ps | 44.1 ps | 45.7 ps |
-| pdly4 | 10 | typ_1p20V_25C | 446.7 ps | 471.9 ps | 67.6 ps | 72.2 ps |
-| pdly4 | 10 | slow_1p08V_125C | 732.6 ps | 761.0 ps | 112.1 ps | 119.6 ps |
+| pdly4 | 00 | typ_1p20V_25C | 273.8 ps | 295.6 ps | 67.1 ps | 71.0 ps |
+| pdly4 | 00 | slow_1p08V_125C | 444.1 ps | 469.7 ps | 110.2 ps | 116.7 ps |
+| pdly4 | 00 | fast_1p32V_m40C | 184.5 ps | 192.0 ps | 44.2 ps | 45.7 ps |
+| pdly4 | 01 | typ_1p20V_25C | 359.6 ps | 382.9 ps | 67.1 ps | 71.1 ps |
+| pdly4 | 01 | slow_1p08V_125C | 586.7 ps | 613.5 ps | 110.3 ps | 116.9 ps |
+| pdly4 | 01 | fast_1p32V_m40C | 237.6 ps | 245.4 ps | 44.2 ps | 45.7 ps |
+| pdly4 | 10 | typ_1p20V_25C | 446.7 ps | 471.9 ps | 67.7 ps | 72.2 ps |
+| pdly4 | 10 | slow_1p08V_125C | 732.7 ps | 761.1 ps | 112.1 ps | 119.6 ps |
 | pdly4 | 10 | fast_1p32V_m40C | 292.7 ps | 301.0 ps | 44.5 ps | 46.0 ps |
 | pdly4 | 11 | typ_1p20V_25C | 532.4 ps | 564.8 ps | 69.0 ps | 74.1 ps |
-| pdly4 | 11 | slow_1p08V_125C | 876.2 ps | 914.8 ps | 114.1 ps | 122.5 ps |
-| pdly4 | 11 | fast_1p32V_m40C | 346.8 ps | 359.2 ps | 45.3 ps | 47.0 ps |
+| pdly4 | 11 | slow_1p08V_125C | 876.2 ps | 914.9 ps | 114.1 ps | 122.1 ps |
+| pdly4 | 11 | fast_1p32V_m40C | 346.9 ps | 359.3 ps | 45.3 ps | 47.0 ps |
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
@@ -264,7 +264,7 @@ After placement the flow checks that every signal pin of every placed cell is a 
 
 The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
-The block that `make soft` built in the clean clone of commit ce09dd3 in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
+The block that `make soft` built in the clean clone of commit dd59991 in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
 
 | figure | value |
 |---|---|
