@@ -2,13 +2,14 @@ Design review findings
 ======================
 
 This table follows the fifteen findings of the plan's design review into
-this repository, and findings 16, 18 and 20 of its second review. For each
-one it gives the case that failed, its severity, the change the plan made, and
-the test or run that now covers it. A finding whose test is not written yet
-names its row in ``signoff/pending``. We last brought the table up to date
-with pdly4's trim bench, Liberty by code and select-swap fault. By then the
-library held dly_hf1, dly_hf2, pdly4 and fill_s, all characterised at the
-three corners, and the routed soft block with all four. No tgff6, slice,
+this repository, findings 16, 18 and 20 of its second review, and findings
+26 to 29 of its fourth. For each one it gives the case that failed, its
+severity, the change the plan made, and the test or run that now covers it.
+A finding whose test is not written yet names its row in
+``signoff/pending``. We last brought the table up to date with pdly4 redrawn
+compact on the split device layer. By then the library held dly_hf1,
+dly_hf2, pdly4 and fill_s, all characterised at the three corners, and the
+routed soft block with all four. No tgff6, slice,
 rxcap8, margin command, trim register or rxcap8 configuration exists yet, and
 the characterisation has no setup or hold search, because no sequential cell
 exists.
@@ -74,8 +75,8 @@ Findings
        schematic whose legs, tap drivers or stage inputs differ, or whose
        leg is wired to another tap. The trim bench of
        ``signoff/indels.toml`` judges the extracted cell at every corner, and
-       in the CI run of commit 261bfea the ratio lay between 2.025 and 2.045
-       and the S0 step was 43.5 ps at least (``doc/trim_study.md``). The
+       in the CI run of commit c5b0bed the ratio lay between 2.023 and 2.024
+       and the S0 step was 53.8 ps at least (``doc/trim_study.md``). The
        fault ``pdly4_select_swap`` turns that pass into a fail of
        ``spec:pdly4_step_ratio``.
    * - 6
@@ -206,10 +207,11 @@ tgff6's characterisation and sizing.
      - Covered for the cell. Our rows ``pdly4_hold_end`` and
        ``pdly4_setup_end`` hold the trim bench's ``delay_min_ps`` to at
        least 80 ps and ``delay_max_ps`` to at most 750 ps at every corner.
-       In the CI run of commit 261bfea code 00 at fast took 119.3 ps and
-       code 11 at slow 708.2 ps (``doc/trim_study.md``). The margin bench,
-       which checks the whole path, waits in pending row
-       ``plan:bench:margin``.
+       In the CI run of commit c5b0bed code 00 at fast took 141.2 ps, and
+       code 11 at slow 852.1 ps, which misses the setup end since pdly4 was
+       redrawn with single devices (finding 26 below and
+       ``doc/trim_study.md``). The margin bench, which checks the whole path,
+       waits in pending row ``plan:bench:margin``.
    * - 18
      - medium
      - A select-swap patch that edits the schematic and the generator, with a
@@ -221,8 +223,9 @@ tgff6's characterisation and sizing.
      - Covered. The ``[[fault]]`` entry ``pdly4_select_swap`` builds with
        ``make cells`` in the copy. The patch trades S0 and S1 on every
        decode gate and trades their tracks in the generator, so only the
-       two pin labels move. In the CI run of commit 261bfea the row failed
-       with ratios of 0.489 to 0.494.
+       two pin labels move. The patch follows the redrawn generator, and in
+       the CI run of commit c5b0bed the row failed with ratios of 0.4940 to
+       0.4943.
    * - 20
      - low
      - pdly4 joining the library before its Liberty makes signoff's liberty
@@ -270,15 +273,28 @@ schematic changed while it worked, and it did not review the second version.
      - Parallel devices written apart in the schematic now double every
        inverter of the line. The pitch follows the longest tile.
        ``tests/test_pdly4_generator.py`` builds the widths at their limits
-       and refuses them 5 nm past, and builds a line of longer gates. Fingers
-       are still refused, and tgff6's sizing may need them.
+       and refuses them 5 nm past, and builds a line of longer gates. Since
+       the redraw, the layer draws each device at its schematic width, up to
+       1145 nm for an NMOS finger and 1730 nm for a PMOS finger, with
+       fingers. ``tests/core_tests.cpp`` draws a two-finger inverter and an
+       inverter at both widest fingers, and refuses a finger 5 nm past each
+       limit and a finger count that does not divide the width. In the CI
+       run of commit ce09dd3 pdly4's output stage had two fingers a side, and
+       lvs passed on it. It has since gone back to single devices.
    * - 3
      - high
      - A clocked inverter cannot be drawn. Where a stack's inner node has no
        contact in either row, two gates stand Gat.b apart, and a gate contact
        on one overhangs the other's poly.
-     - Open. pdly4 has no such stack, so it is not affected. Pending row
-       ``miss:stick_clocked_inverter`` holds the case until tgff6's layout.
+     - Covered. Two gates with no contact between them now stand as far
+       apart as their poly, gate-contact pads, contacts and Metal1 need.
+       ``tests/core_tests.cpp`` draws a clocked inverter, a tristate leg, a
+       keeper and a stack of three through the layer's own spacing check, and
+       the case of ``miss:stick_clocked_inverter`` passes, so that row is
+       gone. The four cells, written to GDS once by a scratch program from
+       the layer of commit a315316, were clean in the kit's KLayout DRC deck
+       without its density checks. The layer has changed since, and the kit's
+       LVS was not run on them.
    * - 4
      - medium
      - The dummy load's output sat two columns from X and coupled to it, so
@@ -317,6 +333,151 @@ source areas on every leg in the extraction; no disturbance of y or X by an
 off leg at any corner; select lines that hold within 20 mV when driven by
 sg13g2_inv_1; every PMOS source on VDDQ and every n-well on VDD in the
 extraction; and a parallel pair and a keeper drawn clean in the kit's decks.
+
+Findings of the fourth review
+-----------------------------
+
+The plan's fourth review was held after pdly4's first layout missed its
+quiet-supply row. It added findings 26 to 29, and the plan changed pdly4's
+paragraph, the device layer and the characterisation budget after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 27 33 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 26
+     - high
+     - Compact wiring alone would not cut the peak, because the width of the
+       line's PMOS sets it. With doubled devices and the tap wire at 0.4
+       times, the cut was still -13.9%.
+     - The line, tap 0's driver, the dummy load and the output stage use one
+       0.30 µm NMOS and one 0.50 µm PMOS a side, and a compact floor plan
+       wins back the step and the setup end.
+     - Covered for the peak, open for the setup end. The line, tap 0's
+       driver, the dummy load and the output stage are single devices. In
+       the CI run of commit c5b0bed ``pdly4_quiet_supply`` passed with 36.4%
+       to 42.0% at the three corners. The floor plan did not come out
+       compact enough. At 51 sites each tap carries 2.18 to 2.50 fF of
+       wiring and y 8.18 fF, and code 11 at slow took 852.1 ps on its longer
+       edge, so ``pdly4_setup_end`` is missed and stands in
+       ``signoff/pending`` (``doc/pdly4.md`` gives the trials).
+   * - 27
+     - high
+     - Where sg13g2_dlygate4sd3_1 alone brackets the code-11 delay, the
+       reference peak drops by about 30%, and a cell just above that window
+       fails once its delay moves a little.
+     - The code-11 delay is placed with the bracketing chains in view,
+       ``doc/pdly4.md`` names them at each corner, and the row must also hold
+       with the code-11 delay moved 5% either way.
+     - Covered. ``python3 -m indels_sim study`` gives ``peak_cut_pct`` with
+       the code-11 delay moved 5% either way, worked from the same chains'
+       figures by ``benches.moved_cuts``, which ``tests/test_benches.py``
+       tests just inside and just past a chain in both orders. In the CI run
+       of commit c5b0bed five of the six moved cuts held. At slow with the
+       delay moved longer, sd3 + sd3 became the upper chain and the cut was
+       29.2% (``doc/trim_study.md``), which
+       ``miss:pdly4_quiet_supply_moved`` holds. Code 11 sits far above the
+       windows where sd3 alone brackets it.
+   * - 28
+     - medium
+     - A two-level tree mux puts the step ratio near 2.4, because at code 10
+       tap 0 drives the unselected first-level branch.
+     - The mux stays one-hot, with one shared decode or selects inside
+       tristate legs.
+     - Covered. Each leg is one transmission gate with its own static
+       decode, and the trim bench judges ``pdly4_step_ratio`` at every
+       corner. In the CI run of commit c5b0bed the ratio lay between
+       2.023 and 2.024.
+   * - 29
+     - medium
+     - pdly4's Liberty by code and tgff6's searches would not fit the
+       25 CPU-minutes that the characterisation stage had.
+     - The stage has 35 CPU-minutes and sign-off 28. pdly4's and tgff6's
+       Liberty and the flop bench have lines of their own in the README's
+       stage table, and the runs of one cell and corner share ngspice
+       processes before any table is made coarser.
+     - Covered for pdly4. The README's stage table gives pdly4's Liberty a
+       line of its own for each corner, measured on a clean clone of commit
+       c5b0bed. The whole stage took 7.2 CPU-minutes on 8 cores, so its
+       runs still start one ngspice process each. tgff6 and the flop bench
+       are not built, and their lines wait for them.
+
+Review of the compact pdly4 before drawing
+------------------------------------------
+
+The issue that redrew pdly4 asked for one reviewer, given only the plan and
+the issue, to work concrete cases through the proposed circuit and floor
+plan before any drawing. The proposal kept the one-hot transmission-gate
+mux, made every inverter of the line single, and merged each pass leg into
+its stage's run. The reviewer estimated the compact cell from the extraction
+of commit 3cfd2eb with the second device of each pair removed and the
+wiring of the taps scaled to 0.30 to 0.40 times, y to 0.55 and the middle
+nodes to 0.7, in single-thread ngspice decks with the benches' models,
+edges, load and feed. Its decks were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 42 45
+
+   * - Case
+     - Severity
+     - What the reviewer found
+     - What held, and what we did
+   * - 1
+     - high
+     - With the line at 0.13 µm, code 11 at fast took 242 to 255 ps. Moved
+       5% shorter it fell into the window where sd3 alone brackets it
+       (203.2 to 241.9 ps at fast), where the cut was 22%. A line of
+       0.14 µm passed everywhere. Without the move the cut was 41 to 43% at
+       every corner.
+     - The peak held as estimated. The drawn cell came out slower than the
+       estimate, so its code-11 delay sits far above that window, and every
+       gate went back to 0.13 µm. A cliff of the same kind appeared at slow,
+       where sd3 + sd3 becomes the upper chain once the delay is moved 5%
+       longer, and the cut there is 29.2%
+       (``miss:pdly4_quiet_supply_moved``).
+   * - 2
+     - high
+     - The hold end held (114.7 ps at fast code 00) and the setup end held
+       (679.4 ps at slow code 11) for taps of about 1.3 fF and y of about
+       5.3 fF.
+     - The hold end held with more room. The setup end did not, because
+       the drawn taps carry 2.18 to 2.50 fF and y 8.18 fF. Copies of the
+       extraction showed that the setup end needs about 35% less wiring on
+       both. ``pdly4_setup_end`` stands in ``signoff/pending``.
+   * - 3
+     - medium
+     - The ratio stayed between 2.005 and 2.047 and the smallest S0 step was
+       41.4 ps, so the one-hot mux keeps the trim.
+     - Held. See finding 28 above.
+   * - 4
+     - medium
+     - No node of y's legs floats, and no unselected leg conducts. Each tap
+       couples to y, and the taps after the selected one help y along, so
+       code 11 came 3.5 to 11.0 ps late.
+     - Held. With y's jumper one Metal2 track from each tap's, the code-11
+       offset on the falling edge reached 30.1 ps at slow. The device layer
+       now keeps a free track beside a jumper that climbs to the top tracks,
+       and in the CI run of commit c5b0bed the offset was 13.0 ps. Why the
+       falling edge comes later than the rising one is not shown
+       (``miss:pdly4_tap_offsets``).
+   * - 5
+     - medium
+     - The area row is missed on the proposal's own count, at least 34
+       sites against 33. Equal tap lengths do not give equal tap loads,
+       since each tap crosses a different decode. Each joined column needs a
+       Metal2 jumper, which the proposal's estimate left out.
+     - All three held. pdly4 is 51 sites, and ``miss:pdly4_area`` gives its
+       area and what sets it. The taps carry 2.18 to 2.50 fF of wiring.
+
+The reviewer also noted that the quiet-supply row judges code 11 only. At
+codes 00 to 10 the output stage switches while the line still runs, and the
+estimated cell drew 43 to 49% more peak current there than at code 11.
 
 Trim register from the second review
 ------------------------------------

@@ -14,7 +14,7 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 | pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 51 | 123.38 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
-The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit dd59991 in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
+The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit c5b0bed in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
 
 | cell | figure | plan's target at typ | library, rising | library, falling |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The hold-fix cells are two inverting stages. A minimum inverter keeps the input 
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-pdly4 is a line of three equal stages of single inverters whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan, how it was sized and what its device layer can draw. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row passes at every corner. Its setup end is missed, because the wiring of its taps and of y is still too heavy, and `signoff/pending` holds that row and the area of our own stretch row `pdly4_area` with their figures.
+pdly4 is a line of three equal stages of single inverters whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan, how it was sized and what its device layer can draw. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row passes at every corner. Its setup end is missed, because the wiring of its taps and of y is still too heavy. `signoff/pending` holds that row, the area of our own stretch row `pdly4_area`, the quiet-supply cut with the code-11 delay moved 5% longer at slow, and the late code 11 on the falling edge, each with its figures.
 
 The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
@@ -138,7 +138,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog models keep time in units of 1 ps, and their specify delays are the table entries there rounded to whole picoseconds, which Yosys reads without a warning.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit dd59991 in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit c5b0bed in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
 | cell | code | corner | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|---|
@@ -215,7 +215,7 @@ The figures under `edge100_` are the same for the 100 ps edges and judge nothing
 
 `pdly4_hold_end` and `pdly4_setup_end` are rows of our own. They bound pdly4 from both sides of the trim window (finding 16 of the plan's design review) and hold at every corner, and fast and slow are where they bite.
 
-`make study` runs the FO4, hold-fix comparison, trim, trim comparison and quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. `doc/hold_fix_study.md` and `doc/trim_study.md` give the figures and what we learned from them. A single bench runs at one corner as
+`make study` runs the FO4, hold-fix comparison, trim, trim comparison and quiet-supply benches at every corner, on our own header and the netlists in `build/extracted`, and writes their tables to `build/study/study.md`. For pdly4 it also works out `peak_cut_pct` again with the code-11 delay moved 5% either way, against the same chains' delays and peaks, because the reference falls by about 30% where sg13g2_dlygate4sd3_1 alone brackets the delay. `doc/hold_fix_study.md` and `doc/trim_study.md` give the figures and what we learned from them. A single bench runs at one corner as
 
 ```
 PYTHONPATH=python python3 -m indels_sim bench noise_dly_hf1 --corner typ
@@ -264,15 +264,15 @@ After placement the flow checks that every signal pin of every placed cell is a 
 
 The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
-The block that `make soft` built in the clean clone of commit dd59991 in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
+The block that `make soft` built in the clean clone of commit c5b0bed in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
 
 | figure | value |
 |---|---|
 | die | 52.32 µm by 70.56 µm |
 | core | 36.96 µm by 50.40 µm, 10 rows of 77 sites |
 | instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 386 fill_s |
-| signal wire after detailed routing | 567.16 µm |
-| worst path, `in` to `out`, every pdly4 at code 11 | 6.877 ns |
+| signal wire after detailed routing | 518.64 µm |
+| worst path, `in` to `out`, every pdly4 at code 11 | 6.832 ns |
 | signoff routed | DRC and LVS of the block's GDS clean, 384 devices matched |
 
 The block shrank with pdly4, whose 51 sites replaced 69. Before the redraw, the flow of commit 02f9651 wrote the same DEF byte for byte with 2 threads as with 8, and so did the flow in the clean clone of commit 22228dd. We have not run the redrawn block with 2 threads.
@@ -328,20 +328,25 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit fb5bb87 on this project's 8-core machine, on 2026-12-20. The 2-core column is the same run under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit c5b0bed on this project's 8-core machine, on 2026-12-20. The 2-core columns come from a second clean clone of the same commit, run the same way under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children. pdly4's Liberty was made corner by corner before the rest of `lib`, so its three lines are part of the `lib` line, which also holds the extraction of our cells, the other cells' Liberty and the merge.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 24.8 s | 72.3 s | 28.5 s | 49.5 s | 3, with the cells, slice and tile |
-| cells | `cells` | 1.6 s | 1.7 s | 1.4 s | 1.4 s | in the above |
-| extraction and characterisation | `lib` | 170.5 s | 1213.4 s | 472.9 s | 928.8 s | 25 |
-| routed block | `soft` | 7.8 s | 10.6 s | 7.5 s | 9.2 s | 10, for both OpenROAD runs |
-| benches and studies | `study` | 86.8 s | 423.7 s | 234.5 s | 445.6 s | 20, with the margin, capture, noise and power-up benches |
-| C++ tests | `ctest` | 1.8 s | 1.8 s | 1.8 s | 1.8 s | 4, with pytest |
-| pytest | `pytest` | 162.9 s | 173.8 s | 152.2 s | 162.8 s | 4 |
-| sign-off with the faults | `signoff` | 216.4 s | 800.4 s | 459.1 s | 757.6 s | 38, for both sign-off runs |
-| all | | 672.6 s | 2697.7 s | 1358.0 s | 2356.8 s | 100 |
+| tool | `tool` | 13.9 s | 44.9 s | 27.1 s | 47.1 s | 3, with the cells, slice and tile |
+| cells | `cells` | 1.2 s | 1.3 s | 1.0 s | 1.1 s | in the above |
+| extraction and characterisation | `lib` | 67.8 s | 433.1 s | 263.0 s | 504.4 s | 35 |
+| of which pdly4's Liberty, typ_1p20V_25C | `build/groups/typ_1p20V_25C/pdly4.lib` | 17.5 s | 127.4 s | 80.0 s | 156.8 s | in the above |
+| of which pdly4's Liberty, slow_1p08V_125C | `build/groups/slow_1p08V_125C/pdly4.lib` | 16.5 s | 118.6 s | 74.3 s | 145.8 s | in the above |
+| of which pdly4's Liberty, fast_1p32V_m40C | `build/groups/fast_1p32V_m40C/pdly4.lib` | 16.5 s | 122.7 s | 68.9 s | 134.8 s | in the above |
+| tgff6's Liberty, three corners | not built, `plan:cell:tgff6` | | | | | in the 35 above |
+| routed block | `soft` | 3.9 s | 5.6 s | 5.3 s | 6.4 s | 10, for both OpenROAD runs |
+| benches and studies | `study` | 39.1 s | 173.6 s | 100.7 s | 185.0 s | 20, with the margin, capture, noise and power-up benches |
+| C++ tests | `ctest` | 1.2 s | 1.3 s | 1.5 s | 1.5 s | 4, with pytest |
+| pytest | `pytest` | 122.8 s | 122.8 s | 135.4 s | 134.3 s | 4 |
+| sign-off with the faults | `signoff` | 197.0 s | 581.9 s | 285.1 s | 532.4 s | 28, for both sign-off runs |
+| flop bench | not built, `plan:bench:flop` | | | | | in the 28 above |
+| all | | 446.9 s | 1364.5 s | 819.2 s | 1412.2 s | 100 |
 
-pdly4's Liberty by code takes most of the characterisation stage, about 5.5 CPU-minutes a corner for 196 table points, eight leakage states and eight select toggles. The trim benches add about 5 CPU-minutes to the studies, and the trim bench, noise_pdly4, pdly4's arcs and the select-swap fault about 7 to the sign-off stage, against commit 02f9651. The whole of CI is now 45 CPU-minutes on 8 cores. The same runs cost more CPU time with all 8 cores busy than on 2, 1213 against 929 CPU-s for `lib`, which we have not looked into. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ.
+pdly4's Liberty by code is most of the characterisation stage, about 2 CPU-minutes a corner for its 196 table points, eight leakage states and eight select toggles, where the doubled cell took about 5.5. The stage as a whole takes 7.2 CPU-minutes of its 35 on 8 cores and 8.4 on 2, so the runs of one cell and corner still start one ngspice process each. tgff6 and the flop bench are not built yet, and their lines wait for them. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ. All of `make test` takes 22.7 CPU-minutes on 8 cores and 23.5 on 2.
 
-The whole `.ci/run` of commit 261bfea on 8 cores, with an empty HOME and the package installs included, took 764.4 s of wall time and 2854.0 s of CPU time, which is 47.6 CPU-minutes. The whole `.ci/run` of commit 22228dd, run the same way, took 420.6 s of wall time and 1649.4 s of CPU time, which is 27.5 CPU-minutes. We have not looked into why it cost so much less.
+The whole `.ci/run` of commit c5b0bed on 8 cores, with an empty HOME and the package installs included, took 381.2 s of wall time and 1273.0 s of CPU time, which is 21.2 CPU-minutes.

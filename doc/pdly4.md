@@ -20,14 +20,9 @@ The cell is a delay line with four taps and a 4:1 mux whose legs are all equal.
 - **Output stage.** The inverter O turns y back to the polarity of A and drives X.
 - **Decode.** Each leg decodes its own code into sel and its complement, which drive the gate's NMOS and PMOS. Leg 0 is a NOR of S1 and S0, legs 1 and 2 each invert one select first (r1 and r2), and leg 3 is a NAND of S1 and S0 whose inverter gives sel3. So only S0 and S1 run the length of the cell.
 
-| devices | NMOS | PMOS |
-|---|---|---|
-| line, tap 0's driver, dummy load, pass legs, decodes | one 0.30 µm finger | one 0.50 µm finger |
-| output stage O | two 0.30 µm fingers, 0.60 µm | two 0.30 µm fingers, 0.60 µm |
+Every device is one 0.30 µm NMOS or one 0.50 µm PMOS, and every gate is 0.13 µm long. The plan draws the line, tap 0's driver, the dummy load and the output stage so, because the line's PMOS width sets the quiet-supply peak.
 
-Every gate is 0.13 µm long. The plan asks for single 0.30 µm and 0.50 µm devices in the output stage as well. We drew O with two fingers a side instead, because that speeds the setup end by about 30 ps at slow and leaves the quiet-supply peak where it was (see Sizing).
-
-We kept the one-hot transmission-gate mux. Each leg shares its tap's contact with the tap's driver, so it adds one open diffusion to its tap and nothing to the line. On the extracted cell the S1 step is 1.94 to 2.00 times the S0 step at every corner on both edges, and the delay rises with every code. Selects in series inside each leg would put two or three devices between a tap and y, which carries the drains of all four legs. In the first schematic of this cell such a leg drove y in about 125 ps at typ, and code 11 at slow came to 870 ps before any wiring. A two-level tree is ruled out by the plan, because at code 10 tap 0 drives the unselected branch and the ratio rises to about 2.4.
+We kept the one-hot transmission-gate mux. Each leg shares its tap's contact with the tap's driver, so it adds one open diffusion to its tap and nothing to the line. On the extracted cell the S1 step is 2.023 to 2.024 times the S0 step at every corner on both edges, and the delay rises with every code. Selects in series inside each leg would put two or three devices between a tap and y, which carries the drains of all four legs. In the first schematic of this cell such a leg drove y in about 125 ps at typ, and code 11 at slow came to 870 ps before any wiring. A two-level tree is ruled out by the plan, because at code 10 tap 0 drives the unselected branch and the ratio rises to about 2.4.
 
 Every source, the decode's included, sits on VDDQ, and the n-well on VDD, as in dly_hf1 and dly_hf2. The plan lets a delay cell touch VDD only through its n-well tap. A select gate whose high level is VDDQ also holds a pass leg's PMOS fully off. The decode draws no current while the code stands still. The price is static current while VDDQ leads VDD during power-up, because S0, S1 and A arrive at VDD's level and leave some PMOS partly on.
 
@@ -54,18 +49,21 @@ We first ranked the levers on copies of the extraction of commit 8222449, whose 
 | output stage's NMOS doubled, every gate 0.13 µm | 832.9 ps | not run | 42.8 µA | 36.2% |
 | as above, and the tap drivers' NMOS 1.5 times wider | 840.0 ps | not run | 46.6 µA | 34.0% |
 
-Lighter wiring is the only lever that speeds the cell without raising the peak. A wider NMOS in the line sharpens the edges at the gates of the next PMOS, and the peak rises with it. A wider PMOS in the line raises it further. Wider pass legs load y with more diffusion than they save. Doubling the output stage's NMOS balances the two edges and does not touch the peak, and the two fingers a side that we drew do the same.
+Lighter wiring is the only lever that speeds the cell without raising the peak. A wider NMOS in the line sharpens the edges at the gates of the next PMOS, and the peak rises with it. A wider PMOS in the line raises it further. Wider pass legs load y with more diffusion than they save. Doubling the output stage's NMOS balances the two edges and leaves the peak nearly as it was.
+
+The first two drawn cells below were measured with the benches run by hand on their extractions, and the last in the CI run of commit c5b0bed.
 
 | drawn cell | sites | tap wiring | y wiring | code 00 at fast, shorter edge | code 11 at slow, longer edge | code-11 mean, typ / slow / fast | peak_cut_pct at typ (delay 5% shorter, longer) | at slow | at fast | smallest S0 step | S1/S0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | commit 8222449, line at 0.135 µm | 52 | 2.35 to 2.67 fF | 8.81 fF | 139.2 ps | 876.7 ps | 510.4 / 853.7 / 319.7 ps | 39.9 (42.9, 39.9) % | 38.5 (38.5, 31.5) % | 42.6 (42.6, 41.5) % | 55.2 ps | 2.041 to 2.057 |
-| commit a89d3b6, the cell as drawn now | 51 | 2.18 to 2.50 fF | 8.33 fF | 137.3 ps | 833.1 ps | 494.3 / 831.0 / 308.6 ps | 39.4 (42.3, 39.4) % | 38.6 (38.6, 31.6) % | 42.0 (42.0, 42.0) % | 56.2 ps | 1.941 to 1.995 |
+| commit a89d3b6, output stage of two fingers a side | 51 | 2.18 to 2.50 fF | 8.33 fF | 137.3 ps | 833.1 ps | 494.3 / 831.0 / 308.6 ps | 39.4 (42.3, 39.4) % | 38.6 (38.6, 31.6) % | 42.0 (42.0, 42.0) % | 56.2 ps | 1.941 to 1.995 |
+| commit c5b0bed, the cell as drawn now | 51 | 2.18 to 2.50 fF | 8.18 fF | 141.2 ps | 852.1 ps | 497.3 / 835.2 / 310.4 ps | 39.1 (42.1, 39.1) % | 36.4 (36.4, 29.2) % | 42.0 (42.0, 40.8) % | 53.8 ps | 2.023 to 2.024 |
 
-The cell as drawn now has the output stage of two fingers a side, every gate at 0.13 µm and the floor plan of the Layout section. The shorter line gates now hold the 5% moves. Moved 5% longer at slow, code 11 still passes k23 and meets k33 as its upper chain, as it did with the line at 0.13 µm in the extraction of commit 8222449. The cell's peak at slow is lower now, 41.2 µA, so the cut is 31.6% where it was 29.0%.
+Commit a89d3b6 took every gate to 0.13 µm, moved the layer's jumpers and drew the output stage with two fingers a side. Those two fingers saved about 20 ps at slow, but they opened tile 0 with two more columns than the other tiles, so tap 0's wire came out 0.96 µm shorter than the others, and the ratio fell to 1.94 on the rising edge. Commit 10d9f02 put the output stage back to one 0.30 µm NMOS and one 0.50 µm PMOS, as the plan draws it, and commit c5b0bed kept X's Metal1 piece at the cell's left side half of M1.b from the neighbour that abuts there. The four taps' wires are now equal to the nanometre and the ratio is 2.023 or 2.024 everywhere. The cell's peak at slow rose from 41.2 to 42.7 µA, and with the delay moved 5% longer at slow, where sd3 + sd3 becomes the upper chain, the cut fell from 31.6% to 29.2%. `miss:pdly4_quiet_supply_moved` in `signoff/pending` holds that case.
 
-The setup end is missed. Code 11 at slow takes 833.1 ps on its longer edge (the rising one), 83.1 ps over the 750 ps that setup allows. Copies of the extraction of commit a89d3b6 show what it would take.
+The setup end is missed. Code 11 at slow takes 852.1 ps on its longer edge, the falling one, 102.1 ps over the 750 ps that setup allows. Copies of the extraction of commit a89d3b6 show what it would take.
 
-| change to the copy | code 11 at slow, longer edge |
+| change to the copy of commit a89d3b6 | code 11 at slow, longer edge |
 |---|---|
 | none | 833.1 ps |
 | wiring of y at 70% | 782.2 ps |
@@ -73,26 +71,24 @@ The setup end is missed. Code 11 at slow takes 833.1 ps on its longer edge (the 
 | wiring of the middle nodes halved | 762.6 ps |
 | wiring of the taps and y at 60% | 684.8 ps |
 
-So the setup end needs about 35% less wiring on the taps and y together. Each tile's wires cross its decode (see Layout), so that takes a floor plan in which the decodes stand out of the line's way, which the template's tracks don't leave room for. The hold end, the steps, the ratio and the quiet-supply row all hold with room.
+So the setup end needs about 35% less wiring on the taps and y together. Each tile's wires cross its decode (see Layout), so that takes a floor plan in which the decodes stand out of the line's way, which the template's tracks don't leave room for. The hold end, the steps, the ratio and the quiet-supply row at the cell's own delay all hold.
 
-The code-11 delay sits far above the delays where sg13g2_dlygate4sd3_1 alone brackets it (typ 311.6 to 366.6 ps, slow 502.5 to 585.5 ps, fast 203.2 to 241.9 ps), so that chain never sets the reference. The bracketing chains of code 11 below come from the noise_pdly4 bench run by hand on the extraction of commit a89d3b6. Each chain's peak is the larger of its two edges.
+The code-11 delay sits far above the delays where sg13g2_dlygate4sd3_1 alone brackets it (typ 311.6 to 366.6 ps, slow 502.5 to 585.5 ps, fast 203.2 to 241.9 ps), so that chain never sets the reference. The bracketing chains of code 11 below come from the noise_pdly4 bench in the CI run of commit c5b0bed. Each chain's peak is the larger of its two edges.
 
 | corner | code-11 mean | lower chain | its delay and peak | upper chain | its delay and peak | cell peak | peak_cut_pct |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 494.3 ps | k13, sd1 + sd3 | 488.8 ps, 130.8 µA | k23, sd2 + sd3 | 543.8 ps, 124.1 µA | 75.3 µA | 39.4% |
-| slow_1p08V_125C | 831.0 ps | k13, sd1 + sd3 | 789.2 ps, 72.9 µA | k23, sd2 + sd3 | 872.1 ps, 67.1 µA | 41.2 µA | 38.6% |
-| fast_1p32V_m40C | 308.6 ps | k22, sd2 + sd2 | 241.9 ps, 221.2 µA | k13, sd1 + sd3 | 324.1 ps, 225.2 µA | 128.4 µA | 42.0% |
+| typ_1p20V_25C | 497.3 ps | k13, sd1 + sd3 | 488.8 ps, 130.8 µA | k23, sd2 + sd3 | 543.8 ps, 124.1 µA | 75.6 µA | 39.1% |
+| slow_1p08V_125C | 835.2 ps | k13, sd1 + sd3 | 789.2 ps, 72.9 µA | k23, sd2 + sd3 | 872.1 ps, 67.1 µA | 42.7 µA | 36.4% |
+| fast_1p32V_m40C | 310.4 ps | k22, sd2 + sd2 | 241.9 ps, 221.2 µA | k13, sd1 + sd3 | 324.1 ps, 225.2 µA | 128.4 µA | 42.0% |
 
-Moved 5% longer, code 11 passes k23 at slow by 0.4 ps (872.5 ps), k33 (1167.4 ps, 60.2 µA) becomes the upper chain, and the cut is 31.6%, the least of the six moved figures.
-
-`signoff run signoff/indels.toml` on commit 6f3d4cf, whose views follow this cell, gave the same trim and quiet-supply figures to the last printed digit. It passes every pdly4 row but `pdly4_setup_end`, and the select-swap fault is caught by `spec:pdly4_step_ratio` with S1 over S0 at 0.50 to 0.52.
+Moved 5% longer, code 11 passes k23 at slow by 4.9 ps (877.0 ps), k33 (1167.4 ps, 60.2 µA) becomes the upper chain, and the cut is 29.2%, the least of the six moved figures and the one under 30%.
 
 ## Layout
 
 The generator draws pdly4 from a stick diagram in `src/cells/pdly4.cpp`, on the device layer of `src/cells/stick.h`. The layer places the columns (`stick_place.cpp`), assigns the tracks (`stick_tracks.cpp`) and draws the shapes (`stick_draw.cpp`).
 
 - The cell is four equal tiles and a last one. Tile k holds one run of diffusion for stage k and pass leg k, then a run for the leg's decode. Its NMOS row reads m_k, F_k, VSS, G_k, t_k, T_k, y, and its PMOS row the same with VDDQ for VSS. So the contact of tap k is G_k's drain and T_k's source at once.
-- Tile 0 holds the output stage where a stage's first inverter would stand. Its NMOS row reads VSS, O, X, O, VSS, G0, and its PMOS row the same with VDDQ, broken before G0, whose finger is wider. The last tile holds only the dummy load, m4, F4 and VSS.
+- Tile 0 holds the output stage where a stage's first inverter would stand, so its NMOS row reads X, O, VSS, G0, t0, T0, y. The last tile holds only the dummy load, m4, F4 and VSS.
 - The decodes of legs 1 and 2 open on a rail column. Their rows read VSS or VDDQ, I_k, selb_k, a break, r_k, R_k and VSS or VDDQ, then the NOR's two gates, whose output sel_k stands between them in the NMOS row and after them in the PMOS row.
 - Tiles start a whole number of pitches apart, the pitch being the longest tile rounded up to the Metal2 pitch. So each tap's wire, from its contact across its pass leg, y's contact and its decode to the next stage's first gate, is the same to the nanometre.
 - NMOS stand on the row's lowest edge and PMOS on the well line's upper edge, leaving band tracks 2 to 5 between them and top tracks 8 to 10 above the PMOS. Each net runs on one Metal1 track.
@@ -116,13 +112,13 @@ pdly4 is 51 sites, 24.48 µm by 5.04 µm, 123.38 µm², against 81.65 µm² for 
 
 Eleven sites would need tiles of 5.28 µm. Without jumpers the columns of those tiles span about 5.12 µm, but consecutive signal columns stand about 0.51 µm apart while Metal2 tracks are 0.48 µm apart. A Metal1 piece is at least 320 nm long for M1.d, and two pieces on neighbouring tracks then come within M1.b of each other, so some columns move to the next track. We tried placements that took every start and up to three tracks for each signal column of those tiles, and the best came to 5.285 µm, 5 nm over 11 sites.
 
-The wires are long because each tap's wire crosses its whole decode, and y runs from the output stage in tile 0 to pass leg 3 beside S0. The extraction of commit a89d3b6 gives these capacitances of wiring, without the devices' own.
+The wires are long because each tap's wire crosses its whole decode, and y runs from the output stage in tile 0 to pass leg 3 beside S0. The extraction of commit c5b0bed gives these capacitances of wiring, each the sum of the extraction's capacitors on the net, to ground and to other nets, without the devices' own.
 
 | net | t0 | t1 | t2 | t3 | m1 | m2 | m3 | y |
 |---|---|---|---|---|---|---|---|---|
-| capacitance | 2.27 fF | 2.50 fF | 2.45 fF | 2.18 fF | 1.55 fF | 1.26 fF | 1.26 fF | 8.33 fF |
+| capacitance | 2.39 fF | 2.50 fF | 2.45 fF | 2.18 fF | 1.20 fF | 1.26 fF | 1.26 fF | 8.18 fF |
 
-Equal wires do not give equal loads. Each tap couples 0.17 to 0.58 fF to each select net of its own leg, and the decodes differ. t0 also couples 0.30 fF to A, and t3 crosses the shortest decode. Each tap couples 0.26 to 0.30 fF to y, about half of what it did when y's jumper stood on the Metal2 track next to the tap's own. That coupling made code 11 late, since at every other code the taps after the selected one switch with y and help it along. At slow, code 11's offset on the falling edge is now 2.5 ps, where it was 30.1 ps in the extraction of commit 8222449. y still couples 2.07 fF to S0 on the next top track.
+Equal wires do not give equal loads. Each tap couples 0.17 to 0.58 fF to each select net of its own leg, and the decodes differ. t0 also couples 0.30 fF to A, and t3 crosses the shortest decode. Each tap couples 0.26 to 0.30 fF to y, about half of what it did when y's jumper stood on the Metal2 track next to the tap's own. That coupling makes code 11 late, since at every other code the taps after the selected one switch with y and help it along. At slow, code 11's offset on the falling edge is now 13.0 ps, where it was 30.1 ps in the extraction of commit 8222449. y still couples 2.20 fF to S0 on the next top track.
 
 The schematic stays the one source of sizes. The generator refuses a schematic that the stick diagram can't draw, and names the file, the line and the device:
 
@@ -156,21 +152,12 @@ A finger below these limits can still cover tracks. An NMOS finger over 305 nm r
 
 ## What was run
 
-We simulated the cell by hand at the three locked corners with a deck that is not committed, first the schematic and then the netlist that `signoff extract` wrote. Each code's copy was driven through sg13g2_inv_1 from a 100 ps ramp and loaded with the input of dly_hf2, schematic or extracted to match, with a 2 ps step. Delays are from the driver's output at 50% to X at 50%, in ps, rising and falling.
+The CI run of commit c5b0bed, on a clean clone, built, extracted and characterised this cell, and `signoff run signoff/indels.toml` judged it.
 
-| corner | netlist | code 00 | code 01 | code 10 | code 11 | S0 step | S1/S0 |
-|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | schematic | 111.7 / 117.4 | 168.8 / 174.7 | 225.8 / 231.9 | 281.6 / 292.0 | 57.1 / 57.4 | 1.997 / 1.997 |
-| slow_1p08V_125C | schematic | 183.6 / 188.7 | 276.7 / 281.8 | 369.6 / 374.9 | 460.5 / 472.3 | 93.1 / 93.2 | 1.998 / 1.998 |
-| fast_1p32V_m40C | schematic | 73.7 / 75.1 | 110.6 / 112.1 | 147.5 / 149.1 | 183.7 / 188.0 | 37.0 / 37.1 | 1.997 / 1.996 |
-| typ_1p20V_25C | extracted | 191.1 / 200.6 | 259.5 / 270.1 | 329.7 / 342.3 | 400.6 / 425.7 | 68.4 / 69.5 | 2.026 / 2.039 |
-| slow_1p08V_125C | extracted | 323.7 / 333.1 | 437.6 / 447.5 | 555.2 / 567.2 | 674.1 / 704.3 | 113.9 / 114.4 | 2.032 / 2.046 |
-| fast_1p32V_m40C | extracted | 121.7 / 123.9 | 165.4 / 167.8 | 209.9 / 213.1 | 255.2 / 265.5 | 43.6 / 43.9 | 2.021 / 2.031 |
+- drc, abutment, lvs, pex, lef, original, rebuilt, routed, liberty, arcs and logic (at typ and slow, on the Verilog model) pass for pdly4.
+- The trim bench and noise_pdly4 gave the figures of `doc/trim_study.md`, which also gives the study's delays, steps, offsets, energies and peaks, and the cut with the code-11 delay moved 5% either way.
+- `pdly4_quiet_supply`, `pdly4_step_ratio`, `pdly4_step`, `pdly4_monotonic` and `pdly4_hold_end` pass at every corner. `pdly4_setup_end` is missed at slow and stands in `signoff/pending`.
+- The stretch row `pdly4_area` is missed. signoff prints 143.02 µm² for it, the GDS's bounding box with the wells' and implants' overhang, against the 123.38 µm² of the cell's boundary and LEF. `miss:pdly4_area` in `signoff/pending` gives both.
+- The fault `pdly4_select_swap` is caught by `spec:pdly4_step_ratio`.
 
-Extracted, code 00 at fast leaves 41.7 ps over the 80 ps that hold needs, and code 11 at slow leaves 45.7 ps under the 750 ps that setup allows, both on the tighter edge. The schematic alone would miss the hold end by 6.3 ps, since it carries none of the wiring.
-
-The ratio sits above 2 because the taps differ a little. In the extraction, t0 to t3 carry 3.59, 3.65, 3.70 and 3.37 fF. The tap wires are equal, but they cross decodes that are not, and t3's dummy load has no wire behind its output. The trim study will measure the per-tap offset.
-
-`signoff run signoff/indels.toml` passes drc, abutment, lvs, pex, lef, original, logic (at typ and slow, on the Verilog model) and routed for pdly4.
-
-The trim bench now measures these delays in every sign-off run, with the same driver and load, and its figures agree with the extracted rows above to within 4 ps. `doc/trim_study.md` gives them with the steps, offsets and the comparison with the kit. pdly4's Liberty has an arc for each code, and liberty, arcs and logic pass for it at every corner. Its quiet-supply row is missed, and `signoff/pending` holds it with its figure.
+pdly4's Liberty has an arc for each code, and its Verilog model a path for each code. The README gives the library's delays at the nominal point.
