@@ -62,7 +62,7 @@ def test_of_two_equally_slow_chains_the_shorter_one_is_taken(order, delay, side)
 # MOVED DELAY
 # k3 brackets every delay from k11's 300 ps to k12's 420 ps, and peaks lowest.
 
-def noise_figures(cell_delay, order):
+def chain_figures(cell_delay, order):
     chains = {"k1": (130.0, 200.0), "k11": (300.0, 150.0), "k3": (360.0, 94.0), "k12": (420.0, 131.0),
               "k22": (520.0, 128.0)}
     names = list(chains) if order == "fast first" else list(chains)[::-1]
@@ -77,7 +77,7 @@ def noise_figures(cell_delay, order):
     (442.2, "k12", 128.0),
 ], ids=["just inside k3's reach", "just past it"])
 def test_the_delay_moved_down_takes_the_chains_around_it(order, cell_delay, lower, reference):
-    moved = benches.moved_cuts(noise_figures(cell_delay, order), "case")[0.95]
+    moved = benches.moved_cuts(chain_figures(cell_delay, order), "case")[0.95]
 
     assert moved["delay_ps"] == pytest.approx(0.95 * cell_delay)
     assert moved["lower"].name == lower
@@ -91,7 +91,7 @@ def test_the_delay_moved_down_takes_the_chains_around_it(order, cell_delay, lowe
     (285.8, "k3", 94.0),
 ], ids=["just short of k11", "just past it"])
 def test_the_delay_moved_up_takes_the_chains_around_it(order, cell_delay, upper, reference):
-    moved = benches.moved_cuts(noise_figures(cell_delay, order), "case")[1.05]
+    moved = benches.moved_cuts(chain_figures(cell_delay, order), "case")[1.05]
 
     assert moved["upper"].name == upper
     assert moved["reference_ua"] == reference
@@ -99,11 +99,11 @@ def test_the_delay_moved_up_takes_the_chains_around_it(order, cell_delay, upper,
 
 def test_a_delay_moved_past_every_chain_names_the_moved_delay():
     with pytest.raises(benches.BenchError, match=r"case: with the delay moved to 525\.0 ps, no chain is slower"):
-        benches.moved_cuts(noise_figures(500.0, "fast first"), "case")
+        benches.moved_cuts(chain_figures(500.0, "fast first"), "case")
 
 
 def test_moving_needs_the_cell():
-    figures = noise_figures(400.0, "fast first")
+    figures = chain_figures(400.0, "fast first")
     del figures["cell"]
 
     with pytest.raises(benches.BenchError, match="case: no figures of the cell"):
@@ -111,7 +111,7 @@ def test_moving_needs_the_cell():
 
 
 def test_moving_refuses_a_garbled_chain_name():
-    figures = noise_figures(400.0, "fast first")
+    figures = chain_figures(400.0, "fast first")
     figures["k4"] = {"delay_ps": 600.0, "peak_ua": 90.0}
 
     with pytest.raises(benches.BenchError, match="'k4' is not a chain"):

@@ -65,35 +65,29 @@ void Painter::draw_gate_pads() {
 
 // CONTACT COLUMNS
 void Painter::draw_contacts() {
-    for (std::size_t k = 0; k < placement_.runs.size(); ++k) {
-        const PlacedRun& run = placement_.runs[k];
-        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
-            const Position& position = run.contacts[i];
-            for (std::size_t part = 0; part < position.x.size(); ++part) {
-                Coord x = position.x[part];
-                for (bool nmos : {true, false}) {
-                    auto found = routing_.strips.find({k, i, part, nmos});
-                    if (found == routing_.strips.end()) continue;
-                    const Strip& strip = found->second;
-                    for (const Rect& contact : devices::contact_rects(x, strip.bottom, strip.top)) {
-                        add(layers_.cont, contact, strip.net);
-                    }
-                    for (const Rect& metal : strip.metal1) {
-                        add(layers_.metal1, metal, strip.net);
-                    }
-                    if (strip.net == "VDDQ") {
-                        for (const frame::Shape& shape : frame::vddq_stack(layers_, x)) {
-                            add(shape.layer, shape.rect, "VDDQ");
-                        }
-                    }
-                }
-                auto link = routing_.links.find({k, i, part});
-                if (link != routing_.links.end() && link->second.drawn) {
-                    draw_jumper(link->second);
+    for_each_column(placement_, [&](std::size_t k, std::size_t i, std::size_t part) {
+        Coord x = placement_.runs[k].contacts[i].x[part];
+        for (bool nmos : {true, false}) {
+            auto found = routing_.strips.find({k, i, part, nmos});
+            if (found == routing_.strips.end()) continue;
+            const Strip& strip = found->second;
+            for (const Rect& contact : devices::contact_rects(x, strip.bottom, strip.top)) {
+                add(layers_.cont, contact, strip.net);
+            }
+            for (const Rect& metal : strip.metal1) {
+                add(layers_.metal1, metal, strip.net);
+            }
+            if (strip.net == "VDDQ") {
+                for (const frame::Shape& shape : frame::vddq_stack(layers_, x)) {
+                    add(shape.layer, shape.rect, "VDDQ");
                 }
             }
         }
-    }
+        auto link = routing_.links.find({k, i, part});
+        if (link != routing_.links.end() && link->second.drawn) {
+            draw_jumper(link->second);
+        }
+    });
 }
 
 void Painter::draw_jumper(const Link& link) {

@@ -147,6 +147,20 @@ struct Placement {
 
 Placement place(const Diagram& diagram);
 
+// Calls visit(run index, contact index, part) for every part of every contact column,
+// left to right.
+template <typename Visit>
+void for_each_column(const Placement& placement, Visit visit) {
+    for (std::size_t k = 0; k < placement.runs.size(); ++k) {
+        const PlacedRun& run = placement.runs[k];
+        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
+            for (std::size_t part = 0; part < run.contacts[i].x.size(); ++part) {
+                visit(k, i, part);
+            }
+        }
+    }
+}
+
 // The device whose diffusion a contact of one row stands in, or nullptr.
 const Device* device_beside(const PlacedRun& run, std::size_t contact, std::size_t part, bool nmos);
 

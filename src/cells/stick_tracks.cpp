@@ -60,68 +60,64 @@ void Router::place_gate_contacts() {
 // NMOS through a piece in the row, the PMOS through a stub down to the stub track,
 // or through a piece in the row when the jumper climbs to the top tracks.
 void Router::link_columns() {
-    for (std::size_t k = 0; k < placement_.runs.size(); ++k) {
+    for_each_column(placement_, [&](std::size_t k, std::size_t i, std::size_t part) {
         const PlacedRun& run = placement_.runs[k];
-        for (std::size_t i = 0; i < run.contacts.size(); ++i) {
-            const Position& position = run.contacts[i];
-            for (std::size_t part = 0; part < position.x.size(); ++part) {
-                Coord x = position.x[part];
-                if (hold(position.pmos, part) == Hold::rail && net_at(position.pmos, part) == "VDDQ") {
-                    metal2_.push_back(Rect(x - frame::kStackPadHalfX, slice::kVddqY - frame::kStackPadHalfY,
-                                           x + frame::kStackPadHalfX, slice::kVddqY + frame::kStackPadHalfY));
-                }
-                Link link;
-                link.x = position.jumper[part];
-                for (bool nmos : {true, false}) {
-                    const RowContact& row = nmos ? position.nmos : position.pmos;
-                    if (hold(row, part) != Hold::joined) continue;
-                    const std::string& net = net_at(row, part);
-                    if (!link.net.empty() && link.net != net) {
-                        throw SchematicError(schematic_.path + ": the floor plan puts " + link.net + " and " + net +
-                                             " in one column, which joins one net");
-                    }
-                    link.net = net;
-                    link.climbs = climbs(diagram_, net);
-                }
-                for (bool nmos : {true, false}) {
-                    Hold h = hold(nmos ? position.nmos : position.pmos, part);
-                    if (h == Hold::rail || h == Hold::joined) {
-                        routing_.strips[{k, i, part, nmos}] = strip(run, i, part, nmos, link);
-                    }
-                }
-                if (link.net.empty()) {
-                    continue;
-                }
-                if (hold(position.nmos, part) == Hold::joined) {
-                    link.vias.push_back(kNmosViaY);
-                }
-                if (hold(position.pmos, part) == Hold::joined) {
-                    link.vias.push_back(link.climbs ? kPmosViaY : kStubY);
-                }
-
-                // A net of one column with no gate, such as a dummy's output, needs no track.
-                auto track = diagram_.tracks().find(link.net);
-                if (track != diagram_.tracks().end()) {
-                    Coord y = via_y(track->second);
-                    if (std::find(link.vias.begin(), link.vias.end(), y) == link.vias.end()) link.vias.push_back(y);
-                    terminals_[link.net].push_back({link.x - kViaPadAlong, link.x + kViaPadAlong});
-                }
-                if (link.vias.size() >= 2) {
-                    Coord low = *std::min_element(link.vias.begin(), link.vias.end()) - kViaHalf - r::M2_c1;
-                    Coord high = *std::max_element(link.vias.begin(), link.vias.end()) + kViaHalf + r::M2_c1;
-                    Coord shortest = ceil_to_grid((r::M2_d + 2 * kJumperHalf - 1) / (2 * kJumperHalf));
-                    if (high - low < shortest) {
-                        high = low + shortest;
-                    }
-                    link.metal2 = Rect(link.x - kJumperHalf, low, link.x + kJumperHalf, high);
-                    link.drawn = true;
-                    metal2_.push_back(link.metal2);
-                    jumpers_[link.net].insert(link.x);
-                }
-                routing_.links[{k, i, part}] = link;
+        const Position& position = run.contacts[i];
+        Coord x = position.x[part];
+        if (hold(position.pmos, part) == Hold::rail && net_at(position.pmos, part) == "VDDQ") {
+            metal2_.push_back(Rect(x - frame::kStackPadHalfX, slice::kVddqY - frame::kStackPadHalfY,
+                                   x + frame::kStackPadHalfX, slice::kVddqY + frame::kStackPadHalfY));
+        }
+        Link link;
+        link.x = position.jumper[part];
+        for (bool nmos : {true, false}) {
+            const RowContact& row = nmos ? position.nmos : position.pmos;
+            if (hold(row, part) != Hold::joined) continue;
+            const std::string& net = net_at(row, part);
+            if (!link.net.empty() && link.net != net) {
+                throw SchematicError(schematic_.path + ": the floor plan puts " + link.net + " and " + net +
+                                     " in one column, which joins one net");
+            }
+            link.net = net;
+            link.climbs = climbs(diagram_, net);
+        }
+        for (bool nmos : {true, false}) {
+            Hold h = hold(nmos ? position.nmos : position.pmos, part);
+            if (h == Hold::rail || h == Hold::joined) {
+                routing_.strips[{k, i, part, nmos}] = strip(run, i, part, nmos, link);
             }
         }
-    }
+        if (link.net.empty()) {
+            return;
+        }
+        if (hold(position.nmos, part) == Hold::joined) {
+            link.vias.push_back(kNmosViaY);
+        }
+        if (hold(position.pmos, part) == Hold::joined) {
+            link.vias.push_back(link.climbs ? kPmosViaY : kStubY);
+        }
+
+        // A net of one column with no gate, such as a dummy's output, needs no track.
+        auto track = diagram_.tracks().find(link.net);
+        if (track != diagram_.tracks().end()) {
+            Coord y = via_y(track->second);
+            if (std::find(link.vias.begin(), link.vias.end(), y) == link.vias.end()) link.vias.push_back(y);
+            terminals_[link.net].push_back({link.x - kViaPadAlong, link.x + kViaPadAlong});
+        }
+        if (link.vias.size() >= 2) {
+            Coord low = *std::min_element(link.vias.begin(), link.vias.end()) - kViaHalf - r::M2_c1;
+            Coord high = *std::max_element(link.vias.begin(), link.vias.end()) + kViaHalf + r::M2_c1;
+            Coord shortest = ceil_to_grid((r::M2_d + 2 * kJumperHalf - 1) / (2 * kJumperHalf));
+            if (high - low < shortest) {
+                high = low + shortest;
+            }
+            link.metal2 = Rect(link.x - kJumperHalf, low, link.x + kJumperHalf, high);
+            link.drawn = true;
+            metal2_.push_back(link.metal2);
+            jumpers_[link.net].insert(link.x);
+        }
+        routing_.links[{k, i, part}] = link;
+    });
 }
 
 // Rails leave their rows for the rails and the VDDQ track. A signal's NMOS reaches
