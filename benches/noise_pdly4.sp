@@ -1,4 +1,4 @@
-Quiet-supply bench of pdly4 at code 11 against chains of the kit's delay cells
+Quiet-supply bench of pdly4 at each trim code against chains of the kit's delay cells
 
 * The runner supplies the models, the temperature, vdd and the cells. It sets
 * the source's ramp_rise and ramp_fall to the FO4 bench's output edge (10 to
@@ -21,14 +21,32 @@ Vin in 0 PWL(0 {vdd} {t_rise} {vdd} {t_rise+ramp_fall/0.8} 0 {t_fall} 0 {t_fall+
 Xload X VDD VSS hold_fix_load
 .ends
 
-* CELL ON ITS OWN VDDQ FEED
-* The n-well stays on the ideal VDD, as in the slice, and the selects sit at
-* VDD as the trim register drives them.
-Xdrive_cell a_cell in vdd vss sg13g2_inv_1
-Rfeed_cell vdd f_cell {rfeed}
-Vsense_cell f_cell q_cell 0
-Xcell a_cell vdd vdd x_cell vdd q_cell vss pdly4
-Xload_cell x_cell vdd vss chain_load
+* CELL AT EACH CODE, EACH ON ITS OWN VDDQ FEED
+* Copy cell_NN runs at code S1 S0 = NN, its selects tied to VSS or VDD as the
+* trim register holds them. The n-well stays on the ideal VDD, as in the slice.
+Xdrive_cell_00 a_cell_00 in vdd vss sg13g2_inv_1
+Rfeed_cell_00 vdd f_cell_00 {rfeed}
+Vsense_cell_00 f_cell_00 q_cell_00 0
+Xcell_00 a_cell_00 vss vss x_cell_00 vdd q_cell_00 vss pdly4
+Xload_cell_00 x_cell_00 vdd vss chain_load
+
+Xdrive_cell_01 a_cell_01 in vdd vss sg13g2_inv_1
+Rfeed_cell_01 vdd f_cell_01 {rfeed}
+Vsense_cell_01 f_cell_01 q_cell_01 0
+Xcell_01 a_cell_01 vdd vss x_cell_01 vdd q_cell_01 vss pdly4
+Xload_cell_01 x_cell_01 vdd vss chain_load
+
+Xdrive_cell_10 a_cell_10 in vdd vss sg13g2_inv_1
+Rfeed_cell_10 vdd f_cell_10 {rfeed}
+Vsense_cell_10 f_cell_10 q_cell_10 0
+Xcell_10 a_cell_10 vss vdd x_cell_10 vdd q_cell_10 vss pdly4
+Xload_cell_10 x_cell_10 vdd vss chain_load
+
+Xdrive_cell_11 a_cell_11 in vdd vss sg13g2_inv_1
+Rfeed_cell_11 vdd f_cell_11 {rfeed}
+Vsense_cell_11 f_cell_11 q_cell_11 0
+Xcell_11 a_cell_11 vdd vdd x_cell_11 vdd q_cell_11 vss pdly4
+Xload_cell_11 x_cell_11 vdd vss chain_load
 
 .include kit_chains.sp
 
@@ -38,7 +56,7 @@ Xload_cell x_cell vdd vss chain_load
 .control
 run
 let half = supply / 2
-foreach name cell k1 k2 k3 k11 k12 k13 k22 k23 k33
+foreach name cell_00 cell_01 cell_10 cell_11 k1 k2 k3 k11 k12 k13 k22 k23 k33
   meas tran delay_rise_$name trig v(a_$name) val=$&half rise=1 targ v(x_$name) val=$&half rise=1
   meas tran delay_fall_$name trig v(a_$name) val=$&half fall=1 targ v(x_$name) val=$&half fall=1
   meas tran peak_rise_$name max i(vsense_$name) from=$&t_rise to=$&t_fall

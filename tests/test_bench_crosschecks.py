@@ -170,7 +170,8 @@ def bracketing_benches(folder, lower, upper):
 def noise_runs(config, tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
     coarse = benches.noise(setup_of(config, "noise_dly_hf1", folder / "coarse"), "noise_dly_hf1")
-    _, lower, upper, _ = coarse
+    cuts, _ = coarse
+    _, lower, upper = cuts["cell"]
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(benches, "BENCHES", bracketing_benches(folder, lower.name, upper.name))
         fine = benches.noise(setup_of(config, "noise_dly_hf1", folder / "fine"), "noise_dly_hf1",
@@ -179,7 +180,9 @@ def noise_runs(config, tmp_path_factory):
 
 
 def test_peak_current_holds_at_a_tenth_of_the_step(noise_runs):
-    (coarse, coarse_lower, _, _), (fine, fine_lower, _, _) = noise_runs
+    (coarse_cuts, _), (fine_cuts, _) = noise_runs
+    coarse, coarse_lower, _ = coarse_cuts["cell"]
+    fine, fine_lower, _ = fine_cuts["cell"]
 
     assert coarse_lower.name == fine_lower.name
     assert coarse["peak_ua"] == pytest.approx(fine["peak_ua"], rel=PEAK_STEP_TOLERANCE)
@@ -187,7 +190,8 @@ def test_peak_current_holds_at_a_tenth_of_the_step(noise_runs):
 
 
 def test_bump_is_the_peak_current_through_the_feed(noise_runs):
-    (result, lower, upper, figures), _ = noise_runs
+    (cuts, figures), _ = noise_runs
+    result, lower, upper = cuts["cell"]
 
     for name in ("cell", lower.name, upper.name):
         expected_mv = figures[name]["peak_ua"] * 1e-6 * result["feed_ohms"] * 1e3

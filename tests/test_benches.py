@@ -106,7 +106,7 @@ def test_moving_needs_the_cell():
     figures = chain_figures(400.0, "fast first")
     del figures["cell"]
 
-    with pytest.raises(benches.BenchError, match="case: no figures of the cell"):
+    with pytest.raises(benches.BenchError, match="case: no figures of cell"):
         benches.moved_cuts(figures, "case")
 
 
@@ -221,6 +221,87 @@ def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(tmp_path):
     assert float(lines["lower_peak_ua"]) == pytest.approx(150.0)
     assert float(lines["upper_peak_ua"]) == pytest.approx(120.0)
     assert float(lines["peak_cut_pct"]) == pytest.approx(100 * (1 - 40 / 120), abs=1e-4)
+
+
+# PDLY4 AT EVERY CODE
+# Four copies at cell peaks of 60, 110, 40 and 100 µA against chains of 150 and
+# 120 µA around every copy, so each copy's cut is taken against 120 µA.
+
+def pdly4_values(peaks):
+    values = {}
+    for code, peak_ua in peaks.items():
+        values.update(noise_values(f"cell_{code}", {"rise": 200.0, "fall": 210.0}, {"rise": peak_ua, "fall": 20.0}))
+    values.update(noise_values("k1", {"rise": 125.0, "fall": 135.0}, {"rise": 150.0, "fall": 100.0}))
+    values.update(noise_values("k2", {"rise": 180.0, "fall": 200.0}, {"rise": 90.0, "fall": 120.0}))
+    for number, name in enumerate(("k3", "k11", "k12", "k13", "k22", "k23", "k33")):
+        values.update(noise_values(name, {"rise": 300.0 + 50 * number, "fall": 320.0 + 50 * number},
+                                   {"rise": 140.0, "fall": 110.0}))
+    return values
+
+
+def pdly4_report(tmp_path, peaks):
+    plan = benches.bench_plan("noise_pdly4", None)
+    edge = {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0}
+    results = benches.bench_results(plan, setup_in(tmp_path), edge, fixed_run(pdly4_values(peaks), plan.names))
+    return benches.report("noise_pdly4", results)
+
+
+def test_the_pdly4_bench_measures_a_copy_at_every_code():
+    plan = benches.bench_plan("noise_pdly4", None)
+
+    assert plan.facts["cells"] == ["cell_00", "cell_01", "cell_10", "cell_11"]
+    assert list(plan.facts["chains"]) == ["k1", "k2", "k3", "k11", "k12", "k13", "k22", "k23", "k33"]
+
+
+@pytest.mark.parametrize("peaks", [
+    {"00": 60.0, "01": 110.0, "10": 40.0, "11": 100.0},
+    {"00": 100.0, "01": 40.0, "10": 110.0, "11": 60.0},
+], ids=["code 01 worst", "code 10 worst"])
+def test_every_code_is_printed_under_the_row_name(tmp_path, peaks):
+    report = pdly4_report(tmp_path, peaks)
+
+    judged = [float(line.split(" = ")[1]) for line in report.splitlines() if line.startswith("peak_cut_pct = ")]
+    assert judged == pytest.approx([100 * (1 - peaks[code] / 120) for code in benches.CODES], abs=1e-4)
+    for code in benches.CODES:
+        assert f"code {code} lower chain k2: sg13g2_dlygate4sd2_1" in report
+        assert re.search(rf"^code_{code}_peak_ua = {peaks[code]:g}$", report, re.M)
+
+
+def test_a_code_over_the_chains_is_named(tmp_path):
+    values = pdly4_values({"00": 60.0, "01": 110.0, "10": 40.0, "11": 100.0})
+    values["delay_rise_cell_10"] = values["delay_fall_cell_10"] = 700e-12
+    plan = benches.bench_plan("noise_pdly4", None)
+
+    with pytest.raises(benches.BenchError, match=r"noise_pdly4 at typ_1p20V_25C, cell_10: no chain is slower than "
+                                                 r"the cell's 700\.0 ps"):
+        benches.bench_results(plan, setup_in(tmp_path), {"ramp_rise_ps": 103.0, "ramp_fall_ps": 88.0},
+                              fixed_run(values, plan.names))
+
+
+@pytest.mark.parametrize("names, message", [
+    ("k1 cell_00 k2", "must start with the cell"),
+    ("cell_00 cell_11 k1", "name two chains or more"),
+    ("cell_00 k1 cell_11 k2", "must start with the cell"),
+    ("cell cell_00 k1 k2", "names cell beside its copies"),
+    ("cell_00 cell_00 k1 k2", "names cell_00 twice"),
+    ("cell_2 k1 k2", "names cell_2, which is neither cell nor a copy"),
+], ids=["chain first", "one chain", "copy among the chains", "cell and copies", "copy twice", "garbled copy"])
+def test_a_foreach_list_that_is_not_cells_then_chains_fails(names, message):
+    body = f"foreach name {names}\n.param t_rise=0.2n t_fall=2.2n t_stop=4.2n rfeed=10\n"
+
+    with pytest.raises(benches.BenchError, match=message):
+        benches.noise_plan("noise_case", Path("case.sp"), body)
+
+
+def test_the_moved_cut_takes_the_named_copy():
+    figures = chain_figures(442.0, "fast first")
+    figures["cell_11"] = figures.pop("cell")
+    figures["cell_00"] = {"delay_ps": 140.0, "peak_ua": 99.0}
+
+    moved = benches.moved_cuts(figures, "case", "cell_11")[0.95]
+
+    assert moved["lower"].name == "k3"
+    assert moved["peak_cut_pct"] == pytest.approx(100 * (1 - 60.0 / 94.0))
 
 
 # CHAINS AND DECKS

@@ -300,40 +300,68 @@ def noise_figures(values, duts, vdd, times, label):
     return figures
 
 
+# A bench measures one cell, or one copy of it at each trim code, named cell_NN.
+MEASURED = re.compile(r"cell(?:_([01]{2}))?")
+
+
+def measured_cells(path, duts):
+    garbled = [name for name in duts if name.startswith("cell") and not MEASURED.fullmatch(name)]
+    if garbled:
+        raise BenchError(f"{path}: the foreach list names {garbled[0]}, which is neither cell nor a copy cell_NN "
+                         "at a code of two bits")
+    cells = [name for name in duts if MEASURED.fullmatch(name)]
+    chains = duts[len(cells):]
+    if not cells or duts[:len(cells)] != cells or len(chains) < 2 or any(MEASURED.fullmatch(name) for name in chains):
+        raise BenchError(f"{path}: the foreach list must start with the cell, or its copies cell_NN at each code, "
+                         "and name two chains or more")
+    if "cell" in cells and len(cells) > 1:
+        raise BenchError(f"{path}: the foreach list names cell beside its copies at each code")
+    repeated = sorted({name for name in cells if cells.count(name) > 1})
+    if repeated:
+        raise BenchError(f"{path}: the foreach list names {', '.join(repeated)} twice")
+    return cells, chains
+
+
 def noise_plan(bench, path, body):
     duts = foreach_names(path, body)
-    if duts[0] != "cell" or len(duts) < 3:
-        raise BenchError(f"{path}: the foreach list must start with cell and name two chains or more")
-    chain_parts = {name: chain_cells(name) for name in duts[1:]}
+    cells, chains = measured_cells(path, duts)
+    chain_parts = {name: chain_cells(name) for name in chains}
     times = deck_times(path, body)
     feed_ohms = deck_param(path, body, "rfeed", "")
     return Plan(bench, path, body, tuple(noise_names(duts)), times,
-                {"duts": duts, "chains": chain_parts, "feed_ohms": feed_ohms})
+                {"duts": duts, "cells": cells, "chains": chain_parts, "feed_ohms": feed_ohms})
 
 
 def noise_result(plan, values, vdd, edge, label):
+    """Each measured cell's figures against the chains that bracket its delay, and every cell's and chain's figures."""
     duts, chain_parts, feed_ohms = plan.facts["duts"], plan.facts["chains"], plan.facts["feed_ohms"]
     figures = noise_figures(values, duts, vdd, plan.times, label)
 
-    chains = [Chain(name, chain_parts[name], figures[name]["delay_ps"]) for name in duts[1:]]
-    try:
-        lower, upper, reference = reference_peak(figures["cell"]["delay_ps"], chains, figures)
-    except BenchError as error:
-        raise BenchError(f"{label}: {error}") from None
-    cell = figures["cell"]
-    result = {
-        "ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"], "feed_ohms": feed_ohms,
-        "delay_ps": cell["delay_ps"], "lower_delay_ps": figures[lower.name]["delay_ps"],
-        "upper_delay_ps": figures[upper.name]["delay_ps"],
-        "peak_rise_ua": cell["peak_rise_ua"], "peak_fall_ua": cell["peak_fall_ua"], "peak_ua": cell["peak_ua"],
-        "lower_peak_rise_ua": figures[lower.name]["peak_rise_ua"], "lower_peak_fall_ua": figures[lower.name]["peak_fall_ua"],
-        "upper_peak_rise_ua": figures[upper.name]["peak_rise_ua"], "upper_peak_fall_ua": figures[upper.name]["peak_fall_ua"],
-        "lower_peak_ua": figures[lower.name]["peak_ua"], "upper_peak_ua": figures[upper.name]["peak_ua"],
-        "bump_mv": cell["bump_mv"], "lower_bump_mv": figures[lower.name]["bump_mv"],
-        "upper_bump_mv": figures[upper.name]["bump_mv"],
-        "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference),
-    }
-    return result, lower, upper, figures
+    chains = [Chain(name, chain_parts[name], figures[name]["delay_ps"]) for name in chain_parts]
+    cuts = {}
+    for name in plan.facts["cells"]:
+        where = label if name == "cell" else f"{label}, {name}"
+        try:
+            lower, upper, reference = reference_peak(figures[name]["delay_ps"], chains, figures)
+        except BenchError as error:
+            raise BenchError(f"{where}: {error}") from None
+        cell = figures[name]
+        result = {
+            "ramp_rise_ps": edge["ramp_rise_ps"], "ramp_fall_ps": edge["ramp_fall_ps"], "feed_ohms": feed_ohms,
+            "delay_ps": cell["delay_ps"], "lower_delay_ps": figures[lower.name]["delay_ps"],
+            "upper_delay_ps": figures[upper.name]["delay_ps"],
+            "peak_rise_ua": cell["peak_rise_ua"], "peak_fall_ua": cell["peak_fall_ua"], "peak_ua": cell["peak_ua"],
+            "lower_peak_rise_ua": figures[lower.name]["peak_rise_ua"],
+            "lower_peak_fall_ua": figures[lower.name]["peak_fall_ua"],
+            "upper_peak_rise_ua": figures[upper.name]["peak_rise_ua"],
+            "upper_peak_fall_ua": figures[upper.name]["peak_fall_ua"],
+            "lower_peak_ua": figures[lower.name]["peak_ua"], "upper_peak_ua": figures[upper.name]["peak_ua"],
+            "bump_mv": cell["bump_mv"], "lower_bump_mv": figures[lower.name]["bump_mv"],
+            "upper_bump_mv": figures[upper.name]["bump_mv"],
+            "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference),
+        }
+        cuts[name] = (result, lower, upper)
+    return cuts, figures
 
 
 def reference_peak(delay_ps, chains, figures):
@@ -347,21 +375,21 @@ def reference_peak(delay_ps, chains, figures):
 MOVES = (0.95, 1.05)
 
 
-def moved_cuts(figures, label):
-    """peak_cut_pct with the cell's delay moved by each of MOVES, from the same chain figures."""
-    cell = figures.get("cell")
-    if cell is None:
-        raise BenchError(f"{label}: no figures of the cell to move")
-    chains = [Chain(name, chain_cells(name), values["delay_ps"]) for name, values in figures.items() if name != "cell"]
+def moved_cuts(figures, label, cell="cell"):
+    """peak_cut_pct with a measured cell's delay moved by each of MOVES, from the same chain figures."""
+    if cell not in figures:
+        raise BenchError(f"{label}: no figures of {cell} to move")
+    chains = [Chain(name, chain_cells(name), values["delay_ps"]) for name, values in figures.items()
+              if not MEASURED.fullmatch(name)]
     moved = {}
     for factor in MOVES:
-        delay = factor * cell["delay_ps"]
+        delay = factor * figures[cell]["delay_ps"]
         try:
             lower, upper, reference = reference_peak(delay, chains, figures)
         except BenchError as error:
             raise BenchError(f"{label}: with the delay moved to {delay:.1f} ps, {error}") from None
         moved[factor] = {"delay_ps": delay, "lower": lower, "upper": upper, "reference_ua": reference,
-                         "peak_cut_pct": 100 * (1 - cell["peak_ua"] / reference)}
+                         "peak_cut_pct": 100 * (1 - figures[cell]["peak_ua"] / reference)}
     return moved
 
 
@@ -673,6 +701,17 @@ def report(bench, results):
         lines = [format_figures({f"{name}_area_um2": area for name, area in areas.items()})]
         lines += [format_figures(figures[dut], f"{dut}_") for dut in TRIM_COMPARED]
         return "\n".join(lines)
-    result, lower, upper, _ = results
-    return "\n".join([f"lower chain {lower.name}: {lower.text}", f"upper chain {upper.name}: {upper.text}",
-                      format_figures(result)])
+    cuts, _ = results
+    if list(cuts) == ["cell"]:
+        result, lower, upper = cuts["cell"]
+        return "\n".join([f"lower chain {lower.name}: {lower.text}", f"upper chain {upper.name}: {upper.text}",
+                          format_figures(result)])
+
+    # Each code's cut is printed under the row's name too, so that signoff judges every code.
+    lines = []
+    for name, (result, lower, upper) in cuts.items():
+        code = MEASURED.fullmatch(name).group(1)
+        lines += [f"code {code} lower chain {lower.name}: {lower.text}",
+                  f"code {code} upper chain {upper.name}: {upper.text}", format_figures(result, f"code_{code}_")]
+    lines += [f"peak_cut_pct = {result['peak_cut_pct']:.6g}" for result, _, _ in cuts.values()]
+    return "\n".join(lines)

@@ -7,6 +7,7 @@ from . import benches, outputs
 
 NOISE_CELLS = ("dly_hf1", "dly_hf2", "pdly4")
 BENCHES = ("fo4", "hold_fix", "trim", "trim_compare", *(f"noise_{cell}" for cell in NOISE_CELLS))
+MOVED_CODE = "cell_11"  # the plan moves pdly4's longest delay
 
 
 @dataclass(frozen=True)
@@ -120,12 +121,15 @@ def tables(results, config):
     rows = []
     for cell in NOISE_CELLS:
         for name in corners:
-            result, lower, upper, _ = results[name, f"noise_{cell}"]
-            rows.append([cell, name, f"{result['delay_ps']:.1f}", f"{result['peak_ua']:.1f}", f"{result['bump_mv']:.3f}",
-                         f"{lower.text} ({result['lower_delay_ps']:.1f} ps)", f"{result['lower_peak_ua']:.1f}",
-                         f"{result['lower_bump_mv']:.3f}",
-                         f"{upper.text} ({result['upper_delay_ps']:.1f} ps)", f"{result['upper_peak_ua']:.1f}",
-                         f"{result['upper_bump_mv']:.3f}", f"{result['peak_cut_pct']:.1f}"])
+            cuts, _ = results[name, f"noise_{cell}"]
+            for measured, (result, lower, upper) in cuts.items():
+                code = benches.MEASURED.fullmatch(measured).group(1)
+                shown = cell if code is None else f"{cell} at {code}"
+                rows.append([shown, name, f"{result['delay_ps']:.1f}", f"{result['peak_ua']:.1f}",
+                             f"{result['bump_mv']:.3f}", f"{lower.text} ({result['lower_delay_ps']:.1f} ps)",
+                             f"{result['lower_peak_ua']:.1f}", f"{result['lower_bump_mv']:.3f}",
+                             f"{upper.text} ({result['upper_delay_ps']:.1f} ps)", f"{result['upper_peak_ua']:.1f}",
+                             f"{result['upper_bump_mv']:.3f}", f"{result['peak_cut_pct']:.1f}"])
     parts.append(_table(["cell", "corner", "delay, ps", "peak, µA", "bump, mV", "lower chain", "peak, µA", "bump, mV",
                          "upper chain", "peak, µA", "bump, mV", "peak_cut_pct"], rows))
 
@@ -134,8 +138,9 @@ def tables(results, config):
               "is the lower peak of the two chains that bracket the moved delay.", ""]
     rows = []
     for name in corners:
-        result, _, _, figures = results[name, "noise_pdly4"]
-        for factor, moved in benches.moved_cuts(figures, f"noise_pdly4 at {name}").items():
+        cuts, figures = results[name, "noise_pdly4"]
+        result, _, _ = cuts[MOVED_CODE]
+        for factor, moved in benches.moved_cuts(figures, f"noise_pdly4 at {name}", MOVED_CODE).items():
             rows.append([name, f"{100 * (factor - 1):+.0f}%", f"{moved['delay_ps']:.1f}",
                          f"{moved['lower'].text} ({moved['lower'].delay_ps:.1f} ps)",
                          f"{moved['upper'].text} ({moved['upper'].delay_ps:.1f} ps)",
