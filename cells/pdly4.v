@@ -11,11 +11,11 @@ module pdly4 (A, S0, S1, X);
 
   specify
     // input slew 0.1 ns, load 0.0025 pF
-    if (!S0 && !S1) (A => X) = (274, 296);
-    if (S0 && !S1) (A => X) = (360, 383);
-    if (!S0 && S1) (A => X) = (447, 472);
-    if (S0 && S1) (A => X) = (532, 565);
+    if (!S0 && !S1) (A => X) = (352, 359);
+    if (S0 && !S1) (A => X) = (473, 471);
+    if (!S0 && S1) (A => X) = (592, 584);
+    if (S0 && S1) (A => X) = (707, 702);
     // greatest delays, for a select at x or z
-    (A => X) = (532, 565);
+    (A => X) = (707, 702);
   endspecify
 endmodule

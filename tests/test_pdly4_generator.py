@@ -91,10 +91,11 @@ def test_width_at_row_limits_builds(tmp_path, model, width):
 # pdly4 keeps band track 2 and top track 8, so its rows stop well short of the
 # layer's widest fingers, and the first contact to reach a wire is refused.
 @pytest.mark.parametrize("model, device, width, message", [
-    ("sg13_lv_nmos", "XMNG0", "0.31u",
-     "brings the contacts of VSS in its 310 nm finger within 175 nm of net A on track 2, under M1.b of 180 nm"),
-    ("sg13_lv_nmos", "XMNO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
-    ("sg13_lv_pmos", "XMPG0", "0.505u",
+    ("sg13_lv_nmos", "XMNE0L", "0.31u",
+     "brings the contacts of VSS in its 310 nm finger within 175 nm of net sel0 on track 2, under M1.b of 180 nm"),
+    ("sg13_lv_nmos", "XMNO", "0.295u",
+     "w=0.59u is 590 nm, 295 nm in each of 2 fingers, narrower than the 300 nm that one contact needs"),
+    ("sg13_lv_pmos", "XMPOS", "0.505u",
      "brings the contacts of VDDQ in its 505 nm finger within 175 nm of net y on track 8, under M1.b of 180 nm"),
     ("sg13_lv_pmos", "XMPO", "0.295u", "w=0.295u is 295 nm, narrower than the 300 nm that one contact needs"),
 ])
@@ -103,9 +104,10 @@ def test_width_past_row_limits_fails(tmp_path, model, device, width, message):
 
 
 # The tiles' pitch follows the longest tile, so a line of longer gates still draws.
+# The output stage follows the stages' first gates, whose columns it stands for.
 def test_longer_line_gates_build(tmp_path):
     def longer(lines, _):
-        return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP][FG]\d ", line) else line
+        return [re.sub(r" l=\S+", " l=0.15u", line, count=1) if re.match(r"XM[NP]([FGS]\d|O|OS) ", line) else line
                 for line in lines]
 
     run, output = run_tool(tmp_path, schematic_copy(tmp_path, longer))
@@ -116,10 +118,24 @@ def test_gate_below_gat_a_fails(tmp_path):
     fails_at(tmp_path, every("sg13_lv_nmos", "l", "0.125u"), "XMNO", "length 125 nm is below Gat.a, 130 nm")
 
 
-# The output stage's NMOS shares its VSS contact with tap 0's driver.
+# A stage's stop devices share their VSS contact with the tap's driver, and each
+# stands between contacts of its stage's first gate.
 def test_width_differing_in_shared_diffusion_fails(tmp_path):
-    fails_at(tmp_path, device_parameter("XMNO", "w", "0.70u"), "XMNG0",
-             "differs in width from XMNO in the same diffusion")
+    def wider_stops(lines, _):
+        return [re.sub(r" w=\S+", " w=0.35u", line, count=1) if re.match(r"XMNS\d ", line) else line for line in lines]
+
+    fails_at(tmp_path, wider_stops, "XMNS1", "differs in width from XMNF1 in the same diffusion")
+
+
+# The output stage opens tile 0 where a stage's first gate opens every other tile,
+# so tap 0's contact stands where every other tap's does only when they match.
+@pytest.mark.parametrize("device, value, message", [
+    ("XMNO", "0.61u", "(w 610 nm, ng=2, l 130 nm) must be two fingers of XMNF1's size (w 300 nm, l 130 nm)"),
+    ("XMPOS", "0.45u", "(w 450 nm, l 130 nm) differs from XMPO (w 500 nm, l 130 nm), "
+                       "and the output stage's PMOS and a stage's first gate must be equal"),
+], ids=["NMOS fingers", "PMOS stack"])
+def test_output_stage_unlike_the_first_gates_fails(tmp_path, device, value, message):
+    fails_at(tmp_path, device_parameter(device, "w", value), device, message)
 
 
 # SYMMETRY
@@ -128,18 +144,21 @@ def test_width_differing_in_shared_diffusion_fails(tmp_path):
 # first device, so a change to XMPT0 is reported on the line of XMPT1.
 @pytest.mark.parametrize("device, key, value, cited, message", [
     ("XMPT2", "w", "0.45u", "XMPT2",
-     "(w 450 nm, l 130 nm) differs from XMPT0 (w 500 nm, l 130 nm), and the four pass legs must be equal"),
+     "(w 450 nm, l 130 nm) differs from XMPT0 (w 320 nm, l 130 nm), and the four pass legs must be equal"),
     ("XMPT0", "w", "0.45u", "XMPT1",
-     "(w 500 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
+     "(w 320 nm, l 130 nm) differs from XMPT0 (w 450 nm, l 130 nm), and the four pass legs must be equal"),
     ("XMNG2", "l", "0.15u", "XMNG2",
      "(w 300 nm, l 150 nm) differs from XMNG0 (w 300 nm, l 130 nm), "
      "and the inverters that drive the taps must be equal"),
     ("XMPF4", "w", "0.45u", "XMPF4",
      "(w 450 nm, l 130 nm) differs from XMPF1 (w 500 nm, l 130 nm), "
-     "and the first inverters of the stages and the dummy load must be equal"),
+     "and the first gates of the stages and the dummy load must be equal"),
+    ("XMNS3", "w", "0.35u", "XMNS3",
+     "(w 350 nm, l 130 nm) differs from XMNS1 (w 300 nm, l 130 nm), "
+     "and the stop devices of the stages and the dummy load must be equal"),
     ("XMPE2H", "w", "0.40u", "XMPE2H",
      "(w 400 nm, l 130 nm) differs from XMPE0H (w 500 nm, l 130 nm), and the gates of the four decodes must be equal"),
-], ids=["XMPT2", "XMPT0", "XMNG2", "XMPF4", "XMPE2H"])
+], ids=["XMPT2", "XMPT0", "XMNG2", "XMPF4", "XMNS3", "XMPE2H"])
 def test_unequal_group_fails(tmp_path, device, key, value, cited, message):
     fails_at(tmp_path, device_parameter(device, key, value), cited, message)
 

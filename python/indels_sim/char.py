@@ -55,12 +55,13 @@ HOLD_FIX_GRID = Grid(
 )
 
 # pdly4 drives a hold-fix cell's input and its wire, so it takes the hold-fix
-# slews and loads. Its slowest edge is about 1 ns at slow, 8 fF and 0.6 ns.
+# slews and loads. Its slowest arc, code 11 at slow with 0.6 ns into 8 fF, takes
+# 1.48 ns to the output's 50% and 0.30 ns from 20 to 80%.
 PDLY4_GRID = Grid(
     name="pdly4",
     slews_ns=HOLD_FIX_GRID.slews_ns,
     loads_pf=HOLD_FIX_GRID.loads_pf,
-    settle_ns=1.5,
+    settle_ns=2.5,
 )
 
 CELLS = {

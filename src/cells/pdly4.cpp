@@ -7,9 +7,9 @@ namespace indels::cells {
 namespace {
 
 // TRACKS
-constexpr int kStageTrack = 2;  // a stage's middle node, A, and each leg's select
+constexpr int kStageTrack = 2;  // A, and each leg's select, which also stops the next stage
 constexpr int kTapTrack = 3;    // each tap, on to the next stage
-constexpr int kLegTrack = 4;    // each leg's inverted select, and the decodes' inversions
+constexpr int kLegTrack = 4;    // each leg's inverted select, the decodes' inversions, the middle nodes and X
 constexpr int kOutputTrack = 8;
 constexpr int kS0Track = 9;
 constexpr int kS1Track = 10;
@@ -40,6 +40,20 @@ void check_equal(const Subcircuit& schematic, const std::vector<std::string>& na
     }
 }
 
+// Tile 0 opens with the output stage where every other tile opens with a stage's
+// first gate, so its NMOS fingers must be as wide as that gate's NMOS, or tap 0's
+// contact would stand apart from the others in its tile.
+void check_output_fingers(const Subcircuit& schematic) {
+    const Device& output = find(schematic, "XMNO");
+    const Device& first = find(schematic, "XMNF1");
+    if (output.fingers != 2 || output.width != 2 * first.width || output.length != first.length) {
+        throw SchematicError(schematic.path + ":" + std::to_string(output.line) + ": XMNO (w " +
+                             std::to_string(output.width) + " nm, ng=" + std::to_string(output.fingers) + ", l " +
+                             std::to_string(output.length) + " nm) must be two fingers of XMNF1's size (w " +
+                             std::to_string(first.width) + " nm, l " + std::to_string(first.length) + " nm)");
+    }
+}
+
 std::string indexed(const std::string& stem, int k, const std::string& rest = "") {
     return stem + std::to_string(k) + rest;
 }
@@ -48,13 +62,15 @@ std::string indexed(const std::string& stem, int k, const std::string& rest = ""
 
 CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_map) {
     for (const std::string row : {"XMN", "XMP"}) {
-        std::vector<std::string> first, second, legs;
+        std::vector<std::string> first, stops, second, legs;
         for (int k = 0; k < 4; ++k) {
             first.push_back(row + indexed("F", k + 1));
+            stops.push_back(row + indexed("S", k + 1));
             second.push_back(row + indexed("G", k));
             legs.push_back(row + indexed("T", k));
         }
-        check_equal(schematic, first, "the first inverters of the stages and the dummy load");
+        check_equal(schematic, first, "the first gates of the stages and the dummy load");
+        check_equal(schematic, stops, "the stop devices of the stages and the dummy load");
         check_equal(schematic, second, "the inverters that drive the taps");
         check_equal(schematic, legs, "the four pass legs");
         check_equal(schematic, {row + "I0", row + "I1", row + "I2", row + "I3"}, "the legs' select inverters");
@@ -64,6 +80,8 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
                     "the gates of the four decodes");
         check_equal(schematic, {row + "R1", row + "R2"}, "the decodes' select inverters");
     }
+    check_equal(schematic, {"XMPO", "XMPOS", "XMPF1", "XMPS1"}, "the output stage's PMOS and a stage's first gate");
+    check_output_fingers(schematic);
 
     stick::Diagram plan(schematic);
 
@@ -86,15 +104,24 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
 
     // TILES
     // Tile k holds stage k, whose tap contact G_k's drain shares with pass leg k, and
-    // then the leg's decode. Tile 0 holds the output stage where a stage's first
-    // inverter would stand, and tile 4 the dummy load on tap 3 alone.
+    // then the leg's decode. A stage opens with its NOR, whose stack of two PMOS is
+    // wider than the tap driver and stands in a diffusion of its own. Tile 0 holds
+    // the output stage, a NOR of y with itself, where a stage's NOR would stand, and
+    // tile 4 the dummy load on tap 3 alone.
     for (int k = 0; k <= 4; ++k) {
-        std::string first = k == 0 ? "O" : indexed("F", k);
-        std::string middle = k == 0 ? "X" : indexed("m", k);
-        std::vector<std::string> nmos = {middle, "XMN" + first, "VSS"};
-        std::vector<std::string> pmos = {middle, "XMP" + first, "VDDQ"};
+        std::vector<std::string> nmos, pmos;
+        if (k == 0) {
+            nmos = {"VSS", "XMNO", "X", "XMNO", "VSS"};
+            pmos = {"X", "XMPO", "po", "XMPOS", "VDDQ"};
+        } else {
+            std::string middle = indexed("m", k);
+            nmos = {"VSS", indexed("XMNF", k), middle, indexed("XMNS", k), "VSS"};
+            pmos = {middle, indexed("XMPF", k), indexed("pf", k), indexed("XMPS", k), "VDDQ"};
+            plan.route(middle, kLegTrack);
+        }
         if (k < 4) {
             std::string tap = indexed("t", k);
+            pmos.back() = "VDDQ|VDDQ";
             for (auto* row : {&nmos, &pmos}) {
                 std::string side = row == &nmos ? "XMN" : "XMP";
                 row->insert(row->end(), {side + indexed("G", k), tap, side + indexed("T", k), "y"});
@@ -106,13 +133,11 @@ CellViews build_pdly4(const Subcircuit& schematic, const tech::LayerMap& layer_m
             break;
         }
         plan.run(decode[k].nmos, decode[k].pmos);
-        if (k > 0) {
-            plan.route(middle, kStageTrack);
-        }
         plan.route(indexed("t", k), kTapTrack);
         plan.route(indexed("sel", k), kStageTrack);
         plan.route(indexed("selb", k), kLegTrack);
     }
+    plan.route("X", kLegTrack);
     plan.route("r1", kLegTrack);
     plan.route("r2", kLegTrack);
     plan.route("A", kStageTrack);
