@@ -399,8 +399,9 @@ def test_fo4_ramp_into_a_linear_load_matches_the_kit_liberty(config, tmp_path):
 
 # Code 01 takes one unit stage more than code 00 and an equal pass leg, so its
 # step is the delay of one stage between taps that drive no selected leg. A
-# second run measures it in place, tap 1 to tap 2 at code 00. Tap 0 won't do,
-# because at code 00 it drives y and its slower edge lengthens the next stage.
+# second run measures it in place, tap 1 to tap 2 at code 11, where the line
+# runs through both. At codes 00 and 01 the stage after the selected tap stops,
+# so taps 1 and 2 stand still.
 STAGE_TOLERANCE = 0.10
 
 

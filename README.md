@@ -11,7 +11,7 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 |---|---|---|---|---|---|
 | dly_hf1 | X = A, hold-fix delay | VDDQ, n-well on VDD | A, X | 6 | 14.515 µm² |
 | dly_hf2 | X = A, hold-fix delay of about twice dly_hf1 | VDDQ, n-well on VDD | A, X | 7 | 16.934 µm² |
-| pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 51 | 123.38 µm² |
+| pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 60 | 145.15 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
 The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit c5b0bed in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
@@ -20,9 +20,9 @@ The plan sets each delay cell a target at typ. The table gives it beside the del
 |---|---|---|---|---|
 | dly_hf1 | delay | 180 ps | 203.8 ps | 201.2 ps |
 | dly_hf2 | delay | 350 ps | 373.6 ps | 366.3 ps |
-| pdly4 | S0 step | about 60 ps | 85.8 ps | 87.3 ps |
+| pdly4 | S0 step | about 60 ps | 121.0 ps | 111.6 ps |
 
-Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 43% and 45%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
+Every cell is slower than its target. dly_hf1 is 13% and 12% longer, dly_hf2 7% and 5%, and pdly4's step 102% and 86%. The targets size the family for the hold and setup window of the plan's interface timing, and that window is judged at fast and slow on the whole path, not at typ. `indels margin` will judge it on the real cells and is not built yet (`plan:command:margin` in `signoff/pending`).
 
 The hold-fix cells are two inverting stages. A minimum inverter keeps the input small, and a long-L output stage (one 0.55 µm device per side in dly_hf1, two 0.50 µm devices in series per side in dly_hf2) sets the delay. The output stage is sized for tgff6's D input and no more, so the edge it gives is slow and its peak VDDQ current is small. The areas are the `area_um2` figures of `signoff run signoff/indels.toml` in the run that measured the CI stages below.
 
