@@ -6,8 +6,8 @@ this repository, findings 16, 18 and 20 of its second review, and findings
 26 to 29 of its fourth. For each one it gives the case that failed, its
 severity, the change the plan made, and the test or run that now covers it.
 A finding whose test is not written yet names its row in
-``signoff/pending``. We last brought the table up to date with pdly4 redrawn
-compact on the split device layer. By then the library held dly_hf1,
+``signoff/pending``. We last brought the table up to date with pdly4's line
+stopped after the selected tap. By then the library held dly_hf1,
 dly_hf2, pdly4 and fill_s, all characterised at the three corners, and the
 routed soft block with all four. No tgff6, slice,
 rxcap8, margin command, trim register or rxcap8 configuration exists yet, and
@@ -75,8 +75,8 @@ Findings
        schematic whose legs, tap drivers or stage inputs differ, or whose
        leg is wired to another tap. The trim bench of
        ``signoff/indels.toml`` judges the extracted cell at every corner, and
-       in the CI run of commit c5b0bed the ratio lay between 2.023 and 2.024
-       and the S0 step was 53.8 ps at least (``doc/trim_study.md``). The
+       in the CI run of commit b1f4bcd the ratio lay between 1.997 and 2.013
+       and the S0 step was 68.9 ps at least (``doc/trim_study.md``). The
        fault ``pdly4_select_swap`` turns that pass into a fail of
        ``spec:pdly4_step_ratio``.
    * - 6
@@ -99,8 +99,9 @@ Findings
      - The closeness rule is dropped for the bracketing pair of finding 6.
        pdly4 is measured at code 11.
      - The noise benches pick the bracketing pair from nine kit chains at
-       each corner. ``tests/test_benches.py`` tests the choice. pdly4 at
-       code 11 waits in pending row ``plan:bench:noise_pdly4``.
+       each corner. ``tests/test_benches.py`` tests the choice. noise_pdly4
+       measures pdly4 at every code, and each code's delay has its own
+       bracketing pair.
    * - 8
      - medium
      - An SDC without its maximum input delay leaves OpenSTA with no setup
@@ -207,10 +208,10 @@ tgff6's characterisation and sizing.
      - Covered for the cell. Our rows ``pdly4_hold_end`` and
        ``pdly4_setup_end`` hold the trim bench's ``delay_min_ps`` to at
        least 80 ps and ``delay_max_ps`` to at most 750 ps at every corner.
-       In the CI run of commit c5b0bed code 00 at fast took 141.2 ps, and
-       code 11 at slow 852.1 ps, which misses the setup end since pdly4 was
-       redrawn with single devices (finding 26 below and
-       ``doc/trim_study.md``). The margin bench, which checks the whole path,
+       In the CI run of commit b1f4bcd code 00 at fast took 179.8 ps, and
+       code 11 at slow 1095.4 ps, which misses the setup end (finding 26
+       below and ``doc/trim_study.md``). The margin bench, which checks the
+       whole path,
        waits in pending row ``plan:bench:margin``.
    * - 18
      - medium
@@ -224,8 +225,8 @@ tgff6's characterisation and sizing.
        ``make cells`` in the copy. The patch trades S0 and S1 on every
        decode gate and trades their tracks in the generator, so only the
        two pin labels move. The patch follows the redrawn generator, and in
-       the CI run of commit c5b0bed the row failed with ratios of 0.4940 to
-       0.4943.
+       the CI run of commit b1f4bcd the row failed with ratios of 0.4969 to
+       0.5008.
    * - 20
      - low
      - pdly4 joining the library before its Liberty makes signoff's liberty
@@ -358,13 +359,12 @@ paragraph, the device layer and the characterisation budget after them.
      - The line, tap 0's driver, the dummy load and the output stage use one
        0.30 µm NMOS and one 0.50 µm PMOS a side, and a compact floor plan
        wins back the step and the setup end.
-     - Covered for the peak, open for the setup end. The line, tap 0's
-       driver, the dummy load and the output stage are single devices. In
-       the CI run of commit c5b0bed ``pdly4_quiet_supply`` passed with 36.4%
-       to 42.0% at the three corners. The floor plan did not come out
-       compact enough. At 51 sites each tap carries 2.18 to 2.50 fF of
-       wiring and y 8.18 fF, and code 11 at slow took 852.1 ps on its longer
-       edge, so ``pdly4_setup_end`` is missed and stands in
+     - Covered for the peak, open for the setup end. The line stops after
+       the selected tap, and the tap drivers' PMOS are 0.32 µm. In the CI
+       run of commit b1f4bcd ``pdly4_quiet_supply`` passed at every code and
+       corner with 35.8% to 57.6%. At 60 sites each tap carries 2.46 to
+       2.51 fF of wiring and y 9.03 fF, and code 11 at slow took 1095.4 ps
+       on its longer edge, so ``pdly4_setup_end`` is missed and stands in
        ``signoff/pending`` (``doc/pdly4.md`` gives the trials).
    * - 27
      - high
@@ -378,11 +378,10 @@ paragraph, the device layer and the characterisation budget after them.
        the code-11 delay moved 5% either way, worked from the same chains'
        figures by ``benches.moved_cuts``, which ``tests/test_benches.py``
        tests just inside and just past a chain in both orders. In the CI run
-       of commit c5b0bed five of the six moved cuts held. At slow with the
-       delay moved longer, sd3 + sd3 became the upper chain and the cut was
-       29.2% (``doc/trim_study.md``), which
-       ``miss:pdly4_quiet_supply_moved`` holds. Code 11 sits far above the
-       windows where sd3 alone brackets it.
+       of commit b1f4bcd all six moved cuts held, with 48.8% to 50.0%
+       (``doc/trim_study.md``). Every code peaks at most 0.65 times sd3's
+       peak, so a code in a window where sd3 alone brackets it still
+       holds.
    * - 28
      - medium
      - A two-level tree mux puts the step ratio near 2.4, because at code 10
@@ -391,8 +390,8 @@ paragraph, the device layer and the characterisation budget after them.
        tristate legs.
      - Covered. Each leg is one transmission gate with its own static
        decode, and the trim bench judges ``pdly4_step_ratio`` at every
-       corner. In the CI run of commit c5b0bed the ratio lay between
-       2.023 and 2.024.
+       corner. In the CI run of commit b1f4bcd the ratio lay between
+       1.997 and 2.013.
    * - 29
      - medium
      - pdly4's Liberty by code and tgff6's searches would not fit the
@@ -437,19 +436,19 @@ edges, load and feed. Its decks were not committed.
        every corner.
      - The peak held as estimated. The drawn cell came out slower than the
        estimate, so its code-11 delay sits far above that window, and every
-       gate went back to 0.13 µm. A cliff of the same kind appeared at slow,
-       where sd3 + sd3 becomes the upper chain once the delay is moved 5%
-       longer, and the cut there is 29.2%
-       (``miss:pdly4_quiet_supply_moved``).
+       gate went back to 0.13 µm. The tap drivers' PMOS are now 0.32 µm, so
+       every code peaks at most 0.65 times sd3's peak and holds inside such
+       a window too.
    * - 2
      - high
      - The hold end held (114.7 ps at fast code 00) and the setup end held
        (679.4 ps at slow code 11) for taps of about 1.3 fF and y of about
        5.3 fF.
-     - The hold end held with more room. The setup end did not, because
-       the drawn taps carry 2.18 to 2.50 fF and y 8.18 fF. Copies of the
-       extraction showed that the setup end needs about 35% less wiring on
-       both. ``pdly4_setup_end`` stands in ``signoff/pending``.
+     - The hold end held with more room. The setup end did not. The drawn
+       taps carry 2.46 to 2.51 fF and y 9.03 fF, and at the current that the
+       quiet-supply row allows, copies of the extraction with 40% less of
+       that wiring still took 904.2 ps. ``pdly4_setup_end`` stands in
+       ``signoff/pending``.
    * - 3
      - medium
      - The ratio stayed between 2.005 and 2.047 and the smallest S0 step was
@@ -463,21 +462,23 @@ edges, load and feed. Its decks were not committed.
      - Held. With y's jumper one Metal2 track from each tap's, the code-11
        offset on the falling edge reached 30.1 ps at slow. The device layer
        now keeps a free track beside a jumper that climbs to the top tracks,
-       and in the CI run of commit c5b0bed the offset was 13.0 ps. Why the
-       falling edge comes later than the rising one is not shown
-       (``miss:pdly4_tap_offsets``).
+       and in the CI run of commit b1f4bcd code 11 came 12.2 ps late on the
+       falling edge and 7.6 ps early on the rising one at slow. What parts
+       the two edges is not shown (``miss:pdly4_tap_offsets``).
    * - 5
      - medium
      - The area row is missed on the proposal's own count, at least 34
        sites against 33. Equal tap lengths do not give equal tap loads,
        since each tap crosses a different decode. Each joined column needs a
        Metal2 jumper, which the proposal's estimate left out.
-     - All three held. pdly4 is 51 sites, and ``miss:pdly4_area`` gives its
-       area and what sets it. The taps carry 2.18 to 2.50 fF of wiring.
+     - All three held. pdly4 is 60 sites, and ``miss:pdly4_area`` gives its
+       area and what sets it. The taps carry 2.46 to 2.51 fF of wiring.
 
-The reviewer also noted that the quiet-supply row judges code 11 only. At
-codes 00 to 10 the output stage switches while the line still runs, and the
+The reviewer also noted that the quiet-supply row judged code 11 only. At
+codes 00 to 10 the output stage switched while the line still ran, and the
 estimated cell drew 43 to 49% more peak current there than at code 11.
+noise_pdly4 now judges every code, and the line stops after the selected
+tap.
 
 Trim register from the second review
 ------------------------------------

@@ -14,7 +14,7 @@ Every leaf cell is a row cell on `IndelsSite`, 0.48 µm by 5.04 µm, with VDD an
 | pdly4 | X = A delayed by S0 + 2·S1 steps | VDDQ, n-well on VDD | A, S0, S1, X | 60 | 145.15 µm² |
 | fill_s | filler, the row frame alone with its taps | none | none | 1 | 2.4192 µm² |
 
-The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit c5b0bed in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
+The plan sets each delay cell a target at typ. The table gives it beside the delay that the typical library states at the nominal point, an input slew of 0.1 ns into 2.5 fF (see Characterisation). For pdly4 that is the S0 step, code 01 less code 00. The library is the one that `make lib` wrote in the clean clone of commit b1f4bcd in which `.ci/run` passed, and it is byte for byte the committed `lib/indels_typ_1p20V_25C.lib`.
 
 | cell | figure | plan's target at typ | library, rising | library, falling |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The hold-fix cells are two inverting stages. A minimum inverter keeps the input 
 
 fill_s keeps the wells, implants and tap strips of its neighbours joined across a gap in a row. Its n-well reaches 0.24 µm past each side, as every cell's does, so a gap of two empty sites would leave 0.48 µm between two wells, under NW.b's 0.62 µm. The routed block therefore fills every gap with it.
 
-pdly4 is a line of three equal stages of single inverters whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. `doc/pdly4.md` describes its circuit, its floor plan, how it was sized and what its device layer can draw. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row passes at every corner. Its setup end is missed, because the wiring of its taps and of y is still too heavy. `signoff/pending` holds that row, the area of our own stretch row `pdly4_area`, the quiet-supply cut with the code-11 delay moved 5% longer at slow, and the late code 11 on the falling edge, each with its figures.
+pdly4 is a line of three equal stages whose four taps reach X through equal transmission gates, each selected by its own decode of S0 and S1. Each stage opens with a NOR of the tap before it and the previous leg's select, so the line stops after the selected tap and only one stage draws from VDDQ at a time. `doc/pdly4.md` describes its circuit, how it was sized, its floor plan and what its device layer can draw. Its Liberty has one arc from A to X for each trim code. The trim bench and the select-swap fault prove the trim at every corner after extraction, and `doc/trim_study.md` gives the figures. Its quiet-supply row passes at every code and corner. Its setup end is missed, because the row's current cap and the wiring of its taps and of y make the line slow. `signoff/pending` holds that row, the area of our own stretch row `pdly4_area`, and code 11's offsets, late on the falling edge and early on the rising one, each with its figures.
 
 The other cells of the plan, the slice, rxcap8 and the block rxfront are not built yet, nor are the benches and studies of tgff6 and rxcap8. Each has a `plan:` row in `signoff/pending`.
 
@@ -138,7 +138,7 @@ The hold-fix cells drive only a flop's D input, so their tables stop at loads of
 
 Pin A states a max_transition of 0.6 ns and pin X a max_capacitance of 8 fF. The nominal point is an input slew of 0.1 ns into 2.5 fF, the plan's figure for a flop's D input. The kit's typical Liberty gives 1.55 fF for the D input of sg13g2_dfrbp_1, so the figure leaves room for the wire. The Verilog models keep time in units of 1 ps, and their specify delays are the table entries there rounded to whole picoseconds, which Yosys reads without a warning.
 
-The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit c5b0bed in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
+The delays below are the library's at the nominal point, taken from `build/lib/indels_CORNER.lib` as `make lib` wrote it in the clean clone of commit b1f4bcd in which `.ci/run` passed. That run's libraries are byte for byte equal to the committed ones in `lib/`. A pdly4 code is written S1 S0.
 
 | cell | code | corner | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|---|
@@ -148,18 +148,18 @@ The delays below are the library's at the nominal point, taken from `build/lib/i
 | dly_hf2 | none | typ_1p20V_25C | 373.6 ps | 366.3 ps | 186.1 ps | 115.3 ps |
 | dly_hf2 | none | slow_1p08V_125C | 556.9 ps | 586.2 ps | 280.7 ps | 207.6 ps |
 | dly_hf2 | none | fast_1p32V_m40C | 267.9 ps | 249.9 ps | 134.5 ps | 75.4 ps |
-| pdly4 | 00 | typ_1p20V_25C | 273.8 ps | 295.6 ps | 67.1 ps | 71.0 ps |
-| pdly4 | 00 | slow_1p08V_125C | 444.1 ps | 469.7 ps | 110.2 ps | 116.7 ps |
-| pdly4 | 00 | fast_1p32V_m40C | 184.5 ps | 192.0 ps | 44.2 ps | 45.7 ps |
-| pdly4 | 01 | typ_1p20V_25C | 359.6 ps | 382.9 ps | 67.1 ps | 71.1 ps |
-| pdly4 | 01 | slow_1p08V_125C | 586.7 ps | 613.5 ps | 110.3 ps | 116.9 ps |
-| pdly4 | 01 | fast_1p32V_m40C | 237.6 ps | 245.4 ps | 44.2 ps | 45.7 ps |
-| pdly4 | 10 | typ_1p20V_25C | 446.7 ps | 471.9 ps | 67.7 ps | 72.2 ps |
-| pdly4 | 10 | slow_1p08V_125C | 732.7 ps | 761.1 ps | 112.1 ps | 119.6 ps |
-| pdly4 | 10 | fast_1p32V_m40C | 292.7 ps | 301.0 ps | 44.5 ps | 46.0 ps |
-| pdly4 | 11 | typ_1p20V_25C | 532.4 ps | 564.8 ps | 69.0 ps | 74.1 ps |
-| pdly4 | 11 | slow_1p08V_125C | 876.2 ps | 914.9 ps | 114.1 ps | 122.1 ps |
-| pdly4 | 11 | fast_1p32V_m40C | 346.9 ps | 359.3 ps | 45.3 ps | 47.0 ps |
+| pdly4 | 00 | typ_1p20V_25C | 351.8 ps | 359.2 ps | 102.0 ps | 79.7 ps |
+| pdly4 | 00 | slow_1p08V_125C | 572.4 ps | 588.0 ps | 164.5 ps | 132.9 ps |
+| pdly4 | 00 | fast_1p32V_m40C | 234.7 ps | 225.1 ps | 67.5 ps | 49.8 ps |
+| pdly4 | 01 | typ_1p20V_25C | 472.7 ps | 470.8 ps | 101.9 ps | 79.9 ps |
+| pdly4 | 01 | slow_1p08V_125C | 771.2 ps | 774.0 ps | 164.4 ps | 133.1 ps |
+| pdly4 | 01 | fast_1p32V_m40C | 308.6 ps | 294.0 ps | 67.6 ps | 49.8 ps |
+| pdly4 | 10 | typ_1p20V_25C | 592.3 ps | 583.5 ps | 101.9 ps | 79.8 ps |
+| pdly4 | 10 | slow_1p08V_125C | 969.2 ps | 962.4 ps | 164.8 ps | 133.2 ps |
+| pdly4 | 10 | fast_1p32V_m40C | 383.2 ps | 363.8 ps | 67.6 ps | 49.8 ps |
+| pdly4 | 11 | typ_1p20V_25C | 706.8 ps | 701.8 ps | 101.6 ps | 79.6 ps |
+| pdly4 | 11 | slow_1p08V_125C | 1159.2 ps | 1158.9 ps | 163.8 ps | 133.5 ps |
+| pdly4 | 11 | fast_1p32V_m40C | 454.8 ps | 437.0 ps | 67.3 ps | 49.9 ps |
 
 signoff's arcs check compares the sum of the rise and fall energies with ngspice, and its report names only the pin's capacitance, not rise_capacitance and fall_capacitance. `tests/test_single_edges.py` therefore simulates each edge alone at the nominal point and holds each edge's energy and input capacitance to it within 2%.
 
@@ -183,13 +183,13 @@ The benches in `benches/` are plain ngspice decks. Each compares our delay cells
 |---|---|---|
 | fo4 | `fo4.sp` | sg13g2_inv_1 driving four sg13g2_inv_1, behind two shaping stages of fanout four. It gives the FO4 delay and the stage's output edge, 10 to 90%. |
 | hold_fix | `hold_fix.sp` | dly_hf1 and dly_hf2 beside sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd2_1. Delay and slew of each edge, energy per edge, leakage, delay per µm² and the delay change per 10 mV of quiet supply. |
-| noise_dly_hf1, noise_dly_hf2, noise_pdly4 | `noise_CELL.sp` with `kit_chains.sp`, and `hold_fix_load.sp` for pdly4 | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω and driving the cell's load. Peak supply current and supply bump of each edge, and `peak_cut_pct`. pdly4 runs at code 11. |
+| noise_dly_hf1, noise_dly_hf2, noise_pdly4 | `noise_CELL.sp` with `kit_chains.sp`, and `hold_fix_load.sp` for pdly4 | the cell and nine chains of one or two kit delay cells, each fed through its own 10 Ω and driving the cell's load. Peak supply current and supply bump of each edge, and `peak_cut_pct`. pdly4 runs as four copies, one at each code, and each code's `peak_cut_pct` is printed and judged. |
 | trim | `trim.sp` with `hold_fix_load.sp` | pdly4 at each of its four codes, once behind the driver and once with 100 ps edges (10 to 90%) straight into A. Delay at each code, both steps, their ratio, the per-tap offsets and the trim window's two ends. |
 | trim_compare | `trim_compare.sp` with `hold_fix_load.sp` | pdly4 beside sg13g2_mux4_1 with three sg13g2_dlygate4sd1_1, at codes 00 and 11, each on its own sensed supply. Delay, energy and peak supply current of each edge. |
 
 Every bench drives each cell through its own sg13g2_inv_1, whose input is a ramp as long as the FO4 edge at that corner, so each cell sees the same FO4-shaped edge. The runner therefore runs the FO4 deck first and passes its edge to the others. Each hold-fix cell drives 2.5 fF, the load of a flop's D input in the slice. tgff6 is not built yet, so that figure stands in for its D input, and `signoff/pending` holds the row `plan:load:tgff6_d`. pdly4 drives the input of dly_hf2, the hold-fix cell that closes hold, with 2.5 fF behind it, and in the quiet-supply bench every chain drives the same load as the cell. Every transient takes steps of 2 ps at most.
 
-signoff judges the quiet-supply benches and the trim bench. `signoff/indels.toml` runs `python3 -m indels_sim bench BENCH` as a command at every corner, on signoff's header and netlists. The spec rows `dly_hf1_quiet_supply`, `dly_hf2_quiet_supply` and `pdly4_quiet_supply` hold `peak_cut_pct` to at least 30%.
+signoff judges the quiet-supply benches and the trim bench. `signoff/indels.toml` runs `python3 -m indels_sim bench BENCH` as a command at every corner, on signoff's header and netlists. The spec rows `dly_hf1_quiet_supply`, `dly_hf2_quiet_supply` and `pdly4_quiet_supply` hold `peak_cut_pct` to at least 30%, for pdly4 at every code. noise_pdly4 prints each code's figures under names such as `code_01_peak_ua`, and each code's cut under `peak_cut_pct` too.
 
 - **Delay.** The mean of the rising and the falling delay, 50% to 50%.
 - **Peak.** The larger of the two edges' peak currents through the feed, taken from a 0 V source in series. The bench prints each edge's peak too, for the cell and both chains.
@@ -264,18 +264,18 @@ After placement the flow checks that every signal pin of every placed cell is a 
 
 The flow's log `build/soft/flow.log` warns only of the kit's technology LEF. Its LEF58_ENCLOSURE rules on the via and contact layers are beyond the detailed router, which passes over them with `[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported`, once for each of Cont, Via2, Via3 and Via4 and twice for each of Via1, TopVia1 and TopVia2. `tests/test_soft.py` fails on any other line of the log that warns or reports an error, and on a log that is missing or does not end with the flow's last line, `flow/soft finished`. It also requires the report's worst path to be above zero and to run from `in` to `out`.
 
-The block that `make soft` built in the clean clone of commit c5b0bed in which `.ci/run` passed, on this project's 8-core machine, is as follows. Its run time is the soft stage's in the CI budget below, which names the run that gave it.
+The block that `make soft` built in the clean clone of commit b1f4bcd in which `.ci/run` passed, on this project's 8-core machine, is as follows. The CI budget below gives the soft stage's run time, measured on commit c5b0bed with the block as it was then.
 
 | figure | value |
 |---|---|
-| die | 52.32 µm by 70.56 µm |
-| core | 36.96 µm by 50.40 µm, 10 rows of 77 sites |
-| instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 386 fill_s |
-| signal wire after detailed routing | 518.64 µm |
-| worst path, `in` to `out`, every pdly4 at code 11 | 6.832 ns |
-| signoff routed | DRC and LVS of the block's GDS clean, 384 devices matched |
+| die | 57.60 µm by 70.56 µm |
+| core | 42.24 µm by 50.40 µm, 10 rows of 88 sites |
+| instances | 6 dly_hf1, 6 dly_hf2, 6 pdly4 and 442 fill_s |
+| signal wire after detailed routing | 536.72 µm |
+| worst path, `in` to `out`, every pdly4 at code 11 | 7.937 ns |
+| signoff routed | DRC and LVS of the block's GDS clean, 438 devices matched |
 
-The block shrank with pdly4, whose 51 sites replaced 69. Before the redraw, the flow of commit 02f9651 wrote the same DEF byte for byte with 2 threads as with 8, and so did the flow in the clean clone of commit 22228dd. We have not run the redrawn block with 2 threads.
+The block grew with pdly4, whose 60 sites replaced 51. Before the redraw of commit 8222449, the flow of commit 02f9651 wrote the same DEF byte for byte with 2 threads as with 8, and so did the flow in the clean clone of commit 22228dd. We have not run the block with 2 threads since.
 
 ## Repository
 
