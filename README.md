@@ -328,25 +328,27 @@ A random draw of six layout faults, each planted in a copy of the generator, fai
 
 ## CI budget
 
-The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit c5b0bed on this project's 8-core machine, on 2026-12-20. The 2-core columns come from a second clean clone of the same commit, run the same way under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children. pdly4's Liberty was made corner by corner before the rest of `lib`, so its three lines are part of the `lib` line, which also holds the extraction of our cells, the other cells' Liberty and the merge.
+The plan allows 100 CPU-minutes for all of CI. We measured each stage of `make test` one make target at a time with `/usr/bin/time`, from a clean clone of commit b1f4bcd on this project's 8-core machine, on 2026-12-21. The 2-core columns come from a second clean clone of the same commit, run the same way under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its children. pdly4's Liberty was made corner by corner before the rest of `lib`, so its three lines are part of the `lib` line, which also holds the extraction of our cells, the other cells' Liberty and the merge.
 
 | stage | make target | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores | plan's budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| tool | `tool` | 13.9 s | 44.9 s | 27.1 s | 47.1 s | 3, with the cells, slice and tile |
-| cells | `cells` | 1.2 s | 1.3 s | 1.0 s | 1.1 s | in the above |
-| extraction and characterisation | `lib` | 67.8 s | 433.1 s | 263.0 s | 504.4 s | 35 |
-| of which pdly4's Liberty, typ_1p20V_25C | `build/groups/typ_1p20V_25C/pdly4.lib` | 17.5 s | 127.4 s | 80.0 s | 156.8 s | in the above |
-| of which pdly4's Liberty, slow_1p08V_125C | `build/groups/slow_1p08V_125C/pdly4.lib` | 16.5 s | 118.6 s | 74.3 s | 145.8 s | in the above |
-| of which pdly4's Liberty, fast_1p32V_m40C | `build/groups/fast_1p32V_m40C/pdly4.lib` | 16.5 s | 122.7 s | 68.9 s | 134.8 s | in the above |
+| tool | `tool` | 27.4 s | 84.3 s | 48.1 s | 81.5 s | 3, with the cells, slice and tile |
+| cells | `cells` | 1.6 s | 1.6 s | 2.0 s | 1.9 s | in the above |
+| extraction and characterisation | `lib` | 134.1 s | 884.0 s | 472.6 s | 909.0 s | 35 |
+| of which pdly4's Liberty, typ_1p20V_25C | `build/groups/typ_1p20V_25C/pdly4.lib` | 36.9 s | 259.2 s | 142.8 s | 276.5 s | in the above |
+| of which pdly4's Liberty, slow_1p08V_125C | `build/groups/slow_1p08V_125C/pdly4.lib` | 33.5 s | 244.2 s | 133.1 s | 260.4 s | in the above |
+| of which pdly4's Liberty, fast_1p32V_m40C | `build/groups/fast_1p32V_m40C/pdly4.lib` | 37.1 s | 272.6 s | 139.0 s | 272.2 s | in the above |
 | tgff6's Liberty, three corners | not built, `plan:cell:tgff6` | | | | | in the 35 above |
-| routed block | `soft` | 3.9 s | 5.6 s | 5.3 s | 6.4 s | 10, for both OpenROAD runs |
-| benches and studies | `study` | 39.1 s | 173.6 s | 100.7 s | 185.0 s | 20, with the margin, capture, noise and power-up benches |
-| C++ tests | `ctest` | 1.2 s | 1.3 s | 1.5 s | 1.5 s | 4, with pytest |
-| pytest | `pytest` | 122.8 s | 122.8 s | 135.4 s | 134.3 s | 4 |
-| sign-off with the faults | `signoff` | 197.0 s | 581.9 s | 285.1 s | 532.4 s | 28, for both sign-off runs |
+| routed block | `soft` | 8.5 s | 11.3 s | 10.8 s | 12.2 s | 10, for both OpenROAD runs |
+| benches and studies | `study` | 78.8 s | 402.2 s | 202.7 s | 361.7 s | 20, with the margin, capture, noise and power-up benches |
+| C++ tests | `ctest` | 1.8 s | 1.9 s | 1.9 s | 1.9 s | 4, with pytest |
+| pytest | `pytest` | 232.7 s | 231.2 s | 212.4 s | 212.7 s | 4 |
+| sign-off with the faults | `signoff` | 301.8 s | 991.2 s | 552.8 s | 1054.7 s | 28, for both sign-off runs |
 | flop bench | not built, `plan:bench:flop` | | | | | in the 28 above |
-| all | | 446.9 s | 1364.5 s | 819.2 s | 1412.2 s | 100 |
+| all | | 786.7 s | 2607.6 s | 1503.1 s | 2635.6 s | 100 |
 
-pdly4's Liberty by code is most of the characterisation stage, about 2 CPU-minutes a corner for its 196 table points, eight leakage states and eight select toggles, where the doubled cell took about 5.5. The stage as a whole takes 7.2 CPU-minutes of its 35 on 8 cores and 8.4 on 2, so the runs of one cell and corner still start one ngspice process each. tgff6 and the flop bench are not built yet, and their lines wait for them. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ. All of `make test` takes 22.7 CPU-minutes on 8 cores and 23.5 on 2.
+pdly4's Liberty by code is most of the characterisation stage, about 4.3 CPU-minutes a corner for its 196 table points, eight leakage states and eight select toggles. Each transient leaves the output 2.5 ns to settle after each edge, because code 11 at slow takes up to 1.48 ns. The stage as a whole takes 14.7 CPU-minutes of its 35 on 8 cores and 15.2 on 2, so the runs of one cell and corner still start one ngspice process each. tgff6 and the flop bench are not built yet, and their lines wait for them. Most of pytest's time goes to `tests/test_bench_crosschecks.py`, whose quiet-supply and trim cross-checks each run a bench at typ. The C++ tests and pytest take 3.9 of their 4 CPU-minutes on 8 cores, the stage nearest its budget. All of `make test` takes 43.5 CPU-minutes on 8 cores and 43.9 on 2.
 
-The whole `.ci/run` of commit c5b0bed on 8 cores, with an empty HOME and the package installs included, took 381.2 s of wall time and 1273.0 s of CPU time, which is 21.2 CPU-minutes.
+In the first pytest run of that measurement, the shell that started it in the background left SIGINT ignored, so the five tests that stop a run with Ctrl-C waited out their time limit and failed. The table gives the second run, started in the foreground, in which all passed.
+
+The whole `.ci/run` of commit b1f4bcd on 8 cores, with an empty HOME and the package installs included, took 771.4 s of wall time and 2613.1 s of CPU time, which is 43.6 CPU-minutes.
