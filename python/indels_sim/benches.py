@@ -311,7 +311,7 @@ def measured_cells(path, duts):
                          "at a code of two bits")
     cells = [name for name in duts if MEASURED.fullmatch(name)]
     chains = duts[len(cells):]
-    if not cells or duts[:len(cells)] != cells or len(chains) < 2 or any(MEASURED.fullmatch(name) for name in chains):
+    if not cells or duts[:len(cells)] != cells or len(chains) < 2:
         raise BenchError(f"{path}: the foreach list must start with the cell, or its copies cell_NN at each code, "
                          "and name two chains or more")
     if "cell" in cells and len(cells) > 1:
