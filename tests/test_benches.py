@@ -224,8 +224,9 @@ def test_the_peak_cut_is_taken_against_the_lower_of_the_chain_peaks(tmp_path):
 
 
 # PDLY4 AT EVERY CODE
-# Four copies at cell peaks of 60, 110, 40 and 100 µA against chains of 150 and
-# 120 µA around every copy, so each copy's cut is taken against 120 µA.
+# Four copies of one delay, 205 ps, with unequal peaks. k2 (190 ps, 120 µA) is
+# below every copy and k3 (310 ps, 140 µA) above, so each cut is taken against
+# 120 µA.
 
 def pdly4_values(peaks):
     values = {}

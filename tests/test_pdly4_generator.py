@@ -131,11 +131,17 @@ def test_width_differing_in_shared_diffusion_fails(tmp_path):
 # so tap 0's contact stands where every other tap's does only when they match.
 @pytest.mark.parametrize("device, value, message", [
     ("XMNO", "0.61u", "(w 610 nm, ng=2, l 130 nm) must be two fingers of XMNF1's size (w 300 nm, l 130 nm)"),
+    ("XMNO", "0.30u", "(w 300 nm, ng=2, l 130 nm) must be two fingers of XMNF1's size (w 300 nm, l 130 nm)"),
     ("XMPOS", "0.45u", "(w 450 nm, l 130 nm) differs from XMPO (w 500 nm, l 130 nm), "
                        "and the output stage's PMOS and a stage's first gate must be equal"),
-], ids=["NMOS fingers", "PMOS stack"])
+], ids=["NMOS fingers wider", "NMOS fingers of half the width", "PMOS stack"])
 def test_output_stage_unlike_the_first_gates_fails(tmp_path, device, value, message):
     fails_at(tmp_path, device_parameter(device, "w", value), device, message)
+
+
+def test_output_stage_of_one_finger_fails(tmp_path):
+    fails_at(tmp_path, device_parameter("XMNO", "ng", "1"), "XMNO",
+             "(w 600 nm, ng=1, l 130 nm) must be two fingers of XMNF1's size (w 300 nm, l 130 nm)")
 
 
 # SYMMETRY
